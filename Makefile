@@ -1,0 +1,45 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: setup main test pytest signoff gmid ladder plots blocks clean
+
+setup:
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "the signoff command is missing"; exit 1; }
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# whole circuit at the typical corner: supply ramp, enable, lock and tones
+main: setup
+	$(SIGNOFF) sim signoff/estal.toml system --corner tt --out build/main
+
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) run $$config -j $$(nproc) || status=1; \
+	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+gmid: setup
+	$(PYTHON) estal/gmid.py
+
+ladder:
+	$(PYTHON) estal/ladder.py
+
+# datasheet plots from the last signoff run
+plots: setup
+	$(PYTHON) -m estal.plots build/signoff/estal doc/plots
+
+blocks: setup
+	$(SIGNOFF) sim bench/blocks/blocks.toml pfd_cp slicer --corner tt,ss_cold,ss_hot,ff_cold --out build/blocks
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+ESTAL tuning loop: Kvco, pump current and loop-filter impedance from transistor runs
+
+* VCO SWEPT IN 2 US STEPS OF VTUNE
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+ven enx 0 pwl(0 0 0.2u 0 0.201u {vdd})
+ren enx en 100
+vt vtx 0 pwl(0 0.60 2u 0.60 2.01u 0.65 4u 0.65 4.01u 0.70 6u 0.70 6.01u 0.75 8u 0.75 8.01u 0.80 10u 0.80
++ 10.01u 0.85 12u 0.85 12.01u 0.90 14u 0.90 14.01u 0.95 16u 0.95 16.01u 1.00 18u 1.00 18.01u 1.05 20u 1.05
++ 20.01u 1.10 22u 1.10 22.01u 1.15 24u 1.15 24.01u 1.20 26u 1.20 26.01u 1.25 28u 1.25 28.01u 1.30 30u 1.30
++ 30.01u 1.35 32u 1.35)
+rt vtx vtune 1k
+xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xtune vtune vbf vbpf vtg vbp vbpc vdd 0 tune
+xvco en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 vco
+xslicer vcop vcon ibias clk vdd 0 slicer
+cclk clk 0 10f
+
+* PUMP WITH ITS SWITCHES HELD, OUTPUT SWEPT
+xpumpup vdd 0 0 vdd ibias pout vdd 0 cp
+vpout pout 0 dc 1
+xpumpdn 0 vdd vdd 0 ibias qout vdd 0 cp
+vqout qout 0 dc 1
+
+* CONVERTER ALONE, FOR THE POLE OF ITS VTG LINE
+ibias2 vdd ibias2 10u
+rbias2 vdd ibias2 10meg
+xbias2 ibias2 vbf2 vbpf2 vcm2 vbcn2 vpre2 vdd 0 bias
+xtune2 vt2 vbf2 vbpf2 vtg2 vbp2 vbpc2 vdd 0 tune
+vt2 vt2 0 dc 1.1 ac 1
+
+* LOOP FILTER DRIVEN BY A TEST CURRENT, ENABLED
+xlpf lout vdd vpre vdd 0 lpf
+ilpf 0 lout dc 0 ac 1
+rlpf lout vpre 1e12
+
+.control
+save v(clk) v(vtune) v(vcop) v(vcon) i(vpout) i(vqout) v(lout) v(vtg2)
+tran 1n 32u 0 1n
+let vtune = v(vtune)
+let clk = v(clk)
+let vco = v(vcop) - v(vcon)
+linearize vtune clk vco
+set wr_singlescale
+set wr_vecnames
+wrdata loop_vco.txt vtune clk vco
+dc vpout 0.4 1.5 0.02
+let sink = i(vpout)
+wrdata loop_up.txt sink
+dc vqout 0.4 1.5 0.02
+let source = -i(vqout)
+wrdata loop_dn.txt source
+ac dec 50 1k 100meg
+let zre = real(v(lout))
+let zim = imag(v(lout))
+let hre = real(v(vtg2))
+let him = imag(v(vtg2))
+wrdata loop_z.txt zre zim hre him
+.endc
+.end

@@ -1,0 +1,54 @@
+ESTAL whole circuit from supply ramp and enable
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 pwl(0 0 1u {vdd})
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+ven enx 0 pwl(0 0 2u 0 2.001u {vdd})
+ren enx en 100
+vref refx 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rref refx refclk 100
+
+* MIXER-LIKE SOURCE: IN-BAND TONE AND TONES STRADDLING THE CUTOFF
+vp1 a1 vcm sin(0 10m 1meg)
+vp2 a2 a1 sin(0 10m 8meg)
+vp3 a3 a2 sin(0 10m 9meg)
+vp4 a4 a3 sin(0 10m 9.5meg)
+vp5 a5 a4 sin(0 10m 10meg)
+vp6 a6 a5 sin(0 10m 10.5meg)
+vp7 a7 a6 sin(0 10m 11meg)
+vp8 sp a7 sin(0 10m 12meg)
+vn1 b1 vcm sin(0 -10m 1meg)
+vn2 b2 b1 sin(0 -10m 8meg)
+vn3 b3 b2 sin(0 -10m 9meg)
+vn4 b4 b3 sin(0 -10m 9.5meg)
+vn5 b5 b4 sin(0 -10m 10meg)
+vn6 b6 b5 sin(0 -10m 10.5meg)
+vn7 b7 b6 sin(0 -10m 11meg)
+vn8 sn b7 sin(0 -10m 12meg)
+rsp sp inp 1k
+rsn sn inn 1k
+csp inp 0 1p
+csn inn 0 1p
+
+* DEVICE UNDER TEST AND VGA INPUT
+xdut vdd 0 inp inn outp outn vcm refclk ibias en estal
+cvp outp 0 0.5p
+cvn outn 0 0.5p
+
+.control
+save v(xdut.vtune) v(en) v(xdut.vcop) v(xdut.vcon) v(refclk) v(xdut.vcoclk) v(outp) v(outn) i(vsup)
+tran 1n 24u 0 1n
+let vtune = v(xdut.vtune)
+let enable = v(en)
+let vco = v(xdut.vcop) - v(xdut.vcon)
+let ref = v(refclk)
+let clk = v(xdut.vcoclk)
+let out = v(outp) - v(outn)
+let idd = -i(vsup)
+linearize vtune enable vco ref clk out idd
+set wr_singlescale
+set wr_vecnames
+wrdata system.txt vtune enable vco ref clk out idd
+.endc
+.end

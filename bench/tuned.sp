@@ -1,0 +1,68 @@
+ESTAL tuned filter: whole circuit locked by transient, then .ac at the locked state
+
+* SUPPLY AND REFERENCES
+* ramp = 0 starts supply and enable high, for the operating point taken after the lock
+.param ramp=1 vlock=0
+.ic v(xdut.vtune)={vlock} v(xdut.xlpf.mid)={vlock}
+vsup vdd 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+ven enx 0 pwl(0 {vdd*(1-ramp)} 2u {vdd*(1-ramp)} 2.001u {vdd})
+ren enx en 100
+vref refx 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rref refx refclk 100
+
+* MIXER-LIKE SOURCE
+vsp sp vcm dc 0 ac 0.5
+vsn sn vcm dc 0 ac -0.5
+rsp sp inp 1k
+rsn sn inn 1k
+csp inp 0 1p
+csn inn 0 1p
+
+* DEVICE UNDER TEST AND VGA INPUT
+xdut vdd 0 inp inn outp outn vcm refclk ibias en estal
+cvp outp 0 0.5p
+cvn outn 0 0.5p
+
+.control
+save v(xdut.vtune) v(refclk) v(xdut.vcoclk)
+tran 2.5n 14u 0 2.5n
+meas tran vtune_lock avg v(xdut.vtune) from=13u to=14u
+let vtune = v(xdut.vtune)
+let ref = v(refclk)
+let clk = v(xdut.vcoclk)
+linearize vtune ref clk
+set wr_singlescale
+set wr_vecnames
+wrdata tuned_lock.txt vtune ref clk
+
+* Same circuit and mismatch draw again, with the loop filter started at the lock value
+alterparam vlock = $&vtune_lock
+alterparam ramp = 0
+reset
+* ngspice's .ac ignores .ic, so its operating point comes from a short transient (optran) that starts
+* from the .ic with supply and enable already high. The reference is still, so the pump stays off.
+optran 0 0 0 2.5n 1u 0
+save v(inp) v(inn) v(outp) v(outn) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.xleap.n3p) v(xdut.xleap.n3n) v(xdut.xleap.n4p) v(xdut.xleap.n4n) v(xdut.xleap.n5p) v(xdut.xleap.n5n)
+ac dec 50 100k 100meg
+let input = v(inp) - v(inn)
+let out = v(outp) - v(outn)
+let node1 = v(xdut.n1p) - v(xdut.n1n)
+let node2 = v(xdut.n2p) - v(xdut.n2n)
+let node3 = v(xdut.xleap.n3p) - v(xdut.xleap.n3n)
+let node4 = v(xdut.xleap.n4p) - v(xdut.xleap.n4n)
+let node5 = v(xdut.xleap.n5p) - v(xdut.xleap.n5n)
+let input_db = db(input)
+let out_db = db(out)
+let node1_db = db(node1)
+let node2_db = db(node2)
+let node3_db = db(node3)
+let node4_db = db(node4)
+let node5_db = db(node5)
+wrdata tuned_ac.txt input_db out_db node1_db node2_db node3_db node4_db node5_db
+* vtune at that operating point, read from the converter device's own terminal voltages
+let vtune_ac = @m.xdut.xtune.xm2.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xtune.xm2.msky130_fd_pr__nfet_01v8[vbs]
+print vtune_ac
+.endc
+.end

@@ -1,0 +1,40 @@
+.subckt estal vdd vss inp inn outp outn vcm refclk ibias en cs=1.008
+
+* BIAS AND TUNING
+xbias ibias vbf vbpf vcm vbcn vpre vdd vss bias
+xtune vtune vbf vbpf vtg vbp vbpc vdd vss tune
+
+* FILTER
+xcore inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss core cs={cs}
+xleap n1p n1n n2p n2n outp outn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss leapfrog cs={cs}
+
+* TUNING LOOP
+xslicer vcop vcon ibias vcoclk vdd vss slicer
+xpfd refclk vcoclk en up upb dn dnb vdd vss pfd
+xcp up upb dn dnb ibias vtune vdd vss cp
+xlpf vtune en vpre vdd vss lpf
+
+* ESTIMATED WIRE LOADS
+* Bias lines run the length of the filter; signal nets between blocks are short.
+cw1 vtg vss 60f
+cw2 vbp vss 60f
+cw3 vbpc vss 60f
+cw4 vbcn vss 60f
+cw5 vbf vss 60f
+cw6 vbpf vss 60f
+cw7 ibias vss 60f
+cw8 vcm vss 40f
+cw9 vtune vss 20f
+cw10 vpre vss 20f
+cw11 vcoclk vss 10f
+cw12 up vss 5f
+cw13 upb vss 5f
+cw14 dn vss 5f
+cw15 dnb vss 5f
+cw16 n1p vss 10f
+cw17 n1n vss 10f
+cw18 n2p vss 10f
+cw19 n2n vss 10f
+cw20 vcop vss 5f
+cw21 vcon vss 5f
+.ends estal

@@ -1,0 +1,21 @@
+.subckt lpf out en vpre vdd vss
+
+* FILTER
+xr out mid vss sky130_fd_pr__res_high_po w=1 l=61.5 ; about 20 kOhm
+xc1a mid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; C1, four units of about 20 pF
+xc1b mid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xc1c mid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xc1d mid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xc2 out vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; C2, about 3 pF
+
+* PRECHARGE
+* The pfets are low-Vt. At 1.62 V and -40 C a standard pair leaves a gap
+* around 0.9 V where neither device turns on, and vpre sits in it.
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a slow edge only delays the hand-over
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the nfet for mobility
+xoutn out enb vpre vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; presets only C2, and its charge lands on C2 when en rises
+xoutp out en vpre vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; presets only C2, and its charge lands on C2 when en rises
+xmidn mid enb vpre vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide enough to preset 80 pF within a microsecond
+xmidp mid en vpre vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; shortest low-Vt length, wide enough to preset 80 pF within a microsecond
+
+.ends lpf

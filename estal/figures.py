@@ -1,0 +1,120 @@
+"""Figures of the project's benches, from the files their decks write into $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from estal import measure
+
+T_ENABLE = 2e-6 + 0.5e-9
+F_REF = 10e6
+F_INBAND = 1e6
+TONES = [1e6, 8e6, 9e6, 9.5e6, 10e6, 10.5e6, 11e6, 12e6]
+NODES = ["node1_db", "node2_db", "node3_db", "node4_db", "node5_db", "out_db"]
+LOOP_STEP = 2e-6
+LOOP_VTUNE = 0.60 + 0.05 * np.arange(16)
+
+
+def table(name):
+    return measure.read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / name)
+
+
+def lock_figures(data):
+    t = data["time"]
+    level = 0.5 * data["ref"].max()
+    last = (t[-1] - 2e-6, t[-1])
+    f_vco = measure.clock_frequency(t, data["clk"], level, *last)
+    return {
+        "locked": measure.locked(t, data["ref"], data["clk"], last[0], level),
+        "vtune_final": measure.final_value(t, data["vtune"], 1e-6),
+        "f_vco_mhz": f_vco / 1e6,
+    }
+
+
+def system():
+    data = table("system.txt")
+    t = data["time"]
+    amps = measure.tone_amplitudes(t, data["out"], TONES, t[-1] - 2e-6, t[-1])
+    return lock_figures(data) | {
+        "lock_time_us": measure.lock_time(t, data["vtune"], T_ENABLE) * 1e6,
+        "vco_start_us": measure.start_time(t, data["vco"], T_ENABLE, 1 / F_REF) * 1e6,
+        "idd_ma": measure.final_value(t, data["idd"], 2e-6) * 1e3,
+        "fc_mhz": measure.fc_from_tones(TONES, amps, 0) / 1e6,
+    }
+
+
+def tuned():
+    figures = lock_figures(table("tuned_lock.txt"))
+    ac = table("tuned_ac.txt")
+    freq = ac["frequency"]
+    cutoff = measure.cutoff_from_ac(freq, ac["out_db"], F_INBAND)
+    peaks = measure.node_peaks_db(freq, {name: ac[name] for name in NODES}, ac["input_db"])
+    passband = measure.gain_at(freq, ac["out_db"] - ac["input_db"], F_INBAND)
+    return figures | {
+        "cutoff_mhz": cutoff / 1e6,
+        "atten_20m_db": measure.attenuation_db(freq, ac["out_db"], 20e6, F_INBAND),
+        "node_peak_db": measure.worst(peaks, "max")[1],
+        "node_peak_low_db": measure.worst(peaks, "min")[1],
+        "passband_db": passband,
+        "fc_ratio": cutoff / (figures["f_vco_mhz"] * 1e6),
+    }
+
+
+def hd3():
+    data = table("hd3.txt")
+    t = data["time"]
+    return {"hd3_dbc": measure.hd3_dbc(t, data["out"], 2e6, t[-1] - 2e-6, t[-1])}
+
+
+def noise():
+    data = table("noise.txt")
+    return {"noise_uvrms": measure.integrated_noise(data["frequency"], data["density"], 100e3, 10e6) * 1e6}
+
+
+def loop():
+    vco = table("loop_vco.txt")
+    t = vco["time"]
+    level = 0.5 * vco["clk"].max()
+    freqs = []
+    for step in range(LOOP_VTUNE.size):
+        start = step * LOOP_STEP + 0.5 * LOOP_STEP
+        freqs.append(measure.clock_frequency(t, vco["clk"], level, start, (step + 1) * LOOP_STEP))
+    freqs = np.array(freqs)
+
+    # Lock voltage and Kvco where the falling tuning curve crosses the reference
+    crossing = np.nonzero((freqs[:-1] >= F_REF) & (freqs[1:] < F_REF))[0]
+    if crossing.size == 0:
+        raise measure.MeasureError(f"the VCO never crosses {F_REF} Hz: {freqs}")
+    k = crossing[0]
+    vlock = np.interp(F_REF, freqs[k:k + 2][::-1], LOOP_VTUNE[k:k + 2][::-1])
+    kvco = abs(freqs[k + 1] - freqs[k]) / (LOOP_VTUNE[k + 1] - LOOP_VTUNE[k])
+
+    sink, source = table("loop_up.txt"), table("loop_dn.txt")
+    icp = 0.5 * (abs(np.interp(vlock, sink["v-sweep"], sink["sink"]))
+                 + abs(np.interp(vlock, source["v-sweep"], source["source"])))
+
+    # Type-2 loop: pump into the filter impedance, the converter's vtg pole, the VCO as an
+    # integrator, and the detector's half-period sampling delay
+    z = table("loop_z.txt")
+    freq = z["frequency"]
+    s = 2j * np.pi * freq
+    converter = (z["hre"] + 1j * z["him"]) / complex(z["hre"][0], z["him"][0])
+    gain = icp / (2 * np.pi) * (z["zre"] + 1j * z["zim"]) * converter * (2 * np.pi * kvco) / s * np.exp(-s / (2 * F_REF))
+    unity, margin = measure.loop_margin(freq, gain)
+    return {"vlock": vlock, "kvco_mhz_v": kvco / 1e6, "icp_ua": icp * 1e6, "bw_khz": unity / 1e3, "pm_deg": margin}
+
+
+BENCHES = {"system": system, "tuned": tuned, "hd3": hd3, "noise": noise, "loop": loop}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m estal.figures {{{','.join(BENCHES)}}}")
+    for key, value in BENCHES[argv[0]]().items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
