@@ -25,7 +25,6 @@ signoff:
 	  $(SIGNOFF) run $$config -j $$(nproc) || status=1; \
 	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
 	done; \
-	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
 gmid: setup

@@ -38,7 +38,7 @@ cvn outn 0 0.5p
 
 .control
 save v(xdut.vtune) v(en) v(xdut.vcop) v(xdut.vcon) v(refclk) v(xdut.vcoclk) v(outp) v(outn) i(vsup)
-tran 1n 24u 0 1n
+tran 2.5n 16u 0 2.5n
 let vtune = v(xdut.vtune)
 let enable = v(en)
 let vco = v(xdut.vcop) - v(xdut.vcon)

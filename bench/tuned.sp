@@ -12,9 +12,24 @@ ren enx en 100
 vref refx 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rref refx refclk 100
 
-* MIXER-LIKE SOURCE
-vsp sp vcm dc 0 ac 0.5
-vsn sn vcm dc 0 ac -0.5
+* MIXER-LIKE SOURCE: IN-BAND TONE, TONES STRADDLING THE CUTOFF AND ONE AT 20 MHZ
+* On a 0.25 MHz grid, with no sum of two tones at 20 MHz
+vp1 a1 vcm sin(0 10m 1meg)
+vp2 a2 a1 sin(0 10m 8.25meg)
+vp3 a3 a2 sin(0 10m 9.25meg)
+vp4 a4 a3 sin(0 10m 9.75meg)
+vp5 a5 a4 sin(0 10m 10.5meg)
+vp6 a6 a5 sin(0 10m 11.25meg)
+vp7 a7 a6 sin(0 10m 12.25meg)
+vp8 sp a7 dc 0 ac 0.5 sin(0 10m 20meg)
+vn1 b1 vcm sin(0 -10m 1meg)
+vn2 b2 b1 sin(0 -10m 8.25meg)
+vn3 b3 b2 sin(0 -10m 9.25meg)
+vn4 b4 b3 sin(0 -10m 9.75meg)
+vn5 b5 b4 sin(0 -10m 10.5meg)
+vn6 b6 b5 sin(0 -10m 11.25meg)
+vn7 b7 b6 sin(0 -10m 12.25meg)
+vn8 sn b7 dc 0 ac -0.5 sin(0 -10m 20meg)
 rsp sp inp 1k
 rsn sn inn 1k
 csp inp 0 1p
@@ -26,23 +41,27 @@ cvp outp 0 0.5p
 cvn outn 0 0.5p
 
 .control
-save v(xdut.vtune) v(refclk) v(xdut.vcoclk)
-tran 2.5n 14u 0 2.5n
-meas tran vtune_lock avg v(xdut.vtune) from=13u to=14u
+save v(xdut.vtune) v(refclk) v(xdut.vcoclk) v(outp) v(outn)
+tran 2.5n 16u 0 2.5n
+meas tran vtune_lock avg v(xdut.vtune) from=15u to=16u
+set lock_value = $&vtune_lock
 let vtune = v(xdut.vtune)
 let ref = v(refclk)
 let clk = v(xdut.vcoclk)
-linearize vtune ref clk
+let out = v(outp) - v(outn)
+linearize vtune ref clk out
 set wr_singlescale
 set wr_vecnames
-wrdata tuned_lock.txt vtune ref clk
+wrdata tuned_lock.txt vtune ref clk out
 
 * Same circuit and mismatch draw again, with the loop filter started at the lock value
-alterparam vlock = $&vtune_lock
+alterparam vlock = $lock_value
 alterparam ramp = 0
 reset
-* ngspice's .ac ignores .ic, so its operating point comes from a short transient (optran) that starts
-* from the .ic with supply and enable already high. The reference is still, so the pump stays off.
+* ngspice's .ac ignores .ic, so its operating point comes from a 1 us transient (optran) that starts
+* from the .ic with supply and enable already high, and the reference still. Under mismatch the VCO can
+* start within it and release the PFD, which then drives vtune away; vtune_ac shows it. So the rows take
+* the cutoff and the attenuation from the tones of the locking run, and .ac figures are printed apart.
 optran 0 0 0 2.5n 1u 0
 save v(inp) v(inn) v(outp) v(outn) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.xleap.n3p) v(xdut.xleap.n3n) v(xdut.xleap.n4p) v(xdut.xleap.n4n) v(xdut.xleap.n5p) v(xdut.xleap.n5n)
 ac dec 50 100k 100meg

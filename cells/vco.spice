@@ -18,8 +18,8 @@ xgnl outp outn vbf vtg vbcn vss gnl
 * ENABLE: NODES SHORTED WHILE LOW
 xi1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)} ; minimum inverter
 xi1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.29*0.5} as={0.29*0.5} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} ; minimum inverter
-xsa outp enb outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)} ; shorts the node pair while en is low
-xsb bp enb bn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)} ; shorts the node pair while en is low
+xsa outp enb outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)} ; shorts the node pair while en is low, well below the Gnl resistance
+xsb bp enb bn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)} ; shorts the node pair while en is low, well below the Gnl resistance
 
 * START KICK, DELAYED PAST THE SWITCH TURN-OFF
 * Long-channel inverters delay the kick by about a nanosecond, so the shorting switches are already off.

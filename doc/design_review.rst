@@ -41,9 +41,12 @@ that covers it. "Open" means the covering row is listed in ``signoff/pending``.
      - high
      - ``.ac`` and ``.noise`` ignore ``.ic``, so a filter bench with the loop in it runs with
        ``vtune`` at a rail.
-     - ``tuned`` and ``noise`` take their operating point from a locking transient of the whole
-       circuit (``optran``) and ``tuned`` prints ``vtune_ac`` beside ``vtune_lock``.
-     - ``cutoff``, ``attenuation``, ``noise``.
+     - ``tuned`` and ``noise`` lock the whole circuit by transient, then take their .ac and .noise
+       operating point from a 1 us ``optran`` started at the lock value (``.ic``) in the same run and
+       mismatch draw. ``tuned`` prints ``vtune_ac`` beside ``vtune_lock``. Under mismatch the VCO can
+       start in the ``optran`` and move ``vtune``, so the cutoff and attenuation rows come from tones
+       on the locked transient, and the .ac cutoff is printed apart (``doc/failures.rst``, entry 11).
+     - ``cutoff``, ``attenuation``, ``noise``, ``mismatch_cutoff``.
    * - R5
      - high
      - Kvco spread and a depleting MOS C1 cut the loop's phase margin to 35 to 44 deg.

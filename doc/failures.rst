@@ -73,3 +73,52 @@ first ``tuned`` run took its .ac point with the supply at 0 V (``vtune_ac`` of 0
 and ``noise`` benches now lock by transient, then set a parameter to start supply and enable high,
 put the lock voltage into the loop filter's ``.ic`` and take a 1 us ``optran`` from there in the same
 run and mismatch draw.
+
+9. Detector flops changing state with no clock edge
+---------------------------------------------------
+
+With every node of the PFD at minimum size, whole-circuit runs at tt showed a detector flop setting
+itself between clock edges, a few times in each 10 us. One output then stayed high for 100 to 200 ns,
+``vtune`` jumped by 0.2 V and the loop never settled. The same inputs replayed into the PFD alone, with
+fine steps, gave no such event, so the cause is the whole circuit's transient step of up to 2.5 ns:
+at that step a latch node of a few femtofarads has a second solution, and Newton can land on it. Each
+latch node of the flop now carries 0.2 pF of MIM, so no node can regenerate within one step, and the
+anti-dead-zone delay is 5 ns so that the reset pulse spans two steps. After the change the tt run locked
+at 7 us and stayed locked, with no flop set away from its clock in 136 reference cycles.
+
+10. VCO running before enable
+-----------------------------
+
+The switches that short the VCO's node pairs while ``en`` is low were 1 um wide. Near 1 V of common
+mode their on-resistance was not far below the Gnl's negative resistance, and the VCO was already
+oscillating when ``en`` rose, so the start-up figure read 0.05 to 0.12 us. The switches are now 4 um
+wide, and the VCO stays still until ``en``.
+
+11. Operating point of the .ac bench under mismatch
+---------------------------------------------------
+
+In the first mismatch samples at ss_cold and ss_hot, ``vtune_ac`` lay 0.15 to 0.25 V above
+``vtune_lock``, and the cutoff from .ac read 6.9 to 9.3 MHz. With mismatch the VCO starts by itself
+during the 1 us ``optran``, the slicer's 4 edges release the PFD, and with the reference still the
+pump drives ``vtune`` away. A 0.35 us ``optran`` kept ``vtune`` but left the bias unsettled (passband
+gain of -347 dB at tt). The ``tuned`` bench now takes its rows from tones on the locking run itself
+(the plan's fallback), on a 0.25 MHz grid with no sum of two tones at 20 MHz. It still takes the .ac at
+the ``optran`` point and prints ``cutoff_ac_mhz`` and ``vtune_ac`` apart from the rows. At tt the two
+cutoffs agree within 0.12% (9.997 and 10.009 MHz), and ``vtune_ac`` is within 0.4 mV of the lock.
+
+12. Cutoff low at ss_hot
+------------------------
+
+At ss_hot the filter's cutoff reads 9.36 MHz from tones in the ``system`` bench while the VCO is locked
+at 10 MHz, and the passband gain is -4.5 dB. The unit integrator's DC gain there is 34 dB and its phase
+error -0.7 deg, so the filter keeps a loss that the VCO's Gnl cancels (review finding R3). The VCO's
+amplitude also differs between corners (130 to 370 mVppd over the window), which moves the VCO's own
+frequency against the filter's. Both wait for the closing work: more output resistance at high tail
+current, and a smaller, steadier VCO amplitude.
+
+13. Output noise
+----------------
+
+The ``noise`` bench gives 437 uVrms from 100 kHz to 10 MHz at tt, against 400. The density is 413
+nV/rtHz at 100 kHz and 112 nV/rtHz at 9 MHz, so flicker noise is a third of the total. The gm input
+pairs (W 6 um, L 0.5 um) are the smallest devices in the signal path and the likely source.

@@ -12,6 +12,9 @@ T_ENABLE = 2e-6 + 0.5e-9
 F_REF = 10e6
 F_INBAND = 1e6
 TONES = [1e6, 8e6, 9e6, 9.5e6, 10e6, 10.5e6, 11e6, 12e6]
+TUNED_TONES = [1e6, 8.25e6, 9.25e6, 9.75e6, 10.5e6, 11.25e6, 12.25e6, 20e6]
+# A steady phase is one that stays within twice the benches' largest transient step
+PHASE_SPREAD = 5e-9
 NODES = ["node1_db", "node2_db", "node3_db", "node4_db", "node5_db", "out_db"]
 LOOP_STEP = 2e-6
 LOOP_VTUNE = 0.60 + 0.05 * np.arange(16)
@@ -27,7 +30,7 @@ def lock_figures(data):
     last = (t[-1] - 2e-6, t[-1])
     f_vco = measure.clock_frequency(t, data["clk"], level, *last)
     return {
-        "locked": measure.locked(t, data["ref"], data["clk"], last[0], level),
+        "locked": measure.locked(t, data["ref"], data["clk"], last[0], level, PHASE_SPREAD),
         "vtune_final": measure.final_value(t, data["vtune"], 1e-6),
         "f_vco_mhz": f_vco / 1e6,
     }
@@ -46,19 +49,24 @@ def system():
 
 
 def tuned():
-    figures = lock_figures(table("tuned_lock.txt"))
+    lock = table("tuned_lock.txt")
+    figures = lock_figures(lock)
+    t = lock["time"]
+    amps = measure.tone_amplitudes(t, lock["out"], TUNED_TONES, t[-1] - 4e-6, t[-1])
+    cutoff = measure.fc_from_tones(TUNED_TONES[:-1], amps[:-1], 0)
     ac = table("tuned_ac.txt")
     freq = ac["frequency"]
-    cutoff = measure.cutoff_from_ac(freq, ac["out_db"], F_INBAND)
+    cutoff_ac = measure.cutoff_from_ac(freq, ac["out_db"], F_INBAND)
     peaks = measure.node_peaks_db(freq, {name: ac[name] for name in NODES}, ac["input_db"])
-    passband = measure.gain_at(freq, ac["out_db"] - ac["input_db"], F_INBAND)
     return figures | {
         "cutoff_mhz": cutoff / 1e6,
-        "atten_20m_db": measure.attenuation_db(freq, ac["out_db"], 20e6, F_INBAND),
+        "atten_20m_db": 20 * np.log10(amps[0] / amps[-1]),
+        "fc_ratio": cutoff / (figures["f_vco_mhz"] * 1e6),
+        "cutoff_ac_mhz": cutoff_ac / 1e6,
+        "atten_20m_ac_db": measure.attenuation_db(freq, ac["out_db"], 20e6, F_INBAND),
         "node_peak_db": measure.worst(peaks, "max")[1],
         "node_peak_low_db": measure.worst(peaks, "min")[1],
-        "passband_db": passband,
-        "fc_ratio": cutoff / (figures["f_vco_mhz"] * 1e6),
+        "passband_db": measure.gain_at(freq, ac["out_db"] - ac["input_db"], F_INBAND),
     }
 
 

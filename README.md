@@ -25,7 +25,7 @@ Figures of the last `signoff run signoff/estal.toml`, from schematic simulation 
 (no block is drawn yet). RESULTS_TABLE
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which `.ci/run` prints after the tests.
 
 ## Commands
 
@@ -35,7 +35,7 @@ the path), these two commands do all the set-up they need:
 | Command | What it does |
 |---|---|
 | `make main` | the whole circuit at the typical corner, from supply ramp and enable to lock and filtered tones, and prints its figures |
-| `make test` | the pytest cases of the measurement code, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | the pytest cases of the measurement code, then `signoff run` on each configuration in `signoff/`, with each one's wall time |
 
 `make ladder` prints the leapfrog synthesis and node scaling, `make gmid` remakes the gm/Id tables and
 `doc/plots/gmid.png`, `make plots` remakes the datasheet plots from the last sign-off run, and

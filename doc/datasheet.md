@@ -1,0 +1,65 @@
+# ESTAL datasheet
+
+ESTAL is a sixth-order Butterworth leapfrog Gm-C low-pass filter with a 10 MHz cutoff, tuned by a
+master VCO that is phase-locked to a 10 MHz reference. Every transconductor of the filter and the VCO
+takes its tuned tail current from one converter, so the filter's cutoff follows the VCO. This is the
+first cut of the whole circuit. Every figure below comes from schematic simulation; no block is drawn
+or extracted yet.
+
+## Ports (cell `estal`)
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | input | differential baseband input, common mode at `vcm` |
+| outp, outn | output | filtered output, common mode at `vcm`, drives the VGA input |
+| vcm | output | common-mode reference for the mixer load and the VGA (1.0 to 1.1 V) |
+| refclk | input | 10 MHz CMOS reference clock |
+| ibias | input | 10 uA bias reference current into the pin |
+| en | input | enable; low presets the loop filter to `vpre`, holds the PFD in reset and stops the VCO |
+
+## Operation
+
+The filter is the doubly terminated LC ladder (g = 0.5176, 1.4142, 1.9319, 1.9319, 1.4142, 0.5176)
+built as six integrators from 13 transconductors and 6 loads. Nodes 1 to 4 are scaled so that every
+node peaks within 0.33 dB of the input near the cutoff (`doc/plots/node_gain.png`). The input
+transconductor is doubled, so the passband gain is near 0 dB (-0.23 dB at tt with the mixer-like
+source of 1 kOhm and 1 pF).
+
+Each transconductor is an nfet active-source-degeneration pair with cascoded outputs. Its tail is a
+fixed 5 uA from `vbf` plus a tuned part from `vtg`. The `tune` cell turns `vtune` into `vtg`: a
+degenerated nfet subtracts its current from a fixed 70 uA, and the remainder flows into the `vtg`
+diode. A higher `vtune` therefore gives a lower frequency, and the charge pump's polarity is swapped
+to suit. Each node pair has one cascoded pfet_01v8_lvt load that supplies 1.2 times the tail current,
+and common-mode feedback that sinks the excess. The Miller capacitors of that feedback are part of
+the integrating capacitance.
+
+The VCO is two unit integrators in a loop with a Gnl amplitude regulator (a unity-gain linear gm of
+0.3 units against a weak-inversion cross-coupled pair). The slicer turns it into a clock. The PFD is
+held in reset until the slicer has given 4 edges after `en`, and a delayed differential kick starts
+the VCO. The charge pump gives 10 uA into an on-chip loop filter of 20 kOhm, 83 pF and 3 pF.
+
+## Results
+
+RESULTS_TABLE
+
+## Plots
+
+- `doc/plots/node_gain.png`: gain of every node from the input, tt, locked.
+- `doc/plots/lock_tt.png`: `vtune` and the VCO from supply ramp and enable, tt.
+- `doc/plots/gmid.png`: gm/Id tables of nfet_01v8 and pfet_01v8.
+
+Each was made from the named bench's run by `estal/plots.py` or `estal/gmid.py`.
+
+## Changes from the original design
+
+The original design is the 0.35 um, 2.85 V filter of Liu, Ma and Shi (Journal of Semiconductors
+31(6), 2010).
+
+| Change | Original | ESTAL | Reason |
+|---|---|---|---|
+| Supply | 2.85 V | 1.8 V, 1.62 V minimum | the SKY130 core devices |
+| Bulk of the input devices | common p-well tied to ground | p-substrate at vss, no deep n-well | the stack fits at 1.62 V with body effect, and the source nodes stay free of well capacitance |
+| Loop filter | discrete devices | on chip: res_high_po 20 kOhm, MIM 83 pF and 3 pF, both nodes preset | no pins for external parts |
+| Tuning voltage | direct gate control of the tails | a 0.6 to 1.3 V window into a converter that drives every tuned tail through one diode | at 1.62 V a tail on `vtune` leaves saturation above about 1 V |
+| Loads | pfet loads | cascoded pfet_01v8_lvt | pfet_01v8's threshold near 1.2 V at the slow cold corner leaves no room for a cascode |
