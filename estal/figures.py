@@ -1,5 +1,3 @@
-"""Figures of the project's benches, from the files their decks write into $SIGNOFF_DIR."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Leapfrog synthesis of the sixth-order Butterworth ladder, with interior node scaling."""
-
 import numpy as np
 
 G_PROTOTYPE = [0.5176, 1.4142, 1.9319, 1.9319, 1.4142, 0.5176]

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 from scipy import optimize, signal
 
+from estal import measure
 from estal.measure import (
     MeasureError, attenuation_db, crossing, cutoff_from_ac, edges, envelope,
     fc_from_tones, final_value, gain_at, hd3_dbc, integrated_noise, lock_time,
@@ -360,9 +361,6 @@ def test_locked_rejects_bad_data(clock_time):
 
 
 # CLOCKS AND LOOPS
-
-from estal import measure  # noqa: E402
-
 
 def test_clock_frequency_counts_edges_in_window():
     t = np.linspace(0, 4e-6, 40001)

@@ -21,8 +21,46 @@ power Gm-C filter with on-chip automatic tuning for a WLAN transceiver", Journal
 
 ## Results
 
-Figures of the last `signoff run signoff/estal.toml`, from schematic simulation of the whole circuit
-(no block is drawn yet). RESULTS_TABLE
+The table is the one that the last `signoff run signoff/estal.toml` wrote (on commit e495fcf, 19 December
+2026, copied from `build/signoff/estal/spec/table.md`). Every figure is from schematic simulation of
+the whole circuit or of the named block, as no block is drawn yet. The corners are tt, ss_cold, ss_hot
+and ff_cold, each row at all four unless it names fewer, and the mismatch rows take 16 fixed-seed
+samples at ss_cold and at ss_hot. "Worst" is the figure nearest to or furthest past the limit, and
+"Where" the corner or sample that gave it.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Tuned -3 dB cutoff, 10 MHz +-5%, with the extracted core | at least 9.5, at most 10.5 | 9.3867 | MHz | ss_hot | 9.3867 | 10.036 | missed on the schematic |
+| Every mismatch run locks, 1.62 V, slow, -40 C and 85 C | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic |
+| Tuned cutoff under mismatch, 10 MHz +-7%, 1.62 V, slow, -40 C and 85 C | at least 9.3, at most 10.7 | 9.1421 | MHz | ss_hot sample 15 | 9.1421 | 10.356 | missed on the schematic |
+| Tuning voltage within 1% of its final value after enable | at most 20 | 7.5077 | us | ss_hot | 3.4035 | 7.5077 | met on the schematic |
+| HD3, 200 mVppd differential input at 2 MHz, tuned | at most -36 | -48.473 | dBc | ff_cold | -55.15 | -48.473 | met on the schematic |
+| Integrated output noise, 100 kHz to 10 MHz, .noise | at most 400 | 436.64 | uVrms | tt | 436.64 | 436.64 | missed on the schematic |
+| Attenuation at 20 MHz below the passband, tuned | at least 30 | 35.75 | dB | ss_hot | 35.75 | 36.816 | met on the schematic |
+| Supply current of the whole IP, tuning included, locked | at most 3 | 2.7109 | mA | tt | 2.7109 | 2.7109 | met on the schematic |
+| Whole circuit from enable: cutoff read from its output tones, typical corner | at least 9.5, at most 10.5 | 10.053 | MHz | tt | 10.053 | 10.053 | met on the schematic |
+| Whole circuit from enable: cutoff read from its output tones | at least 9.5, at most 10.5 | 9.3586 | MHz | ss_hot | 9.3586 | 10.106 | missed on the schematic |
+| VCO reaches half of its final amplitude after enable, supply ramped | at most 10 | 0.21483 | us | ss_hot | 0.043679 | 0.21483 | met on the schematic |
+| Phase margin of the worst common-mode feedback loop | at least 45 | 76.753 | deg | ff_cold | 76.753 | 81.321 | met on the schematic |
+| Phase margin of the tuning loop | at least 45 | 46.661 | deg | ff_cold | 46.661 | 58.793 | met on the schematic |
+| Model against transistors, tuned cutoff, magnitude of the error | at most 2 |  | % |  |  |  | not measured |
+| Model yield within 10 MHz +-5% at 1.62 V, 1000 samples | at least 99 |  | % |  |  |  | not measured (stretch) |
+| Self-checking bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Routed logic: DRC and routing violations | at most 0 |  |  |  |  |  | not measured |
+| Logic: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Logic: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| VCO frequency at vtune 0.6 V, the fast end of the window, 10% above the reference | at least 11 | 11.11 | MHz | ss_hot | 11.11 | 21.727 | met on the schematic |
+| VCO frequency at vtune 1.3 V, the slow end of the window, 10% below the reference | at most 9 | 8.7841 | MHz | ff_cold | 6.8328 | 8.7841 | met on the schematic |
+| Unit integrator DC gain at the preset tuning voltage, at least 100 | at least 40 | 33.921 | dB | ss_hot | 33.921 | 44.589 | missed on the schematic |
+| Unit integrator phase error from -90 deg at 10 MHz, loss included | at least -0.3, at most 0.3 | -0.71531 | deg | ss_hot | -0.71531 | -0.25666 | missed on the schematic |
+| Least Vds - Vdsat of the unit integrator's devices, less 50 mV of peak swing | at least 0 | -0.020789 | V | ff_cold | -0.020789 | 0.017058 | missed on the schematic |
+| Highest peak of any node's gain from the input, scaled nodes within 1 dB | at most 1 | 0.32874 | dB | tt | -2.903 | 0.32874 | met on the schematic |
+| Lowest peak of any node's gain from the input, scaled nodes within 1 dB | at least -1 | -4.5239 | dB | ss_hot | -4.5239 | -0.29541 | missed on the schematic |
+
+The run took 1346 s on 8 cores. The mismatch runs all locked. The rows at ss_hot that miss share one
+cause: the integrator loss there, which the VCO's amplitude regulator cancels in the VCO but not in the
+filter (`doc/failures.rst`, entry 12).
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which `.ci/run` prints after the tests.
