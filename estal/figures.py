@@ -19,7 +19,9 @@ LOOP_VTUNE = 0.60 + 0.05 * np.arange(16)
 
 
 def table(name):
-    return measure.read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / name)
+    if "SIGNOFF_DIR" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    return measure.read_table(Path(os.environ["SIGNOFF_DIR"]) / name)
 
 
 def lock_figures(data):

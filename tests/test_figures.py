@@ -1,0 +1,80 @@
+import numpy as np
+import pytest
+from scipy import optimize
+
+from estal import figures
+from estal.measure import MeasureError
+
+KVCO = 12e6
+VLOCK = 1.0
+ICP = 10e-6
+R, C1, C2 = 20e3, 80e-12, 3e-12
+
+
+def write(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def loop_files(folder, kvco=KVCO, vlock=VLOCK):
+    t = np.arange(0, 32e-6, 0.5e-9)
+    step = np.minimum((t // figures.LOOP_STEP).astype(int), 15)
+    vtune = figures.LOOP_VTUNE[step]
+    freq = figures.F_REF - kvco * (vtune - vlock)
+    phase = np.cumsum(freq) * 0.5e-9
+    clk = np.where(np.mod(phase, 1.0) < 0.5, 1.8, 0.0)
+    write(folder / "loop_vco.txt", ["time", "vtune", "clk", "vco"], [t, vtune, clk, clk - 0.9])
+
+    volts = np.linspace(0.4, 1.5, 56)
+    write(folder / "loop_up.txt", ["v-sweep", "sink"], [volts, -ICP * np.ones_like(volts)])
+    write(folder / "loop_dn.txt", ["v-sweep", "source"], [volts, -ICP * np.ones_like(volts)])
+
+    f = np.logspace(3, 8, 251)
+    s = 2j * np.pi * f
+    z = 1 / (s * C2 + 1 / (R + 1 / (s * C1)))
+    write(folder / "loop_z.txt", ["frequency", "zre", "zim", "hre", "him"],
+          [f, z.real, z.imag, np.ones_like(f), np.zeros_like(f)])
+
+
+def reference_margin():
+    def gain(f):
+        s = 2j * np.pi * f
+        z = 1 / (s * C2 + 1 / (R + 1 / (s * C1)))
+        return ICP / (2 * np.pi) * z * 2 * np.pi * KVCO / s * np.exp(-s / (2 * figures.F_REF))
+
+    unity = optimize.brentq(lambda f: abs(gain(f)) - 1, 1e4, 1e7)
+    return unity, 180 + np.degrees(np.angle(gain(unity)))
+
+
+def test_loop_figures_known_loop(tmp_path, monkeypatch):
+    loop_files(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    found = figures.loop()
+    unity, margin = reference_margin()
+    assert found["vlock"] == pytest.approx(VLOCK, abs=0.01)
+    assert found["kvco_mhz_v"] == pytest.approx(KVCO / 1e6, rel=0.03)
+    assert found["icp_ua"] == pytest.approx(10.0, rel=1e-6)
+    assert found["bw_khz"] == pytest.approx(unity / 1e3, rel=0.03)
+    assert found["pm_deg"] == pytest.approx(margin, abs=1.0)
+
+
+def test_loop_figures_follow_kvco(tmp_path, monkeypatch):
+    loop_files(tmp_path, kvco=2 * KVCO, vlock=1.2)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    found = figures.loop()
+    assert found["vlock"] == pytest.approx(1.2, abs=0.01)
+    assert found["kvco_mhz_v"] == pytest.approx(2 * KVCO / 1e6, rel=0.03)
+
+
+def test_loop_figures_need_a_crossing(tmp_path, monkeypatch):
+    loop_files(tmp_path, vlock=2.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        figures.loop()
+
+
+def test_figures_need_a_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError):
+        figures.hd3()
