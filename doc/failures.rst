@@ -35,9 +35,10 @@ A cross-coupled pair of 4 um with a 2.5 uA fixed tail did not start at ss_hot at
 larger tuned share made the amplitude 300 mVppd or more, where the VCO's own integrators compress.
 The Gnl's linear part was first 0.1 of a unit gm, which is below the kit's minimum width for the
 degeneration device, and is now 0.3. The pair is 16 um wide so it stays in weak inversion, with a
-0.5 uA fixed and a tuned share of 3/16 of a unit tail. Smaller tuned shares (1 to 2.5 um) left ss_hot
-without oscillation at low ``vtune`` in the ``loop`` bench's sweep. The amplitude is still 130 to
-390 mVppd over the window, against the plan's 150 mVppd.
+tuned share of 3/16 of a unit tail. Smaller tuned shares (1 to 2.5 um) left ss_hot without oscillation
+at low ``vtune`` in the ``loop`` bench's sweep. A fixed share of 0.5 uA let the VCO die near the top of
+the window, where the slicer then chattered and the loop ran away, so the fixed share is now about
+2 uA. The amplitude is 130 to 370 mVppd over the window, against the plan's 150 mVppd.
 
 5. Slow preset
 --------------
