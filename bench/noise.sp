@@ -1,29 +1,12 @@
 ESTAL output noise: whole circuit locked, then .noise at the locked state
 
-* SUPPLY AND REFERENCES
-* ramp = 0 starts supply and enable high, for the operating point taken after the lock
-.param ramp=1 vlock=0
+.include whole_circuit.inc
+.param vlock=0
 .ic v(xdut.vtune)={vlock} v(xdut.xlpf.mid)={vlock}
-vsup vdd 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
-ibias vdd ibias 10u
-rbias vdd ibias 10meg
-ven enx 0 pwl(0 {vdd*(1-ramp)} 2u {vdd*(1-ramp)} 2.001u {vdd})
-ren enx en 100
-vref refx 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
-rref refx refclk 100
 
 * MIXER-LIKE SOURCE
 vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac -0.5
-rsp sp inp 1k
-rsn sn inn 1k
-csp inp 0 1p
-csn inn 0 1p
-
-* DEVICE UNDER TEST AND VGA INPUT
-xdut vdd 0 inp inn outp outn vcm refclk ibias en estal
-cvp outp 0 0.5p
-cvn outn 0 0.5p
 
 .control
 save v(xdut.vtune)

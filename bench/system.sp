@@ -1,15 +1,9 @@
 ESTAL whole circuit from supply ramp and enable
 
-* SUPPLY AND REFERENCES
-vsup vdd 0 pwl(0 0 1u {vdd})
-ibias vdd ibias 10u
-rbias vdd ibias 10meg
-ven enx 0 pwl(0 0 2u 0 2.001u {vdd})
-ren enx en 100
-vref refx 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
-rref refx refclk 100
+.include whole_circuit.inc
 
 * MIXER-LIKE SOURCE: IN-BAND TONE AND TONES STRADDLING THE CUTOFF
+* The frequencies are also TONES in estal/figures.py
 vp1 a1 vcm sin(0 10m 1meg)
 vp2 a2 a1 sin(0 10m 8meg)
 vp3 a3 a2 sin(0 10m 9meg)
@@ -26,15 +20,6 @@ vn5 b5 b4 sin(0 -10m 10meg)
 vn6 b6 b5 sin(0 -10m 10.5meg)
 vn7 b7 b6 sin(0 -10m 11meg)
 vn8 sn b7 sin(0 -10m 12meg)
-rsp sp inp 1k
-rsn sn inn 1k
-csp inp 0 1p
-csn inn 0 1p
-
-* DEVICE UNDER TEST AND VGA INPUT
-xdut vdd 0 inp inn outp outn vcm refclk ibias en estal
-cvp outp 0 0.5p
-cvn outn 0 0.5p
 
 .control
 save v(xdut.vtune) v(en) v(xdut.vcop) v(xdut.vcon) v(refclk) v(xdut.vcoclk) v(outp) v(outn) i(vsup)

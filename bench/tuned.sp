@@ -1,19 +1,11 @@
 ESTAL tuned filter: whole circuit locked by transient, then .ac at the locked state
 
-* SUPPLY AND REFERENCES
-* ramp = 0 starts supply and enable high, for the operating point taken after the lock
-.param ramp=1 vlock=0
+.include whole_circuit.inc
+.param vlock=0
 .ic v(xdut.vtune)={vlock} v(xdut.xlpf.mid)={vlock}
-vsup vdd 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
-ibias vdd ibias 10u
-rbias vdd ibias 10meg
-ven enx 0 pwl(0 {vdd*(1-ramp)} 2u {vdd*(1-ramp)} 2.001u {vdd})
-ren enx en 100
-vref refx 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
-rref refx refclk 100
 
 * MIXER-LIKE SOURCE: IN-BAND TONE, TONES STRADDLING THE CUTOFF AND ONE AT 20 MHZ
-* On a 0.25 MHz grid, with no sum of two tones at 20 MHz
+* On a 0.25 MHz grid, with no sum of two tones at 20 MHz (TUNED_TONES in estal/figures.py)
 vp1 a1 vcm sin(0 10m 1meg)
 vp2 a2 a1 sin(0 10m 8.25meg)
 vp3 a3 a2 sin(0 10m 9.25meg)
@@ -30,15 +22,6 @@ vn5 b5 b4 sin(0 -10m 10.5meg)
 vn6 b6 b5 sin(0 -10m 11.25meg)
 vn7 b7 b6 sin(0 -10m 12.25meg)
 vn8 sn b7 dc 0 ac -0.5 sin(0 -10m 20meg)
-rsp sp inp 1k
-rsn sn inn 1k
-csp inp 0 1p
-csn inn 0 1p
-
-* DEVICE UNDER TEST AND VGA INPUT
-xdut vdd 0 inp inn outp outn vcm refclk ibias en estal
-cvp outp 0 0.5p
-cvn outn 0 0.5p
 
 .control
 save v(xdut.vtune) v(refclk) v(xdut.vcoclk) v(outp) v(outn)

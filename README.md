@@ -92,7 +92,7 @@ kit, and Python with numpy, scipy, matplotlib and pytest (`requirements.txt`).
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block |
-| `bench/` | the ngspice decks of the sign-off benches, and block benches in `bench/blocks/` |
+| `bench/` | the ngspice decks of the sign-off benches, the whole-circuit fixture they share (`whole_circuit.inc`), and block benches in `bench/blocks/` |
 | `estal/` | measurement code, bench figures, leapfrog synthesis and the gm/Id script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
