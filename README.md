@@ -21,7 +21,7 @@ power Gm-C filter with on-chip automatic tuning for a WLAN transceiver", Journal
 
 ## Results
 
-The table is the one that the last `signoff run signoff/estal.toml` wrote (on commit b2a6f8a, 19 December
+The table is the one that the last `signoff run signoff/estal.toml` wrote (on commit 21b24e8, 19 December
 2026, copied from `build/signoff/estal/spec/table.md`). Every figure is from schematic simulation of
 the whole circuit or of the named block, as no block is drawn yet. The corners are tt, ss_cold, ss_hot
 and ff_cold, each row at all four unless it names fewer, and the mismatch rows take 16 fixed-seed
@@ -58,7 +58,7 @@ samples at ss_cold and at ss_hot. "Worst" is the figure nearest to or furthest p
 | Highest peak of any node's gain from the input, scaled nodes within 1 dB | at most 1 | 0.32874 | dB | tt | -2.903 | 0.32874 | met on the schematic |
 | Lowest peak of any node's gain from the input, scaled nodes within 1 dB | at least -1 | -4.5239 | dB | ss_hot | -4.5239 | -0.29541 | missed on the schematic |
 
-The run took 1226 s on 8 cores. The mismatch runs all locked. The rows at ss_hot that miss share one
+The run took 1224 s on 8 cores. The mismatch runs all locked. The rows at ss_hot that miss share one
 cause: the integrator loss there, which the VCO's amplitude regulator cancels in the VCO but not in the
 filter (`doc/failures.rst`, entry 12).
 
