@@ -12,8 +12,9 @@ vt vtx 0 pwl(0 0.60 2u 0.60 2.01u 0.65 4u 0.65 4.01u 0.70 6u 0.70 6.01u 0.75 8u 
 + 30.01u 1.35 32u 1.35)
 rt vtx vtune 1k
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
-xtune vtune vbf vbpf vtg vbp vbpc vdd 0 tune
-xvco en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 vco
+xtune vtune vbf vbpf ibias vtg vbp vbpc vdd 0 tune
+xvco en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 vco
+xagc vcop vcon vcm ibias vbpf vgx vdd 0 agc
 xslicer vcop vcon ibias clk vdd 0 slicer
 cclk clk 0 10f
 
@@ -27,8 +28,8 @@ vqout qout 0 dc 1
 ibias2 vdd ibias2 10u
 rbias2 vdd ibias2 10meg
 xbias2 ibias2 vbf2 vbpf2 vcm2 vbcn2 vpre2 vdd 0 bias
-xtune2 vt2 vbf2 vbpf2 vtg2 vbp2 vbpc2 vdd 0 tune
-vt2 vt2 0 dc 1.1 ac 1
+xtune2 vt2 vbf2 vbpf2 ibias2 vtg2 vbp2 vbpc2 vdd 0 tune
+vt2 vt2 0 dc 0.95 ac 1
 
 * LOOP FILTER DRIVEN BY A TEST CURRENT, ENABLED
 xlpf lout vdd vpre vdd 0 lpf

@@ -1,32 +1,32 @@
-ESTAL VCO frequency at the ends of the tuning window
+ESTAL VCO frequency and amplitude at the ends of the tuning window and at 0 V
 
-vdd vdd 0 {vdd}
-ibias vdd ibias 10u
-rbias vdd ibias 10meg
-ven enx 0 pwl(0 0 0.2u 0 0.201u {vdd})
-ren enx en 100
-vt vtx 0 dc 0.6
-rt vtx vtune 20k
-
-* BIAS, CONVERTER, VCO AND SLICER AS IN THE TOP LEVEL
-xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
-xtune vtune vbf vbpf vtg vbp vbpc vdd 0 tune
-xvco en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 vco
-xslicer vcop vcon ibias clk vdd 0 slicer
-cclk clk 0 10f
+.param vtune=1.3
+.include master.inc
 
 .control
 save v(clk) v(vcop) v(vcon)
-tran 1n 3.5u 0 1n
-meas tran amp_high pp v(vcop) from=2.5u to=3.5u
-meas tran period_high trig v(clk) val=0.9 rise=8 targ v(clk) val=0.9 rise=18
-let f_high = 10 / period_high / 1e6
-echo "f_high_mhz = $&f_high"
-alter vt dc = 1.3
-tran 1n 3.5u 0 1n
-meas tran amp_low pp v(vcop) from=2.5u to=3.5u
-meas tran period_low trig v(clk) val=0.9 rise=8 targ v(clk) val=0.9 rise=18
-let f_low = 10 / period_low / 1e6
-echo "f_low_mhz = $&f_low"
+* Each end is a fresh start from en; old measures are cleared, so a VCO that gives no edges stops the run.
+set frequencies = ( f_high_mhz f_low_mhz f_zero_mhz )
+set amplitudes = ( amp_high_mvppd amp_low_mvppd amp_zero_mvppd )
+compose voltages values 1.3 0.6 0
+let index = 0
+while index < 3
+  let position = index + 1
+  let voltage = voltages[index]
+  alterparam vtune = $&voltage
+  reset
+  tran 1n 5u 0 1n
+  unlet t_first t_last top bottom
+  meas tran t_first when v(clk)=0.9 rise=1 td=2.5u
+  meas tran t_last when v(clk)=0.9 rise=4 td=2.5u
+  let vco = v(vcop) - v(vcon)
+  meas tran top max vco from=4u to=5u
+  meas tran bottom min vco from=4u to=5u
+  let f = 3 / (t_last - t_first) / 1e6
+  let amplitude = (top - bottom) * 1e3
+  echo $frequencies[$&position] = $&f
+  echo $amplitudes[$&position] = $&amplitude
+  let index = index + 1
+end
 .endc
 .end

@@ -21,9 +21,9 @@ xm8 vbcn vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad={0.29*4} as={0.29*4} pd
 xr2 vbcn vcm vss sky130_fd_pr__res_high_po w=1 l=121 ; about 40 kOhm: vbcn 0.4 V above vcm
 
 * PRESET: V-TO-I REPLICA AT THE NOMINAL LOCK CURRENT
-* Three times the converter's device and current with a third of its resistor, so the same voltage
-* can charge the 83 pF loop filter within a microsecond of the supply ramp.
-xm9 vpre vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=2 ad={0.29*58} as={0.29*58} pd={2*(58+0.29)} ps={2*(58+0.29)} ; 144 uA, three times the nominal converter current
-xm10 vpre vpre sp vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad={0.29*30} as={0.29*30} pd={2*(30+0.29)} ps={2*(30+0.29)} ; three times the converter device
-xr3 sp vss vss sky130_fd_pr__res_high_po w=3 l=30 ; a third of the converter resistor
+* Eight times the converter's device and current with an eighth of its resistor, so the same voltage
+* can charge the 83 pF loop filter within a microsecond.
+xm9 vpre vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=43.2 l=2 ad=12.53 as=12.53 pd=86.98 ps=86.98 ; 108 uA, eight times the 13.5 uA the converter carries at the tt lock
+xm10 vpre vpre sp vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; eight converter devices
+xr3 sp vss vss sky130_fd_pr__res_high_po w=8 l=45 ; an eighth of the converter resistor
 .ends bias

@@ -13,12 +13,12 @@ xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
 xcbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=44 l=44 ; about 4 pF, xpsrc has the larger Cgs
 
 * SINK, UP
-xnsrc out vbn nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 copy of the vbn device, 10 uA
+xnsrc out vbn nsrc vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half the vbn device, 5 uA
 xnsw nsrc up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, so its drop hardly shifts the mirror
 xndum nsrc upb nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the switch, takes back its channel charge
 
 * SOURCE, DN
-xpsrc out vbp psrc vdd sky130_fd_pr__pfet_01v8 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; 6.5 against the diode's 6 makes up for the low Vds of xnref at 1.62 V
+xpsrc out vbp psrc vdd sky130_fd_pr__pfet_01v8 w=3.25 l=1 ad=0.943 as=0.943 pd=7.08 ps=7.08 ; half of 6.5, which against the diode's 6 makes up for the low Vds of xnref at 1.62 V
 xpsw psrc dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drop matched by the bias copy
 xpdum psrc dn psrc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the switch, takes back its channel charge
 

@@ -1,17 +1,19 @@
-.subckt estal vdd vss inp inn outp outn vcm refclk ibias en cs=1.008
+.subckt estal vdd vss inp inn outp outn vcm refclk ibias en
 
 * BIAS AND TUNING
 xbias ibias vbf vbpf vcm vbcn vpre vdd vss bias
-xtune vtune vbf vbpf vtg vbp vbpc vdd vss tune
+xtune vtune vbf vbpf ibias vtg vbp vbpc vdd vss tune
 
 * FILTER
-xcore inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss core cs={cs}
-xleap n1p n1n n2p n2n outp outn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss leapfrog cs={cs}
+xcore inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd vss core
+xleap n1p n1n n2p n2n outp outn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss leapfrog
 
 * TUNING LOOP
 xslicer vcop vcon ibias vcoclk vdd vss slicer
+xagc vcop vcon vcm ibias vbpf vgx vdd vss agc
 xpfd refclk vcoclk en up upb dn dnb vdd vss pfd
-xcp up upb dn dnb ibias vtune vdd vss cp
+* A higher vtune gives a higher frequency, so up drives the pump's source side
+xcp dn dnb up upb ibias vtune vdd vss cp
 xlpf vtune en vpre vdd vss lpf
 
 * ESTIMATED WIRE LOADS
@@ -26,6 +28,7 @@ cw7 ibias vss 60f
 cw8 vcm vss 40f
 cw9 vtune vss 20f
 cw10 vpre vss 20f
+cw22 vgx vss 10f
 cw11 vcoclk vss 10f
 cw12 up vss 5f
 cw13 upb vss 5f

@@ -1,13 +1,14 @@
-.subckt gnl outp outn vbf vtg vbcn vss
+.subckt gnl outp outn vbf vtg vbcn vgx vss
 
-* LINEAR PART, 0.3 OF THE UNIT GM
-xlin outp outn outn outp vbf vtg vbcn vss gm k=0.3 ; smallest gm whose degeneration device meets the minimum width
+* LINEAR PART, A QUARTER OF THE UNIT GM
+xlin outp outn outn outp vbf vtg vbcn vss gm k=0.25 ; positive conductance that the pair must overcome
 
 * CROSS-COUPLED PAIR
-xm5 outn outp sc vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad={0.29*16} as={0.29*16} pd={2*(16+0.29)} ps={2*(16+0.29)} ; wide so the pair stays in weak inversion at 90 uA tails
-xm6 outp outn sc vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad={0.29*16} as={0.29*16} pd={2*(16+0.29)} ps={2*(16+0.29)} ; matches xm5
+xm5 outn outp sc vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; weak inversion at the regulated current
+xm6 outp outn sc vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xm5
 
-* FIXED PLUS TUNED TAIL
-xm7 sc vbf vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad={0.29*1.5} as={0.29*1.5} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} ; about 2 uA fixed share keeps the VCO alive at the floor current
-xm8 sc vtg vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad={0.29*3} as={0.29*3} pd={2*(3+0.29)} ps={2*(3+0.29)} ; tuned share, 3/16 of a unit tail
+* TAIL: STEERED BY THE AMPLITUDE LOOP, LIMITED TO A FIXED TAIL AND HALF A TUNED TAIL
+xm7 sc vgx sl vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; steered by the amplitude loop, wide for a low gate voltage
+xm8 sl vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; limit: a fixed tail, so the VCO runs on the floor current
+xm9 sl vtg vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; limit: half a tuned tail
 .ends gnl

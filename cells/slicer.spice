@@ -6,8 +6,8 @@ xm2 pb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xm3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 0.5 uA/um keeps xm2 above 0.3 V at ss cold
 
 * INPUT PAIR
-xm4 fl inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, lighter than a unit gm input (W 6 plus a W 1.5 gate)
-xm5 fr inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xm4
+xm4 fl inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; the gm input device
+xm5 fr inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; matches xm4
 
 * FOLDING SOURCES AND COMMON-GATE PFETS
 * The common-gate pfets have their gates on vss and their wells on their sources, each in its own

@@ -87,17 +87,17 @@ def loop():
     level = 0.5 * vco["clk"].max()
     freqs = []
     for step in range(LOOP_VTUNE.size):
-        start = step * LOOP_STEP + 0.5 * LOOP_STEP
+        start = step * LOOP_STEP + 0.2 * LOOP_STEP
         freqs.append(measure.clock_frequency(t, vco["clk"], level, start, (step + 1) * LOOP_STEP))
     freqs = np.array(freqs)
 
-    # Lock voltage and Kvco where the falling tuning curve crosses the reference
-    crossing = np.nonzero((freqs[:-1] >= F_REF) & (freqs[1:] < F_REF))[0]
+    # Lock voltage and Kvco where the rising tuning curve crosses the reference
+    crossing = np.nonzero((freqs[:-1] < F_REF) & (freqs[1:] >= F_REF))[0]
     if crossing.size == 0:
-        raise measure.MeasureError(f"the VCO never crosses {F_REF} Hz: {freqs}")
+        raise measure.MeasureError(f"the VCO never rises through {F_REF} Hz: {freqs}")
     k = crossing[0]
-    vlock = np.interp(F_REF, freqs[k:k + 2][::-1], LOOP_VTUNE[k:k + 2][::-1])
-    kvco = abs(freqs[k + 1] - freqs[k]) / (LOOP_VTUNE[k + 1] - LOOP_VTUNE[k])
+    vlock = np.interp(F_REF, freqs[k:k + 2], LOOP_VTUNE[k:k + 2])
+    kvco = (freqs[k + 1] - freqs[k]) / (LOOP_VTUNE[k + 1] - LOOP_VTUNE[k])
 
     sink, source = table("loop_up.txt"), table("loop_dn.txt")
     icp = 0.5 * (abs(np.interp(vlock, sink["v-sweep"], sink["sink"]))

@@ -1,10 +1,30 @@
 import numpy as np
 
 G_PROTOTYPE = [0.5176, 1.4142, 1.9319, 1.9319, 1.4142, 0.5176]
-MIM_UNIT_UM2 = 784.0
-# node parasitics in MIM area (about 2 fF/um2): Miller capacitors and gm inputs, and the VGA on node 6
-PARASITIC_UM2 = 60.0
-VGA_UM2 = 125.0
+
+# Total differential capacitance of a VCO node, fF. Every filter node k gets g_k times this.
+C_UNIT = 1800.0
+
+# DIFFERENTIAL CAPACITANCE OF EACH DEVICE GROUP, FF
+# From bench/blocks/parasitics.sp at tt, near the lock current; a gm or load of size k scales by k.
+GM_INPUT = 11.4
+GM_OUTPUT = 5.8
+LOAD_DEVICES = 95.0
+LOAD_MILLER = 103.0
+REGULATOR = 27.3
+AMPLITUDE_SENSE = 15.3
+KICK = 19.0
+SHORTING_SWITCH = 3.0
+WIRE = 2.5
+VGA = 250.0
+
+# MIM: area and perimeter terms of cap_mim_m3_1, fF/um2 and fF/um
+MIM_AREA = 2.0
+MIM_PERIMETER = 0.15
+UNITS_PER_HALF = 4
+
+# VCO node A carries the regulator, whose linear part and pair draw from its load
+VCO_LOAD_A = 1.6
 
 
 def state_matrix(scale):
@@ -39,6 +59,34 @@ def scaled_nodes():
     return np.array([10 ** (-p / 20) if k < 4 else 1.0 for k, p in enumerate(peaks)])
 
 
+def load_capacitance(k):
+    return LOAD_MILLER + LOAD_DEVICES * k
+
+
+def filter_parasitics(gm, drive):
+    """Each node: outputs and load of the gm cells that feed it, inputs of the gm cells that read it."""
+    count = len(G_PROTOTYPE)
+    loads = np.abs(gm).sum(axis=1) + np.abs(drive)
+    inputs = np.abs(gm).sum(axis=0)
+    parasitic = GM_OUTPUT * loads + load_capacitance(loads) + GM_INPUT * inputs + WIRE
+    parasitic[-1] += VGA
+    return loads, parasitic[:count]
+
+
+def vco_parasitics():
+    node_a = (GM_OUTPUT + load_capacitance(VCO_LOAD_A) + REGULATOR + 2 * GM_INPUT + AMPLITUDE_SENSE
+              + KICK + SHORTING_SWITCH + WIRE)
+    node_b = GM_OUTPUT + load_capacitance(1.0) + GM_INPUT + SHORTING_SWITCH + WIRE
+    return node_a, node_b
+
+
+def unit_side(total_mim):
+    """Side of one square MIM unit, um, for a split capacitor of 2 x UNITS_PER_HALF units."""
+    unit = total_mim / (2 * UNITS_PER_HALF)
+    a, b = MIM_AREA, 4 * MIM_PERIMETER
+    return (-b + np.sqrt(b * b + 4 * a * unit)) / (2 * a)
+
+
 if __name__ == "__main__":
     scale = scaled_nodes()
     gm, drive = state_matrix(scale)
@@ -46,9 +94,12 @@ if __name__ == "__main__":
     print("scale", np.round(scale, 3))
     print("scaled peaks dB", np.round(node_peaks_db(scale), 2))
     print("input gm k", round(float(drive[0]), 3))
+    loads, parasitic = filter_parasitics(gm, drive)
     for k in range(6):
         row = {j + 1: round(float(gm[k, j]), 3) for j in range(6) if gm[k, j] != 0}
-        load = abs(drive[0]) * (k == 0) + sum(abs(v) for v in row.values())
-        area = G_PROTOTYPE[k] * (MIM_UNIT_UM2 + PARASITIC_UM2) - PARASITIC_UM2 - VGA_UM2 * (k == 5)
-        side = np.sqrt(area / 2)
-        print(f"node {k + 1}: gm from {row}  load k {load:.3f}  split MIM {side:.2f} um square x2")
+        mim = G_PROTOTYPE[k] * C_UNIT - parasitic[k]
+        print(f"node {k + 1}: gm from {row}  load k {loads[k]:.3f}  parasitic {parasitic[k]:.0f} fF  "
+              f"MIM {mim:.0f} fF  unit side {unit_side(mim):.2f} um")
+    for name, parasitic in zip(("A", "B"), vco_parasitics()):
+        mim = C_UNIT - parasitic
+        print(f"VCO node {name}: parasitic {parasitic:.0f} fF  MIM {mim:.0f} fF  unit side {unit_side(mim):.2f} um")

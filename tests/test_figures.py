@@ -17,11 +17,11 @@ def write(path, names, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def loop_files(folder, kvco=KVCO, vlock=VLOCK):
+def loop_files(folder, kvco=KVCO, vlock=VLOCK, sign=1):
     t = np.arange(0, 32e-6, 0.5e-9)
     step = np.minimum((t // figures.LOOP_STEP).astype(int), 15)
     vtune = figures.LOOP_VTUNE[step]
-    freq = figures.F_REF - kvco * (vtune - vlock)
+    freq = figures.F_REF + sign * kvco * (vtune - vlock)
     phase = np.cumsum(freq) * 0.5e-9
     clk = np.where(np.mod(phase, 1.0) < 0.5, 1.8, 0.0)
     write(folder / "loop_vco.txt", ["time", "vtune", "clk", "vco"], [t, vtune, clk, clk - 0.9])
@@ -60,15 +60,23 @@ def test_loop_figures_known_loop(tmp_path, monkeypatch):
 
 
 def test_loop_figures_follow_kvco(tmp_path, monkeypatch):
-    loop_files(tmp_path, kvco=2 * KVCO, vlock=1.2)
+    loop_files(tmp_path, kvco=2 * KVCO, vlock=0.8)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     found = figures.loop()
-    assert found["vlock"] == pytest.approx(1.2, abs=0.01)
+    assert found["vlock"] == pytest.approx(0.8, abs=0.01)
     assert found["kvco_mhz_v"] == pytest.approx(2 * KVCO / 1e6, rel=0.03)
 
 
 def test_loop_figures_need_a_crossing(tmp_path, monkeypatch):
     loop_files(tmp_path, vlock=2.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        figures.loop()
+
+
+def test_loop_figures_refuse_a_falling_curve(tmp_path, monkeypatch):
+    # A falling curve with the pump as wired would push vtune away from lock
+    loop_files(tmp_path, sign=-1)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         figures.loop()

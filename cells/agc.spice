@@ -1,0 +1,29 @@
+.subckt agc inp inn vcm vbn vbpf vgx vdd vss
+
+* RECTIFIER: SOURCE-COUPLED PAIR ON THE VCO NODES
+* In weak inversion the common source rises with the amplitude and hardly with the device's threshold.
+xm1 vdd inp rs vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion at 5 uA
+xm2 vdd inn rs vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xm1
+xm3 rs vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 uA, half the vbn unit
+xc1 rs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; ripple at twice the VCO frequency
+
+* COMMON MODE OF THE VCO NODES
+* The reference pair must see the nodes' own common mode, which the CMFB holds only to some 40 mV of vcm.
+xr1 inp cm vss sky130_fd_pr__res_high_po w=0.35 l=90
+xr2 inn cm vss sky130_fd_pr__res_high_po w=0.35 l=90
+
+* REFERENCE: SAME PAIR, LESS CURRENT
+* Its source sits higher by n Vt ln(5/3.7), which the rectifier reaches at about 200 mVppd.
+xm4 vdd cm rr vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xm1
+xm5 vdd cm rr vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xm1
+xm6 rr vbn vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=2 ad=0.215 as=0.215 pd=1.96 ps=1.96 ; 3.7 uA sets the amplitude
+xc2 rr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; same filter as the rectifier
+
+* INTEGRATOR
+xm7 ot vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 2 uA
+xm8 ma rr ot vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low threshold for the 0.3 V inputs
+xm9 vgx rs ot vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xm8
+xm10 ma ma vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror
+xm11 vgx ma vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xm10
+xc3 vgx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF sets the loop's bandwidth well below the VCO
+.ends agc
