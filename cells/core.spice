@@ -1,4 +1,4 @@
-.subckt core inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf vbn vdd vss cs=1
+.subckt core inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf vbn vdd vss
 
 * MASTER VCO
 xvco en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf vbn vdd vss vco
@@ -10,7 +10,13 @@ xgin inp inn n1p n1n vbf vtg vbcn vss gm k=1.006
 xgt1 n1p n1n n1n n1p vbf vtg vbcn vss gm k=1
 xg21 n2p n2n n1n n1p vbf vtg vbcn vss gm k=0.935
 xl1 n1p n1n n1p n1n vcm vbp vbpc vbpf vbn vdd vss load k=2.941
-* Areas are g1 times the VCO node's total less the node's own parasitics, both scaled by cs.
-xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w={13.73*sqrt(cs)} l={13.73*sqrt(cs)}
-xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w={13.73*sqrt(cs)} l={13.73*sqrt(cs)}
+* Unit side from the node's capacitance budget, less the parasitics of its devices
+xc11 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4 ; four units a half, anti-parallel halves
+xc12 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xc13 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xc14 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xc15 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4 ; plates swapped, the other half
+xc16 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xc17 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xc18 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 .ends core

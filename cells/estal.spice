@@ -5,7 +5,7 @@ xbias ibias vbf vbpf vcm vbcn vpre vdd vss bias
 xtune vtune vbf vbpf vtg vbp vbpc vdd vss tune
 
 * FILTER
-xcore inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss core cs={cs}
+xcore inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss core
 xleap n1p n1n n2p n2n outp outn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss leapfrog cs={cs}
 
 * TUNING LOOP

@@ -2,15 +2,27 @@
 
 * INTEGRATOR A (OUTPUT NODE)
 xga bp bn outp outn vbf vtg vbcn vss gm k=1 ; unit gm, as in the filter
-xla outp outn outp outn vcm vbp vbpc vbpf vbn vdd vss load k=1.4 ; unit load plus the Gnl currents
-xca1 outp outn sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8 ; half the unit capacitor, anti-parallel pair
-xca2 outn outp sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8 ; the other half, plates swapped
+xla outp outn outp outn vcm vbp vbpc vbpf vbn vdd vss load k=1.5 ; unit load plus the linear part and the pair of the regulator
+xca1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 ; four units a half, anti-parallel halves; unit side from the node's capacitance budget
+xca2 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xca3 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xca4 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xca5 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 ; plates swapped, the other half
+xca6 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xca7 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xca8 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 
 * INTEGRATOR B, INVERTING
 xgb outp outn bn bp vbf vtg vbcn vss gm k=1 ; unit gm, outputs swapped for the loop sign
 xlb bp bn bp bn vcm vbp vbpc vbpf vbn vdd vss load k=1 ; unit load
-xcb1 bp bn sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8 ; half the unit capacitor
-xcb2 bn bp sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8 ; the other half, plates swapped
+xcb1 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 ; four units a half, anti-parallel halves
+xcb2 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xcb3 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xcb4 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xcb5 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 ; plates swapped, the other half
+xcb6 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xcb7 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xcb8 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 
 * AMPLITUDE REGULATOR
 xgnl outp outn vbf vtg vbcn vss gnl
