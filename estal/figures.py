@@ -7,6 +7,7 @@ import numpy as np
 from estal import measure
 
 T_ENABLE = 2e-6 + 0.5e-9
+T_CORE_ENABLE = 0.5e-6 + 0.5e-9
 F_REF = 10e6
 F_INBAND = 1e6
 TONES = [1e6, 8e6, 9e6, 9.5e6, 10e6, 10.5e6, 11e6, 12e6]
@@ -114,7 +115,18 @@ def loop():
     return {"vlock": vlock, "kvco_mhz_v": kvco / 1e6, "icp_ua": icp * 1e6, "bw_khz": unity / 1e3, "pm_deg": margin}
 
 
-BENCHES = {"system": system, "tuned": tuned, "hd3": hd3, "noise": noise, "loop": loop}
+def core():
+    data = table("core.txt")
+    t = data["time"]
+    level = 0.5 * data["clk"].max()
+    return {
+        "vco_start_us": measure.start_time(t, data["vco"], T_CORE_ENABLE, 1 / F_REF) * 1e6,
+        "vco_amplitude_v": measure.envelope(t, data["vco"], 1 / F_REF)[1][-1],
+        "f_vco_mhz": measure.clock_frequency(t, data["clk"], level, t[-1] - 2e-6, t[-1]) / 1e6,
+    }
+
+
+BENCHES = {"system": system, "tuned": tuned, "hd3": hd3, "noise": noise, "loop": loop, "core": core}
 
 
 def main(argv):

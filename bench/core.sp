@@ -1,0 +1,45 @@
+ESTAL drawn core: VCO start-up after enable, with integrator 1 and its neighbours around it
+
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/tune.spice
+.include $ROOT/cells/slicer.spice
+.include $ROOT/cells/gm.spice
+.include $ROOT/cells/load.spice
+
+* SUPPLY, BIAS REFERENCE AND ENABLE
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+ven enx 0 pwl(0 0 0.5u 0 0.501u {vdd})
+ren enx en 100
+
+* BIAS AND TUNING, VTUNE HELD AT THE PRESET VOLTAGE
+xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xtune vpre vbf vbpf vtg vbp vbpc vdd 0 tune
+
+* DRAWN CORE
+xdut inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 core
+
+* MIXER-LIKE SOURCE IMPEDANCE, QUIET AT THE COMMON MODE
+rsp vcm inp 1k
+rsn vcm inn 1k
+csp inp 0 1p
+csn inn 0 1p
+
+* NEXT STAGE ON NODE 1 (XG12 AND XL2 OF CELLS/LEAPFROG.SPICE) AND THE SLICER ON THE VCO
+xg12 n1p n1n n2p n2n vbf vtg vbcn 0 gm k=1.07
+xl2 n2p n2n n2p n2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.874
+xslicer vcop vcon ibias clk vdd 0 slicer
+cclk clk 0 10f
+
+.control
+save v(vcop) v(vcon) v(clk)
+tran 1n 4u 0 1n
+let vco = v(vcop) - v(vcon)
+let clk = v(clk)
+linearize vco clk
+set wr_singlescale
+set wr_vecnames
+wrdata core.txt vco clk
+.endc
+.end

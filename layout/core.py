@@ -1,0 +1,475 @@
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import gdstk
+
+# DEVICE TABLE
+# Sizes in um as in cells/gm.spice, load.spice, gnl.spice, vco.spice and core.spice; the gm and
+# load widths are per unit k. FINGER is the finger width that each kind of row aims at: a device
+# is split into equal fingers in a count that keeps its pattern whole. A capacitor array has
+# "units" equal units in each of its two halves.
+GM_K = {"ga": 1, "gb": 1, "lin": 0.3, "gin": 1.006, "gt1": 1, "g21": 0.935}
+LOAD_K = {"la": 1.5, "lb": 1, "l1": 2.941}
+GM = {"pair": (12, 0.5), "degen": (4, 0.5), "cascode": (8, 0.25), "fixed": (2, 1), "tuned": (32, 1)}
+LOAD = {"source": (240, 2), "cascode": (160, 1), "sink": (8, 4)}
+LOAD_FIXED = {"sense": (2, 1), "tail": (1, 2), "pbias": (2, 2)}
+GNL = {"pair": (2.4, 0.5), "fixed": (0.8, 1), "tuned": (12.8, 1)}
+VCO = {"switch": (4, 0.15), "inv_p": (1, 0.15), "inv_n": (0.5, 0.15), "delay": (0.42, 2)}
+CAPS = {"vco": (9.6, 4), "int1": (6.4, 4), "miller": (10, 1), "kick": (4, 1)}
+FINGER = {"tail": 4, "pair": 4, "cascode": 4, "sink": 4, "pload": 16}
+
+# LAYERS (libs.tech/klayout/tech and sky130A.tech)
+NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
+NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
+LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, CAPM = (
+    (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44))
+MET2_LABEL = (69, 5)
+
+# RULES IN NM (the drc section of sky130A.tech and sky130A_mr.drc)
+GRID = 5
+CUT, CUT_SPACE = 170, 170   # licon.1, licon.2; mcon is the same size
+DIFF_CUT_ENC = 60           # licon.5c, along the finger
+GATE_CUT_SPACE = 55         # licon.11
+END_DIFF = 270              # poly.7 and licon.5a at an island end
+ENDCAP = 130                # poly.8
+HEAD = (-470, -300)         # gate contact, 0.3 um below diffusion (licon.14, licon.9)
+HEAD_POLY = (-550, -220)    # licon.8a
+HEAD_W = 270                # licon.8 on both sides
+NPC_ENC = 100
+IMPLANT_ENC = 125           # nsd.5a, psd.5a
+LVTN_ENC = 180              # lvtn.4b
+WELL_ENC = 180              # diff/tap.8, diff/tap.10
+TAP_W = 410                 # tap contact plus licon.7 on both sides
+TRACK_W, TRACK_PITCH = 260, 400   # met1 under via1 (via.4a) at met1.2 spacing
+RING_M1 = 300
+SPINE_W, SPINE_PITCH = 300, 500   # met2 under via2 (via2.4, via2.5)
+SPINE_END = 200
+ISLAND_GAP, GROUP_GAP, KIND_GAP = 600, 1200, 1800   # the last clears lvtn.3a and lvtn.3b
+ROW_GAP = 1000              # p tap to n well (diff/tap.11) between nfet and pfet rows
+CAP_GAP = 1600              # capm.2b, and capm.11 to the next bottom plate
+PLATE_ENC, PLATE_FOOT = 200, 500  # bottom plate around capm; its foot holds the plate's via2
+TOP_PAD = 2200              # the top plate's via stack, capm.2b_a clear of its bottom plate
+
+
+def nm(um):
+    return GRID * round(um * 1000 / GRID)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
+
+
+def cuts(length, size, space, margin):
+    """Offsets of the centres of as many cuts as fit along a length, margin kept at both ends."""
+    n = max(1, (length - 2 * margin + space) // (size + space))
+    start = GRID * ((length - n * size - (n - 1) * space) // (2 * GRID)) + size // 2
+    return [start + i * (size + space) for i in range(n)]
+
+
+def via(cell, x, y, *levels):
+    for level in levels:
+        layer, size = {"mcon": (MCON, CUT), "via1": (VIA1, 150), "via2": (VIA2, 200), "via3": (VIA3, 200)}[level]
+        square(cell, layer, x, y, size)
+
+
+# FINGERS AND PATTERNS
+class Finger:
+    def __init__(self, left, gate, right, width, length, kind):
+        self.left, self.gate, self.right = left, gate, right
+        self.width, self.length, self.kind = width, length, kind  # nm
+
+    def flipped(self):
+        return Finger(self.right, self.gate, self.left, self.width, self.length, self.kind)
+
+
+def count(width, most, multiple):
+    """Finger count: a multiple of the pattern, fingers near the row's width and at least 0.42 um."""
+    n = multiple * max(1, round(width / (multiple * most)))
+    while n > multiple and width / n < 0.42:
+        n -= multiple
+    return n
+
+
+def run(n, left, gate, right, finger, length, kind):
+    """n fingers of one device, alternating so that neighbours share diffusion."""
+    fingers = []
+    for i in range(n):
+        fingers.append(Finger(left, gate, right, nm(finger), nm(length), kind) if i % 2 == 0
+                       else Finger(right, gate, left, nm(finger), nm(length), kind))
+    return fingers
+
+
+def shared_source(a, b, source, width, length, kind, most):
+    """Matched (drain, gate) pairs on one source: units of two fingers in ABBA order."""
+    n = count(width, most, 4) if width / 4 >= 0.42 else 2
+    fingers = []
+    for unit in range(n):
+        drain, gate = a if unit % 4 in (0, 3) else b
+        fingers += run(2, source, gate, drain, width / n, length, kind)
+    return fingers
+
+
+def centroid(a, b, width, length, kind, most):
+    """Matched (source, gate, drain) devices with their own sources: half of A, B, half of A."""
+    n = count(width, most, 2)
+    half = run(n // 2, *a, width / n, length, kind)
+    return half + run(n, *b, width / n, length, kind) + [finger.flipped() for finger in reversed(half)]
+
+
+def with_dummies(fingers):
+    """A shorted finger at each end, its gate and far side on the end's own net."""
+    first, last = fingers[0], fingers[-1]
+    return ([Finger(first.left, first.left, first.left, first.width, first.length, first.kind)] + fingers
+            + [Finger(last.right, last.right, last.right, last.width, last.length, last.kind)])
+
+
+def one(left, gate, right, size, kind):
+    return [Finger(left, gate, right, nm(size[0]), nm(size[1]), kind)]
+
+
+# BLOCKS
+def gm(name, inp, inn, outp, outn):
+    k, net = GM_K[name], lambda inner: f"{name}.{inner}"
+    s1, s2, d1, d2 = net("s1"), net("s2"), net("d1"), net("d2")
+    width, length = GM["tuned"]
+    tail = [with_dummies(shared_source((s1, "vtg"), (s2, "vtg"), "vss", width * k, length, "n", FINGER["tail"]))]
+    width, length = GM["fixed"]
+    tail.append(with_dummies(run(1, s1, "vbf", "vss", width * k, length, "n") + run(1, "vss", "vbf", s2, width * k, length, "n")))
+    width, length = GM["pair"]
+    pair = [with_dummies(centroid((s1, inp, d1), (s2, inn, d2), width * k, length, "n", FINGER["pair"]))]
+    width, length = GM["degen"]
+    n = count(width * k, FINGER["pair"], 1)
+    cross = []
+    for _ in range(n):
+        cross += run(1, s1, inp, s2, width * k / n, length, "n") + run(1, s2, inn, s1, width * k / n, length, "n")
+    pair.append(with_dummies(cross))
+    width, length = GM["cascode"]
+    cascode = [with_dummies(centroid((d1, "vbcn", outn), (d2, "vbcn", outp), width * k, length, "n", FINGER["cascode"]))]
+    return {"tail": tail, "pair": pair, "cascode": cascode}
+
+
+def load(name, outp, outn):
+    k, net = LOAD_K[name], lambda inner: f"{name}.{inner}"
+    y1, y2, cmg, t1, t2 = (net(inner) for inner in ("y1", "y2", "cmg", "t1", "t2"))
+    width, length = LOAD["source"]
+    source = [with_dummies(shared_source((y1, "vbp"), (y2, "vbp"), "vdd", width * k, length, "plvt", FINGER["pload"])),
+              one(cmg, "vbpf", "vdd", LOAD_FIXED["pbias"], "p")]
+    width, length = LOAD["cascode"]
+    cascode = [with_dummies(centroid((y1, "vbpc", outp), (y2, "vbpc", outn), width * k, length, "plvt", FINGER["pload"]))]
+    width, length = LOAD["sink"]
+    sense = LOAD_FIXED["sense"]
+    nfets = [with_dummies(shared_source((outp, cmg), (outn, cmg), "vss", width * k, length, "n", FINGER["sink"])),
+             with_dummies(one("vdd", outp, t1, sense, "n") + one(t1, "vcm", cmg, sense, "n")
+                          + one(cmg, "vcm", t2, sense, "n") + one(t2, outn, "vdd", sense, "n")),
+             with_dummies(one(t1, "vbn", "vss", LOAD_FIXED["tail"], "n") + one("vss", "vbn", t2, LOAD_FIXED["tail"], "n"))]
+    return {"source": source, "pcascode": cascode, "nfets": nfets}
+
+
+def vco_extras():
+    width, length = GNL["tuned"]
+    tail = [with_dummies(run(count(width, FINGER["tail"], 2), "vss", "vtg", "gnl.sc", width / count(width, FINGER["tail"], 2),
+                             length, "n")),
+            one("gnl.sc", "vbf", "vss", GNL["fixed"], "n")]
+    pair = [with_dummies(one("vcon", "vcop", "gnl.sc", GNL["pair"], "n") + one("gnl.sc", "vcon", "vcop", GNL["pair"], "n"))]
+    switches = [one("vcop", "enb", "vcon", VCO["switch"], "n"), one("bp", "enb", "bn", VCO["switch"], "n"),
+                one("enb", "en", "vss", VCO["inv_n"], "n"), one("end", "enb", "vss", VCO["delay"], "n"),
+                one("endb", "end", "vss", VCO["delay"], "n")]
+    inverters = [one("enb", "en", "vdd", VCO["inv_p"], "p"), one("end", "enb", "vdd", VCO["delay"], "p"),
+                 one("endb", "end", "vdd", VCO["delay"], "p")]
+    return {"tail": tail, "pair": pair, "cascode": switches, "pcascode": inverters}
+
+
+def array(kind, p, n):
+    """Anti-parallel halves in ABBA order, each unit as (top plate, bottom plate, side)."""
+    side, units = CAPS[kind]
+    return [((p, n) if i % 4 in (0, 3) else (n, p)) + (side,) for i in range(2 * units)]
+
+
+def floorplan():
+    """Transistor rows from the bottom up, each a list of groups, then the MIM rows."""
+    gms = [gm("ga", "bp", "bn", "vcop", "vcon"), gm("gb", "vcop", "vcon", "bn", "bp"), gm("lin", "vcop", "vcon", "vcon", "vcop")]
+    extras = vco_extras()
+    gms += [extras, gm("gin", "inp", "inn", "n1p", "n1n"), gm("gt1", "n1p", "n1n", "n1n", "n1p"), gm("g21", "n2p", "n2n", "n1n", "n1p")]
+    loads = [load("la", "vcop", "vcon"), load("lb", "bp", "bn"), load("l1", "n1p", "n1n")]
+    rows = [("n", [group for block in gms for group in block[row]]) for row in ("tail", "pair", "cascode")]
+    rows.append(("n", [group for block in loads for group in block["nfets"]]))
+    rows.append(("p", [group for block in loads for group in block["pcascode"]] + extras["pcascode"]))
+    rows.append(("p", loads[2]["source"]))
+    rows.append(("p", loads[0]["source"] + loads[1]["source"]))
+    side = CAPS["miller"][0]
+    caps = [array("vco", "vcop", "vcon") + [("end", "vcop", CAPS["kick"][0]), ("endb", "vcon", CAPS["kick"][0])]
+            + array("vco", "bp", "bn"),
+            [("vcop", "la.cmg", side), ("vcon", "la.cmg", side), ("bp", "lb.cmg", side), ("bn", "lb.cmg", side)]
+            + array("int1", "n1p", "n1n") + [("n1p", "l1.cmg", side), ("n1n", "l1.cmg", side)]]
+    return rows, caps
+
+
+PORTS = "inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf vbn vdd vss".split()
+
+
+# TRANSISTOR ROWS
+class Island:
+    """Fingers that share one strip of diffusion."""
+
+    def __init__(self, fingers):
+        self.fingers = fingers
+        self.width, self.length, self.kind = fingers[0].width, fingers[0].length, fingers[0].kind
+        self.space = max(300, 480 - self.length)  # so that the gate contacts of neighbours clear poly.2
+        self.size = 2 * END_DIFF + len(fingers) * self.length + (len(fingers) - 1) * self.space
+
+    def gates(self, x0):
+        return [(x0 + END_DIFF + i * (self.length + self.space) + self.length // 2, finger.gate)
+                for i, finger in enumerate(self.fingers)]
+
+    def columns(self, x0):
+        """Centre and net of each contact column: between gates, and at both ends."""
+        nets = [self.fingers[0].left] + [finger.right for finger in self.fingers]
+        xs = [x0 + END_DIFF - GATE_CUT_SPACE - CUT // 2]
+        xs += [x0 + END_DIFF + i * (self.length + self.space) + self.length + self.space // 2 for i in range(len(self.fingers) - 1)]
+        xs.append(x0 + self.size - END_DIFF + GATE_CUT_SPACE + CUT // 2)
+        return list(zip(xs, nets))
+
+    def draw(self, cell, x0, y0):
+        rect(cell, DIFF, x0, y0, x0 + self.size, y0 + self.width)
+        for x, _ in self.gates(x0):
+            rect(cell, POLY, x - self.length // 2, y0 + HEAD_POLY[0], x - self.length // 2 + self.length, y0 + self.width + ENDCAP)
+        for x, _ in self.columns(x0):
+            for y in cuts(self.width, CUT, CUT_SPACE, DIFF_CUT_ENC):
+                square(cell, LICON, x, y0 + y, CUT)
+
+
+def islands(fingers):
+    found = [[fingers[0]]]
+    for finger in fingers[1:]:
+        last = found[-1][-1]
+        if (finger.left, finger.width, finger.length, finger.kind) == (last.right, last.width, last.length, last.kind):
+            found[-1].append(finger)
+        else:
+            found.append([finger])
+    return [Island(part) for part in found]
+
+
+class Row:
+    def __init__(self, kind, groups):
+        self.kind = kind
+        self.groups = [islands(group) for group in groups]
+        self.wide = max(island.width for group in self.groups for island in group)
+        self.gaps = [GROUP_GAP if a[-1].kind == b[0].kind else KIND_GAP for a, b in zip(self.groups, self.groups[1:])]
+        self.size = (sum(island.size for group in self.groups for island in group) + sum(self.gaps)
+                     + sum(ISLAND_GAP * (len(group) - 1) for group in self.groups))
+
+    def place(self, x0, x1):
+        """Spread the groups evenly over x0..x1; then the columns, heads and track offsets from the diffusion's bottom."""
+        spare = (x1 - x0 - self.size) // (len(self.groups) - 1) if len(self.groups) > 1 else 0
+        x = x0 if len(self.groups) > 1 else x0 + (x1 - x0 - self.size) // 2
+        self.placed = []
+        for n, group in enumerate(self.groups):
+            for m, island in enumerate(group):
+                self.placed.append((island, GRID * (x // GRID)))
+                x += island.size + (ISLAND_GAP if m < len(group) - 1 else 0)
+            if n < len(self.gaps):
+                x += self.gaps[n] + spare
+        self.columns = [column for island, x in self.placed for column in island.columns(x)]
+        self.heads = [(x, net, island.length) for island, xi in self.placed for x, net in island.gates(xi)]
+        above = sorted({net for _, net in self.columns})
+        below = sorted({net for _, net, _ in self.heads})
+        self.above = {net: self.wide + 600 + n * TRACK_PITCH for n, net in enumerate(above)}
+        self.below = {net: -1000 - n * TRACK_PITCH for n, net in enumerate(below)}
+        self.low, self.high = min(self.below.values()) - 600, max(self.above.values()) + 600
+
+    def draw(self, cell, y0):
+        for island, x in self.placed:
+            island.draw(cell, x, y0)
+
+        # gate contacts, joined by poly where neighbours share a gate
+        heads = sorted(self.heads)
+        for n, (x, net, length) in enumerate(heads):
+            width = max(length, HEAD_W)
+            rect(cell, POLY, x - width // 2, y0 + HEAD_POLY[0], x - width // 2 + width, y0 + HEAD_POLY[1])
+            square(cell, LICON, x, y0 + sum(HEAD) // 2, CUT)
+            if n + 1 < len(heads) and heads[n + 1][1] == net and heads[n + 1][0] - x < 2000:
+                rect(cell, POLY, x, y0 + HEAD_POLY[0], heads[n + 1][0], y0 + HEAD_POLY[1])
+        left = min(x for _, x in self.placed)
+        right = max(x + island.size for island, x in self.placed)
+        rect(cell, NPC, left, y0 + HEAD[0] - NPC_ENC, right, y0 + HEAD[1] + NPC_ENC)
+
+        # implant over the row, low threshold over each run of lvt islands
+        rect(cell, NSDM if self.kind == "n" else PSDM, left - IMPLANT_ENC, y0 - IMPLANT_ENC, right + IMPLANT_ENC,
+             y0 + self.wide + IMPLANT_ENC)
+        runs = []
+        for island, x in self.placed:
+            if island.kind != "plvt":
+                continue
+            if runs and x - runs[-1][1] < KIND_GAP:
+                runs[-1][1] = x + island.size
+            else:
+                runs.append([x, x + island.size])
+        for a, b in runs:
+            rect(cell, LVTN, a - LVTN_ENC, y0 - LVTN_ENC, b + LVTN_ENC, y0 + self.wide + LVTN_ENC)
+
+
+def ring(cell, kind, x0, y0, x1, y1):
+    """Tap ring on the centre lines x0..x1 by y0..y1, strapped in met1: substrate ties, or well ties in a p row."""
+    half = TAP_W // 2
+    for a, b, c, d in ((x0 - half, y0 - half, x1 + half, y0 + half), (x0 - half, y1 - half, x1 + half, y1 + half),
+                       (x0 - half, y0 - half, x0 + half, y1 + half), (x1 - half, y0 - half, x1 + half, y1 + half)):
+        rect(cell, TAP, a, b, c, d)
+        rect(cell, PSDM if kind == "n" else NSDM, a - IMPLANT_ENC, b - IMPLANT_ENC, c + IMPLANT_ENC, d + IMPLANT_ENC)
+        along_x = d - b == TAP_W
+        length = c - a if along_x else d - b
+        for cut, space, layer in ((CUT, CUT_SPACE, LICON), (CUT, 220, MCON)):
+            for offset in cuts(length - 2 * TAP_W, cut, space, 100):
+                x, y = (a + TAP_W + offset, (b + d) // 2) if along_x else ((a + c) // 2, b + TAP_W + offset)
+                square(cell, layer, x, y, cut)
+        # straps end square on the ring's centre lines, so that the corners close without notches
+        x, y = (a + c) // 2, (b + d) // 2
+        if along_x:
+            rect(cell, LI, x0 - 85, y - 85, x1 + 85, y + 85)
+            rect(cell, MET1, x0 - RING_M1 // 2, y - RING_M1 // 2, x1 + RING_M1 // 2, y + RING_M1 // 2)
+        else:
+            rect(cell, LI, x - 85, y0 - 85, x + 85, y1 + 85)
+            rect(cell, MET1, x - RING_M1 // 2, y0 - RING_M1 // 2, x + RING_M1 // 2, y1 + RING_M1 // 2)
+
+
+# MIM UNIT
+def mim(cell, x, y, side):
+    """capm corner at x, y: top plate on met4 over a via3 grid, bottom plate on met3 with a foot below."""
+    rect(cell, CAPM, x, y, x + side, y + side)
+    rect(cell, MET3, x - PLATE_ENC, y - PLATE_FOOT, x + side + PLATE_ENC, y + side + PLATE_ENC)
+    rect(cell, MET4, x + 200, y + 200, x + side - 200, y + side - 200)
+    for a in cuts(side - 400, 200, 800, 100):
+        for b in cuts(side - 400, 200, 800, 100):
+            square(cell, VIA3, x + 200 + a, y + 200 + b, 200)
+
+
+# ROUTING
+class Spines:
+    """Vertical met2 lines, each on a slot of its own across the core."""
+
+    def __init__(self, x0, x1):
+        self.x0, self.free, self.lines = x0, set(range((x1 - x0) // SPINE_PITCH)), []
+
+    def take(self, x, net, low, high, within=None):
+        slot = min(self.free, key=lambda s: (abs(self.x0 + s * SPINE_PITCH - x), s))
+        where = self.x0 + slot * SPINE_PITCH
+        if within and not within[0] <= where <= within[1]:
+            raise ValueError(f"no free slot for {net} in {within}")
+        self.free.discard(slot)
+        self.lines.append((where, net, min(low, high), max(low, high)))
+        return where
+
+
+def build():
+    rows, cap_rows = floorplan()
+    rows = [Row(kind, groups) for kind, groups in rows]
+    x0, x1 = 0, max(row.size for row in rows) + 4000
+    cell = gdstk.Cell("core")
+
+    # ROWS ON SHARED RING SIDES
+    rings, base = [], 0
+    for n, row in enumerate(rows):
+        row.place(x0 + 2000, x1 - 2000)
+        if n:
+            base = rings[-1][2] - row.low + (0 if rows[n - 1].kind == row.kind else TAP_W + ROW_GAP)
+        row.y0 = base
+        row.draw(cell, base)
+        rings.append((row.kind, base + row.low, base + row.high))
+    for kind, low, high in rings:
+        ring(cell, kind, x0, low, x1, high)
+    wells = [(low, high) for kind, low, high in rings if kind == "p"]
+    rect(cell, NWELL, x0 - TAP_W // 2 - WELL_ENC, wells[0][0] - TAP_W // 2 - WELL_ENC,
+         x1 + TAP_W // 2 + WELL_ENC, wells[-1][1] + TAP_W // 2 + WELL_ENC)
+    edge = rings[0][1] - 1500
+
+    # TRACKS OF EACH NET: (height, x of its columns or heads)
+    reach = defaultdict(list)
+    for row in rows:
+        for heights, points in ((row.above, row.columns), (row.below, [(x, net) for x, net, _ in row.heads])):
+            for net, height in heights.items():
+                reach[net].append((row.y0 + height, [x for x, other in points if other == net]))
+
+    # MIM ROWS, EACH PLATE DROPPED ON ITS NET'S HIGHEST TRACK
+    spines = Spines(x0 + 1500, x1 - 1500)
+    y = rings[-1][2] + TAP_W + 3500 + TOP_PAD
+    for units in cap_rows:
+        size = sum(nm(side) for *_, side in units) + CAP_GAP * (len(units) - 1)
+        x = x0 + (x1 - x0 - size) // 2
+        for top, bottom, side in units:
+            side = nm(side)
+            mim(cell, x, y, side)
+            drop = spines.take(x + side // 4, top, max(h for h, _ in reach[top]), y - TOP_PAD, (x + 300, x + side // 2))
+            rect(cell, MET4, drop - 300, y - TOP_PAD - 300, drop + 300, y + 600)
+            rect(cell, MET3, drop - 300, y - TOP_PAD - 300, drop + 300, y - TOP_PAD + 300)
+            via(cell, drop, y - TOP_PAD, "via2", "via3")
+            drop = spines.take(x + 3 * side // 4, bottom, max(h for h, _ in reach[bottom]), y - 300,
+                               (x + side // 2 + 300, x + side - 300))
+            via(cell, drop, y - 300, "via2")
+            x += side + CAP_GAP
+        y += max(nm(side) for *_, side in units) + PLATE_ENC + 1500 + TOP_PAD + PLATE_FOOT
+
+    # SUPPLY SPINES EVERY 40 UM OR SO
+    nfet_top = max(high for kind, _, high in rings if kind == "n")
+    count_ = (x1 - x0) // 40000 + 1
+    for n in range(count_):
+        x = x0 + (2 * n + 1) * (x1 - x0) // (2 * count_)
+        spines.take(x - 1000, "vss", edge, nfet_top)
+        spines.take(x + 1000, "vdd", edge, rings[-1][2])
+
+    # A SPINE FOR EACH PORT AND EACH NET ON MORE THAN ONE TRACK
+    for net in sorted(reach, key=lambda net: (net not in PORTS, net)):
+        heights = [height for height, _ in reach[net]]
+        if net in ("vss", "vdd") or (len(heights) < 2 and net not in PORTS):
+            continue
+        xs = sorted(x for _, points in reach[net] for x in points)
+        spines.take(xs[len(xs) // 2], net, edge if net in PORTS else min(heights), max(heights))
+
+    # TRACKS, THE COLUMNS AND HEADS ON THEM, AND THE SPINES THAT CROSS THEM
+    for row in rows:
+        for x, net in row.columns:
+            rect(cell, LI, x - 85, row.y0 + DIFF_CUT_ENC - 80, x + 85, row.y0 + row.above[net] + 85)
+            via(cell, x, row.y0 + row.above[net], "mcon")
+        for x, net, _ in row.heads:
+            rect(cell, LI, x - 85, row.y0 + row.below[net] - 85, x + 85, row.y0 + HEAD_POLY[1])
+            via(cell, x, row.y0 + row.below[net], "mcon")
+        for heights, points in ((row.above, row.columns), (row.below, [(x, net) for x, net, _ in row.heads])):
+            for net, height in heights.items():
+                height += row.y0
+                xs = [x for x, other in points if other == net]
+                for x, other, low, high in spines.lines:
+                    if other == net and low <= height <= high:
+                        xs.append(x)
+                        via(cell, x, height, "via1")
+                rect(cell, MET1, min(xs) - 200, height - TRACK_W // 2, max(xs) + 200, height + TRACK_W // 2)
+    for kind, low, high in rings:
+        for x, net, bottom, top in spines.lines:
+            for height in (low, high):
+                if net == ("vss" if kind == "n" else "vdd") and bottom <= height <= top:
+                    via(cell, x, height, "via1")
+    for x, net, low, high in spines.lines:
+        rect(cell, MET2, x - SPINE_W // 2, low - SPINE_END, x + SPINE_W // 2, high + SPINE_END)
+
+    # PORT LABELS ON MET2 AT THE BOTTOM EDGE
+    for net in PORTS:
+        x = next(x for x, other, low, _ in spines.lines if other == net and low == edge)
+        cell.add(gdstk.Label(net, (x, edge), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
+    return cell
+
+
+def main(argv):
+    out = Path(argv[0] if argv else "build/gds/core.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library("core", unit=1e-9, precision=1e-9)
+    cell = build()
+    library.add(cell)
+    library.write_gds(out)
+    box = cell.bounding_box()
+    print(f"wrote {out}: {(box[1][0] - box[0][0]) / 1000:.1f} x {(box[1][1] - box[0][1]) / 1000:.1f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
