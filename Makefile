@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup main test pytest signoff gmid ladder plots blocks clean
+.PHONY: setup main test pytest signoff layout layout_plot gmid ladder plots blocks clean
 
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
@@ -19,7 +19,15 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn core's GDS, which signoff/core.toml checks
+layout:
+	$(PYTHON) layout/core.py build/gds/core.gds
+
+# doc/plots/core_layout.png from that GDS
+layout_plot: layout
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/plots/core_layout.png
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$config -j $$(nproc) || status=1; \

@@ -10,7 +10,7 @@ ESTAL drawn core: VCO start-up after enable, with integrator 1 and its neighbour
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-ven enx 0 pwl(0 0 0.5u 0 0.501u {vdd})
+ven enx 0 pwl(0 0 50n 0 51n {vdd})
 ren enx en 100
 
 * BIAS AND TUNING, VTUNE HELD AT THE PRESET VOLTAGE
@@ -34,7 +34,7 @@ cclk clk 0 10f
 
 .control
 save v(vcop) v(vcon) v(clk)
-tran 1n 4u 0 1n
+tran 2n 1.8u 0 2n
 let vco = v(vcop) - v(vcon)
 let clk = v(clk)
 linearize vco clk

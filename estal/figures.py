@@ -7,7 +7,9 @@ import numpy as np
 from estal import measure
 
 T_ENABLE = 2e-6 + 0.5e-9
-T_CORE_ENABLE = 0.5e-6 + 0.5e-9
+T_CORE_ENABLE = 50e-9 + 0.5e-9
+# The core bench ends once the VCO amplitude has settled for this long
+CORE_SETTLED = 0.5e-6
 F_REF = 10e6
 F_INBAND = 1e6
 TONES = [1e6, 8e6, 9e6, 9.5e6, 10e6, 10.5e6, 11e6, 12e6]
@@ -120,9 +122,9 @@ def core():
     t = data["time"]
     level = 0.5 * data["clk"].max()
     return {
-        "vco_start_us": measure.start_time(t, data["vco"], T_CORE_ENABLE, 1 / F_REF) * 1e6,
+        "vco_start_us": measure.start_time(t, data["vco"], T_CORE_ENABLE, 1 / F_REF, window=CORE_SETTLED) * 1e6,
         "vco_amplitude_v": measure.envelope(t, data["vco"], 1 / F_REF)[1][-1],
-        "f_vco_mhz": measure.clock_frequency(t, data["clk"], level, t[-1] - 2e-6, t[-1]) / 1e6,
+        "f_vco_mhz": measure.clock_frequency(t, data["clk"], level, t[-1] - CORE_SETTLED, t[-1]) / 1e6,
     }
 
 

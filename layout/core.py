@@ -17,7 +17,7 @@ LOAD_FIXED = {"sense": (2, 1), "tail": (1, 2), "pbias": (2, 2)}
 GNL = {"pair": (2.4, 0.5), "fixed": (0.8, 1), "tuned": (12.8, 1)}
 VCO = {"switch": (4, 0.15), "inv_p": (1, 0.15), "inv_n": (0.5, 0.15), "delay": (0.42, 2)}
 CAPS = {"vco": (9.6, 4), "int1": (6.4, 4), "miller": (10, 1), "kick": (4, 1)}
-FINGER = {"tail": 4, "pair": 4, "cascode": 4, "sink": 4, "pload": 16}
+FINGER = {"tail": 8, "pair": 6, "cascode": 8, "sink": 8, "pload": 20}
 
 # LAYERS (libs.tech/klayout/tech and sky130A.tech)
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
@@ -41,15 +41,16 @@ IMPLANT_ENC = 125           # nsd.5a, psd.5a
 LVTN_ENC = 180              # lvtn.4b
 WELL_ENC = 180              # diff/tap.8, diff/tap.10
 TAP_W = 410                 # tap contact plus licon.7 on both sides
-TRACK_W, TRACK_PITCH = 260, 400   # met1 under via1 (via.4a) at met1.2 spacing
+TRACK_W, TRACK_PITCH = 260, 500   # met1 under via1 (via.4a), 0.24 um apart
 RING_M1 = 300
-SPINE_W, SPINE_PITCH = 300, 500   # met2 under via2 (via2.4, via2.5)
+SPINE_W, SPINE_PITCH = 300, 700   # met2 under via2 (via2.4, via2.5), 0.4 um apart
 SPINE_END = 200
 ISLAND_GAP, GROUP_GAP, KIND_GAP = 600, 1200, 1800   # the last clears lvtn.3a and lvtn.3b
 ROW_GAP = 1000              # p tap to n well (diff/tap.11) between nfet and pfet rows
 CAP_GAP = 1600              # capm.2b, and capm.11 to the next bottom plate
 PLATE_ENC, PLATE_FOOT = 200, 500  # bottom plate around capm; its foot holds the plate's via2
-TOP_PAD = 2200              # the top plate's via stack, capm.2b_a clear of its bottom plate
+TOP_PAD = 2200              # first met3 bus below a unit, capm.2b_a clear of its bottom plate
+BUS_PITCH = 800
 
 
 def nm(um):
@@ -190,22 +191,32 @@ def array(kind, p, n):
     return [((p, n) if i % 4 in (0, 3) else (n, p)) + (side,) for i in range(2 * units)]
 
 
+def halves(fingers):
+    """A long source-shared pattern cut between units into two rows, each with its own dummies."""
+    middle = len(fingers) // 4 * 2
+    return [with_dummies(fingers[:middle]), with_dummies(fingers[middle:])]
+
+
 def floorplan():
-    """Transistor rows from the bottom up, each a list of groups, then the MIM rows."""
-    gms = [gm("ga", "bp", "bn", "vcop", "vcon"), gm("gb", "vcop", "vcon", "bn", "bp"), gm("lin", "vcop", "vcon", "vcon", "vcop")]
-    extras = vco_extras()
-    gms += [extras, gm("gin", "inp", "inn", "n1p", "n1n"), gm("gt1", "n1p", "n1n", "n1n", "n1p"), gm("g21", "n2p", "n2n", "n1n", "n1p")]
-    loads = [load("la", "vcop", "vcon"), load("lb", "bp", "bn"), load("l1", "n1p", "n1n")]
-    rows = [("n", [group for block in gms for group in block[row]]) for row in ("tail", "pair", "cascode")]
-    rows.append(("n", [group for block in loads for group in block["nfets"]]))
-    rows.append(("p", [group for block in loads for group in block["pcascode"]] + extras["pcascode"]))
-    rows.append(("p", loads[2]["source"]))
-    rows.append(("p", loads[0]["source"] + loads[1]["source"]))
-    side = CAPS["miller"][0]
-    caps = [array("vco", "vcop", "vcon") + [("end", "vcop", CAPS["kick"][0]), ("endb", "vcon", CAPS["kick"][0])]
-            + array("vco", "bp", "bn"),
-            [("vcop", "la.cmg", side), ("vcon", "la.cmg", side), ("bp", "lb.cmg", side), ("bn", "lb.cmg", side)]
-            + array("int1", "n1p", "n1n") + [("n1p", "l1.cmg", side), ("n1n", "l1.cmg", side)]]
+    """Transistor rows from the bottom up and MIM rows above them, each as (VCO groups, integrator 1 groups)."""
+    vco = [gm("ga", "bp", "bn", "vcop", "vcon"), gm("gb", "vcop", "vcon", "bn", "bp"), gm("lin", "vcop", "vcon", "vcon", "vcop"),
+           vco_extras()]
+    filter_ = [gm("gin", "inp", "inn", "n1p", "n1n"), gm("gt1", "n1p", "n1n", "n1n", "n1p"), gm("g21", "n2p", "n2n", "n1n", "n1p")]
+    la, lb, l1 = load("la", "vcop", "vcon"), load("lb", "bp", "bn"), load("l1", "n1p", "n1n")
+    side = lambda blocks, row: [group for block in blocks for group in block.get(row, [])]
+    rows = [("n", side(vco, row), side(filter_, row)) for row in ("tail", "pair", "cascode")]
+    rows.append(("n", la["nfets"] + lb["nfets"], l1["nfets"]))
+    rows.append(("p", la["pcascode"] + lb["pcascode"] + vco[3]["pcascode"], l1["pcascode"]))
+    first, second = halves(l1["source"][0][1:-1])
+    rows.append(("p", la["source"], [first]))
+    rows.append(("p", lb["source"], [second, l1["source"][1]]))
+
+    miller = CAPS["miller"][0]
+    kick = CAPS["kick"][0]
+    caps = [([array("vco", "vcop", "vcon") + [("end", "vcop", kick), ("endb", "vcon", kick)]],
+             [array("int1", "n1p", "n1n") + [("n1p", "l1.cmg", miller), ("n1n", "l1.cmg", miller)]]),
+            ([array("vco", "bp", "bn") + [("bp", "lb.cmg", miller), ("bn", "lb.cmg", miller),
+                                           ("vcop", "la.cmg", miller), ("vcon", "la.cmg", miller)]], [])]
     return rows, caps
 
 
@@ -254,35 +265,74 @@ def islands(fingers):
     return [Island(part) for part in found]
 
 
+def packed(groups):
+    """Islands of a side with their offsets from its start, and the side's length."""
+    placed, x = [], 0
+    for n, group in enumerate(groups):
+        if n:
+            x += GROUP_GAP if groups[n - 1][-1].kind == group[0].kind else KIND_GAP
+        for m, island in enumerate(group):
+            placed.append((island, x))
+            x += island.size + (ISLAND_GAP if m < len(group) - 1 else 0)
+    return placed, x
+
+
+class Channel:
+    """The met1 tracks beside a row: one per net, nets packed side by side where their spans are apart."""
+
+    def __init__(self, points):
+        self.points = points
+        self.spans = {}
+        for x, net in points:
+            low, high = self.spans.get(net, (x, x))
+            self.spans[net] = (min(low, x), max(high, x))
+
+    def reach(self, net, x):
+        low, high = self.spans[net]
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def pack(self):
+        self.track, ends = {}, []
+        for net, (low, high) in sorted(self.spans.items(), key=lambda item: (item[1][0], item[0])):
+            free = next((n for n, end in enumerate(ends) if end + 600 < low), None)
+            if free is None:
+                free = len(ends)
+                ends.append(0)
+            ends[free] = high
+            self.track[net] = free
+        return len(ends)
+
+
 class Row:
-    def __init__(self, kind, groups):
+    def __init__(self, kind, left, right):
         self.kind = kind
-        self.groups = [islands(group) for group in groups]
-        self.wide = max(island.width for group in self.groups for island in group)
-        self.gaps = [GROUP_GAP if a[-1].kind == b[0].kind else KIND_GAP for a, b in zip(self.groups, self.groups[1:])]
-        self.size = (sum(island.size for group in self.groups for island in group) + sum(self.gaps)
-                     + sum(ISLAND_GAP * (len(group) - 1) for group in self.groups))
+        left, right = [islands(group) for group in left], [islands(group) for group in right]
+        self.left, left_size = packed(left)
+        self.right, right_size = packed(right)
+        self.size = left_size + right_size + 2 * GROUP_GAP
+        self.right_size = right_size
+        self.wide = max(island.width for island, _ in self.left + self.right)
 
     def place(self, x0, x1):
-        """Spread the groups evenly over x0..x1; then the columns, heads and track offsets from the diffusion's bottom."""
-        spare = (x1 - x0 - self.size) // (len(self.groups) - 1) if len(self.groups) > 1 else 0
-        x = x0 if len(self.groups) > 1 else x0 + (x1 - x0 - self.size) // 2
-        self.placed = []
-        for n, group in enumerate(self.groups):
-            for m, island in enumerate(group):
-                self.placed.append((island, GRID * (x // GRID)))
-                x += island.size + (ISLAND_GAP if m < len(group) - 1 else 0)
-            if n < len(self.gaps):
-                x += self.gaps[n] + spare
+        self.placed = [(island, x0 + x) for island, x in self.left]
+        self.placed += [(island, x1 - self.right_size + x) for island, x in self.right]
         self.columns = [column for island, x in self.placed for column in island.columns(x)]
         self.heads = [(x, net, island.length) for island, xi in self.placed for x, net in island.gates(xi)]
-        above = sorted({net for _, net in self.columns})
-        below = sorted({net for _, net, _ in self.heads})
-        self.above = {net: self.wide + 600 + n * TRACK_PITCH for n, net in enumerate(above)}
-        self.below = {net: -1000 - n * TRACK_PITCH for n, net in enumerate(below)}
-        self.low, self.high = min(self.below.values()) - 600, max(self.above.values()) + 600
+        self.channels = [Channel([(x, net) for x, net, _ in self.heads]), Channel(self.columns)]
 
-    def draw(self, cell, y0):
+    def stack(self, y0):
+        """Fix the row's height from its packed channels: diffusion bottom at y0, ring centres at low and high."""
+        below, above = (channel.pack() for channel in self.channels)
+        self.y0 = y0
+        self.low = y0 - 1000 - (below - 1) * TRACK_PITCH - 600
+        self.high = y0 + self.wide + 600 + (above - 1) * TRACK_PITCH + 600
+
+    def height(self, side, net):
+        track = self.channels[side].track[net]
+        return self.y0 - 1000 - track * TRACK_PITCH if side == 0 else self.y0 + self.wide + 600 + track * TRACK_PITCH
+
+    def draw(self, cell):
+        y0 = self.y0
         for island, x in self.placed:
             island.draw(cell, x, y0)
 
@@ -294,15 +344,17 @@ class Row:
             square(cell, LICON, x, y0 + sum(HEAD) // 2, CUT)
             if n + 1 < len(heads) and heads[n + 1][1] == net and heads[n + 1][0] - x < 2000:
                 rect(cell, POLY, x, y0 + HEAD_POLY[0], heads[n + 1][0], y0 + HEAD_POLY[1])
-        left = min(x for _, x in self.placed)
-        right = max(x + island.size for island, x in self.placed)
-        rect(cell, NPC, left, y0 + HEAD[0] - NPC_ENC, right, y0 + HEAD[1] + NPC_ENC)
+        for part in (self.placed[:len(self.left)], self.placed[len(self.left):]):
+            if not part:
+                continue
+            left, right = part[0][1], max(x + island.size for island, x in part)
+            rect(cell, NPC, left, y0 + HEAD[0] - NPC_ENC, right, y0 + HEAD[1] + NPC_ENC)
+            rect(cell, NSDM if self.kind == "n" else PSDM, left - IMPLANT_ENC, y0 - IMPLANT_ENC, right + IMPLANT_ENC,
+                 y0 + self.wide + IMPLANT_ENC)
 
-        # implant over the row, low threshold over each run of lvt islands
-        rect(cell, NSDM if self.kind == "n" else PSDM, left - IMPLANT_ENC, y0 - IMPLANT_ENC, right + IMPLANT_ENC,
-             y0 + self.wide + IMPLANT_ENC)
+        # low threshold over each run of lvt islands
         runs = []
-        for island, x in self.placed:
+        for island, x in sorted(self.placed, key=lambda pair: pair[1]):
             if island.kind != "plvt":
                 continue
             if runs and x - runs[-1][1] < KIND_GAP:
@@ -311,6 +363,18 @@ class Row:
                 runs.append([x, x + island.size])
         for a, b in runs:
             rect(cell, LVTN, a - LVTN_ENC, y0 - LVTN_ENC, b + LVTN_ENC, y0 + self.wide + LVTN_ENC)
+
+        # contact columns up to their tracks, gate contacts down to theirs
+        for x, net in self.columns:
+            rect(cell, LI, x - 85, y0 + DIFF_CUT_ENC - 80, x + 85, self.height(1, net) + 85)
+            via(cell, x, self.height(1, net), "mcon")
+        for x, net, _ in self.heads:
+            rect(cell, LI, x - 85, self.height(0, net) - 85, x + 85, y0 + HEAD_POLY[1])
+            via(cell, x, self.height(0, net), "mcon")
+        for side, channel in enumerate(self.channels):
+            for net, (low, high) in channel.spans.items():
+                y = self.height(side, net)
+                rect(cell, MET1, low - 200, y - TRACK_W // 2, high + 200, y + TRACK_W // 2)
 
 
 def ring(cell, kind, x0, y0, x1, y1):
@@ -337,48 +401,143 @@ def ring(cell, kind, x0, y0, x1, y1):
 
 
 # MIM UNIT
-def mim(cell, x, y, side):
-    """capm corner at x, y: top plate on met4 over a via3 grid, bottom plate on met3 with a foot below."""
+def mim(cell, x, y, side, strap):
+    """capm corner at x, y; bottom plate on met3 with a foot below. The top plate is reached by a met4 strap at x
+    strap, through two via3 near its lower edge: a full met4 plate would add its overlap with met3 to the extraction."""
     rect(cell, CAPM, x, y, x + side, y + side)
     rect(cell, MET3, x - PLATE_ENC, y - PLATE_FOOT, x + side + PLATE_ENC, y + side + PLATE_ENC)
-    rect(cell, MET4, x + 200, y + 200, x + side - 200, y + side - 200)
-    for a in cuts(side - 400, 200, 800, 100):
-        for b in cuts(side - 400, 200, 800, 100):
-            square(cell, VIA3, x + 200 + a, y + 200 + b, 200)
+    for height in (500, 900):
+        square(cell, VIA3, strap, y + height, 200)
+
+
+class Group:
+    """MIM units in a line, joined by one met3 bus a net below them."""
+
+    def __init__(self, units):
+        self.units = [(top, bottom, nm(side)) for top, bottom, side in units]
+        self.nets = sorted({net for top, bottom, _ in self.units for net in (top, bottom)})
+        self.size = sum(side for *_, side in self.units) + CAP_GAP * (len(self.units) - 1)
+        self.depth = TOP_PAD + (len(self.nets) - 1) * BUS_PITCH + 200
+
+    def place(self, x0, spines):
+        """Units from x0; the bottom plate of each on a met2 stub down to its bus."""
+        self.x0, self.placed, x = x0, [], x0
+        for top, bottom, side in self.units:
+            stub = spines.take(x + 3 * side // 4, bottom, within=(x + side // 2 + 300, x + side - 300))
+            self.placed.append((x, side, top, bottom, stub))
+            x += side + CAP_GAP
+
+    def bus(self, net):
+        return self.y - TOP_PAD - self.nets.index(net) * BUS_PITCH
+
+    def draw(self, cell, y):
+        self.y = y
+        spans = defaultdict(list)
+        for x, side, top, bottom, stub in self.placed:
+            strap = x + side // 4
+            mim(cell, x, y, side, strap)
+            rect(cell, MET4, strap - 300, self.bus(top) - 300, strap + 300, y + 1200)
+            via(cell, strap, self.bus(top), "via3")
+            stub.low, stub.high = self.bus(bottom), y - 300
+            via(cell, stub.x, y - 300, "via2")
+            spans[top].append(strap)
+            spans[bottom].append(stub.x)
+        return spans
 
 
 # ROUTING
+class Spine:
+    """A met2 line: from channel first to channel last (-1 is the bottom edge), or between a MIM bus and a plate."""
+
+    def __init__(self, x, net):
+        self.x, self.net, self.channels, self.bus, self.low, self.high = x, net, None, None, None, None
+
+
 class Spines:
     """Vertical met2 lines, each on a slot of its own across the core."""
 
     def __init__(self, x0, x1):
         self.x0, self.free, self.lines = x0, set(range((x1 - x0) // SPINE_PITCH)), []
 
-    def take(self, x, net, low, high, within=None):
-        slot = min(self.free, key=lambda s: (abs(self.x0 + s * SPINE_PITCH - x), s))
-        where = self.x0 + slot * SPINE_PITCH
-        if within and not within[0] <= where <= within[1]:
+    def take(self, x, net, within=None):
+        slots = [s for s in self.free if not within or within[0] <= self.x0 + s * SPINE_PITCH <= within[1]]
+        if not slots:
             raise ValueError(f"no free slot for {net} in {within}")
+        slot = min(slots, key=lambda s: (abs(self.x0 + s * SPINE_PITCH - x), s))
         self.free.discard(slot)
-        self.lines.append((where, net, min(low, high), max(low, high)))
-        return where
+        self.lines.append(Spine(self.x0 + slot * SPINE_PITCH, net))
+        return self.lines[-1]
 
 
 def build():
     rows, cap_rows = floorplan()
-    rows = [Row(kind, groups) for kind, groups in rows]
-    x0, x1 = 0, max(row.size for row in rows) + 4000
+    rows = [Row(*row) for row in rows]
+    mim_rows = [[Group(units) for units in left + right] for left, right in cap_rows]
+    x0, x1 = 0, max([row.size for row in rows] + [sum(group.size + 4000 for group in groups) for groups in mim_rows]) + 4000
     cell = gdstk.Cell("core")
-
-    # ROWS ON SHARED RING SIDES
-    rings, base = [], 0
-    for n, row in enumerate(rows):
+    spines = Spines(x0 + 1500, x1 - 1500)
+    for row in rows:
         row.place(x0 + 2000, x1 - 2000)
+
+    # MIM GROUPS, VCO ON THE LEFT AND INTEGRATOR 1 ON THE RIGHT, FIRST TAKING THEIR STUBS
+    for (left, right), groups in zip(cap_rows, mim_rows):
+        x = x0 + 2000
+        for group in groups[:len(left)]:
+            group.place(x, spines)
+            x += group.size + 4000
+        x = x1 - 2000
+        for group in reversed(groups[len(left):]):
+            x -= group.size
+            group.place(x, spines)
+            x -= 4000
+
+    # CHANNELS FROM THE BOTTOM UP (GATES BELOW A ROW, SOURCES AND DRAINS ABOVE), AND WHERE EACH NET IS
+    channels = [channel for row in rows for channel in row.channels]
+    where = defaultdict(list)
+    for n, channel in enumerate(channels):
+        for net in channel.spans:
+            where[net].append(n)
+
+    def join(spine, first, last):
+        """Reach the spine from its net's tracks in channels first..last."""
+        spine.channels = (first, last)
+        for n in range(max(first, 0), last + 1):
+            if spine.net in channels[n].spans:
+                channels[n].reach(spine.net, spine.x)
+
+    # ONE DROP FROM EACH BUS TO ITS NET'S HIGHEST TRACK
+    for groups in mim_rows:
+        for group in groups:
+            for net in group.nets:
+                points = [x for x, other in channels[where[net][-1]].points if other == net]
+                spine = spines.take(sorted(points)[len(points) // 2], net, within=(group.x0 + 500, group.x0 + group.size - 500))
+                spine.bus = group
+                join(spine, where[net][-1], where[net][-1])
+
+    # SUPPLY SPINES EVERY 40 UM OR SO
+    top_n = max(n for n, channel in enumerate(channels) if rows[n // 2].kind == "n")
+    every = (x1 - x0) // 40000 + 1
+    for n in range(every):
+        x = x0 + (2 * n + 1) * (x1 - x0) // (2 * every)
+        join(spines.take(x - 1000, "vss"), -1, top_n)
+        join(spines.take(x + 1000, "vdd"), -1, len(channels) - 1)
+
+    # A SPINE FOR EACH PORT AND EACH NET ON MORE THAN ONE CHANNEL
+    for net in sorted(where, key=lambda net: (net not in PORTS, net)):
+        if net in ("vss", "vdd") or (len(where[net]) < 2 and net not in PORTS):
+            continue
+        points = sorted(x for n in where[net] for x, other in channels[n].points if other == net)
+        join(spines.take(points[len(points) // 2], net), -1 if net in PORTS else where[net][0], where[net][-1])
+
+    # ROWS STACKED ON SHARED RING SIDES, EACH AS TALL AS ITS PACKED TRACKS
+    rings = []
+    for n, row in enumerate(rows):
+        row.stack(0)
         if n:
-            base = rings[-1][2] - row.low + (0 if rows[n - 1].kind == row.kind else TAP_W + ROW_GAP)
-        row.y0 = base
-        row.draw(cell, base)
-        rings.append((row.kind, base + row.low, base + row.high))
+            gap = 0 if rows[n - 1].kind == row.kind else TAP_W + ROW_GAP
+            row.stack(rings[-1][2] + gap - row.low)
+        rings.append((row.kind, row.low, row.high))
+        row.draw(cell)
     for kind, low, high in rings:
         ring(cell, kind, x0, low, x1, high)
     wells = [(low, high) for kind, low, high in rings if kind == "p"]
@@ -386,77 +545,50 @@ def build():
          x1 + TAP_W // 2 + WELL_ENC, wells[-1][1] + TAP_W // 2 + WELL_ENC)
     edge = rings[0][1] - 1500
 
-    # TRACKS OF EACH NET: (height, x of its columns or heads)
-    reach = defaultdict(list)
-    for row in rows:
-        for heights, points in ((row.above, row.columns), (row.below, [(x, net) for x, net, _ in row.heads])):
-            for net, height in heights.items():
-                reach[net].append((row.y0 + height, [x for x, other in points if other == net]))
+    # MIM ROWS ABOVE, THEN EVERY SPINE'S ENDS
+    y = rings[-1][2] + 2500
+    spans = defaultdict(list)
+    for groups in mim_rows:
+        y += max(group.depth for group in groups)
+        for group in groups:
+            for net, xs in group.draw(cell, y).items():
+                spans[group, net] += xs
+        y += max(side for group in groups for *_, side in group.units) + PLATE_ENC + 2500
+    height = lambda n, net: rows[n // 2].height(n % 2, net)
+    for spine in spines.lines:
+        if spine.bus:
+            spine.low, spine.high = height(spine.channels[0], spine.net), spine.bus.bus(spine.net)
+            spans[spine.bus, spine.net].append(spine.x)
+        elif spine.channels:
+            first, last = spine.channels
+            spine.low = edge if first < 0 else height(first, spine.net)
+            spine.high = height(last, spine.net) if spine.net in channels[last].spans else rings[last // 2][2]
+    for (group, net), xs in spans.items():
+        y = group.bus(net)
+        rect(cell, MET3, min(xs) - 400, y - 200, max(xs) + 400, y + 200)
 
-    # MIM ROWS, EACH PLATE DROPPED ON ITS NET'S HIGHEST TRACK
-    spines = Spines(x0 + 1500, x1 - 1500)
-    y = rings[-1][2] + TAP_W + 3500 + TOP_PAD
-    for units in cap_rows:
-        size = sum(nm(side) for *_, side in units) + CAP_GAP * (len(units) - 1)
-        x = x0 + (x1 - x0 - size) // 2
-        for top, bottom, side in units:
-            side = nm(side)
-            mim(cell, x, y, side)
-            drop = spines.take(x + side // 4, top, max(h for h, _ in reach[top]), y - TOP_PAD, (x + 300, x + side // 2))
-            rect(cell, MET4, drop - 300, y - TOP_PAD - 300, drop + 300, y + 600)
-            rect(cell, MET3, drop - 300, y - TOP_PAD - 300, drop + 300, y - TOP_PAD + 300)
-            via(cell, drop, y - TOP_PAD, "via2", "via3")
-            drop = spines.take(x + 3 * side // 4, bottom, max(h for h, _ in reach[bottom]), y - 300,
-                               (x + side // 2 + 300, x + side - 300))
-            via(cell, drop, y - 300, "via2")
-            x += side + CAP_GAP
-        y += max(nm(side) for *_, side in units) + PLATE_ENC + 1500 + TOP_PAD + PLATE_FOOT
-
-    # SUPPLY SPINES EVERY 40 UM OR SO
-    nfet_top = max(high for kind, _, high in rings if kind == "n")
-    count_ = (x1 - x0) // 40000 + 1
-    for n in range(count_):
-        x = x0 + (2 * n + 1) * (x1 - x0) // (2 * count_)
-        spines.take(x - 1000, "vss", edge, nfet_top)
-        spines.take(x + 1000, "vdd", edge, rings[-1][2])
-
-    # A SPINE FOR EACH PORT AND EACH NET ON MORE THAN ONE TRACK
-    for net in sorted(reach, key=lambda net: (net not in PORTS, net)):
-        heights = [height for height, _ in reach[net]]
-        if net in ("vss", "vdd") or (len(heights) < 2 and net not in PORTS):
-            continue
-        xs = sorted(x for _, points in reach[net] for x in points)
-        spines.take(xs[len(xs) // 2], net, edge if net in PORTS else min(heights), max(heights))
-
-    # TRACKS, THE COLUMNS AND HEADS ON THEM, AND THE SPINES THAT CROSS THEM
-    for row in rows:
-        for x, net in row.columns:
-            rect(cell, LI, x - 85, row.y0 + DIFF_CUT_ENC - 80, x + 85, row.y0 + row.above[net] + 85)
-            via(cell, x, row.y0 + row.above[net], "mcon")
-        for x, net, _ in row.heads:
-            rect(cell, LI, x - 85, row.y0 + row.below[net] - 85, x + 85, row.y0 + HEAD_POLY[1])
-            via(cell, x, row.y0 + row.below[net], "mcon")
-        for heights, points in ((row.above, row.columns), (row.below, [(x, net) for x, net, _ in row.heads])):
-            for net, height in heights.items():
-                height += row.y0
-                xs = [x for x, other in points if other == net]
-                for x, other, low, high in spines.lines:
-                    if other == net and low <= height <= high:
-                        xs.append(x)
-                        via(cell, x, height, "via1")
-                rect(cell, MET1, min(xs) - 200, height - TRACK_W // 2, max(xs) + 200, height + TRACK_W // 2)
-    for kind, low, high in rings:
-        for x, net, bottom, top in spines.lines:
-            for height in (low, high):
-                if net == ("vss" if kind == "n" else "vdd") and bottom <= height <= top:
-                    via(cell, x, height, "via1")
-    for x, net, low, high in spines.lines:
-        rect(cell, MET2, x - SPINE_W // 2, low - SPINE_END, x + SPINE_W // 2, high + SPINE_END)
+    # VIAS WHERE A SPINE MEETS ITS NET: TRACKS, RINGS AND BUSES
+    for spine in spines.lines:
+        if spine.channels:
+            first, last = spine.channels
+            for n in range(max(first, 0), last + 1):
+                if spine.net in channels[n].spans:
+                    via(cell, spine.x, height(n, spine.net), "via1")
+        if spine.net in ("vss", "vdd"):
+            for kind, low, high in rings:
+                for y in (low, high):
+                    if kind == ("n" if spine.net == "vss" else "p") and spine.low <= y <= spine.high:
+                        via(cell, spine.x, y, "via1")
+        if spine.bus:
+            via(cell, spine.x, spine.high, "via2")
+        elif not spine.channels:
+            via(cell, spine.x, spine.low, "via2")  # a plate's stub on its bus
+        rect(cell, MET2, spine.x - SPINE_W // 2, spine.low - SPINE_END, spine.x + SPINE_W // 2, spine.high + SPINE_END)
 
     # PORT LABELS ON MET2 AT THE BOTTOM EDGE
     for net in PORTS:
-        x = next(x for x, other, low, _ in spines.lines if other == net and low == edge)
-        cell.add(gdstk.Label(net, (x, edge), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
+        spine = next(spine for spine in spines.lines if spine.net == net and spine.low == edge)
+        cell.add(gdstk.Label(net, (spine.x, edge), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
     return cell
 
 

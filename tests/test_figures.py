@@ -78,3 +78,27 @@ def test_figures_need_a_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError):
         figures.hd3()
+
+
+def core_file(folder, start=1e-6, amplitude=0.2, freq=12e6):
+    """A VCO whose envelope ramps linearly from enable to its final value over start seconds."""
+    t = np.arange(0, 3e-6, 1e-9)
+    ramp = np.clip((t - figures.T_CORE_ENABLE) / start, 0, 1)
+    phase = np.sin(2 * np.pi * freq * t)
+    write(folder / "core.txt", ["time", "vco", "clk"], [t, amplitude * ramp * phase, np.where(phase > 0, 1.8, 0.0)])
+
+
+def test_core_figures_known_start(tmp_path, monkeypatch):
+    core_file(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    found = figures.core()
+    assert found["vco_start_us"] == pytest.approx(0.5, abs=0.06)
+    assert found["vco_amplitude_v"] == pytest.approx(0.2, rel=0.02)
+    assert found["f_vco_mhz"] == pytest.approx(12, rel=0.01)
+
+
+def test_core_figures_need_an_oscillation(tmp_path, monkeypatch):
+    core_file(tmp_path, amplitude=0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        figures.core()
