@@ -10,6 +10,7 @@ T_ENABLE = 2e-6 + 0.5e-9
 T_CORE_ENABLE = 50e-9 + 0.5e-9
 # The core bench ends once the VCO amplitude has settled for this long
 CORE_SETTLED = 0.5e-6
+CORE_KICK = 0.2e-6
 F_REF = 10e6
 F_INBAND = 1e6
 TONES = [1e6, 8e6, 9e6, 9.5e6, 10e6, 10.5e6, 11e6, 12e6]
@@ -119,11 +120,17 @@ def loop():
 
 def core():
     data = table("core.txt")
-    t = data["time"]
+    t, vco = data["time"], data["vco"]
+
+    # A VCO that starts ends above the amplitude that its kick gave it; a dying one ends below
+    times, amplitude = measure.envelope(t, vco, 1 / F_REF)
+    kick = amplitude[(times > T_CORE_ENABLE) & (times < T_CORE_ENABLE + CORE_KICK)].max()
+    if amplitude[-1] <= kick:
+        raise measure.MeasureError(f"the VCO ends at {amplitude[-1]:.3g} V, no more than the {kick:.3g} V after its kick")
     level = 0.5 * data["clk"].max()
     return {
-        "vco_start_us": measure.start_time(t, data["vco"], T_CORE_ENABLE, 1 / F_REF, window=CORE_SETTLED) * 1e6,
-        "vco_amplitude_v": measure.envelope(t, data["vco"], 1 / F_REF)[1][-1],
+        "vco_start_us": measure.start_time(t, vco, T_CORE_ENABLE, 1 / F_REF, window=CORE_SETTLED) * 1e6,
+        "vco_amplitude_v": amplitude[-1],
         "f_vco_mhz": measure.clock_frequency(t, data["clk"], level, t[-1] - CORE_SETTLED, t[-1]) / 1e6,
     }
 

@@ -201,10 +201,10 @@ def floorplan():
     """Transistor rows from the bottom up and MIM rows above them, each as (VCO groups, integrator 1 groups)."""
     vco = [gm("ga", "bp", "bn", "vcop", "vcon"), gm("gb", "vcop", "vcon", "bn", "bp"), gm("lin", "vcop", "vcon", "vcon", "vcop"),
            vco_extras()]
-    filter_ = [gm("gin", "inp", "inn", "n1p", "n1n"), gm("gt1", "n1p", "n1n", "n1n", "n1p"), gm("g21", "n2p", "n2n", "n1n", "n1p")]
+    integrator = [gm("gin", "inp", "inn", "n1p", "n1n"), gm("gt1", "n1p", "n1n", "n1n", "n1p"), gm("g21", "n2p", "n2n", "n1n", "n1p")]
     la, lb, l1 = load("la", "vcop", "vcon"), load("lb", "bp", "bn"), load("l1", "n1p", "n1n")
     side = lambda blocks, row: [group for block in blocks for group in block.get(row, [])]
-    rows = [("n", side(vco, row), side(filter_, row)) for row in ("tail", "pair", "cascode")]
+    rows = [("n", side(vco, row), side(integrator, row)) for row in ("tail", "pair", "cascode")]
     rows.append(("n", la["nfets"] + lb["nfets"], l1["nfets"]))
     rows.append(("p", la["pcascode"] + lb["pcascode"] + vco[3]["pcascode"], l1["pcascode"]))
     first, second = halves(l1["source"][0][1:-1])

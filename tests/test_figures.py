@@ -102,3 +102,13 @@ def test_core_figures_need_an_oscillation(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         figures.core()
+
+
+def test_core_figures_refuse_a_dying_kick(tmp_path, monkeypatch):
+    t = np.arange(0, 3e-6, 1e-9)
+    decay = np.where(t > figures.T_CORE_ENABLE, 0.03 * np.exp(-(t - figures.T_CORE_ENABLE) / 0.4e-6), 0)
+    phase = np.sin(2 * np.pi * 12e6 * t)
+    write(tmp_path / "core.txt", ["time", "vco", "clk"], [t, decay * phase, np.where(phase > 0, 1.8, 0.0)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        figures.core()
