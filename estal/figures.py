@@ -7,10 +7,10 @@ import numpy as np
 from estal import measure
 
 T_ENABLE = 2e-6 + 0.5e-9
-T_CORE_ENABLE = 50e-9 + 0.5e-9
+T_CORE_ENABLE = 50e-9 + 0.5e-9  # middle of the en edge in bench/core.sp
 # The core bench ends once the VCO amplitude has settled for this long
 CORE_SETTLED = 0.5e-6
-CORE_KICK = 0.2e-6
+CORE_KICK = 0.2e-6  # after enable, where the kick alone sets the amplitude
 F_REF = 10e6
 F_INBAND = 1e6
 TONES = [1e6, 8e6, 9e6, 9.5e6, 10e6, 10.5e6, 11e6, 12e6]

@@ -173,9 +173,8 @@ def load(name, outp, outn):
 
 def vco_extras():
     width, length = GNL["tuned"]
-    tail = [with_dummies(run(count(width, FINGER["tail"], 2), "vss", "vtg", "gnl.sc", width / count(width, FINGER["tail"], 2),
-                             length, "n")),
-            one("gnl.sc", "vbf", "vss", GNL["fixed"], "n")]
+    n = count(width, FINGER["tail"], 2)
+    tail = [with_dummies(run(n, "vss", "vtg", "gnl.sc", width / n, length, "n")), one("gnl.sc", "vbf", "vss", GNL["fixed"], "n")]
     pair = [with_dummies(one("vcon", "vcop", "gnl.sc", GNL["pair"], "n") + one("gnl.sc", "vcon", "vcop", GNL["pair"], "n"))]
     switches = [one("vcop", "enb", "vcon", VCO["switch"], "n"), one("bp", "enb", "bn", VCO["switch"], "n"),
                 one("enb", "en", "vss", VCO["inv_n"], "n"), one("end", "enb", "vss", VCO["delay"], "n"),

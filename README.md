@@ -23,7 +23,7 @@ power Gm-C filter with on-chip automatic tuning for a WLAN transceiver", Journal
 
 The table is the one that the last `signoff run signoff/estal.toml` wrote (on commit 21b24e8, 19 December
 2026, copied from `build/signoff/estal/spec/table.md`). Every figure is from schematic simulation of
-the whole circuit or of the named block, as no block is drawn yet. The corners are tt, ss_cold, ss_hot
+the whole circuit or of the named block, with the core still as its schematic. The corners are tt, ss_cold, ss_hot
 and ff_cold, each row at all four unless it names fewer, and the mismatch rows take 16 fixed-seed
 samples at ss_cold and at ss_hot. "Worst" is the figure nearest to or furthest past the limit, and
 "Where" the corner or sample that gave it.
@@ -65,6 +65,41 @@ filter (`doc/failures.rst`, entry 12).
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which `.ci/run` prints after the tests.
 
+### Drawn core
+
+The master VCO and filter integrator 1 (cell `core`) are drawn by `layout/core.py`, a gdstk script
+whose table of device sizes follows `cells/`. Transistors sit in rows of one kind each: tails, input
+pairs, cascodes and the loads' nfets over the substrate, then the loads' pfets in one n-well, with the
+VCO's devices on the left and integrator 1's on the right. Matched pairs are interdigitated (ABBA) or
+common-centroid with a dummy at each end, every row has its own tap ring, and the capacitor arrays lie
+above in ABBA order with their anti-parallel halves interleaved. Each row's nets run on met1 tracks
+beside it, and met2 lines join the rows and bring every port to the bottom edge.
+
+`signoff/core.toml` checks the GDS with Magic's full rules and the kit's KLayout deck, matches Magic's
+extraction with the schematic, and runs the `core` bench on the extracted netlist (capacitance only).
+That bench holds `vtune` at `vpre`, drives integrator 1 from the mixer-like source, loads it with the
+next stage and the VCO with the slicer, and measures the VCO's start after `en`.
+
+The last `signoff run signoff/core.toml` gave SIGNOFF OPEN in 249 s with two cores, with the planted
+fault (`tests/faults/island_spacing.patch`, islands 0.25 um apart) caught by the DRC check.
+
+| Check | Result |
+|---|---|
+| DRC, Magic's full rules and the kit's KLayout deck | no violation |
+| LVS, Magic's extraction against `cells/core.spice` | circuits match uniquely |
+| Size | 197.7 x 172.3 um (34,069 um2) |
+| Wiring capacitance | 3.80 pF in all, 95 to 127 fF on each VCO and integrator 1 node |
+
+| Corner | VCO start, extracted | VCO start, schematic | VCO at `vpre`, extracted | VCO at `vpre`, schematic |
+|---|---|---|---|---|
+| tt | 0.380 us | 0.318 us | 17.64 MHz | 18.31 MHz |
+| ss_cold | 0.399 us | 0.317 us | 17.34 MHz | 17.95 MHz |
+| ss_hot | no start | no start | | |
+| ff_cold | 0.222 us | 0.171 us | 24.23 MHz | 25.13 MHz |
+
+The limit on the start is 10 us. At ss_hot the VCO does not start with `vtune` at `vpre` (1.31 V
+there), on the schematic either, so row `core_startup` is open in `signoff/pending`.
+
 ## Commands
 
 On a fresh machine of this project's kind (ngspice, the SKY130 kit under `$PDK_ROOT` and `signoff` on
@@ -75,7 +110,8 @@ the path), these two commands do all the set-up they need:
 | `make main` | the whole circuit at the typical corner, from supply ramp and enable to lock and filtered tones, and prints its figures |
 | `make test` | the pytest cases of the measurement code, then `signoff run` on each configuration in `signoff/`, with each one's wall time |
 
-`make ladder` prints the leapfrog synthesis and node scaling, `make gmid` remakes the gm/Id tables and
+`make layout` writes the core's GDS to `build/gds/core.gds` and `make layout_plot` draws
+`doc/plots/core_layout.png` from it. `make ladder` prints the leapfrog synthesis and node scaling, `make gmid` remakes the gm/Id tables and
 `doc/plots/gmid.png`, `make plots` remakes the datasheet plots from the last sign-off run, and
 `make blocks` runs the block benches of the tuning loop at the four corners.
 
@@ -85,7 +121,7 @@ The project needs `signoff`, the machine's sign-off command, which judges every 
 `signoff/estal.limits.toml` (an unchanged copy of the specification's limits) over the corners and
 mismatch samples. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`. It also needs ngspice and the SKY130
-kit, and Python with numpy, scipy, matplotlib and pytest (`requirements.txt`).
+kit, and Python with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`).
 
 ## Repository
 
@@ -96,4 +132,5 @@ kit, and Python with numpy, scipy, matplotlib and pytest (`requirements.txt`).
 | `estal/` | measurement code, bench figures, leapfrog synthesis and the gm/Id script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `layout/` | the drawn core (`core.py`) and the script that plots it |
 | `doc/` | datasheet, design review, design failures and plots |
