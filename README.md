@@ -80,7 +80,7 @@ extraction with the schematic, and runs the `core` bench on the extracted netlis
 That bench holds `vtune` at `vpre`, drives integrator 1 from the mixer-like source, loads it with the
 next stage and the VCO with the slicer, and measures the VCO's start after `en`.
 
-The last `signoff run signoff/core.toml` gave SIGNOFF OPEN in 249 s with two cores, with the planted
+The last `signoff run signoff/core.toml` gave SIGNOFF OPEN in about 4 minutes on two cores, with the planted
 fault (`tests/faults/island_spacing.patch`, islands 0.25 um apart) caught by the DRC check.
 
 | Check | Result |
