@@ -6,9 +6,11 @@ ESTAL third harmonic: whole circuit locked, 200 mVppd differential at 2 MHz
 vsp sp vcm sin(0 50m 2meg)
 vsn sn vcm sin(0 -50m 2meg)
 
+.option klu
+
 .control
 save v(outp) v(outn) v(xdut.vtune)
-tran 2.5n 16u 0 2.5n
+tran 2.5n 9u 0 2.5n
 let out = v(outp) - v(outn)
 let vtune = v(xdut.vtune)
 linearize out vtune

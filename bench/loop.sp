@@ -12,23 +12,30 @@ vt vtx 0 pwl(0 0.60 2u 0.60 2.01u 0.65 4u 0.65 4.01u 0.70 6u 0.70 6.01u 0.75 8u 
 + 30.01u 1.35 32u 1.35)
 rt vtx vtune 1k
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
-xtune vtune vbf vbpf ibias vtg vbp vbpc vdd 0 tune
+xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 xvco en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 vco
-xagc vcop vcon vcm ibias vbpf vgx vdd 0 agc
+xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc
 xslicer vcop vcon ibias clk vdd 0 slicer
 cclk clk 0 10f
 
-* PUMP WITH ITS SWITCHES HELD, OUTPUT SWEPT
-xpumpup vdd 0 0 vdd ibias pout vdd 0 cp
-vpout pout 0 dc 1
-xpumpdn 0 vdd vdd 0 ibias qout vdd 0 cp
-vqout qout 0 dc 1
+* PUMP WITH ITS SWITCHES HELD
+* Its reference follows the converter, so the output and the converter's input are swept together,
+* as they are one node in the loop.
+ibias3 vdd ibias3 10u
+rbias3 vdd ibias3 10meg
+xbias3 ibias3 vbf3 vbpf3 vcm3 vbcn3 vpre3 vdd 0 bias
+xtune3 vsweep vbf3 vbpf3 ibias3 vtg3 vbp3 vbpc3 vbcp3 vdd 0 tune
+vsweep vsweep 0 dc 1
+xpumpup vdd 0 0 vdd vbcp3 pout vdd 0 cp
+vpout pout vsweep 0
+xpumpdn 0 vdd vdd 0 vbcp3 qout vdd 0 cp
+vqout qout vsweep 0
 
 * CONVERTER ALONE, FOR THE POLE OF ITS VTG LINE
 ibias2 vdd ibias2 10u
 rbias2 vdd ibias2 10meg
 xbias2 ibias2 vbf2 vbpf2 vcm2 vbcn2 vpre2 vdd 0 bias
-xtune2 vt2 vbf2 vbpf2 ibias2 vtg2 vbp2 vbpc2 vdd 0 tune
+xtune2 vt2 vbf2 vbpf2 ibias2 vtg2 vbp2 vbpc2 vbcp2 vdd 0 tune
 vt2 vt2 0 dc 0.95 ac 1
 
 * LOOP FILTER DRIVEN BY A TEST CURRENT, ENABLED
@@ -46,11 +53,10 @@ linearize vtune clk vco
 set wr_singlescale
 set wr_vecnames
 wrdata loop_vco.txt vtune clk vco
-dc vpout 0.4 1.5 0.02
+dc vsweep 0.4 1.5 0.02
 let sink = i(vpout)
-wrdata loop_up.txt sink
-dc vqout 0.4 1.5 0.02
 let source = -i(vqout)
+wrdata loop_up.txt sink
 wrdata loop_dn.txt source
 ac dec 50 1k 100meg
 let zre = real(v(lout))

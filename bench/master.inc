@@ -9,8 +9,8 @@ rt vtx vtune 1k
 
 * MASTER VCO WITH ITS BIAS, CONVERTER, AMPLITUDE LOOP AND SLICER
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
-xtune vtune vbf vbpf ibias vtg vbp vbpc vdd 0 tune
+xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 xvco en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 vco
-xagc vcop vcon vcm ibias vbpf vgx vdd 0 agc
+xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc
 xslicer vcop vcon ibias clk vdd 0 slicer
 cclk clk 0 10f

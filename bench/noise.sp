@@ -10,8 +10,8 @@ vsn sn vcm dc 0 ac -0.5
 
 .control
 save v(xdut.vtune)
-tran 2.5n 14u 0 2.5n
-meas tran vtune_lock avg v(xdut.vtune) from=13u to=14u
+tran 2.5n 7.5u 0 2.5n
+meas tran vtune_lock avg v(xdut.vtune) from=6.5u to=7.5u
 alterparam vlock = $&vtune_lock
 alterparam ramp = 0
 reset

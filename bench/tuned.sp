@@ -5,28 +5,26 @@ ESTAL tuned filter: whole circuit locked by transient, then .ac at the locked st
 .ic v(xdut.vtune)={vlock} v(xdut.xlpf.mid)={vlock}
 
 * MIXER-LIKE SOURCE: IN-BAND TONE, TONES STRADDLING THE CUTOFF AND ONE AT 20 MHZ
-* On a 0.25 MHz grid, with no sum of two tones at 20 MHz (TUNED_TONES in estal/figures.py)
+* On a 0.5 MHz grid with no two tones summing to another (TUNED_TONES in estal/figures.py)
 vp1 a1 vcm sin(0 10m 1meg)
-vp2 a2 a1 sin(0 10m 8.25meg)
-vp3 a3 a2 sin(0 10m 9.25meg)
-vp4 a4 a3 sin(0 10m 9.75meg)
-vp5 a5 a4 sin(0 10m 10.5meg)
-vp6 a6 a5 sin(0 10m 11.25meg)
-vp7 a7 a6 sin(0 10m 12.25meg)
-vp8 sp a7 dc 0 ac 0.5 sin(0 10m 20meg)
+vp2 a2 a1 sin(0 10m 8.5meg)
+vp3 a3 a2 sin(0 10m 9.5meg)
+vp4 a4 a3 sin(0 10m 11meg)
+vp5 a5 a4 sin(0 10m 12meg)
+vp6 sp a5 dc 0 ac 0.5 sin(0 10m 20meg)
 vn1 b1 vcm sin(0 -10m 1meg)
-vn2 b2 b1 sin(0 -10m 8.25meg)
-vn3 b3 b2 sin(0 -10m 9.25meg)
-vn4 b4 b3 sin(0 -10m 9.75meg)
-vn5 b5 b4 sin(0 -10m 10.5meg)
-vn6 b6 b5 sin(0 -10m 11.25meg)
-vn7 b7 b6 sin(0 -10m 12.25meg)
-vn8 sn b7 dc 0 ac -0.5 sin(0 -10m 20meg)
+vn2 b2 b1 sin(0 -10m 8.5meg)
+vn3 b3 b2 sin(0 -10m 9.5meg)
+vn4 b4 b3 sin(0 -10m 11meg)
+vn5 b5 b4 sin(0 -10m 12meg)
+vn6 sn b5 dc 0 ac -0.5 sin(0 -10m 20meg)
+
+.option klu
 
 .control
 save v(xdut.vtune) v(refclk) v(xdut.vcoclk) v(outp) v(outn)
-tran 2.5n 16u 0 2.5n
-meas tran vtune_lock avg v(xdut.vtune) from=15u to=16u
+tran 2.5n 9u 0 2.5n
+meas tran vtune_lock avg v(xdut.vtune) from=8u to=9u
 set lock_value = $&vtune_lock
 let vtune = v(xdut.vtune)
 let ref = v(refclk)

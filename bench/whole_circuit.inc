@@ -1,7 +1,7 @@
 * SUPPLY AND REFERENCES
 * ramp = 0 starts supply and enable high, for an operating point taken after a lock
 .param ramp=1
-vsup vdd 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
+vsup vdd 0 pwl(0 {vdd*(1-ramp)} 0.5u {vdd})
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 ven enx 0 pwl(0 {vdd*(1-ramp)} 2u {vdd*(1-ramp)} 2.001u {vdd})

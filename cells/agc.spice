@@ -1,4 +1,4 @@
-.subckt agc inp inn vcm vbn vbpf vgx vdd vss
+.subckt agc inp inn en vcm vbn vbpf vgx vdd vss
 
 * RECTIFIER: SOURCE-COUPLED PAIR ON THE VCO NODES
 * In weak inversion the common source rises with the amplitude and hardly with the device's threshold.
@@ -26,4 +26,9 @@ xm9 vgx rs ot vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xm10 ma ma vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror
 xm11 vgx ma vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xm10
 xc3 vgx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF sets the loop's bandwidth well below the VCO
+
+* START: VGX HELD AT THE RAIL WHILE EN IS LOW
+* The integrator alone needs some 3 us to bring vgx up from its power-up level, and the kick dies
+* away meanwhile, so the pair starts at its limit current and the loop only has to come down.
+xm12 vgx en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, it only charges 1.8 pF
 .ends agc

@@ -2,7 +2,7 @@
 
 * BIAS AND TUNING
 xbias ibias vbf vbpf vcm vbcn vpre vdd vss bias
-xtune vtune vbf vbpf ibias vtg vbp vbpc vdd vss tune
+xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd vss tune
 
 * FILTER
 xcore inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd vss core
@@ -10,10 +10,10 @@ xleap n1p n1n n2p n2n outp outn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss lea
 
 * TUNING LOOP
 xslicer vcop vcon ibias vcoclk vdd vss slicer
-xagc vcop vcon vcm ibias vbpf vgx vdd vss agc
+xagc vcop vcon en vcm ibias vbpf vgx vdd vss agc
 xpfd refclk vcoclk en up upb dn dnb vdd vss pfd
 * A higher vtune gives a higher frequency, so up drives the pump's source side
-xcp dn dnb up upb ibias vtune vdd vss cp
+xcp dn dnb up upb vbcp vtune vdd vss cp
 xlpf vtune en vpre vdd vss lpf
 
 * ESTIMATED WIRE LOADS
@@ -29,6 +29,7 @@ cw8 vcm vss 40f
 cw9 vtune vss 20f
 cw10 vpre vss 20f
 cw22 vgx vss 10f
+cw23 vbcp vss 10f
 cw11 vcoclk vss 10f
 cw12 up vss 5f
 cw13 upb vss 5f

@@ -6,7 +6,7 @@ xc1a mid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; C1, four units of about 20
 xc1b mid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xc1c mid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xc1d mid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xc2 out vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; C2, about 3 pF
+xc2 out vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; C2, about 2 pF, keeps its pole 8 times above the loop bandwidth
 
 * PRECHARGE
 * The pfets are low-Vt. At 1.62 V and -40 C a standard pair leaves a gap

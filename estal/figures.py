@@ -13,8 +13,8 @@ CORE_SETTLED = 0.5e-6
 CORE_KICK = 0.2e-6  # after enable, where the kick alone sets the amplitude
 F_REF = 10e6
 F_INBAND = 1e6
-TONES = [1e6, 8e6, 9e6, 9.5e6, 10e6, 10.5e6, 11e6, 12e6]
-TUNED_TONES = [1e6, 8.25e6, 9.25e6, 9.75e6, 10.5e6, 11.25e6, 12.25e6, 20e6]
+TONES = [1e6, 8.5e6, 9.5e6, 11e6, 12e6]
+TUNED_TONES = TONES + [20e6]
 # A steady phase is one that stays within twice the benches' largest transient step
 PHASE_SPREAD = 5e-9
 NODES = ["node1_db", "node2_db", "node3_db", "node4_db", "node5_db", "out_db"]
@@ -56,7 +56,7 @@ def tuned():
     lock = table("tuned_lock.txt")
     figures = lock_figures(lock)
     t = lock["time"]
-    amps = measure.tone_amplitudes(t, lock["out"], TUNED_TONES, t[-1] - 4e-6, t[-1])
+    amps = measure.tone_amplitudes(t, lock["out"], TUNED_TONES, t[-1] - 2e-6, t[-1])
     cutoff = measure.fc_from_tones(TUNED_TONES[:-1], amps[:-1], 0)
     ac = table("tuned_ac.txt")
     freq = ac["frequency"]

@@ -148,6 +148,26 @@ def _log_crossing(freq, gain_db, target):
     return math.exp(log_f)
 
 
+def _butterworth_crossing(freq, gain_db, drop_db):
+    # Between two tones, log(10^(-g/10) - 1) is a straight line in log f for a Butterworth response of
+    # any order, so sparse tones give its -3 dB point exactly. A tone above the passband falls back to
+    # plain interpolation in dB.
+    target = -drop_db
+    below = np.nonzero(gain_db <= target)[0]
+    below = below[below > 0]
+    if below.size == 0:
+        return None
+    upper = below[0]
+    lower = upper - 1
+    if gain_db[lower] >= 0:
+        return _log_crossing(freq[lower:upper + 1], gain_db[lower:upper + 1], target)
+    excess = np.log(10 ** (-gain_db[[lower, upper]] / 10) - 1)
+    wanted = math.log(10 ** (drop_db / 10) - 1)
+    fraction = (wanted - excess[0]) / (excess[1] - excess[0]) if excess[1] > excess[0] else 1.0
+    log_f = math.log(freq[lower]) + fraction * math.log(freq[upper] / freq[lower])
+    return math.exp(log_f)
+
+
 def cutoff_from_ac(freq, gain_db, ref_freq, drop_db=3.01):
     freq, gain_db = _spectrum(freq, gain_db)
     ref_gain = gain_at(freq, gain_db, ref_freq)
@@ -249,7 +269,7 @@ def fc_from_tones(freqs, amps, ref_index, drop_db=3.01):
     order = np.argsort(freqs)
     freqs, gains = freqs[order], gains[order]
     keep = freqs >= ref_freq
-    found = _log_crossing(freqs[keep], gains[keep], -drop_db)
+    found = _butterworth_crossing(freqs[keep], gains[keep], drop_db)
     if found is None:
         raise MeasureError(f"no tone above {ref_freq} Hz lies {drop_db} dB down")
     return found

@@ -160,6 +160,21 @@ def test_lossy_ladder_cutoff_from_tones(ladder_cutoff):
     assert abs(two_tone / ladder_cutoff - 1) > 0.03
 
 
+@pytest.mark.parametrize("cutoff", [9.3e6, 10.7e6])
+def test_fc_from_tones_sparse_grid_butterworth(cutoff):
+    # tones 1.5 MHz apart around the cutoff still give a sixth-order Butterworth's -3 dB point
+    tones = np.array([1e6, 8.5e6, 9.5e6, 11e6, 12e6])
+    amps = 1 / np.sqrt(1 + (tones / cutoff) ** 12)
+    assert fc_from_tones(tones, amps, 0) == pytest.approx(cutoff, rel=1e-4)
+    assert fc_from_tones(tones, 2 * amps, 0) == pytest.approx(cutoff, rel=1e-4)
+
+
+def test_fc_from_tones_sparse_grid_lossy_ladder(ladder_cutoff):
+    tones = np.array([1e6, 8.5e6, 9.5e6, 11e6, 12e6])
+    amps = np.abs(ladder_response(tones))
+    assert fc_from_tones(tones, amps, 0) == pytest.approx(ladder_cutoff, rel=1e-2)
+
+
 def test_fc_from_tones_order_does_not_matter(ladder_cutoff):
     amps = np.abs(ladder_response(LADDER_TONES))
     forward = fc_from_tones(LADDER_TONES, amps, 0)
