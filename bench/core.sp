@@ -3,6 +3,7 @@ ESTAL drawn core: VCO start-up after enable, with integrator 1 and its neighbour
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/tune.spice
 .include $ROOT/cells/slicer.spice
+.include $ROOT/cells/agc.spice
 .include $ROOT/cells/gm.spice
 .include $ROOT/cells/load.spice
 
@@ -15,10 +16,10 @@ ren enx en 100
 
 * BIAS AND TUNING, VTUNE HELD AT THE PRESET VOLTAGE
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
-xtune vpre vbf vbpf vtg vbp vbpc vdd 0 tune
+xtune vpre vbf vbpf ibias vtg vbp vbpc vdd 0 tune
 
 * DRAWN CORE
-xdut inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 core
+xdut inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 core
 
 * MIXER-LIKE SOURCE IMPEDANCE, QUIET AT THE COMMON MODE
 rsp vcm inp 1k
@@ -26,20 +27,22 @@ rsn vcm inn 1k
 csp inp 0 1p
 csn inn 0 1p
 
-* NEXT STAGE ON NODE 1 (XG12 AND XL2 OF CELLS/LEAPFROG.SPICE) AND THE SLICER ON THE VCO
+* NEXT STAGE ON NODE 1 (XG12 AND XL2 OF CELLS/LEAPFROG.SPICE), THE SLICER AND THE AMPLITUDE LOOP ON THE VCO
 xg12 n1p n1n n2p n2n vbf vtg vbcn 0 gm k=1.07
 xl2 n2p n2n n2p n2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.874
 xslicer vcop vcon ibias clk vdd 0 slicer
 cclk clk 0 10f
+xagc vcop vcon vcm ibias vbpf vgx vdd 0 agc
 
 .control
 save v(vcop) v(vcon) v(clk)
-tran 2n 1.8u 0 2n
+tran 2n 3u 0 2n
 let vco = v(vcop) - v(vcon)
 let clk = v(clk)
 linearize vco clk
 set wr_singlescale
 set wr_vecnames
 wrdata core.txt vco clk
+rusage time
 .endc
 .end

@@ -10,7 +10,7 @@ T_ENABLE = 2e-6 + 0.5e-9
 T_CORE_ENABLE = 50e-9 + 0.5e-9  # middle of the en edge in bench/core.sp
 # The core bench ends once the VCO amplitude has settled for this long
 CORE_SETTLED = 0.5e-6
-CORE_KICK = 0.2e-6  # after enable, where the kick alone sets the amplitude
+CORE_KICK = 25e-9  # after enable, where the kick alone sets the amplitude
 F_REF = 10e6
 F_INBAND = 1e6
 TONES = [1e6, 8e6, 9e6, 9.5e6, 10e6, 10.5e6, 11e6, 12e6]
@@ -122,9 +122,10 @@ def core():
     data = table("core.txt")
     t, vco = data["time"], data["vco"]
 
-    # A VCO that starts ends above the amplitude that its kick gave it; a dying one ends below
+    # A VCO that starts ends above the amplitude that its kick gave it; a dying one ends below.
+    # The regulated VCO overshoots its final amplitude within a few periods, so the kick is read in the first quarter period.
     times, amplitude = measure.envelope(t, vco, 1 / F_REF)
-    kick = amplitude[(times > T_CORE_ENABLE) & (times < T_CORE_ENABLE + CORE_KICK)].max()
+    kick = np.abs(vco[(t > T_CORE_ENABLE) & (t < T_CORE_ENABLE + CORE_KICK)]).max()
     if amplitude[-1] <= kick:
         raise measure.MeasureError(f"the VCO ends at {amplitude[-1]:.3g} V, no more than the {kick:.3g} V after its kick")
     level = 0.5 * data["clk"].max()

@@ -16,6 +16,13 @@ AMPLITUDE_SENSE = 15.3
 KICK = 19.0
 SHORTING_SWITCH = 3.0
 WIRE = 2.5
+# Drawn core, from its extraction at tt (signoff extract, build/extracted/core.spice): the extracted less the
+# schematic differential capacitance of each node at 10 MHz. That is the wiring less the drain junctions that
+# shared diffusion saves. They replace WIRE on the VCO nodes and node 1, and add the core's part to node 2.
+WIRE_VCO_A = 32.3
+WIRE_VCO_B = 36.9
+WIRE_NODE_1 = 5.8
+WIRE_NODE_2_CORE = 3.0
 VGA = 250.0
 
 # MIM: area and perimeter terms of cap_mim_m3_1, fF/um2 and fF/um
@@ -68,15 +75,18 @@ def filter_parasitics(gm, drive):
     count = len(G_PROTOTYPE)
     loads = np.abs(gm).sum(axis=1) + np.abs(drive)
     inputs = np.abs(gm).sum(axis=0)
-    parasitic = GM_OUTPUT * loads + load_capacitance(loads) + GM_INPUT * inputs + WIRE
+    wire = np.full(count, WIRE)
+    wire[0] = WIRE_NODE_1
+    wire[1] += WIRE_NODE_2_CORE
+    parasitic = GM_OUTPUT * loads + load_capacitance(loads) + GM_INPUT * inputs + wire
     parasitic[-1] += VGA
     return loads, parasitic[:count]
 
 
 def vco_parasitics():
     node_a = (GM_OUTPUT + load_capacitance(VCO_LOAD_A) + REGULATOR + 2 * GM_INPUT + AMPLITUDE_SENSE
-              + KICK + SHORTING_SWITCH + WIRE)
-    node_b = GM_OUTPUT + load_capacitance(1.0) + GM_INPUT + SHORTING_SWITCH + WIRE
+              + KICK + SHORTING_SWITCH + WIRE_VCO_A)
+    node_b = GM_OUTPUT + load_capacitance(1.0) + GM_INPUT + SHORTING_SWITCH + WIRE_VCO_B
     return node_a, node_b
 
 

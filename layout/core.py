@@ -7,17 +7,18 @@ import gdstk
 # DEVICE TABLE
 # Sizes in um as in cells/gm.spice, load.spice, gnl.spice, vco.spice and core.spice; the gm and
 # load widths are per unit k. FINGER is the finger width that each kind of row aims at: a device
-# is split into equal fingers in a count that keeps its pattern whole. A capacitor array has
-# "units" equal units in each of its two halves.
-GM_K = {"ga": 1, "gb": 1, "lin": 0.3, "gin": 1.006, "gt1": 1, "g21": 0.935}
-LOAD_K = {"la": 1.5, "lb": 1, "l1": 2.941}
+# is split into equal fingers in a count that keeps its pattern whole. The load cascodes take narrower
+# fingers than the load sources, so that their row with its many tracks keeps every p diffusion within
+# 15 um of a well tie (LU.3). A capacitor array has "units" equal units in each of its two halves.
+GM_K = {"ga": 1, "gb": 1, "lin": 0.25, "gin": 1.006, "gt1": 1, "g21": 0.935}
+LOAD_K = {"la": 1.6, "lb": 1, "l1": 2.941}
 GM = {"pair": (12, 0.5), "degen": (4, 0.5), "cascode": (8, 0.25), "fixed": (2, 1), "tuned": (32, 1)}
 LOAD = {"source": (240, 2), "cascode": (160, 1), "sink": (8, 4)}
 LOAD_FIXED = {"sense": (2, 1), "tail": (1, 2), "pbias": (2, 2)}
-GNL = {"pair": (2.4, 0.5), "fixed": (0.8, 1), "tuned": (12.8, 1)}
+GNL = {"pair": (16, 0.5), "steer": (16, 0.5), "fixed": (2, 1), "tuned": (16, 1)}
 VCO = {"switch": (4, 0.15), "inv_p": (1, 0.15), "inv_n": (0.5, 0.15), "delay": (0.42, 2)}
-CAPS = {"vco": (9.6, 4), "int1": (6.4, 4), "miller": (10, 1), "kick": (4, 1)}
-FINGER = {"tail": 8, "pair": 6, "cascode": 8, "sink": 8, "pload": 20}
+CAPS = {"vco_a": (9.27, 4), "vco_b": (9.68, 4), "int1": (5.46, 4), "miller": (10, 1), "kick": (4, 1)}
+FINGER = {"tail": 8, "pair": 6, "cascode": 8, "sink": 8, "pload": 20, "pcascode": 16}
 
 # LAYERS (libs.tech/klayout/tech and sky130A.tech)
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
@@ -158,10 +159,10 @@ def load(name, outp, outn):
     k, net = LOAD_K[name], lambda inner: f"{name}.{inner}"
     y1, y2, cmg, t1, t2 = (net(inner) for inner in ("y1", "y2", "cmg", "t1", "t2"))
     width, length = LOAD["source"]
-    source = [with_dummies(shared_source((y1, "vbp"), (y2, "vbp"), "vdd", width * k, length, "plvt", FINGER["pload"])),
-              one(cmg, "vbpf", "vdd", LOAD_FIXED["pbias"], "p")]
+    source = [with_dummies(shared_source((y1, "vbp"), (y2, "vbp"), "vdd", width * k, length, "plvt", FINGER["pload"]))]
     width, length = LOAD["cascode"]
-    cascode = [with_dummies(centroid((y1, "vbpc", outp), (y2, "vbpc", outn), width * k, length, "plvt", FINGER["pload"]))]
+    cascode = [with_dummies(centroid((y1, "vbpc", outp), (y2, "vbpc", outn), width * k, length, "plvt", FINGER["pcascode"])),
+               one(cmg, "vbpf", "vdd", LOAD_FIXED["pbias"], "p")]
     width, length = LOAD["sink"]
     sense = LOAD_FIXED["sense"]
     nfets = [with_dummies(shared_source((outp, cmg), (outn, cmg), "vss", width * k, length, "n", FINGER["sink"])),
@@ -174,8 +175,12 @@ def load(name, outp, outn):
 def vco_extras():
     width, length = GNL["tuned"]
     n = count(width, FINGER["tail"], 2)
-    tail = [with_dummies(run(n, "vss", "vtg", "gnl.sc", width / n, length, "n")), one("gnl.sc", "vbf", "vss", GNL["fixed"], "n")]
-    pair = [with_dummies(one("vcon", "vcop", "gnl.sc", GNL["pair"], "n") + one("gnl.sc", "vcon", "vcop", GNL["pair"], "n"))]
+    tail = [with_dummies(run(n, "vss", "vtg", "gnl.sl", width / n, length, "n")), one("gnl.sl", "vbf", "vss", GNL["fixed"], "n")]
+    width, length = GNL["pair"]
+    pair = [with_dummies(shared_source(("vcon", "vcop"), ("vcop", "vcon"), "gnl.sc", width, length, "n", FINGER["pair"]))]
+    width, length = GNL["steer"]
+    n = count(width, FINGER["tail"], 2)
+    pair.append(with_dummies(run(n, "gnl.sl", "vgx", "gnl.sc", width / n, length, "n")))
     switches = [one("vcop", "enb", "vcon", VCO["switch"], "n"), one("bp", "enb", "bn", VCO["switch"], "n"),
                 one("enb", "en", "vss", VCO["inv_n"], "n"), one("end", "enb", "vss", VCO["delay"], "n"),
                 one("endb", "end", "vss", VCO["delay"], "n")]
@@ -197,7 +202,8 @@ def halves(fingers):
 
 
 def floorplan():
-    """Transistor rows from the bottom up and MIM rows above them, each as (VCO groups, integrator 1 groups)."""
+    """Transistor rows from the bottom up, each as (VCO groups, integrator 1 groups), and the MIM rows. The MIM rows
+    sit right above the row of load cascodes, whose drains are the capacitors' nodes, and below the load sources."""
     vco = [gm("ga", "bp", "bn", "vcop", "vcon"), gm("gb", "vcop", "vcon", "bn", "bp"), gm("lin", "vcop", "vcon", "vcon", "vcop"),
            vco_extras()]
     integrator = [gm("gin", "inp", "inn", "n1p", "n1n"), gm("gt1", "n1p", "n1n", "n1n", "n1p"), gm("g21", "n2p", "n2n", "n1n", "n1p")]
@@ -207,19 +213,22 @@ def floorplan():
     rows.append(("n", la["nfets"] + lb["nfets"], l1["nfets"]))
     rows.append(("p", la["pcascode"] + lb["pcascode"] + vco[3]["pcascode"], l1["pcascode"]))
     first, second = halves(l1["source"][0][1:-1])
-    rows.append(("p", la["source"], [first]))
-    rows.append(("p", lb["source"], [second, l1["source"][1]]))
+    sources = [("p", la["source"], [first]), ("p", lb["source"], [second])]
 
-    miller = CAPS["miller"][0]
-    kick = CAPS["kick"][0]
-    caps = [([array("vco", "vcop", "vcon") + [("end", "vcop", kick), ("endb", "vcon", kick)]],
-             [array("int1", "n1p", "n1n") + [("n1p", "l1.cmg", miller), ("n1n", "l1.cmg", miller)]]),
-            ([array("vco", "bp", "bn") + [("bp", "lb.cmg", miller), ("bn", "lb.cmg", miller),
-                                           ("vcop", "la.cmg", miller), ("vcon", "la.cmg", miller)]], [])]
-    return rows, caps
+    # each group: its units, the nets with a bus below it, the nets with a bus above it
+    miller, kick = CAPS["miller"][0], CAPS["kick"][0]
+    node_a = (array("vco_a", "vcop", "vcon") + [("end", "vcop", kick), ("endb", "vcon", kick)], ["vcop", "end"], ["vcon", "endb"])
+    miller_a = ([("vcop", "la.cmg", miller), ("vcon", "la.cmg", miller)], ["vcop", "la.cmg"], ["vcon"])
+    node_b = (array("vco_b", "bp", "bn") + [("bp", "lb.cmg", miller), ("bn", "lb.cmg", miller)], ["bp", "lb.cmg"], ["bn"])
+    node_1 = (array("int1", "n1p", "n1n") + [("n1p", "l1.cmg", miller), ("n1n", "l1.cmg", miller)], ["n1p", "l1.cmg"], ["n1n"])
+    caps = [([node_a], [node_1]), ([miller_a, node_b], [])]
+    return rows, caps, sources
 
 
-PORTS = "inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vbp vbpc vbpf vbn vdd vss".split()
+# THE TWO SIDES OF EACH NODE PAIR, WHOSE LINES ARE KEPT APART
+PARTNER = {a: b for pair in ("vcop vcon", "bp bn", "n1p n1n", "n2p n2n", "inp inn") for a, b in (pair.split(), pair.split()[::-1])}
+
+PORTS = "inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf vbn vdd vss".split()
 
 
 # TRANSISTOR ROWS
@@ -291,12 +300,19 @@ class Channel:
         self.spans[net] = (min(low, x), max(high, x))
 
     def pack(self):
+        """Tracks for the nets, never next to the other side of the same pair where their spans overlap."""
         self.track, ends = {}, []
         for net, (low, high) in sorted(self.spans.items(), key=lambda item: (item[1][0], item[0])):
-            free = next((n for n, end in enumerate(ends) if end + 600 < low), None)
+            partner = PARTNER.get(net)
+            near = []
+            if partner in self.track:
+                start, stop = self.spans[partner]
+                if start < high + 2000 and low < stop + 2000:
+                    near = [self.track[partner] - 1, self.track[partner] + 1]
+            free = next((n for n, end in enumerate(ends) if end + 600 < low and n not in near), None)
             if free is None:
-                free = len(ends)
-                ends.append(0)
+                free = len(ends) + (len(ends) in near)
+                ends += [0] * (free + 1 - len(ends))
             ends[free] = high
             self.track[net] = free
         return len(ends)
@@ -400,47 +416,79 @@ def ring(cell, kind, x0, y0, x1, y1):
 
 
 # MIM UNIT
-def mim(cell, x, y, side, strap):
-    """capm corner at x, y; bottom plate on met3 with a foot below. The top plate is reached by a met4 strap at x
-    strap, through two via3 near its lower edge: a full met4 plate would add its overlap with met3 to the extraction."""
+def mim(cell, x, y, side, strap, up, foot, head):
+    """capm corner at x, y; bottom plate on met3, grown by foot below and head above where a via2 lands. The top
+    plate is reached by a met4 strap at x strap, through two via3 near its lower edge (upper if up): a full met4
+    plate would add its overlap with met3 to the extraction."""
     rect(cell, CAPM, x, y, x + side, y + side)
-    rect(cell, MET3, x - PLATE_ENC, y - PLATE_FOOT, x + side + PLATE_ENC, y + side + PLATE_ENC)
+    rect(cell, MET3, x - PLATE_ENC, y - foot, x + side + PLATE_ENC, y + side + head)
     for height in (500, 900):
-        square(cell, VIA3, strap, y + height, 200)
+        square(cell, VIA3, strap, y + side - height if up else y + height, 200)
 
 
 class Group:
-    """MIM units in a line, joined by one met3 bus a net below them."""
+    """MIM units in a line. Each net has a met3 bus below the line (low) or above it (high), so that the two nets
+    of a pair never run side by side; a bottom plate joins the nearest bus of its side directly in met3."""
 
-    def __init__(self, units):
+    def __init__(self, units, low, high):
         self.units = [(top, bottom, nm(side)) for top, bottom, side in units]
-        self.nets = sorted({net for top, bottom, _ in self.units for net in (top, bottom)})
+        self.low, self.high = low, high
+        self.nets = low + high
         self.size = sum(side for *_, side in self.units) + CAP_GAP * (len(self.units) - 1)
-        self.depth = TOP_PAD + (len(self.nets) - 1) * BUS_PITCH + 200
+        self.tall = max(side for *_, side in self.units)
+        self.depth = TOP_PAD + (len(low) - 1) * BUS_PITCH + 200
+        self.head = TOP_PAD + (len(high) - 1) * BUS_PITCH + 200
+
+    def direct(self, net):
+        return net in (self.low[0], self.high[0])
 
     def place(self, x0, spines):
-        """Units from x0; the bottom plate of each on a met2 stub down to its bus."""
+        """Units from x0; a bottom plate whose bus is not the nearest one reaches it on a met2 stub."""
         self.x0, self.placed, x = x0, [], x0
         for top, bottom, side in self.units:
-            stub = spines.take(x + 3 * side // 4, bottom, within=(x + side // 2 + 300, x + side - 300))
+            stub = None if self.direct(bottom) else spines.take(x + 3 * side // 4, bottom, within=(x + side // 2 + 300, x + side - 300))
             self.placed.append((x, side, top, bottom, stub))
             x += side + CAP_GAP
 
+    def span(self, net):
+        """Span of the bus of a net before any drop joins it."""
+        xs = [x + side // 4 for x, side, top, *_ in self.placed if top == net]
+        xs += [stub.x if stub else x + 3 * side // 4 for x, side, _, bottom, stub in self.placed if bottom == net]
+        return min(xs), max(xs)
+
+    def plates(self):
+        return [(x - PLATE_ENC, x + side + PLATE_ENC) for x, side, *_ in self.placed]
+
     def bus(self, net):
-        return self.y - TOP_PAD - self.nets.index(net) * BUS_PITCH
+        if net in self.low:
+            return self.y - TOP_PAD - self.low.index(net) * BUS_PITCH
+        return self.y + self.tall + TOP_PAD + self.high.index(net) * BUS_PITCH
 
     def draw(self, cell, y):
         self.y = y
         spans = defaultdict(list)
         for x, side, top, bottom, stub in self.placed:
-            strap = x + side // 4
-            mim(cell, x, y, side, strap)
-            rect(cell, MET4, strap - 300, self.bus(top) - 300, strap + 300, y + 1200)
+            strap, tap = x + GRID * (side // (4 * GRID)), x + GRID * (3 * side // (4 * GRID))
+            up, down = top in self.high, bottom in self.high
+            foot = PLATE_FOOT if stub and not down else PLATE_ENC
+            head = PLATE_FOOT if stub and down else PLATE_ENC
+            mim(cell, x, y, side, strap, up, foot, head)
+            if up:
+                rect(cell, MET4, strap - 300, y + side - 1200, strap + 300, self.bus(top) + 300)
+            else:
+                rect(cell, MET4, strap - 300, self.bus(top) - 300, strap + 300, y + 1200)
             via(cell, strap, self.bus(top), "via3")
-            stub.low, stub.high = self.bus(bottom), y - 300
-            via(cell, stub.x, y - 300, "via2")
             spans[top].append(strap)
-            spans[bottom].append(stub.x)
+            if stub:
+                end = y + side + 300 if down else y - 300
+                stub.low, stub.high = sorted((end, self.bus(bottom)))
+                via(cell, stub.x, end, "via2")
+                via(cell, stub.x, self.bus(bottom), "via2")
+                spans[bottom].append(stub.x)
+            else:
+                edge = y + side if down else y
+                rect(cell, MET3, tap - 300, edge, tap + 300, self.bus(bottom))
+                spans[bottom].append(tap)
         return spans
 
 
@@ -458,20 +506,30 @@ class Spines:
     def __init__(self, x0, x1):
         self.x0, self.free, self.lines = x0, set(range((x1 - x0) // SPINE_PITCH)), []
 
-    def take(self, x, net, within=None):
+    def take(self, x, net, within=None, avoid=(), spans=()):
+        """The free slot nearest x, or with the least added track where the spans of the tracks that will reach
+        it are given. Passing under a MIM plate to avoid counts as 3 um more, about what the plate adds."""
         slots = [s for s in self.free if not within or within[0] <= self.x0 + s * SPINE_PITCH <= within[1]]
         if not slots:
             raise ValueError(f"no free slot for {net} in {within}")
-        slot = min(slots, key=lambda s: (abs(self.x0 + s * SPINE_PITCH - x), s))
+        at = lambda s: self.x0 + s * SPINE_PITCH
+        under = lambda s: sum(low - SPINE_W // 2 < at(s) < high + SPINE_W // 2 for low, high in avoid)
+        partner = [line.x for line in self.lines if line.net == PARTNER.get(net)]
+        beside = lambda s: any(abs(at(s) - other) < 3 * SPINE_PITCH for other in partner)
+        if spans:
+            added = lambda s: sum(max(0, low - at(s)) + max(0, at(s) - high) for low, high in spans)
+        else:
+            added = lambda s: abs(at(s) - x)
+        slot = min(slots, key=lambda s: (beside(s), added(s) + 3000 * under(s), s))
         self.free.discard(slot)
         self.lines.append(Spine(self.x0 + slot * SPINE_PITCH, net))
         return self.lines[-1]
 
 
 def build():
-    rows, cap_rows = floorplan()
-    rows = [Row(*row) for row in rows]
-    mim_rows = [[Group(units) for units in left + right] for left, right in cap_rows]
+    lower, cap_rows, upper = floorplan()
+    rows = [Row(*row) for row in lower + upper]
+    mim_rows = [[Group(*group) for group in left + right] for left, right in cap_rows]
     x0, x1 = 0, max([row.size for row in rows] + [sum(group.size + 4000 for group in groups) for groups in mim_rows]) + 4000
     cell = gdstk.Cell("core")
     spines = Spines(x0 + 1500, x1 - 1500)
@@ -504,55 +562,71 @@ def build():
             if spine.net in channels[n].spans:
                 channels[n].reach(spine.net, spine.x)
 
-    # ONE DROP FROM EACH BUS TO ITS NET'S HIGHEST TRACK
-    for groups in mim_rows:
+    # ONE DROP FROM EACH BUS TO ITS NET'S HIGHEST TRACK, BETWEEN THE PLATES THAT IT PASSES
+    for n, groups in enumerate(mim_rows):
+        below = [plate for passed in mim_rows[:n] for group in passed for plate in group.plates()]
         for group in groups:
             for net in group.nets:
                 points = [x for x, other in channels[where[net][-1]].points if other == net]
-                spine = spines.take(sorted(points)[len(points) // 2], net, within=(group.x0 + 500, group.x0 + group.size - 500))
+                avoid = below + (group.plates() if net in group.high else [])
+                spine = spines.take(sorted(points)[len(points) // 2], net, within=(group.x0 + 500, group.x0 + group.size - 500),
+                                    avoid=avoid, spans=[channels[where[net][-1]].spans[net], group.span(net)])
                 spine.bus = group
                 join(spine, where[net][-1], where[net][-1])
 
-    # SUPPLY SPINES EVERY 40 UM OR SO
+    # SUPPLY SPINES EVERY 40 UM OR SO; THOSE THAT PASS THE MIM ROWS GO BETWEEN PLATES
+    plates = [plate for groups in mim_rows for group in groups for plate in group.plates()]
+    passing = lambda last: plates if last >= 2 * len(lower) else ()
     top_n = max(n for n, channel in enumerate(channels) if rows[n // 2].kind == "n")
     every = (x1 - x0) // 40000 + 1
     for n in range(every):
         x = x0 + (2 * n + 1) * (x1 - x0) // (2 * every)
         join(spines.take(x - 1000, "vss"), -1, top_n)
-        join(spines.take(x + 1000, "vdd"), -1, len(channels) - 1)
+        join(spines.take(x + 1000, "vdd", avoid=plates), -1, len(channels) - 1)
 
     # A SPINE FOR EACH PORT AND EACH NET ON MORE THAN ONE CHANNEL
     for net in sorted(where, key=lambda net: (net not in PORTS, net)):
         if net in ("vss", "vdd") or (len(where[net]) < 2 and net not in PORTS):
             continue
         points = sorted(x for n in where[net] for x, other in channels[n].points if other == net)
-        join(spines.take(points[len(points) // 2], net), -1 if net in PORTS else where[net][0], where[net][-1])
+        spine = spines.take(points[len(points) // 2], net, avoid=passing(where[net][-1]),
+                            spans=[channels[n].spans[net] for n in where[net]])
+        join(spine, -1 if net in PORTS else where[net][0], where[net][-1])
 
-    # ROWS STACKED ON SHARED RING SIDES, EACH AS TALL AS ITS PACKED TRACKS
-    rings = []
+    # ROWS STACKED ON SHARED RING SIDES, EACH AS TALL AS ITS PACKED TRACKS, THE MIM ROWS BETWEEN
+    rings, spans = [], defaultdict(list)
     for n, row in enumerate(rows):
         row.stack(0)
-        if n:
+        if n == len(lower):
+            y = rings[-1][2] + 2500
+            for groups in mim_rows:
+                y += max(group.depth for group in groups)
+                for group in groups:
+                    for net, xs in group.draw(cell, y).items():
+                        spans[group, net] += xs
+                y += max(group.tall + group.head for group in groups) + 1500
+            row.stack(y + 1000 - row.low)
+        elif n:
             gap = 0 if rows[n - 1].kind == row.kind else TAP_W + ROW_GAP
             row.stack(rings[-1][2] + gap - row.low)
         rings.append((row.kind, row.low, row.high))
         row.draw(cell)
     for kind, low, high in rings:
         ring(cell, kind, x0, low, x1, high)
-    wells = [(low, high) for kind, low, high in rings if kind == "p"]
-    rect(cell, NWELL, x0 - TAP_W // 2 - WELL_ENC, wells[0][0] - TAP_W // 2 - WELL_ENC,
-         x1 + TAP_W // 2 + WELL_ENC, wells[-1][1] + TAP_W // 2 + WELL_ENC)
+
+    # ONE N-WELL OVER EACH RUN OF PFET ROWS
+    wells = []
+    for n, (kind, low, high) in enumerate(rings):
+        if kind == "p" and n and rings[n - 1][0] == "p" and n != len(lower):
+            wells[-1][1] = high
+        elif kind == "p":
+            wells.append([low, high])
+    for low, high in wells:
+        rect(cell, NWELL, x0 - TAP_W // 2 - WELL_ENC, low - TAP_W // 2 - WELL_ENC, x1 + TAP_W // 2 + WELL_ENC,
+             high + TAP_W // 2 + WELL_ENC)
     edge = rings[0][1] - 1500
 
-    # MIM ROWS ABOVE, THEN EVERY SPINE'S ENDS
-    y = rings[-1][2] + 2500
-    spans = defaultdict(list)
-    for groups in mim_rows:
-        y += max(group.depth for group in groups)
-        for group in groups:
-            for net, xs in group.draw(cell, y).items():
-                spans[group, net] += xs
-        y += max(side for group in groups for *_, side in group.units) + PLATE_ENC + 2500
+    # EVERY SPINE'S ENDS
     height = lambda n, net: rows[n // 2].height(n % 2, net)
     for spine in spines.lines:
         if spine.bus:
@@ -580,8 +654,6 @@ def build():
                         via(cell, spine.x, y, "via1")
         if spine.bus:
             via(cell, spine.x, spine.high, "via2")
-        elif not spine.channels:
-            via(cell, spine.x, spine.low, "via2")  # a plate's stub on its bus
         rect(cell, MET2, spine.x - SPINE_W // 2, spine.low - SPINE_END, spine.x + SPINE_W // 2, spine.high + SPINE_END)
 
     # PORT LABELS ON MET2 AT THE BOTTOM EDGE
