@@ -69,36 +69,74 @@ Rows that are not met, and parts that are not built yet, are listed with their r
 
 The master VCO and filter integrator 1 (cell `core`) are drawn by `layout/core.py`, a gdstk script
 whose table of device sizes follows `cells/`. Transistors sit in rows of one kind each: tails, input
-pairs, cascodes and the loads' nfets over the substrate, then the loads' pfets in one n-well, with the
-VCO's devices on the left and integrator 1's on the right. Matched pairs are interdigitated (ABBA) or
-common-centroid with a dummy at each end, every row has its own tap ring, and the capacitor arrays lie
-above in ABBA order with their anti-parallel halves interleaved. Each row's nets run on met1 tracks
-beside it, and met2 lines join the rows and bring every port to the bottom edge.
+pairs, cascodes and the loads' nfets over the substrate, then the load cascodes in their own n-well,
+with the VCO's devices on the left and integrator 1's on the right. The MIM rows come next, so that
+the capacitors sit right above the cascode drains that they load, and the load sources follow in a
+second n-well at the top. Matched pairs are interdigitated (ABBA) or common-centroid with a dummy at
+each end, and every row has its own tap ring. Each row's nets run on met1 tracks beside it, and met2
+lines join the rows and bring every port to the bottom edge.
+
+Each capacitor array is a line of units in ABBA order with its anti-parallel halves interleaved. The
+two nets of a node have their met3 buses on opposite sides of the line, and their tracks and met2
+lines are never placed next to each other, because coupling between the two sides of a node counts
+in full in its differential capacitance.
 
 `signoff/core.toml` checks the GDS with Magic's full rules and the kit's KLayout deck, matches Magic's
 extraction with the schematic, and runs the `core` bench on the extracted netlist (capacitance only).
 That bench holds `vtune` at `vpre`, drives integrator 1 from the mixer-like source, loads it with the
-next stage and the VCO with the slicer, and measures the VCO's start after `en`.
+next stage, loads the VCO with the slicer and the amplitude loop (`cells/agc.spice`, which drives
+`vgx`), and measures the VCO's start after `en`.
 
-The last `signoff run signoff/core.toml` gave SIGNOFF OPEN in about 4 minutes on two cores, with the planted
-fault (`tests/faults/island_spacing.patch`, islands 0.25 um apart) caught by the DRC check.
+The last `signoff run signoff/core.toml -j 2` (commit ba29271) gave SIGNOFF PASS in 278 s, with the
+row taken from the extracted layout and the planted fault (`tests/faults/island_spacing.patch`,
+islands 0.25 um apart) caught by the DRC check.
 
 | Check | Result |
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no violation |
 | LVS, Magic's extraction against `cells/core.spice` | circuits match uniquely |
-| Size | 197.7 x 172.3 um (34,069 um2) |
-| Wiring capacitance | 3.80 pF in all, 95 to 127 fF on each VCO and integrator 1 node |
+| Size | 197.7 x 170.4 um (33,698 um2) |
+| Wiring capacitance | 3.72 pF in all |
+| Row `core_startup`, at most 10 us | met at every corner, worst 0.120 us at ss_hot |
 
-| Corner | VCO start, extracted | VCO start, schematic | VCO at `vpre`, extracted | VCO at `vpre`, schematic |
-|---|---|---|---|---|
-| tt | 0.380 us | 0.318 us | 17.64 MHz | 18.31 MHz |
-| ss_cold | 0.399 us | 0.317 us | 17.34 MHz | 17.95 MHz |
-| ss_hot | no start | no start | | |
-| ff_cold | 0.222 us | 0.171 us | 24.23 MHz | 25.13 MHz |
+| Corner | VCO start, extracted | VCO start, schematic | Amplitude, extracted | VCO at `vpre`, extracted | VCO at `vpre`, schematic | Analysis time, extracted |
+|---|---|---|---|---|---|---|
+| tt | 0.049 us | 0.037 us | 208 mVppd | 9.31 MHz | 9.52 MHz | 47 s |
+| ss_cold | 0.076 us | 0.050 us | 207 mVppd | 8.28 MHz | 8.42 MHz | 50 s |
+| ss_hot | 0.120 us | 0.085 us | 272 mVppd | 7.13 MHz | 7.32 MHz | 50 s |
+| ff_cold | 0.0002 us | 0.100 us | 180 mVppd | 12.09 MHz | 12.38 MHz | 179 s |
 
-The limit on the start is 10 us. At ss_hot the VCO does not start with `vtune` at `vpre` (1.31 V
-there), on the schematic either, so row `core_startup` is open in `signoff/pending`.
+The amplitude loop lets the VCO overshoot to 460 to 650 mVppd within the first microsecond and brings
+it to within about 10% of its final amplitude by 3 us, where the bench ends. At ff_cold the extracted
+VCO reaches half of its final amplitude in the period of enable itself, below the envelope's
+resolution of one period.
+
+`python3 layout/wiring.py` reads `build/extracted/core.spice` and prints the differential wiring
+capacitance of each node pair that sets a frequency. The MIM buses on opposite sides, the pairs kept
+apart and the MIM rows next to the cascodes took it from the first drawing to this one:
+
+| Node | First drawing | Now | Extracted less schematic, at 10 MHz |
+|---|---|---|---|
+| VCO node A (`vcop`, `vcon`) | 81.6 fF | 58.4 fF | 32.3 fF |
+| VCO node B | 63.0 fF | 51.8 fF | 36.9 fF |
+| Node 1 (`n1p`, `n1n`) | 56.7 fF | 50.0 fF | 5.8 fF |
+| Node 2, the core's part | 3.6 fF | 3.1 fF | 3.0 fF |
+
+Most of what remains is in the drain straps of the large load cascodes. Shared drains also save
+junction capacitance against the schematic, so the extracted node gains less than its wiring (last
+column, from a 10 MHz .ac run with every device biased at tt). `estal/ladder.py` counts that difference
+for these nodes, and gives the unit sides in `cells/` (A 9.27 um, B 9.68 um, node 1 5.46 um). The node
+capacitances of that run still fall short of their ladder targets:
+
+| Node | Ladder target | Schematic | Extracted |
+|---|---|---|---|
+| VCO node A | 1800 fF | 1713.5 fF | 1745.8 fF |
+| VCO node B | 1800 fF | 1716.6 fF | 1753.5 fF |
+| Node 1 | 931.7 fF | 771.3 fF | 777.1 fF |
+
+The same run gives the device groups less capacitance than the ladder's figures assume, most of all
+the load (40 fF for each unit of k against 95 fF), which is why node 1, with a load of k 2.941, is 17%
+short. The ladder's device figures are still to be measured again.
 
 ## Commands
 
