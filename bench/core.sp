@@ -16,7 +16,7 @@ ren enx en 100
 
 * BIAS AND TUNING, VTUNE HELD AT THE PRESET VOLTAGE
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
-xtune vpre vbf vbpf ibias vtg vbp vbpc vdd 0 tune
+xtune vpre vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
 * DRAWN CORE
 xdut inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 core
@@ -32,7 +32,7 @@ xg12 n1p n1n n2p n2n vbf vtg vbcn 0 gm k=1.07
 xl2 n2p n2n n2p n2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.874
 xslicer vcop vcon ibias clk vdd 0 slicer
 cclk clk 0 10f
-xagc vcop vcon vcm ibias vbpf vgx vdd 0 agc
+xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc
 
 .control
 save v(vcop) v(vcon) v(clk)

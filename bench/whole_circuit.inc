@@ -1,3 +1,6 @@
+* The top cell is included, not listed, so that the drawn core inside it is simulated extracted.
+.include $ROOT/cells/estal.spice
+
 * SUPPLY AND REFERENCES
 * ramp = 0 starts supply and enable high, for an operating point taken after a lock
 .param ramp=1

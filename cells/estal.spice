@@ -17,7 +17,8 @@ xcp dn dnb up upb vbcp vtune vdd vss cp
 xlpf vtune en vpre vdd vss lpf
 
 * ESTIMATED WIRE LOADS
-* Bias lines run the length of the filter; signal nets between blocks are short.
+* Bias lines run the length of the filter; signal nets between blocks are short. The drawn core's
+* own nets (node 1 and the VCO) carry their extracted wiring instead.
 cw1 vtg vss 60f
 cw2 vbp vss 60f
 cw3 vbpc vss 60f
@@ -35,10 +36,6 @@ cw12 up vss 5f
 cw13 upb vss 5f
 cw14 dn vss 5f
 cw15 dnb vss 5f
-cw16 n1p vss 10f
-cw17 n1n vss 10f
 cw18 n2p vss 10f
 cw19 n2n vss 10f
-cw20 vcop vss 5f
-cw21 vcon vss 5f
 .ends estal

@@ -3,26 +3,26 @@
 * INTEGRATOR A (OUTPUT NODE)
 xga bp bn outp outn vbf vtg vbcn vss gm k=1 ; unit gm, as in the filter
 xla outp outn outp outn vcm vbp vbpc vbpf vbn vdd vss load k=1.6 ; unit load plus the linear part and the pair of the regulator
-xca1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.27 l=9.27 ; four units a half, anti-parallel halves; unit side from the node's capacitance budget
-xca2 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.27 l=9.27
-xca3 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.27 l=9.27
-xca4 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.27 l=9.27
-xca5 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.27 l=9.27 ; plates swapped, the other half
-xca6 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.27 l=9.27
-xca7 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.27 l=9.27
-xca8 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.27 l=9.27
+xca1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44 ; four units a half, anti-parallel halves; unit side from the node's capacitance budget
+xca2 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44
+xca3 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44
+xca4 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44
+xca5 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44 ; plates swapped, the other half
+xca6 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44
+xca7 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44
+xca8 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44
 
 * INTEGRATOR B, INVERTING
 xgb outp outn bn bp vbf vtg vbcn vss gm k=1 ; unit gm, outputs swapped for the loop sign
 xlb bp bn bp bn vcm vbp vbpc vbpf vbn vdd vss load k=1 ; unit load
-xcb1 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68 ; four units a half, anti-parallel halves
-xcb2 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
-xcb3 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
-xcb4 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
-xcb5 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68 ; plates swapped, the other half
-xcb6 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
-xcb7 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
-xcb8 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
+xcb1 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82 ; four units a half, anti-parallel halves
+xcb2 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
+xcb3 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
+xcb4 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
+xcb5 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82 ; plates swapped, the other half
+xcb6 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
+xcb7 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
+xcb8 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
 
 * AMPLITUDE REGULATOR
 xgnl outp outn vbf vtg vbcn vgx vss gnl

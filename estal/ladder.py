@@ -6,14 +6,17 @@ G_PROTOTYPE = [0.5176, 1.4142, 1.9319, 1.9319, 1.4142, 0.5176]
 C_UNIT = 1800.0
 
 # DIFFERENTIAL CAPACITANCE OF EACH DEVICE GROUP, FF
-# From bench/blocks/parasitics.sp at tt, near the lock current; a gm or load of size k scales by k.
-GM_INPUT = 11.4
-GM_OUTPUT = 5.8
-LOAD_DEVICES = 95.0
-LOAD_MILLER = 103.0
-REGULATOR = 27.3
-AMPLITUDE_SENSE = 15.3
-KICK = 19.0
+# From bench/blocks/parasitics.sp at tt, each group biased as in the filter near the lock current.
+# A node's gm outputs and its load have the same size k, and together they give UNIT_NODE + UNIT_PER_K * k
+# (the constant is mostly the load's two Miller capacitors).
+UNIT_NODE = 106.5
+UNIT_PER_K = 44.5
+GM_INPUT = 19.2
+VCO_NODE_A = 175.9  # unit gm output and a load of 1.6
+REGULATOR = 38.6
+SLICER = 17.4
+AMPLITUDE_SENSE = 24.6
+KICK = 17.2  # half of a 4 um MIM to the kick inverter
 SHORTING_SWITCH = 3.0
 WIRE = 2.5
 # Drawn core, from its extraction at tt (signoff extract, build/extracted/core.spice): the extracted less the
@@ -30,8 +33,6 @@ MIM_AREA = 2.0
 MIM_PERIMETER = 0.15
 UNITS_PER_HALF = 4
 
-# VCO node A carries the regulator, whose linear part and pair draw from its load
-VCO_LOAD_A = 1.6
 
 
 def state_matrix(scale):
@@ -66,10 +67,6 @@ def scaled_nodes():
     return np.array([10 ** (-p / 20) if k < 4 else 1.0 for k, p in enumerate(peaks)])
 
 
-def load_capacitance(k):
-    return LOAD_MILLER + LOAD_DEVICES * k
-
-
 def filter_parasitics(gm, drive):
     """Each node: outputs and load of the gm cells that feed it, inputs of the gm cells that read it."""
     count = len(G_PROTOTYPE)
@@ -78,15 +75,14 @@ def filter_parasitics(gm, drive):
     wire = np.full(count, WIRE)
     wire[0] = WIRE_NODE_1
     wire[1] += WIRE_NODE_2_CORE
-    parasitic = GM_OUTPUT * loads + load_capacitance(loads) + GM_INPUT * inputs + wire
+    parasitic = UNIT_NODE + UNIT_PER_K * loads + GM_INPUT * inputs + wire
     parasitic[-1] += VGA
     return loads, parasitic[:count]
 
 
 def vco_parasitics():
-    node_a = (GM_OUTPUT + load_capacitance(VCO_LOAD_A) + REGULATOR + 2 * GM_INPUT + AMPLITUDE_SENSE
-              + KICK + SHORTING_SWITCH + WIRE_VCO_A)
-    node_b = GM_OUTPUT + load_capacitance(1.0) + GM_INPUT + SHORTING_SWITCH + WIRE_VCO_B
+    node_a = VCO_NODE_A + REGULATOR + GM_INPUT + SLICER + AMPLITUDE_SENSE + KICK + SHORTING_SWITCH + WIRE_VCO_A
+    node_b = UNIT_NODE + UNIT_PER_K + GM_INPUT + SHORTING_SWITCH + WIRE_VCO_B
     return node_a, node_b
 
 

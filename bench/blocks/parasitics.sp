@@ -67,6 +67,7 @@ let unit_k1_ff = -imag(i(va1)) / omega * 1e15
 let unit_k3_ff = -imag(i(vb1)) / omega * 1e15
 let gm_input_ff = -imag(i(vc1)) / omega * 1e15
 let regulator_ff = (imag(i(ve1)) - imag(i(vd1))) / omega * 1e15
+let vco_node_a_ff = -imag(i(ve1)) / omega * 1e15
 let slicer_ff = -imag(i(vf1)) / omega * 1e15
 let amplitude_sense_ff = -imag(i(vg1)) / omega * 1e15
 let mim10_ff = -imag(i(vh1)) / omega * 1e15
@@ -75,6 +76,7 @@ echo "unit_k1_ff = $&unit_k1_ff"
 echo "unit_k3_ff = $&unit_k3_ff"
 echo "gm_input_ff = $&gm_input_ff"
 echo "regulator_ff = $&regulator_ff"
+echo "vco_node_a_ff = $&vco_node_a_ff"
 echo "slicer_ff = $&slicer_ff"
 echo "amplitude_sense_ff = $&amplitude_sense_ff"
 echo "mim10_ff = $&mim10_ff"
