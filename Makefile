@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup main test pytest signoff layout layout_plot gmid ladder plots blocks clean
+.PHONY: setup main test pytest signoff layout extract layout_plot gmid ladder plots blocks clean
 
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
@@ -11,7 +11,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # whole circuit at the typical corner: supply ramp, enable, lock and tones
-main: setup
+main: setup extract
 	$(SIGNOFF) sim signoff/estal.toml system --corner tt --out build/main
 
 test: setup pytest signoff
@@ -27,7 +27,12 @@ layout:
 layout_plot: layout
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/plots/core_layout.png
 
-signoff: layout
+# Magic's extraction of the drawn core, its fingers merged for the whole-circuit benches
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core.merged.spice
+
+signoff: extract
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$config -j $$(nproc) || status=1; \

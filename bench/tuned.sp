@@ -62,7 +62,7 @@ let node4_db = db(node4)
 let node5_db = db(node5)
 wrdata tuned_ac.txt input_db out_db node1_db node2_db node3_db node4_db node5_db
 * vtune at that operating point, read from the converter device's own terminal voltages
-let vtune_ac = @m.xdut.xtune.xm2.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xtune.xm2.msky130_fd_pr__nfet_01v8[vbs]
+let vtune_ac = @m.xdut.xtune.xm1.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xtune.xm1.msky130_fd_pr__nfet_01v8[vbs]
 print vtune_ac
 .endc
 .end
