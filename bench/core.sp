@@ -28,8 +28,8 @@ csp inp 0 1p
 csn inn 0 1p
 
 * NEXT STAGE ON NODE 1 (XG12 AND XL2 OF CELLS/LEAPFROG.SPICE), THE SLICER AND THE AMPLITUDE LOOP ON THE VCO
-xg12 n1p n1n n2p n2n vbf vtg vbcn 0 gm k=1.07
-xl2 n2p n2n n2p n2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.874
+xg12 n1p n1n n2p n2n vbf vtg vbcn 0 gm k=1.062
+xl2 n2p n2n n2p n2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
 xslicer vcop vcon ibias clk vdd 0 slicer
 cclk clk 0 10f
 xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc

@@ -23,7 +23,7 @@ xr2 vbcn vcm vss sky130_fd_pr__res_high_po w=1 l=121 ; about 40 kOhm: vbcn 0.4 V
 * PRESET: V-TO-I REPLICA AT THE NOMINAL LOCK CURRENT
 * Eight times the converter's device and current with an eighth of its resistor, so the same voltage
 * can charge the 83 pF loop filter within a microsecond.
-xm9 vpre vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=49.6 l=2 ad=14.38 as=14.38 pd=99.78 ps=99.78 ; 124 uA, eight times 15.5 uA, which puts vpre between the corners' lock points
+xm9 vpre vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; 140 uA, eight times 17.5 uA, which puts vpre between the corners' lock points
 xm10 vpre vpre sp vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; eight converter devices
 xr3 sp vss vss sky130_fd_pr__res_high_po w=8 l=45 ; an eighth of the converter resistor
 .ends bias

@@ -6,10 +6,10 @@ xvco en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf vbn vdd vss vco
 * Transconductor sizes k and capacitor sides come from estal/ladder.py.
 
 * INTEGRATOR 1: INPUT, TERMINATION, FEEDBACK FROM NODE 2
-xgin inp inn n1p n1n vbf vtg vbcn vss gm k=1.006
+xgin inp inn n1p n1n vbf vtg vbcn vss gm k=1.005
 xgt1 n1p n1n n1n n1p vbf vtg vbcn vss gm k=1
-xg21 n2p n2n n1n n1p vbf vtg vbcn vss gm k=0.935
-xl1 n1p n1n n1p n1n vcm vbp vbpc vbpf vbn vdd vss load k=2.941
+xg21 n2p n2n n1n n1p vbf vtg vbcn vss gm k=0.941
+xl1 n1p n1n n1p n1n vcm vbp vbpc vbpf vbn vdd vss load k=2.946
 * Unit side from the node's capacitance budget, less the parasitics of its devices
 xc11 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22 ; four units a half, anti-parallel halves
 xc12 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22

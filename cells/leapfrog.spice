@@ -3,9 +3,9 @@
 * Transconductor sizes k and capacitor sides come from estal/ladder.py.
 
 * NODE 2
-xg12 n1p n1n n2p n2n vbf vtg vbcn vss gm k=1.07
-xg32 n3p n3n n2n n2p vbf vtg vbcn vss gm k=0.804
-xl2 n2p n2n n2p n2n vcm vbp vbpc vbpf vbn vdd vss load k=1.874
+xg12 n1p n1n n2p n2n vbf vtg vbcn vss gm k=1.062
+xg32 n3p n3n n2n n2p vbf vtg vbcn vss gm k=0.822
+xl2 n2p n2n n2p n2n vcm vbp vbpc vbpf vbn vdd vss load k=1.884
 xc21 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=11.86 l=11.86
 xc22 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=11.86 l=11.86
 xc23 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=11.86 l=11.86
@@ -16,9 +16,9 @@ xc27 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=11.86 l=11.86
 xc28 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=11.86 l=11.86
 
 * NODE 3
-xg23 n2p n2n n3p n3n vbf vtg vbcn vss gm k=1.244
-xg43 n4p n4n n3n n3p vbf vtg vbcn vss gm k=0.811
-xl3 n3p n3n n3p n3n vcm vbp vbpc vbpf vbn vdd vss load k=2.055
+xg23 n2p n2n n3p n3n vbf vtg vbcn vss gm k=1.212
+xg43 n4p n4n n3n n3p vbf vtg vbcn vss gm k=0.829
+xl3 n3p n3n n3p n3n vcm vbp vbpc vbpf vbn vdd vss load k=2.041
 xc31 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=14.08 l=14.08
 xc32 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=14.08 l=14.08
 xc33 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=14.08 l=14.08
@@ -29,9 +29,9 @@ xc37 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=14.08 l=14.08
 xc38 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=14.08 l=14.08
 
 * NODE 4
-xg34 n3p n3n n4p n4n vbf vtg vbcn vss gm k=1.233
-xg54 n5p n5n n4n n4p vbf vtg vbcn vss gm k=0.826
-xl4 n4p n4n n4p n4n vcm vbp vbpc vbpf vbn vdd vss load k=2.059
+xg34 n3p n3n n4p n4n vbf vtg vbcn vss gm k=1.203
+xg54 n5p n5n n4n n4p vbf vtg vbcn vss gm k=0.842
+xl4 n4p n4n n4p n4n vcm vbp vbpc vbpf vbn vdd vss load k=2.045
 xc41 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=14.08 l=14.08
 xc42 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=14.08 l=14.08
 xc43 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=14.08 l=14.08
@@ -42,9 +42,9 @@ xc47 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=14.08 l=14.08
 xc48 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=14.08 l=14.08
 
 * NODE 5
-xg45 n4p n4n n5p n5n vbf vtg vbcn vss gm k=1.211
+xg45 n4p n4n n5p n5n vbf vtg vbcn vss gm k=1.184
 xg65 outp outn n5n n5p vbf vtg vbcn vss gm k=1
-xl5 n5p n5n n5p n5n vcm vbp vbpc vbpf vbn vdd vss load k=2.211
+xl5 n5p n5n n5p n5n vcm vbp vbpc vbpf vbn vdd vss load k=2.184
 xc51 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85
 xc52 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85
 xc53 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85

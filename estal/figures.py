@@ -58,15 +58,19 @@ def tuned():
     t = lock["time"]
     amps = measure.tone_amplitudes(t, lock["out"], TUNED_TONES, t[-1] - 2e-6, t[-1])
     cutoff = measure.fc_from_tones(TUNED_TONES[:-1], amps[:-1], 0)
-    ac = table("tuned_ac.txt")
-    freq = ac["frequency"]
-    cutoff_ac = measure.cutoff_from_ac(freq, ac["out_db"], F_INBAND)
-    peaks = measure.node_peaks_db(freq, {name: ac[name] for name in NODES}, ac["input_db"])
     return figures | {
         "cutoff_mhz": cutoff / 1e6,
         "atten_20m_db": 20 * np.log10(amps[0] / amps[-1]),
         "fc_ratio": cutoff / (figures["f_vco_mhz"] * 1e6),
-        "cutoff_ac_mhz": cutoff_ac / 1e6,
+    }
+
+
+def cmfb():
+    ac = table("response.txt")
+    freq = ac["frequency"]
+    peaks = measure.node_peaks_db(freq, {name: ac[name] for name in NODES}, ac["input_db"])
+    return {
+        "cutoff_ac_mhz": measure.cutoff_from_ac(freq, ac["out_db"], F_INBAND) / 1e6,
         "atten_20m_ac_db": measure.attenuation_db(freq, ac["out_db"], 20e6, F_INBAND),
         "node_peak_db": measure.worst(peaks, "max")[1],
         "node_peak_low_db": measure.worst(peaks, "min")[1],
@@ -136,7 +140,7 @@ def core():
     }
 
 
-BENCHES = {"system": system, "tuned": tuned, "hd3": hd3, "noise": noise, "loop": loop, "core": core}
+BENCHES = {"system": system, "tuned": tuned, "cmfb": cmfb, "hd3": hd3, "noise": noise, "loop": loop, "core": core}
 
 
 def main(argv):

@@ -28,6 +28,10 @@ WIRE_NODE_1 = 5.8
 WIRE_NODE_2_CORE = 3.0
 VGA = 250.0
 
+# A gm cell's Gm grows a little faster than its size k, because its degeneration device is narrow:
+# Gm = k (1 + GM_SLOPE (k - 1)) units (bench/blocks/ladder.sp, gm_slope, at tt).
+GM_SLOPE = 0.124
+
 # MIM: area and perimeter terms of cap_mim_m3_1, fF/um2 and fF/um
 MIM_AREA = 2.0
 MIM_PERIMETER = 0.15
@@ -67,6 +71,12 @@ def scaled_nodes():
     return np.array([10 ** (-p / 20) if k < 4 else 1.0 for k, p in enumerate(peaks)])
 
 
+def drawn(k):
+    """Size to draw for a Gm of k units."""
+    k = abs(k)
+    return (GM_SLOPE - 1 + np.sqrt((1 - GM_SLOPE) ** 2 + 4 * GM_SLOPE * k)) / (2 * GM_SLOPE)
+
+
 def filter_parasitics(gm, drive):
     """Each node: outputs and load of the gm cells that feed it, inputs of the gm cells that read it."""
     count = len(G_PROTOTYPE)
@@ -99,12 +109,14 @@ if __name__ == "__main__":
     print("unscaled peaks dB", np.round(node_peaks_db(np.ones(6)), 2))
     print("scale", np.round(scale, 3))
     print("scaled peaks dB", np.round(node_peaks_db(scale), 2))
-    print("input gm k", round(float(drive[0]), 3))
+    print("input gm k", round(float(drive[0]), 3), "drawn", round(float(drawn(drive[0])), 3))
     loads, parasitic = filter_parasitics(gm, drive)
     for k in range(6):
         row = {j + 1: round(float(gm[k, j]), 3) for j in range(6) if gm[k, j] != 0}
+        sizes = {j + 1: round(float(drawn(gm[k, j])), 3) for j in range(6) if gm[k, j] != 0}
         mim = G_PROTOTYPE[k] * C_UNIT - parasitic[k]
-        print(f"node {k + 1}: gm from {row}  load k {loads[k]:.3f}  parasitic {parasitic[k]:.0f} fF  "
+        load = sum(sizes.values()) + (drawn(drive[0]) if k == 0 else 0)
+        print(f"node {k + 1}: gm from {row}, drawn {sizes}  load k {load:.3f}  parasitic {parasitic[k]:.0f} fF  "
               f"MIM {mim:.0f} fF  unit side {unit_side(mim):.2f} um")
     for name, parasitic in zip(("A", "B"), vco_parasitics()):
         mim = C_UNIT - parasitic

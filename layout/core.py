@@ -10,8 +10,8 @@ import gdstk
 # is split into equal fingers in a count that keeps its pattern whole. The load cascodes take narrower
 # fingers than the load sources, so that their row with its many tracks keeps every p diffusion within
 # 15 um of a well tie (LU.3). A capacitor array has "units" equal units in each of its two halves.
-GM_K = {"ga": 1, "gb": 1, "lin": 0.25, "gin": 1.006, "gt1": 1, "g21": 0.935}
-LOAD_K = {"la": 1.6, "lb": 1, "l1": 2.941}
+GM_K = {"ga": 1, "gb": 1, "lin": 0.25, "gin": 1.005, "gt1": 1, "g21": 0.941}
+LOAD_K = {"la": 1.6, "lb": 1, "l1": 2.946}
 GM = {"pair": (12, 0.5), "degen": (4, 0.5), "cascode": (8, 0.25), "fixed": (2, 1), "tuned": (32, 1)}
 LOAD = {"source": (240, 2), "cascode": (160, 1), "sink": (8, 4)}
 LOAD_FIXED = {"sense": (2, 1), "tail": (1, 2), "pbias": (2, 2)}

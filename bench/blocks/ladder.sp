@@ -1,9 +1,9 @@
-differential capacitance of each device group, biased as in the filter at the tt lock current
+ladder figures: differential capacitance of each device group and the gm cell's scaling, at the tt lock current
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-vt vtune 0 0.91
+vt vtune 0 0.923
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
@@ -52,6 +52,20 @@ vg1 g1p cm dc 0 ac 0.5
 vg2 g1n cm dc 0 ac -0.5
 xag g1p g1n vdd vcm ibias vbpf gxg vdd 0 agc
 
+* GM PER UNIT OF K, OUTPUTS HELD AT THE NODES' COMMON MODE
+* The degeneration device is narrow, so a cell's Gm does not scale exactly with k.
+vs1 s1p cm dc -0.03 ac 0.5
+vs2 s1n cm dc -0.03 ac -0.5
+xsa s1p s1n sap san vbf vtg vbcn 0 gm k=0.8
+xsb s1p s1n sbp sbn vbf vtg vbcn 0 gm k=1
+xsc s1p s1n scp scn vbf vtg vbcn 0 gm k=1.25
+vsap sap 0 dc 1.03
+vsan san 0 dc 1.03
+vsbp sbp 0 dc 1.03
+vsbn sbn 0 dc 1.03
+vscp scp 0 dc 1.03
+vscn scn 0 dc 1.03
+
 * MIM UNITS, 10 AND 20 UM SQUARE
 vh1 h1p 0 dc 1 ac 0.5
 vh2 h1n 0 dc 1 ac -0.5
@@ -81,5 +95,14 @@ echo "slicer_ff = $&slicer_ff"
 echo "amplitude_sense_ff = $&amplitude_sense_ff"
 echo "mim10_ff = $&mim10_ff"
 echo "mim20_ff = $&mim20_ff"
+ac lin 1 100k 100k
+let gm_k08_us = abs(i(vsap)) / 0.8 * 1e6
+let gm_k1_us = abs(i(vsbp)) * 1e6
+let gm_k125_us = abs(i(vscp)) / 1.25 * 1e6
+let gm_slope = (gm_k125_us - gm_k08_us) / 0.45 / gm_k1_us
+echo "gm_k08_us = $&gm_k08_us"
+echo "gm_k1_us = $&gm_k1_us"
+echo "gm_k125_us = $&gm_k125_us"
+echo "gm_slope = $&gm_slope"
 .endc
 .end

@@ -1,27 +1,53 @@
-ESTAL unit integrator and common-mode loops at the VCO's 10 MHz point
+ESTAL at the VCO's 10 MHz point: unit integrator, common-mode loops and the filter's response
 
 .param vtune=0.9
-.include master.inc
+
+* SUPPLY, BIAS AND ENABLE
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+ven enx 0 pwl(0 0 0.2u 0 0.201u {vdd})
+ren enx en 100
+vt vtx 0 dc {vtune}
+rt vtx vtune 1k
+xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
+
+* THE FILTER WITH THE MASTER VCO IN ITS CORE
+* The search runs the core's own VCO, so on the drawn core it finds the extracted VCO's 10 MHz point.
+vsp sp vcm dc 0 ac 0.5
+vsn sn vcm dc 0 ac -0.5
+rsp sp inp 1k
+rsn sn inn 1k
+csp inp 0 1p
+csn inn 0 1p
+xcore inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 core
+xleap n1p n1n n2p n2n outp outn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 leapfrog
+cvp outp 0 0.5p
+cvn outn 0 0.5p
+xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc
+xslicer vcop vcon ibias clk vdd 0 slicer
+cclk clk 0 10f
 
 * UNIT INTEGRATOR: GM INTO A VCO-SIZED NODE, NEXT STAGE AS ITS LOAD
-vip inp vcm dc 0 ac 0.5
-vin inn vcm dc 0 ac -0.5
-xg inp inn outp outn vbf vtg vbcn 0 gm k=1
-xl outp outn outp outn vcm vbp vbpc vbpf ibias vdd 0 load k=1
-xc1 outp outn sky130_fd_pr__cap_mim_m3_1 w=19.58 l=19.58
-xc2 outn outp sky130_fd_pr__cap_mim_m3_1 w=19.58 l=19.58
-xn outp outn np nn vbf vtg vbcn 0 gm k=1
+vip ip vcm dc 0 ac 0.5
+vin in vcm dc 0 ac -0.5
+xg ip in op on vbf vtg vbcn 0 gm k=1
+xl op on op on vcm vbp vbpc vbpf ibias vdd 0 load k=1
+xc1 op on sky130_fd_pr__cap_mim_m3_1 w=19.64 l=19.64
+xc2 on op sky130_fd_pr__cap_mim_m3_1 w=19.64 l=19.64
+xn op on np nn vbf vtg vbcn 0 gm k=1
 xln np nn np nn vcm vbp vbpc vbpf ibias vdd 0 load k=1
 
 * NODE 1 OF THE FILTER: THREE GM CELLS INTO THE LARGEST LOAD, CMFB BROKEN AT ITS SENSE INPUTS
-xgin vcm vcm n1p n1n vbf vtg vbcn 0 gm k=1.006
-xgt1 n1p n1n n1n n1p vbf vtg vbcn 0 gm k=1
-xg21 vcm vcm n1n n1p vbf vtg vbcn 0 gm k=0.935
-xl1 n1p n1n s1p s1n vcm vbp vbpc vbpf ibias vdd 0 load k=2.941
-xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10.96 l=10.96
-xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10.96 l=10.96
-xg12 n1p n1n m2p m2n vbf vtg vbcn 0 gm k=1.07
-xlm m2p m2n m2p m2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.07
+xgin vcm vcm r1p r1n vbf vtg vbcn 0 gm k=1.005
+xgt1 r1p r1n r1n r1p vbf vtg vbcn 0 gm k=1
+xg21 vcm vcm r1n r1p vbf vtg vbcn 0 gm k=0.941
+xl1 r1p r1n s1p s1n vcm vbp vbpc vbpf ibias vdd 0 load k=2.946
+xc1a r1p r1n sky130_fd_pr__cap_mim_m3_1 w=12.44 l=12.44
+xc1b r1n r1p sky130_fd_pr__cap_mim_m3_1 w=12.44 l=12.44
+xg12 r1p r1n m2p m2n vbf vtg vbcn 0 gm k=1.062
+xlm m2p m2n m2p m2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.062
 
 * VCO NODE A: GM, REGULATOR AND LOAD, CMFB BROKEN
 * The regulator's tail is held near its locked value, since the amplitude loop is idle in .op.
@@ -29,16 +55,16 @@ vgxa gxa 0 dc 0.65
 xga vcm vcm ap an vbf vtg vbcn 0 gm k=1
 xgnl ap an vbf vtg vbcn gxa 0 gnl
 xla ap an sap san vcm vbp vbpc vbpf ibias vdd 0 load k=1.6
-xca1 ap an sky130_fd_pr__cap_mim_m3_1 w=18.74 l=18.74
-xca2 an ap sky130_fd_pr__cap_mim_m3_1 w=18.74 l=18.74
+xca1 ap an sky130_fd_pr__cap_mim_m3_1 w=18.88 l=18.88
+xca2 an ap sky130_fd_pr__cap_mim_m3_1 w=18.88 l=18.88
 xgb ap an bn bp vbf vtg vbcn 0 gm k=1
 xlb bp bn bp bn vcm vbp vbpc vbpf ibias vdd 0 load k=1
 
 * LOOP BREAKS: CLOSED AT DC, COMMON-MODE TEST SIGNAL ON THE SENSE INPUTS
 * They start small and are altered to 1 GH and 1 F only for .ac, because such values stall the
 * transient runs of the lock-point search.
-l1p n1p s1p 1n
-l1n n1n s1n 1n
+l1p r1p s1p 1n
+l1n r1n s1n 1n
 c1p inj s1p 1f
 c1n inj s1n 1f
 lap ap sap 1n
@@ -130,14 +156,14 @@ alter c1n = 1
 alter cap = 1
 alter can = 1
 ac dec 50 1k 1g
-let gain_db = db(v(outp) - v(outn))
-let phase = 180 / pi * cph(v(outp) - v(outn))
+let gain_db = db(v(op) - v(on))
+let phase = 180 / pi * cph(v(op) - v(on))
 meas ac a0_db find gain_db at=1k
 meas ac f_unity when gain_db=0 fall=1
 meas ac phase_10m find phase at=10meg
 let excess = -90 - phase_10m
 echo "excess_phase_deg = $&excess"
-let loop1 = -(v(n1p) + v(n1n)) / 2
+let loop1 = -(v(r1p) + v(r1n)) / 2
 let loopa = -(v(ap) + v(an)) / 2
 let mag1 = db(loop1)
 let maga = db(loopa)
@@ -149,5 +175,16 @@ let pm_node1 = 180 + phase_node1
 let pm_vco = 180 + phase_vco
 echo "pm_deg = $&pm_node1"
 echo "pm_deg = $&pm_vco"
+let input = v(inp) - v(inn)
+let input_db = db(input)
+let node1_db = db(v(n1p) - v(n1n))
+let node2_db = db(v(n2p) - v(n2n))
+let node3_db = db(v(xleap.n3p) - v(xleap.n3n))
+let node4_db = db(v(xleap.n4p) - v(xleap.n4n))
+let node5_db = db(v(xleap.n5p) - v(xleap.n5n))
+let out_db = db(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt input_db out_db node1_db node2_db node3_db node4_db node5_db
 .endc
 .end
