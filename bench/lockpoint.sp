@@ -75,39 +75,50 @@ vinj inj 0 dc 0 ac 1
 
 .control
 * LOCK POINT
-* Bisection on vtune over short VCO runs, then a straight line between the last two points.
-* Old measures are cleared first, so a VCO that gives no edges stops the run.
+* Secant steps on vtune over short VCO runs. Old measures are cleared first, so a VCO that gives no
+* edges stops the run.
 save v(clk)
-let low = 0.6
-let high = 1.3
-let f_low = 0
-let f_high = 0
+let v_old = 0.9
+let v_new = 1.05
+let f_old = 0
+let f_new = 0
+let vlock = v_old
 let step = 0
-while step < 7
-  let middle = (low + high) / 2
-  alterparam vtune = $&middle
+while step < 4
+  if step = 1
+    let vlock = v_new
+  end
+  if step > 1
+    let vlock = v_new + (10e6 - f_new) * (v_new - v_old) / (f_new - f_old)
+    if vlock < 0.5
+      let vlock = 0.5
+    end
+    if vlock > 1.4
+      let vlock = 1.4
+    end
+  end
+  alterparam vtune = $&vlock
   reset
-  tran 2n 3u 0 2n
+  tran 2n 2.4u 0 2n
   unlet t_first t_last
-  meas tran t_first when v(clk)=0.9 rise=2 td=1.4u
-  meas tran t_last when v(clk)=0.9 rise=5 td=1.4u
-  let f_middle = 3 / (t_last - t_first)
-  if f_middle > 10e6
-    let high = middle
-    let f_high = f_middle
+  meas tran t_first when v(clk)=0.9 rise=2 td=1.2u
+  meas tran t_last when v(clk)=0.9 rise=5 td=1.2u
+  let f = 3 / (t_last - t_first)
+  if step = 0
+    let f_old = f
   else
-    let low = middle
-    let f_low = f_middle
+    if step = 1
+      let f_new = f
+    else
+      let v_old = v_new
+      let f_old = f_new
+      let v_new = vlock
+      let f_new = f
+    end
   end
   let step = step + 1
 end
-let vlock = low + (high - low) * (10e6 - f_low) / (f_high - f_low)
-if f_low = 0
-  let vlock = high
-end
-if f_high = 0
-  let vlock = low
-end
+let vlock = v_new + (10e6 - f_new) * (v_new - v_old) / (f_new - f_old)
 echo "vtune_lock = $&vlock"
 alterparam vtune = $&vlock
 reset
