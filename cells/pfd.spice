@@ -96,14 +96,4 @@ xs3 s2 clki s4 s3 vdd vss pfd_nand3
 xs4 s3 clrb d s4 vdd vss pfd_nand3
 xq s2 qb q vdd vss pfd_nand2
 xqb q clrb s3 qb vdd vss pfd_nand3
-
-* STATE NODE LOADS
-* Each latch node carries about 0.2 pF, so a node cannot regenerate within one of the whole
-* circuit's 2.5 ns transient steps. Lighter nodes were seen to flip in those runs with no clock edge.
-xc1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc3 s3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc4 s4 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc5 q vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc6 qb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends pfd_dff

@@ -408,3 +408,38 @@ def loop_margin(freq, loop_gain):
     phase = np.degrees(np.unwrap(np.angle(gain)))
     at_unity = np.interp(math.log(unity), np.log(freq), phase)
     return unity, 180.0 + at_unity
+
+
+# FLOPS
+
+def _follows(changes, events, window, t):
+    # An event in the same time step as the change counts as before it, since the
+    # solver does not order what happens within one step.
+    step_end = t[np.minimum(np.searchsorted(t, changes, side="left"), t.size - 1)]
+    last = np.searchsorted(events, step_end, side="right") - 1
+    return (last >= 0) & (changes - events[np.maximum(last, 0)] <= window)
+
+
+def stray_changes(t, q, clock, level, window, clear=None):
+    """Times at which the output of a rising-edge flop crosses level with no rising clock
+    edge in the window before. A fall while the active-low clear is asserted, or within the
+    window after it, is counted as a clear."""
+    t, q = _waveform(t, q, "time", "output")
+    _, clock = _waveform(t, clock, "time", "clock")
+    if not window > 0:
+        raise MeasureError("window must be positive")
+
+    clocks = edges(t, clock, level, "rise")
+    rises = edges(t, q, level, "rise")
+    falls = edges(t, q, level, "fall")
+    stray_rises = rises[~_follows(rises, clocks, window, t)]
+    stray_falls = falls[~_follows(falls, clocks, window, t)]
+
+    if clear is not None:
+        _, clear = _waveform(t, clear, "time", "clear")
+        # asserted at any sample from just before the window to the end of the fall's step
+        first = np.maximum(np.searchsorted(t, stray_falls - window, side="right") - 1, 0)
+        last = np.searchsorted(t, stray_falls, side="left") + 1
+        asserted = np.array([np.any(clear[a:b] < level) for a, b in zip(first, last)], dtype=bool)
+        stray_falls = stray_falls[~asserted]
+    return np.sort(np.concatenate((stray_rises, stray_falls)))

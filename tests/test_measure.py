@@ -402,3 +402,85 @@ def test_loop_margin_without_crossing_fails():
     freq = np.logspace(3, 6, 10)
     with pytest.raises(measure.MeasureError):
         measure.loop_margin(freq, 0.1 * np.ones(10) + 0j)
+
+
+# FLOPS
+
+def toggles(t, times, high=1.8, ramp=0.2e-9):
+    wave = np.zeros_like(t)
+    sign = 1.0
+    for when in sorted(times):
+        wave += sign * high * np.clip((t - when) / ramp + 0.5, 0, 1)
+        sign = -sign
+    return wave
+
+
+@pytest.fixture()
+def flop_clock():
+    t = np.arange(0, 1e-6, 0.05e-9)
+    rises = 20e-9 + 100e-9 * np.arange(10)
+    falls = rises + 50e-9
+    return t, rises, falls, toggles(t, np.concatenate((rises, falls)))
+
+
+def test_stray_changes_divider(flop_clock):
+    t, rises, _, clk = flop_clock
+    q = toggles(t, rises + 0.4e-9)
+    assert measure.stray_changes(t, q, clk, 0.9, 3e-9).size == 0
+
+    glitch = toggles(t, [*(rises + 0.4e-9), 345e-9, 352e-9])
+    found = measure.stray_changes(t, glitch, clk, 0.9, 3e-9)
+    assert found == pytest.approx([345e-9, 352e-9], abs=1e-12)
+
+
+def test_stray_changes_window(flop_clock):
+    t, rises, _, clk = flop_clock
+    q = toggles(t, rises + 4e-9)
+    assert measure.stray_changes(t, q, clk, 0.9, 3e-9).size == rises.size
+    assert measure.stray_changes(t, q, clk, 0.9, 5e-9).size == 0
+
+
+def test_stray_changes_both_edges(flop_clock):
+    t, rises, falls, clk = flop_clock
+    q = toggles(t, np.concatenate((rises, falls)) + 0.4e-9)
+    found = measure.stray_changes(t, q, clk, 0.9, 3e-9)
+    assert found == pytest.approx(falls + 0.4e-9, abs=1e-12)
+
+
+def test_stray_changes_falling_edge_flop(flop_clock):
+    t, _, falls, clk = flop_clock
+    q = toggles(t, falls + 0.4e-9)
+    assert measure.stray_changes(t, q, clk, 0.9, 3e-9).size == falls.size
+
+
+def test_stray_changes_clear(flop_clock):
+    t, rises, _, clk = flop_clock
+    q = toggles(t, [rises[2] + 0.4e-9, 500e-9])
+    clear = 1.8 - toggles(t, [499.8e-9, 510e-9])
+    assert measure.stray_changes(t, q, clk, 0.9, 3e-9, clear).size == 0
+    assert measure.stray_changes(t, q, clk, 0.9, 3e-9) == pytest.approx([500e-9], abs=1e-12)
+
+    # a set while clear is held is never a clear
+    late = toggles(t, [505e-9, 506e-9])
+    assert measure.stray_changes(t, late, clk, 0.9, 3e-9, clear) == pytest.approx([505e-9])
+
+
+def test_stray_changes_rejects_bad_data(flop_clock):
+    t, rises, _, clk = flop_clock
+    q = toggles(t, rises + 0.4e-9)
+    broken = q.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.stray_changes(t, broken, clk, 0.9, 3e-9)
+    with pytest.raises(MeasureError):
+        measure.stray_changes(t, q, clk[:-1], 0.9, 3e-9)
+    with pytest.raises(MeasureError):
+        measure.stray_changes(t, q, clk, 0.9, 3e-9, clear=q[:10])
+    with pytest.raises(MeasureError):
+        measure.stray_changes(t[::-1], q, clk, 0.9, 3e-9)
+    with pytest.raises(MeasureError):
+        measure.stray_changes(t, q, clk, 0.9, 0.0)
+    with pytest.raises(MeasureError):
+        measure.stray_changes([], [], [], 0.9, 3e-9)
+    with pytest.raises(MeasureError):
+        measure.stray_changes(t, ["high"] * t.size, clk, 0.9, 3e-9)
