@@ -1,9 +1,5 @@
 pfd, charge pump and loop filter with hold-off
 
-* Gear integration, because the trapezoidal rule rings on the pump edges and
-* adds false charge to vtune.
-.option method=gear
-
 * SUPPLIES
 vbench vdd 0 {vdd}
 vpfd vdd_pfd 0 {vdd}
@@ -11,16 +7,27 @@ vcp vdd_cp 0 {vdd}
 vlpf vdd_lpf 0 {vdd}
 
 * CLOCKS AND ENABLE
+* Both clocks pass through the same two-inverter buffer, so the phase between them is that of
+* the sources. The vco clock is the sum of three trains: 5 ns behind ref up to 1.6 us, in phase
+* up to 2.4 us, then 5 ns ahead up to 3.3 us. Each step shortens one period, so the detector
+* follows the new phase without a cycle slip.
 vref refs 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
-rref refs ref 100
-* The vco clock is the sum of three trains: 5 ns behind ref up to 1.6 us,
-* in phase up to 2.4 us, then 5 ns ahead. Each step shortens one period, so
-* the detector follows the new phase without a cycle slip.
+xrefbuf refs refb vdd 0 clock_buffer
+rref refb ref 100
 vlate vcos vstep1 pulse(0 {vdd} 25n 1n 1n 49n 100n 16)
 valign vstep1 vstep2 pulse(0 {vdd} 1620n 1n 1n 49n 100n 8)
-vearly vstep2 0 pulse(0 {vdd} 2415n 1n 1n 49n 100n)
-rvco vcos vco 100
-ven ens 0 pulse(0 {vdd} 300n 1n 1n 10u 20u)
+vearly vstep2 vstep3 pulse(0 {vdd} 2415n 1n 1n 49n 100n 9)
+
+* From 3.4 us the vco clock is a 10.5 MHz sine, which slides 4.8 ns a period against ref and
+* sweeps every phase within 2.1 us. A sine sets no breakpoints, so the steps around its edges
+* are those of the whole circuit, where the slicer drives the detector.
+vsineoffset vstep3 vstep4 pwl(0 0 3.4u 0 3.401u {vdd/2})
+vsine vstep4 0 sin(0 {vdd/2} 10.5meg 3.401u)
+xvcobuf vcos vcob vdd 0 clock_buffer
+rvco vcob vco 100
+
+* en rises at 300 ns, falls at 5.6 us and rises again at 5.8 us
+ven ens 0 pwl(0 0 300n 0 301n {vdd} 5.6u {vdd} 5.601u 0 5.8u 0 5.801u {vdd})
 ren ens en 100
 
 * BIAS AND PRECHARGE LEVEL
@@ -28,6 +35,14 @@ ibias vdd vbn 10u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpres vpres 0 0.95
 rpre vpres vpre 10k
+
+* CLOCK BUFFER
+.subckt clock_buffer a y vdd vss
+xn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends clock_buffer
 
 * LOOP
 xpfd ref vco en up upb dn dnb vdd_pfd 0 pfd
@@ -97,7 +112,32 @@ print up_error_pct dn_error_pct
 set up_ua = $&up_ua_1v0
 set dn_ua = $&dn_ua_1v0
 
-tran 20p 3220n 0 1n
+* The step settings are those of the whole-circuit benches. With a maximum step much above
+* 0.1 ns a latch in the flops has two solutions at one time point, and flops change state
+* with no clock edge (doc/failures.rst, entry 14).
+tran 2.5n 6.4u 0 0.1n
+
+* FLOP STATES FOR THE POST SCRIPT
+let supply = v(vdd_pfd)
+let refi = v(xpfd.refi)
+let vcoi = v(xpfd.vcoi)
+let vcoc = v(xpfd.vcoc)
+let qb0 = v(xpfd.qb0)
+let qb1 = v(xpfd.qb1)
+let eni = v(xpfd.eni)
+let clrb = v(xpfd.clrb)
+let upq = v(xpfd.upq)
+let dnq = v(xpfd.dnq)
+let q0 = v(xpfd.q0)
+let q1 = v(xpfd.q1)
+let release = v(xpfd.release)
+let pump_up = v(up)
+let pump_dn = v(dn)
+let enable = v(en)
+let vco_in = v(vco)
+set wr_singlescale
+set wr_vecnames
+wrdata pfd_flops.txt supply enable vco_in refi vcoi vcoc qb0 qb1 eni clrb upq dnq q0 q1 release pump_up pump_dn
 
 * PRECHARGE AND HOLD-OFF
 * en rises at 300 ns, the fourth vco edge after it comes at 625 ns and the
