@@ -123,3 +123,88 @@ current, and a smaller, steadier VCO amplitude.
 The ``noise`` bench gives 437 uVrms from 100 kHz to 10 MHz at tt, against 400. The density is 413
 nV/rtHz at 100 kHz and 112 nV/rtHz at 9 MHz, so flicker noise is a third of the total. The gm input
 pairs (W 6 um, L 0.5 um) are the smallest devices in the signal path and the likely source.
+
+14. Detector flops changing state with no clock edge, without load capacitors
+-----------------------------------------------------------------------------
+
+The 0.2 pF loads of entry 9 are taken out of ``pfd_dff``, since a real flop has no such loads. Without
+them the whole circuit at tt, with the trapezoidal rule and the benches' maximum step of 2.5 ns, gave
+127 flop output changes that followed neither a rising clock edge nor an asserted clear within 5 ns
+(``estal.measure.stray_changes`` on ``upq``, ``dnq``, ``q0``, ``q1`` and ``release`` after enable), and
+the loop did not lock. ``release`` fell and rose again with ``en`` high, and resets completed within
+one step while ``clrb`` never went low.
+
+The cause is the step. A latch node of the flop carries a few femtofarads against 50 to 100 uS of
+regenerative transconductance, a time constant of some tens of picoseconds. At one time point the
+integration rule ties a node to its last value only through about 2C/h, near 2 uS at 2.5 ns, so every
+latch has two solutions there. Newton ends on either, depending on how far its iterates swing while
+another node of the detector switches in the same step. ngspice's truncation check does not reject
+such a step, because for a second-order rule its tolerance is relative to the capacitor current, which
+the jump itself makes large. No tolerance or integration method helps, as these runs of the detector
+alone show (pump and loop filter included, a VCO clock from a sine, which sets no breakpoints, 10 us at
+tt).
+
+=====================================  =============  ========
+Setting, maximum step 2.5 ns           Flop changes   CPU (s)
+=====================================  =============  ========
+trap, default tolerances               25             69
+chgtol=1e-16                           88             101
+trtol=1                                256            174
+reltol=1e-4                            277            207
+abstol=1e-15, vntol=1e-9               72             67
+xmu=0.4                                86             82
+method=gear                            226            131
+maxord=1                               0              326
+trap, maximum step 1 ns                14             133
+trap, maximum step 0.5 ns              3              158
+trap, maximum step 0.1 ns              0              392
+=====================================  =============  ========
+
+The first-order rule removes the changes because its truncation check rejects the jumps (20360 rejected
+steps against 1067), but it takes five times the CPU time, and at 2.5 ns it would give the filter's
+integrators a phase error of about 4.5 deg at 10 MHz. Gear (1.5C/h) ties a node to its past more
+loosely than the trapezoidal rule and does worse. The whole circuit (``system`` at tt) agrees. The CPU
+time moves with the load from other jobs (a repeat of the first row took 556 s with the same
+iterations), so the count of Newton iterations is given too.
+
+=================================  =============  =======  ==========  ========
+Setting                            Flop changes   Locked   Iterations  CPU (s)
+=================================  =============  =======  ==========  ========
+0.2 pF loads, trap, 2.5 ns         0              yes      104601      468
+trap, 2.5 ns                       127            no       96501       406
+method=gear, 2.5 ns                353            no       177360      890
+trap, 1 ns                         71             no       125401      628
+trap, 0.25 ns, klu                 0              yes      228472      818
+trap, 0.1 ns                       0              yes      481865      2962
+trap, 0.1 ns, klu, bypass=1        0              yes      491670      1629
+=================================  =============  =======  ==========  ========
+
+What removes the changes is a maximum step of 0.1 ns in every whole-circuit transient,
+``tran 2.5n 16u 0 0.1n``, where 2C/h comes near the latch's transconductance. The whole-circuit benches
+still step at 2.5 ns, so their rows fail until they take the shorter step. The block bench ``pfd_cp``
+runs at the same settings, with a VCO clock that slides through every phase against the reference, and
+prints ``stray_changes`` (0 at tt, ss_cold, ss_hot and ff_cold) and the VCO edges from each rise of
+``en`` to ``release`` (4, also after ``en`` falls and rises again). At 0.25 ns that bench released the
+detector after two edges at tt, and at 2.5 ns after one.
+
+The short step costs CPU time that the loads did not. A ``system`` run at tt takes 2962 s against 468 to
+556 s with the loads, with 4.6 times the Newton iterations, and it is past signoff's 30 minute limit, so
+each whole-circuit bench needs ``minutes``. KLU with ``bypass=1`` brings it to 1629 s, but KLU breaks
+``.noise`` and so cannot go into the options of every simulation. At 0.1 ns the tt run locked at
+3.70 us, with a cutoff of 10.054 MHz from the tones (10.053 MHz with the loads).
+
+Without the loads the detector is faster. The block bench gives these figures (``make blocks``).
+
+==========================  =============  =============  =============  =============
+Figure                      tt             ss_cold        ss_hot         ff_cold
+==========================  =============  =============  =============  =============
+stray_changes               0              0              0              0
+arm_edges                   4              4              4              4
+rearm_edges                 4              4              4              4
+pulse_min_ns                2.33           3.41           3.39           1.55
+release_after_edge4_ns      1.51           2.04           1.98           1.19
+lead_rate_mv_us, expected   -5.90, -5.96   -5.38, -5.32   -5.33, -5.31   -6.81, -6.74
+lag_rate_mv_us, expected    6.15, 6.10     4.97, 5.21     5.28, 5.36     6.69, 6.94
+==========================  =============  =============  =============  =============
+
+With the loads the least pulse was 5.0 ns at tt, and ``release`` came 8.1 ns after the fourth edge.
