@@ -44,8 +44,8 @@ xgin vcm vcm r1p r1n vbf vtg vbcn 0 gm k=1.005
 xgt1 r1p r1n r1n r1p vbf vtg vbcn 0 gm k=1
 xg21 vcm vcm r1n r1p vbf vtg vbcn 0 gm k=0.941
 xl1 r1p r1n s1p s1n vcm vbp vbpc vbpf ibias vdd 0 load k=2.946
-xc1a r1p r1n sky130_fd_pr__cap_mim_m3_1 w=12.44 l=12.44
-xc1b r1n r1p sky130_fd_pr__cap_mim_m3_1 w=12.44 l=12.44
+xc1a r1p r1n sky130_fd_pr__cap_mim_m3_1 w=12.34 l=12.34
+xc1b r1n r1p sky130_fd_pr__cap_mim_m3_1 w=12.34 l=12.34
 xg12 r1p r1n m2p m2n vbf vtg vbcn 0 gm k=1.062
 xlm m2p m2n m2p m2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.062
 

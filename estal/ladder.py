@@ -2,8 +2,11 @@ import numpy as np
 
 G_PROTOTYPE = [0.5176, 1.4142, 1.9319, 1.9319, 1.4142, 0.5176]
 
-# Total differential capacitance of a VCO node, fF. Every filter node k gets g_k times this.
+# Total differential capacitance of a VCO node, fF. Every filter node k gets g_k times this, times
+# FILTER_TRIM, which corrects the residual ratio of the filter's cutoff to the VCO's frequency that the
+# tuned bench prints (fc_ratio, 0.987 to 0.995 over the corners with no trim).
 C_UNIT = 1800.0
+FILTER_TRIM = 0.99
 
 # DIFFERENTIAL CAPACITANCE OF EACH DEVICE GROUP, FF
 # From bench/blocks/parasitics.sp at tt, each group biased as in the filter near the lock current.
@@ -114,7 +117,7 @@ if __name__ == "__main__":
     for k in range(6):
         row = {j + 1: round(float(gm[k, j]), 3) for j in range(6) if gm[k, j] != 0}
         sizes = {j + 1: round(float(drawn(gm[k, j])), 3) for j in range(6) if gm[k, j] != 0}
-        mim = G_PROTOTYPE[k] * C_UNIT - parasitic[k]
+        mim = G_PROTOTYPE[k] * C_UNIT * FILTER_TRIM - parasitic[k]
         load = sum(sizes.values()) + (drawn(drive[0]) if k == 0 else 0)
         print(f"node {k + 1}: gm from {row}, drawn {sizes}  load k {load:.3f}  parasitic {parasitic[k]:.0f} fF  "
               f"MIM {mim:.0f} fF  unit side {unit_side(mim):.2f} um")

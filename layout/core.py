@@ -17,7 +17,7 @@ LOAD = {"source": (240, 2), "cascode": (160, 1), "sink": (8, 4)}
 LOAD_FIXED = {"sense": (2, 1), "tail": (1, 2), "pbias": (2, 2)}
 GNL = {"pair": (16, 0.5), "steer": (16, 0.5), "fixed": (2, 1), "tuned": (16, 1)}
 VCO = {"switch": (4, 0.15), "inv_p": (1, 0.15), "inv_n": (0.5, 0.15), "delay": (0.42, 2)}
-CAPS = {"vco_a": (9.44, 4), "vco_b": (9.82, 4), "int1": (6.22, 4), "miller": (10, 1), "kick": (4, 1)}
+CAPS = {"vco_a": (9.44, 4), "vco_b": (9.82, 4), "int1": (6.17, 4), "miller": (10, 1), "kick": (4, 1)}
 FINGER = {"tail": 8, "pair": 6, "cascode": 8, "sink": 8, "pload": 20, "pcascode": 16}
 
 # LAYERS (libs.tech/klayout/tech and sky130A.tech)
