@@ -1,4 +1,4 @@
-ESTAL at the VCO's 10 MHz point: unit integrator, common-mode loops and the filter's response
+ESTAL at the VCO's 10 MHz point: unit integrator, common-mode loops, the filter's response and noise
 
 .param vtune=0.9
 
@@ -197,5 +197,15 @@ let out_db = db(v(outp) - v(outn))
 set wr_singlescale
 set wr_vecnames
 wrdata response.txt input_db out_db node1_db node2_db node3_db node4_db node5_db
+
+* OUTPUT NOISE
+* Devices are silent in transient, and the loop's switching is not in .noise: this is the filter's
+* noise at the lock point.
+* The plots' numbers depend on the analyses before, so they are reached by their order.
+noise v(outp,outn) vsp dec 20 100k 10meg 1
+print all > noise_devices.txt
+setplot previous
+let density = onoise_spectrum
+wrdata noise.txt density
 .endc
 .end

@@ -84,9 +84,61 @@ def hd3():
     return {"hd3_dbc": measure.hd3_dbc(t, data["out"], 2e6, t[-1] - 2e-6, t[-1])}
 
 
+# DEVICE GROUPS OF THE FILTER'S NOISE
+GM_ROLES = {"xm1": "input_pairs", "xm2": "input_pairs", "xm3": "degeneration", "xm4": "degeneration",
+            "xm5": "cascodes", "xm6": "cascodes", "xm7": "fixed_tails", "xm8": "fixed_tails",
+            "xm9": "tuned_tails", "xm10": "tuned_tails"}
+LOAD_ROLES = {"xm1": "load_sources", "xm2": "load_sources", "xm3": "load_cascodes", "xm4": "load_cascodes",
+              "xm5": "cmfb_sinks", "xm6": "cmfb_sinks"}
+
+
+def noise_group(path):
+    """Group of one device's noise, from its instance path, e.g. m.xleap.xg23.xm1.msky130_fd_pr__nfet_01v8."""
+    parts = path.split(".")
+    if len(parts) < 3:
+        raise measure.MeasureError(f"no instance path in {path}")
+    if parts[1] == "xcore":
+        return "core"
+    if parts[1] == "xleap" and len(parts) >= 4:
+        cell, device = parts[2], parts[3]
+        roles = GM_ROLES if cell.startswith("xg") else LOAD_ROLES if cell.startswith("xl") else {}
+        return roles.get(device, "cmfb_amplifiers" if cell.startswith("xl") else "other")
+    return "bias_and_tuning"
+
+
+def noise_groups(path):
+    """Output noise of each device group, Vrms, from the integrated-noise plot that .noise prints."""
+    power = {}
+    for line in Path(path).read_text().splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        # each transistor's and resistor's total, not its single sources (.id, .1overf, _thermal, ...)
+        if name.startswith("onoise_total.m.") and name.split(".")[-1].startswith("msky130"):
+            path_name = name[len("onoise_total."):]
+        elif name.startswith("onoise_total_r.") and "_" not in name.split(".")[-1]:
+            path_name = "r." + name[len("onoise_total_r."):]
+        else:
+            continue
+        try:
+            value = float(value)
+        except ValueError as error:
+            raise measure.MeasureError(f"unreadable noise line: {line}") from error
+        group = noise_group(path_name)
+        power[group] = power.get(group, 0.0) + value ** 2
+    if not power:
+        raise measure.MeasureError(f"no device noise in {path}")
+    return {group: float(np.sqrt(total)) for group, total in power.items()}
+
+
 def noise():
     data = table("noise.txt")
-    return {"noise_uvrms": measure.integrated_noise(data["frequency"], data["density"], 100e3, 10e6) * 1e6}
+    figures = {"noise_uvrms": measure.integrated_noise(data["frequency"], data["density"], 100e3, 10e6) * 1e6}
+    if "SIGNOFF_DIR" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    groups = noise_groups(Path(os.environ["SIGNOFF_DIR"]) / "noise_devices.txt")
+    for group, value in sorted(groups.items(), key=lambda item: -item[1]):
+        figures[f"noise_{group}_uvrms"] = value * 1e6
+    return figures
 
 
 def loop():

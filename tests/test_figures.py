@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy import optimize
@@ -120,3 +122,24 @@ def test_core_figures_refuse_a_dying_kick(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         figures.core()
+
+
+def test_noise_groups_known_sums():
+    groups = figures.noise_groups(Path(__file__).parent / "cases" / "noise_devices.txt")
+    # two input devices of 300 uV add in power; single sources and the totals are not counted again
+    assert groups["input_pairs"] == pytest.approx(np.sqrt(2) * 3e-4)
+    assert groups["load_sources"] == pytest.approx(2e-4)
+    assert groups["cmfb_amplifiers"] == pytest.approx(1e-6)
+    assert groups["core"] == pytest.approx(1e-4)
+    assert groups["bias_and_tuning"] == pytest.approx(5e-6)
+
+
+def test_noise_groups_refuse_bad_files(tmp_path):
+    with pytest.raises(MeasureError):
+        figures.noise_groups(Path(__file__).parent / "cases" / "empty.txt")
+    bad = tmp_path / "bad.txt"
+    bad.write_text("onoise_total.m.xleap.xg23.xm1.msky130_fd_pr__nfet_01v8 = many\\n")
+    with pytest.raises(MeasureError):
+        figures.noise_groups(bad)
+    with pytest.raises(MeasureError):
+        figures.noise_group("m")
