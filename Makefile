@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup main test pytest signoff layout extract layout_plot gmid ladder plots blocks clean
+.PHONY: setup main test pytest signoff layout extract crossed layout_plot gmid ladder plots blocks clean
 
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
@@ -49,6 +49,10 @@ ladder:
 # datasheet plots from the last signoff run
 plots: setup
 	$(PYTHON) -m estal.plots build/signoff/estal doc/plots
+
+# the shortest bench of each block at the crossings of the ranges, outside CI; doc/crossed.md has the last results
+crossed: setup extract
+	$(SIGNOFF) sim bench/crossed.toml range loop cmfb core ladder pfd_cp slicer recovery --corner ss_cold_hv,ss_cold_lo,ss_hot_lo,ff_hot,ff_hot_hi,ff_cold_hi,tt_cold_hv,tt_hot_lv --samples 0 -j $$(nproc) --out build/crossed
 
 blocks: setup
 	$(SIGNOFF) sim bench/blocks/blocks.toml pfd_cp slicer --corner tt,ss_cold,ss_hot,ff_cold --out build/blocks
