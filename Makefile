@@ -52,10 +52,10 @@ plots: setup
 
 # the shortest bench of each block at the crossings of the ranges, outside CI; doc/crossed.md has the last results
 crossed: setup extract
-	$(SIGNOFF) sim bench/crossed.toml range loop cmfb core ladder pfd_cp slicer recovery --corner ss_cold_hv,ss_cold_lo,ss_hot_lo,ff_hot,ff_hot_hi,ff_cold_hi,tt_cold_hv,tt_hot_lv --samples 0 -j $$(nproc) --out build/crossed
+	$(SIGNOFF) sim bench/crossed.toml range loop cmfb core ladder pfd_cp slicer watchdog recovery --corner ss_cold_hv,ss_cold_lo,ss_hot_lo,ff_hot,ff_hot_hi,ff_cold_hi,tt_cold_hv,tt_hot_lv --samples 0 -j $$(nproc) --out build/crossed
 
 blocks: setup
-	$(SIGNOFF) sim bench/blocks/blocks.toml pfd_cp slicer --corner tt,ss_cold,ss_hot,ff_cold --out build/blocks
+	$(SIGNOFF) sim bench/blocks/blocks.toml pfd_cp slicer watchdog --corner tt,ss_cold,ss_hot,ff_cold --out build/blocks
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ vsn sn vcm sin(0 -50m 2meg)
 
 .control
 save v(outp) v(outn) v(xdut.vtune)
-tran 2.5n 10u 0 2.5n
+tran 2.5n 8u 0 2.5n
 let out = v(outp) - v(outn)
 let vtune = v(xdut.vtune)
 linearize out vtune

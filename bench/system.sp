@@ -20,7 +20,7 @@ vn5 sn b4 sin(0 -10m 12meg)
 
 .control
 save v(xdut.vtune) v(en) v(xdut.vcop) v(xdut.vcon) v(refclk) v(xdut.vcoclk) v(outp) v(outn) i(vsup)
-tran 2.5n 10u 0 2.5n
+tran 2.5n 9u 0 2.5n
 let vtune = v(xdut.vtune)
 let enable = v(en)
 let vco = v(xdut.vcop) - v(xdut.vcon)

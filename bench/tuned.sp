@@ -21,8 +21,8 @@ vn6 sn b5 sin(0 -10m 20meg)
 
 .control
 save v(xdut.vtune) v(refclk) v(xdut.vcoclk) v(outp) v(outn)
-tran 2.5n 10u 0 2.5n
-meas tran vtune_lock avg v(xdut.vtune) from=9u to=10u
+tran 2.5n 9u 0 2.5n
+meas tran vtune_lock avg v(xdut.vtune) from=8u to=9u
 set lock_value = $&vtune_lock
 let vtune = v(xdut.vtune)
 let ref = v(refclk)

@@ -11,10 +11,13 @@ xleap n1p n1n n2p n2n outp outn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss lea
 * TUNING LOOP
 xslicer vcop vcon ibias vcoclk vdd vss slicer
 xagc vcop vcon en vcm ibias vbpf vgx vdd vss agc
-xpfd refclk vcoclk en up upb dn dnb vdd vss pfd
+* run is en while the VCO gives edges; it re-arms the hold-off and presets the loop filter when
+* the VCO stops, so a stopped VCO cannot hold vtune at a rail.
+xwatch vcoclk en vbf run vdd vss watchdog
+xpfd refclk vcoclk run up upb dn dnb vdd vss pfd
 * A higher vtune gives a higher frequency, so up drives the pump's source side
 xcp dn dnb up upb vbcp vtune vdd vss cp
-xlpf vtune en vpre vdd vss lpf
+xlpf vtune run vpre vdd vss lpf
 
 * ESTIMATED WIRE LOADS
 * Bias lines run the length of the filter; signal nets between blocks are short. The drawn core's
@@ -32,6 +35,7 @@ cw10 vpre vss 20f
 cw22 vgx vss 10f
 cw23 vbcp vss 10f
 cw11 vcoclk vss 10f
+cw24 run vss 5f
 cw12 up vss 5f
 cw13 upb vss 5f
 cw14 dn vss 5f

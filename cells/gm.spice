@@ -1,7 +1,7 @@
 .subckt gm inp inn outp outn vbf vtg vbcn vss k=1
 
 * INPUT PAIR AND DEGENERATION
-xm1 d1 inp s1 vss sky130_fd_pr__nfet_01v8 w={12*k} l=0.5 ad={0.29*12*k} as={0.29*12*k} pd={2*(12*k+0.29)} ps={2*(12*k+0.29)} ; moderate inversion at the lock current, four times the old area for flicker
+xm1 d1 inp s1 vss sky130_fd_pr__nfet_01v8 w={12*k} l=0.5 ad={0.29*12*k} as={0.29*12*k} pd={2*(12*k+0.29)} ps={2*(12*k+0.29)} ; moderate inversion at the lock current, twice the area of the first cut (W 6) for flicker
 xm2 d2 inn s2 vss sky130_fd_pr__nfet_01v8 w={12*k} l=0.5 ad={0.29*12*k} as={0.29*12*k} pd={2*(12*k+0.29)} ps={2*(12*k+0.29)} ; matches xm1
 xm3 s1 inp s2 vss sky130_fd_pr__nfet_01v8 w={4*k} l=0.5 ad={0.29*4*k} as={0.29*4*k} pd={2*(4*k+0.29)} ps={2*(4*k+0.29)} ; a third of xm1, near the null of the third-order term
 xm4 s2 inn s1 vss sky130_fd_pr__nfet_01v8 w={4*k} l=0.5 ad={0.29*4*k} as={0.29*4*k} pd={2*(4*k+0.29)} ps={2*(4*k+0.29)} ; matches xm3

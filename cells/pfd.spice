@@ -1,5 +1,12 @@
 .subckt pfd ref vco en up upb dn dnb vdd vss
 
+* Every logic device has L 0.5. Edges of 0.1 to 0.3 ns are ample at 10 MHz, and minimum-length
+* gates, which switch in some 20 ps at ff_cold, multiply the Newton iterations of the whole circuit.
+* The flops are true single-phase clocked (TSPC): no node is held by a regenerative latch, so no
+* node of a flop has two solutions at one time point of a long transient step (doc/failures.rst,
+* entries 9 and 14). Their dynamic nodes are held for at most half a 10 MHz period while running;
+* the detector flops hold a reset state for longer, and a clock edge or reset rewrites it.
+
 * INPUT BUFFERS
 * The counter hangs on its own vco branch, and ref carries a matching dummy,
 * so both detector flops are clocked with equal delay.
@@ -8,20 +15,22 @@ xref2 refx refi vdd vss pfd_inv
 xref3 refx refload vdd vss pfd_inv
 xvco1 vco vcox vdd vss pfd_inv
 xvco2 vcox vcoi vdd vss pfd_inv
-xvco3 vcox vcoc vdd vss pfd_inv
+* the counter's clock stops once release is high, so its flops stop switching after the hold-off
+xvco3 vcox release vcoc vdd vss pfd_nor2
 xen1 en enx vdd vss pfd_inv
 xen2 enx eni vdd vss pfd_inv
 
 * HOLD-OFF COUNTER
-* Stage 2 takes D high so that release latches on the fourth vco edge and
-* stays high however long the vco runs afterwards.
-xcount0 vcoc qb0 eni q0 qb0 vdd vss pfd_dff
-xcount1 qb0 qb1 eni q1 qb1 vdd vss pfd_dff
-xcount2 qb1 vdd eni release releaseb vdd vss pfd_dff
+* A ripple counter of toggling flops, cleared while en is low. Stage 2 takes D high so that
+* release latches on the fourth vco edge. Release then holds the counter's clock low, so release
+* stays high however long the vco runs afterwards, and the counter no longer switches.
+xcount0 vcoc qb0 enx q0 qb0 vdd vss pfd_dff
+xcount1 qb0 qb1 enx q1 qb1 vdd vss pfd_dff
+xcount2 qb1 vdd enx release releaseb vdd vss pfd_dff
 
 * PHASE DETECTOR FLOPS
-xupff refi vdd clrb upq upqb vdd vss pfd_dff
-xdnff vcoi vdd clrb dnq dnqb vdd vss pfd_dff
+xupff refi clr upq vdd vss pfd_set
+xdnff vcoi clr dnq vdd vss pfd_set
 
 * RESET
 * The flops are cleared from the buffered outputs, so the pump switches have
@@ -47,53 +56,70 @@ xdn3 dnt dnb vdd vss pfd_drv
 .ends pfd
 
 .subckt pfd_inv a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; near minimum
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the nfet for mobility
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; L 0.5 for edges of a few hundred ps
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; twice the nfet for mobility
 .ends pfd_inv
 
+.subckt pfd_nor2 a b y vdd vss
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; same as the inverter nfet
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; same as the inverter nfet
+xp1 y a m vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; two in series, twice the inverter pfet
+xp2 m b vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; two in series, twice the inverter pfet
+.ends pfd_nor2
+
 .subckt pfd_inv_slow a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long channel sets the anti-dead-zone delay
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; long channel sets the anti-dead-zone delay
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the anti-dead-zone delay
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long channel sets the anti-dead-zone delay
 .ends pfd_inv_slow
 
 .subckt pfd_drv a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the pump switch gates
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet for mobility
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; drives the pump switch gates
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; twice the nfet for mobility
 .ends pfd_drv
 
 .subckt pfd_tg a y vdd vss
-xn a vdd y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay close to one pfd_inv
-xp a vss y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay close to one pfd_inv
+xn a vdd y vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; delay close to one pfd_inv
+xp a vss y vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; delay close to one pfd_inv
 .ends pfd_tg
 
 .subckt pfd_nand2 a b y vdd vss
-xn1 y a n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, twice the inverter nfet
-xn2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, twice the inverter nfet
-xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as the inverter pfet
-xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as the inverter pfet
+xn1 y a n1 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; two in series, twice the inverter nfet
+xn2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; two in series, twice the inverter nfet
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; same as the inverter pfet
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; same as the inverter pfet
 .ends pfd_nand2
 
-.subckt pfd_nand3 a b c y vdd vss
-xn1 y a n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; three in series, three times the inverter nfet
-xn2 n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; three in series, three times the inverter nfet
-xn3 n2 c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; three in series, three times the inverter nfet
-xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as the inverter pfet
-xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as the inverter pfet
-xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as the inverter pfet
-.ends pfd_nand3
+* Detector flop: TSPC with D held high and an active-high reset. While clk is low, x is precharged
+* high unless rst is high; while clk is high, qb is pulled low if x is high. rst pulls x low, which
+* lets xp3 take qb high whatever clk does, and x stays low until clk falls, so a reset that ends
+* while clk is still high does not set the flop again. q is the buffered output.
+.subckt pfd_set clk rst q vdd vss
+xp1 a clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; precharge, in series with the reset block
+xp2 x rst a vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blocks the precharge during reset, so the two never fight
+xn1 x rst vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; reset pulls x low
+xp3 qb x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; takes qb high once x is low
+xn2 qb x b vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; two in series, twice the inverter nfet
+xn3 b clk vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; evaluates on the rising clock
+xq qb q vdd vss pfd_inv
+.ends pfd_set
 
-* Edge-triggered D flop from six NAND gates with an active-low clear. D may
-* change while the clock is high, which the counter stages rely on.
-* The clock is buffered inside the flop. On a falling clock s1 rises three
-* gates later, and xs2 must see the clock low by then, so a slow clock edge
-* would set the flop.
-.subckt pfd_dff clk d clrb q qb vdd vss
-xck1 clk clkx vdd vss pfd_inv
-xck2 clkx clki vdd vss pfd_drv
-xs1 s4 s2 s1 vdd vss pfd_nand2
-xs2 s1 clrb clki s2 vdd vss pfd_nand3
-xs3 s2 clki s4 s3 vdd vss pfd_nand3
-xs4 s3 clrb d s4 vdd vss pfd_nand3
-xq s2 qb q vdd vss pfd_nand2
-xqb q clrb s3 qb vdd vss pfd_nand3
+* Counter flop: TSPC rising-edge D flop with an active-high clear. Stage 1 takes n to not D while
+* clk is low; stage 2 precharges x high while clk is low and pulls it low on the rising clock if n
+* is high; stage 3 takes qi to not x while clk is high and holds it while clk is low. clr pulls x
+* low and blocks its precharge, which takes qi high and q low. q and qb are static buffers of qi.
+* D may change while clk is high: stage 1 can then only pull n low, which x no longer sees.
+.subckt pfd_dff clk d clr q qb vdd vss
+xp1 s1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; same as the inverter pfet, stage 1 has half a period to settle
+xp2 n clk s1 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; stage 1 is transparent while clk is low
+xn1 n d vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; same as the inverter nfet
+xp3 s3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; precharge of x
+xp4 x clr s3 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blocks the precharge while cleared
+xn2 x n s2 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; two in series, twice the inverter nfet
+xn3 s2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; evaluates on the rising clock
+xn4 x clr vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; clear pulls x low
+xp5 qi x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; takes qi high once x is low
+xn5 qi x s4 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; two in series, twice the inverter nfet
+xn6 s4 clk vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; stage 3 drives only while clk is high
+xq qi q vdd vss pfd_inv
+xqb q qb vdd vss pfd_inv
 .ends pfd_dff

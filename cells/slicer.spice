@@ -37,8 +37,10 @@ xm13 out2 out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 xm14 out2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 5 uA, half of xm3
 
 * OUTPUT INVERTERS
-xm15 outb out2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small load on out2
-xm16 outb out2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; threshold near mid-supply
-xm17 clk outb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sub-ns edges into the pfd input
-xm18 clk outb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sub-ns edges into the pfd input
+* L 0.5 gives edges of a few hundred ps at ff_cold, ample for a 10 MHz clock. Minimum-length
+* inverters switch in some 20 ps there and cost the whole circuit four times the Newton iterations.
+xm15 outb out2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small load on out2
+xm16 outb out2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; threshold near mid-supply
+xm17 clk outb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sub-ns edges into the pfd input
+xm18 clk outb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sub-ns edges into the pfd input
 .ends slicer

@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it and reported only faults they could show. A second reading of the plan added cases
-S1 to S3. The table keeps each finding with its failing case, the fix, and the bench, row or test
-that covers it. "Open" means the covering row is listed in ``signoff/pending``. Every figure is from
-schematic simulation.
+S1 to S3, and a review of the first whole circuit added R9 to R15. The changed parts of the plan
+(resized integrator, tuning converter, VCO amplitude and recovery, CPU) were then reviewed again
+before they were built, by a reviewer who had only the specification and those parts, which added
+R16 to R23. The table keeps each finding with its failing case, the fix, and the bench, row or test
+that covers it. "Open" means the covering row is listed in ``signoff/pending``. Figures in the
+failing cases are from the design that the finding was about; figures in the last column are from
+the sign-off run that the README names, with the drawn core extracted where a bench instantiates it.
 
 .. list-table::
    :header-rows: 1
@@ -100,3 +104,123 @@ schematic simulation.
        locked.
      - ``locked`` needs equal reference and VCO edge counts and a steady phase over the last 2 us.
      - ``mismatch_lock``, met in all 32 samples; pytest ``test_not_locked`` (a flat VCO clock gives 0).
+   * - R9
+     - high
+     - The unit integrator was sized for the nominal current. At ss_hot with ``vtune`` at that
+       corner's lock value (0.854 V, 115 uA in the load) the load cascode was 0.27 V in triode, A0
+       21.7 dB and the excess phase -4.6 deg at 10 MHz, which gave the -4.5 dB passband and the
+       9.39 MHz cutoff there. The ``integrator`` bench ran at ``vpre`` and read 34 dB.
+     - ``bench/lockpoint.sp`` finds each corner's 10 MHz point of the VCO by a secant search and
+       takes margins, A0, phase, the CMFB loops, the node gains and the noise there. ``gm`` and
+       ``load`` resized for the lock current with 50 mV of swing at 1.62 V (``doc/failures.rst``,
+       entry 15); their capacitance is counted in the node capacitors (``estal/ladder.py``).
+     - ``integrator_headroom``, ``integrator_gain``, ``integrator_phase`` (bench ``cmfb``),
+       ``cutoff``, ``function``, ``node_peak_low`` at every corner.
+   * - R10
+     - high
+     - Output noise 437 uVrms at tt against 400; flicker noise of the W 6 L 0.5 input pairs was a
+       third of it.
+     - The R9 resizing (input pairs W 12 L 0.5, pfet loads W 240 L 2, tuned tails L 1). The
+       ``noise`` bench prints the output noise of each device group from ``.noise``.
+     - ``noise`` (bench ``noise``, tt).
+   * - R11
+     - medium
+     - The ff_cold lock point was 1.25 V, at the converter's knee 50 mV from the top of the window,
+       Kvco 31 MHz/V against 6 MHz/V at ss_hot, and the phase margin 46.7 deg.
+     - Folded converter with its lock points in the middle of the window (entry 16), and a pump
+       current that follows the tuned current (entry 19).
+     - ``loop_pm`` (bench ``loop``) at every corner; lock points printed by ``cmfb`` (``vlock``) and
+       ``loop``; ``range_high`` and ``range_low``.
+   * - R12
+     - medium
+     - The detector flops carried 0.2 pF of MIM on each latch node to suit the simulator's step.
+     - The loads are gone. The cause is the long step, at which a static latch has two solutions
+       at one time point; no tolerance or integration method helps, and a 0.1 ns step costs 4.6
+       times the iterations (entry 14). The flops are now TSPC, with no regenerative node, and the
+       logic has L 0.5 (entry 20).
+     - Block bench ``pfd_cp`` (``make blocks``) at the whole circuit's step: ``stray_changes`` 0
+       at tt, ss_cold, ss_hot and ff_cold, and at the crossed corners (``make crossed``).
+   * - R13
+     - medium
+     - The VCO amplitude ran from 130 to 370 mVppd over the window, and the slicer loaded the VCO
+       with a smaller input than a unit gm.
+     - Amplitude loop ``agc`` on the Gnl's tail (entry 17). The slicer's input pair is the unit
+       gm's input device (W 12 L 0.5); the degeneration gate that a unit gm adds, and the
+       amplitude sense, are counted in the VCO's node capacitors (``estal/ladder.py``).
+     - ``amplitude_high`` and ``amplitude_low`` (bench ``range``) at every corner; the planted
+       fault ``tests/faults/agc_inputs_swapped.patch`` is caught by ``amplitude_high``.
+   * - R14
+     - medium
+     - ``signoff run signoff/estal.toml`` took 435 core-minutes; a ``tuned`` run took 9 minutes at
+       tt and 27 at ff_cold.
+     - Drawn core extracted with its fingers merged (``layout/reduce.py``), KLU, records of 9 us,
+       lock-point bench in place of the tuned ``.ac`` and the whole-circuit noise run, logic of L
+       0.5 (entry 20). ``.ci/run`` prints each configuration's wall time.
+     - Wall times printed by ``.ci/run``; the README gives the last run's.
+   * - R15
+     - high
+     - At a corner between CI's four the VCO stopped during acquisition and the detector, seeing
+       only reference edges, pumped ``vtune`` to a rail where the VCO stayed stopped.
+     - The VCO runs at every ``vtune`` from 0 V (``range`` prints the 0 V end). The watchdog
+       (``cells/watchdog.spice``) presets the loop filter and re-arms the hold-off when the
+       slicer's edges stop for about 2 us (entry 21).
+     - ``range_zero``; ``recovery_locked`` and ``recovery_time`` (bench ``recovery``: the VCO
+       shorted while acquiring and after lock) at every corner; block bench ``watchdog``.
+   * - R16
+     - high
+     - (Review of the changed plan.) The first folded converter's lock points, with the body
+       effect of its source-degenerated device, did not clear the window's ends by 100 mV at every
+       corner, and its knee came near the ff_cold lock point.
+     - 15 kOhm degeneration and 2.1 uA subtracted (entry 16).
+     - Lock points of ``cmfb`` and ``loop``; ``loop_pm``.
+   * - R17
+     - high
+     - A regulator that held the ratio of the Gnl current to the tuned current left 308 to 494
+       mVppd over the corners, and the Gm compression at that swing moved the VCO against the
+       filter.
+     - The amplitude loop ``agc`` (entry 17).
+     - ``amplitude_high``, ``amplitude_low``, ``cutoff``.
+   * - R18
+     - high
+     - The preset and the load bias could not settle within 1% in the 1.5 us between the supply
+       ramp and ``en`` at the slow corners.
+     - ``vpre`` replica at 8 times the converter's current, a faster load bias at power-up, ``en`` at
+       2 us, and the watchdog holding the preset until the VCO's first edges (entry 18). The preset
+       is still moving at ``en`` at ss_cold and ss_hot; the loop starts from there.
+     - ``lock_time`` at every corner.
+   * - R19
+     - medium
+     - The planned watchdog's timing had little margin: a detection time not far above the longest
+       half period of a slow VCO near 0 V of ``vtune``, and one capacitor setting both detection
+       and release.
+     - Detection only, with at least three times the longest half period: edges top up a timing
+       node, a copy of the fixed-tail current drains it, and the loop re-arms through the existing
+       four-edge hold-off. The drain is a stack of units of the ``vbf`` diode's length, so it tracks
+       over the corners.
+     - Block bench ``watchdog``: detection 2.1 to 2.7 us at tt, ss_cold and ss_hot, no trip with a
+       1 MHz clock; ``recovery``.
+   * - R20
+     - medium
+     - The planned CI would run past 30 minutes, with whole-circuit runs at ff_cold near
+       signoff's 30 minute limit.
+     - As R14.
+     - As R14.
+   * - R21
+     - medium
+     - A lock read as ``vtune`` within 1% of a final value can pass while the phase still slips.
+     - ``locked`` requires equal edge counts and a phase steady within 5 ns, twice the largest step,
+       over the last 2 us, about 1 mV of ``vtune``; ``lock_time`` reads ``vtune`` averaged over one
+       reference period (entry 22).
+     - ``mismatch_lock``, ``recovery_locked``; pytest cases of ``locked`` and ``lock_time``.
+   * - R22
+     - low
+     - The input pairs' area was doubled, not quadrupled, against the flicker noise of R10.
+     - Left at twice the first cut's area (W 12 against W 6, L 0.5): with the larger loads and
+       tuned tails of R9 the noise row is met at tt.
+     - ``noise`` at tt.
+   * - R23
+     - low
+     - A recovery bench that stops the VCO with an ideal switch, in one case only, shows little.
+     - ``bench/recovery.sp`` stops the VCO with a kit nfet driven through 1 kOhm, once while
+       acquiring and once after lock; the block bench ``watchdog`` stops the clock low and high.
+     - ``recovery_locked``, ``recovery_time``; ``make blocks``.

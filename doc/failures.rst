@@ -64,7 +64,7 @@ and the loads now supply 1.2 times the tail current.
 The ``loop`` bench gives 61 deg at tt, 61 deg at ss_cold and 62 deg at ss_hot, but 33 deg at ff_cold.
 There the lock point (1.25 V) lies at the knee of the converter, where the subtracted current nears
 the fixed 70 uA, and Kvco is 65 MHz/V against 7 to 13 MHz/V elsewhere. This is the Kvco spread that
-review finding R5 warned of. It is open.
+review finding R5 warned of. Fixed by entries 16 and 19.
 
 8. Operating point of the .ac and .noise benches
 -----------------------------------------------
@@ -115,14 +115,15 @@ at 10 MHz, and the passband gain is -4.5 dB. The unit integrator's DC gain there
 error -0.7 deg, so the filter keeps a loss that the VCO's Gnl cancels (review finding R3). The VCO's
 amplitude also differs between corners (130 to 370 mVppd over the window), which moves the VCO's own
 frequency against the filter's. Both wait for the closing work: more output resistance at high tail
-current, and a smaller, steadier VCO amplitude.
+current, and a smaller, steadier VCO amplitude. Fixed by entries 15 and 17.
 
 13. Output noise
 ----------------
 
 The ``noise`` bench gives 437 uVrms from 100 kHz to 10 MHz at tt, against 400. The density is 413
 nV/rtHz at 100 kHz and 112 nV/rtHz at 9 MHz, so flicker noise is a third of the total. The gm input
-pairs (W 6 um, L 0.5 um) are the smallest devices in the signal path and the likely source.
+pairs (W 6 um, L 0.5 um) are the smallest devices in the signal path and the likely source. Fixed by
+the resizing of entry 15.
 
 14. Detector flops changing state with no clock edge, without load capacitors
 -----------------------------------------------------------------------------
@@ -179,21 +180,19 @@ trap, 0.1 ns                       0              yes      481865      2962
 trap, 0.1 ns, klu, bypass=1        0              yes      491670      1629
 =================================  =============  =======  ==========  ========
 
-What removes the changes is a maximum step of 0.1 ns in every whole-circuit transient,
-``tran 2.5n 16u 0 0.1n``, where 2C/h comes near the latch's transconductance. The whole-circuit benches
-still step at 2.5 ns, so their rows fail until they take the shorter step. The block bench ``pfd_cp``
-runs at the same settings, with a VCO clock that slides through every phase against the reference, and
-prints ``stray_changes`` (0 at tt, ss_cold, ss_hot and ff_cold) and the VCO edges from each rise of
-``en`` to ``release`` (4, also after ``en`` falls and rises again). At 0.25 ns that bench released the
-detector after two edges at tt, and at 2.5 ns after one.
-
-The short step costs CPU time that the loads did not. A ``system`` run at tt takes 2962 s against 468 to
-556 s with the loads, with 4.6 times the Newton iterations, and it is past signoff's 30 minute limit, so
-each whole-circuit bench needs ``minutes``. KLU with ``bypass=1`` brings it to 1629 s, but KLU breaks
-``.noise`` and so cannot go into the options of every simulation. At 0.1 ns the tt run locked at
+A maximum step of 0.1 ns in every whole-circuit transient, where 2C/h comes near the latch's
+transconductance, removes the changes, but a ``system`` run at tt then takes 2962 s against 468 to
+556 s with the loads, with 4.6 times the Newton iterations, past signoff's 30 minute limit. KLU with
+``bypass=1`` brings it to 1629 s, still far beyond the CPU that CI has. At 0.1 ns the tt run locked at
 3.70 us, with a cutoff of 10.054 MHz from the tones (10.053 MHz with the loads).
 
-Without the loads the detector is faster. The block bench gives these figures (``make blocks``).
+Fix. The flops are now true single-phase clocked (TSPC), as a real detector at 10 MHz may well be:
+each node is driven by one gate or held on its own capacitance for at most half a period, and no node
+sits in a regenerative loop, so a long step has one solution at every time point. The detector flop
+keeps D high and has an active-high reset that discharges its precharge node; the counter flop is the
+nine-transistor TSPC D flop with a clear. Every logic device of the detector now has L 0.5 um, for
+edges of 0.1 to 0.3 ns (entry 20). The block bench ``pfd_cp`` now runs at the whole-circuit benches'
+step, ``tran 2.5n 6.4u 0 2.5n`` (``make blocks``):
 
 ==========================  =============  =============  =============  =============
 Figure                      tt             ss_cold        ss_hot         ff_cold
@@ -201,10 +200,122 @@ Figure                      tt             ss_cold        ss_hot         ff_cold
 stray_changes               0              0              0              0
 arm_edges                   4              4              4              4
 rearm_edges                 4              4              4              4
-pulse_min_ns                2.33           3.41           3.39           1.55
-release_after_edge4_ns      1.51           2.04           1.98           1.19
-lead_rate_mv_us, expected   -5.90, -5.96   -5.38, -5.32   -5.33, -5.31   -6.81, -6.74
-lag_rate_mv_us, expected    6.15, 6.10     4.97, 5.21     5.28, 5.36     6.69, 6.94
+pulse_min_ns                4.27           5.93           6.24           2.81
+release_after_edge4_ns      4.01           5.50           5.52           2.84
+lead_rate_mv_us, expected   -2.58, -2.81   -2.25, -2.40   -2.14, -2.48   -3.17, -3.27
+lag_rate_mv_us, expected    3.73, 3.63     3.41, 3.18     3.30, 3.16     4.05, 4.23
 ==========================  =============  =============  =============  =============
 
-With the loads the least pulse was 5.0 ns at tt, and ``release`` came 8.1 ns after the fourth edge.
+The rates are those of a 5 uA pump (half of the bench's 10 uA reference): the up side sinks 4.4 to
+4.8 uA and the down side sources 5.8 to 6.2 uA. In the whole circuit the pump's reference follows the
+converter, and the loop locks at the phase that balances the two.
+
+15. Integrator out of saturation at the slow, hot lock point
+------------------------------------------------------------
+
+The first unit integrator was sized for its nominal current. Run at ss_hot with ``vtune`` at that
+corner's lock value (0.854 V), the load pfet and its cascode needed 0.36 V and 0.43 V of saturation
+voltage at 115 uA, the cascode sat 0.27 V in triode, both tails were a few millivolts in triode, and A0
+fell to 21.7 dB with an excess phase of -4.6 deg at 10 MHz. That loss gave the -4.5 dB passband and
+the 9.39 MHz cutoff of entry 12. The bench that should have shown it ran at ``vpre``, not at the lock
+point. The ``cmfb`` and ``noise`` benches (``bench/lockpoint.sp``) now find each corner's lock point
+by a secant search on the VCO's 10 MHz point and take margins, A0, phase and the loops there. ``gm``
+has W 12 L 0.5 input devices, W 4 L 0.5 degeneration, W 8 L 0.25 cascodes and tails of L 1; ``load``
+has pfet_01v8_lvt sources of W 240 L 2 and cascodes of W 160 L 1 on a wide-swing bias. The
+lock-point runs give margins of 0.036 to 0.070 V beyond the 50 mV swing, A0 of 51 to 52.5 dB and an
+excess phase within 0.08 deg at tt, ss_cold, ss_hot and ff_cold.
+
+16. Tuning converter: lock points at its knee
+---------------------------------------------
+
+With the first converter (a degenerated nfet current subtracted from a fixed 70 uA) the ff_cold lock
+point was 1.25 V, at the knee where the subtracted current nears the fixed one, and Kvco ranged from
+6 to 31 MHz/V over the corners (review findings R11 and R16). The converter is now folded: an nfet of
+W 10 L 1 with about 15 kOhm of res_high_po at its source sets a current that rises with ``vtune``, a
+low-Vt fold mirror (W 8 L 2) turns it into the tuned tails' diode current, and 2.1 uA is taken from
+it so that the line through the corners' lock points lies in the middle of the window. Higher
+``vtune`` now gives a higher frequency, and the pump's polarity follows. The lock points from the
+lock-point bench are 0.817 V (ff_cold), 0.926 V (tt), 1.016 V (ss_cold) and 1.122 V (ss_hot), at
+least 0.18 V from either end of the 0.6 to 1.3 V window.
+
+17. VCO amplitude over the tuning window
+----------------------------------------
+
+The VCO's amplitude followed its tail current, from 130 to 370 mVppd over the window (review finding
+R13), so the master's integrators ran at other swings, and other Gm compression, than the filter's. A
+regulator that held the ratio of the Gnl current to the tuned current left 308 to 494 mVppd over the
+corners' lock ranges (review finding R17). An amplitude loop (``agc``) now compares a rectified copy
+of the VCO swing with a reference and sets the Gnl's tail gate ``vgx``; the ``range`` bench prints
+the amplitude at both ends of the window, 172 to 262 mVppd at the four corners, against the rows'
+150 to 300 mVppd.
+
+18. Preset still moving at enable
+---------------------------------
+
+The reviewer of the changed plan showed that the ``vpre`` replica and the load bias could not settle
+to 1% in the 1.5 us between the supply ramp and ``en`` at the slow corners (review finding R18). The
+``vpre`` replica now runs at 8 times the converter's current, the load bias was made faster at
+power-up, and ``en`` rises 2 us after the start of the supply ramp. The preset is still not complete
+at the slow corners: in ``signoff sim`` runs of ``tuned`` at ss_cold and ss_hot and of ``system`` at tt (schematic,
+extracted core)
+``vtune`` is 0.965 V at ss_cold and ss_hot when ``en`` rises, still rising by about 0.1 V/us, and
+0.958 V at tt. The loop starts from there, since the watchdog (entry 21) lets the preset go with the
+VCO's first edges, and locks 2.0 to 3.4 us after ``en``.
+
+19. Pump current against Kvco over the corners
+----------------------------------------------
+
+With a fixed pump current the loop's bandwidth followed Kvco, which the folded converter still lets
+vary about twofold over the corners. The pump's reference ``vbcp`` now comes from the converter: a
+2 uA floor plus 0.8 of the tuned diode current, so the pump current rises where Kvco does. The
+``loop`` bench gives 53 to 54 deg of phase margin with 390 to 515 kHz of bandwidth at the four
+corners.
+
+20. Minimum-length logic and the CPU of the whole circuit
+---------------------------------------------------------
+
+The slicer's output inverters and the detector's gates had L 0.15. At ff_cold they switch in some
+20 ps, and every edge forces the whole circuit, some 1500 devices, through steps far below the
+2.5 ns maximum: a ``system`` run at ff_cold took 1073 s against 207 s at tt. The slicer alone,
+driven as in the whole circuit, took 35365 Newton iterations with L 0.15 and 10414 with L 0.5. Every
+logic device of the slicer's output, the detector and the watchdog now has L 0.5 um, for edges of 0.1
+to 0.3 ns, which a 10 MHz clock and a pump pulse of 3 to 6 ns do not notice. The ``system`` run at
+ff_cold then took 392 s of CPU time.
+
+21. Stopped VCO holding the loop at a rail
+------------------------------------------
+
+In a ``tuned`` run at a corner between CI's four, the VCO stopped during acquisition; the detector
+then saw only reference edges and pumped ``vtune`` to a rail, where the VCO stayed stopped (review
+finding R15). The VCO now oscillates at every ``vtune`` from 0 V (row ``range_zero``), and a
+watchdog (``cells/watchdog.spice``) takes the loop back: each edge of the slicer's clock tops up a
+timing node through a pulse of a few nanoseconds, a stack of eight units of the ``vbf`` diode's
+length drains it at about 0.16 uA, and when no edge has come for about 2 us the internal enable
+``run`` falls. That clears the hold-off counter, which holds the detector in reset, and presets
+both loop-filter nodes to ``vpre``; with the next edges ``run`` rises and the loop re-arms after four
+of them, as after enable. The block bench ``watchdog`` (``make blocks``) gives a detection time of
+2.08 us at tt, 2.73 us at ss_cold, 2.40 us at ss_hot and 1.75 us at ff_cold, for a clock stopped low
+and high alike, no trip with a 1 MHz clock (the VCO at 0 V), and ``run`` back 3 to 8 ns after the
+clock restarts.
+
+A first ``recovery`` bench stopped the VCO with a W 4 nfet across its output nodes. The pump raised
+``vtune`` to 1.36 V within a microsecond, and at that current the VCO started again against the
+switch, so the watchdog never fired. The switch is now W 60 (some 20 Ohm). At tt, with the VCO
+stopped for 3.5 us while acquiring and again after lock, the pump took ``vtune`` to 1.58 V and
+1.54 V before the watchdog fired (2.11 us and 2.10 us), the preset brought it back to ``vpre``, and
+the loop locked again 2.90 us and 2.89 us after the VCO was released. A first version of the bench
+gave each restart only 5.5 us, and the phase was still moving by some 5 ns a microsecond at its end:
+the loop filter's zero leaves a tail of about 1.6 us, so each restart now has 7.5 us.
+
+22. Pump ripple read as settling
+--------------------------------
+
+With the TSPC detector the ``system`` run at tt locked (steady phase over the last 2 us), but
+``lock_time`` refused it: "vtune is still moving in the final window". Each pump pulse of 4 to 6 ns
+dips ``vtune``, the node of C2, by up to 10 mV, and in the last microsecond the samples ran from
+0.9136 to 0.9277 V around a mean of 0.9231 V, wider than the 1% band of 9.2 mV. That ripple at the
+reference frequency is the locked loop's steady state, not settling. ``measure.lock_time`` now takes
+``vtune`` averaged over one reference period (``measure.period_average``) when it is given a period,
+as ``system`` and ``recovery`` do; the average stays within 0.920 to 0.926 V from 7 us on, and the
+run reads a lock time of 2.59 us. The pytest cases put 3% dips on a known settle: without the average
+it is refused, with it the known time is found, and a settle twice as slow reads twice as long.

@@ -288,10 +288,30 @@ def final_value(t, y, window):
     return float(np.trapezoid(values, times) / window)
 
 
-def lock_time(t, vtune, t_enable, tolerance=0.01, window=1e-6):
+def period_average(t, y, period):
+    """Running mean of y over the period that ends at each time, for a waveform on any time grid."""
+    t, y = _waveform(t, y, "time", "signal")
+    if not 0 < period < t[-1] - t[0]:
+        raise MeasureError(f"averaging period of {period} s does not fit the data")
+    # integral of y from the start, by the trapezoidal rule, read back one period earlier
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    start = np.maximum(t - period, t[0])
+    width = t - start
+    mean = y.copy()
+    full = width > 0
+    mean[full] = (area[full] - np.interp(start[full], t, area)) / width[full]
+    return mean
+
+
+def lock_time(t, vtune, t_enable, tolerance=0.01, window=1e-6, period=None):
+    """Time from enable until vtune stays within tolerance of its final value. With a period,
+    vtune is first averaged over it, so that the pump's ripple at the reference frequency,
+    which the locked loop keeps, is not taken for settling."""
     t, vtune = _waveform(t, vtune, "time", "vtune")
     if not t[0] <= t_enable < t[-1]:
         raise MeasureError(f"enable time {t_enable} s lies outside the data")
+    if period is not None:
+        vtune = period_average(t, vtune, period)
     final = final_value(t, vtune, window)
     if final == 0:
         raise MeasureError("final vtune is zero, the band has no width")

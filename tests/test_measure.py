@@ -8,7 +8,7 @@ from scipy import optimize, signal
 from estal import measure
 from estal.measure import (
     MeasureError, attenuation_db, crossing, cutoff_from_ac, edges, envelope,
-    fc_from_tones, final_value, gain_at, hd3_dbc, integrated_noise, lock_time,
+    fc_from_tones, final_value, period_average, gain_at, hd3_dbc, integrated_noise, lock_time,
     locked, node_peaks_db, read_table, start_time, tone_amplitudes, worst)
 
 CASES = Path(__file__).parent / "cases"
@@ -277,6 +277,41 @@ def test_lock_time_edge_cases():
         lock_time(t, settle(t, 2e-6, 1e-6, 0.5), 25e-6)
     with pytest.raises(MeasureError):
         lock_time(t[:-1], settle(t, 2e-6, 1e-6, 0.5), 2e-6)
+
+
+def ripple(t, period, depth):
+    """Pump ripple: a dip of depth for the first tenth of each period."""
+    return np.where(np.mod(t, period) < 0.1 * period, -depth, 0.0)
+
+
+def test_lock_time_averages_the_reference_ripple():
+    t = np.arange(0, 20e-6, 2.5e-9)
+    clean = settle(t, 2e-6, 1e-6, 0.5)
+    expected = 1e-6 * math.log(0.5 / 0.01)
+    # dips of 3%, three times the band, average to 0.3% over each 100 ns period
+    rippled = clean + ripple(t, 100e-9, 0.03)
+    with pytest.raises(MeasureError, match="still moving"):
+        lock_time(t, rippled, 2e-6)
+    # the 0.3% offset of the mean shifts the band's crossing a little, not by a factor
+    found = lock_time(t, rippled + 0.003, 2e-6, period=100e-9)
+    assert found == pytest.approx(expected, rel=0.03)
+    # a settle twice as slow reads twice as long
+    slow = settle(t, 2e-6, 2e-6, 0.5) + ripple(t, 100e-9, 0.03) + 0.003
+    assert lock_time(t, slow, 2e-6, period=100e-9) == pytest.approx(2 * expected, rel=0.03)
+
+
+def test_period_average_known_mean():
+    generator = np.random.default_rng(3)
+    t = np.sort(np.concatenate(([0.0, 2e-6], generator.uniform(0, 2e-6, 20000))))
+    y = ripple(t, 100e-9, 1.0)
+    mean = period_average(t, y, 100e-9)
+    assert mean[t > 0.5e-6] == pytest.approx(-0.1, abs=0.02)
+    ramp = period_average(t, t, 100e-9)
+    assert ramp[t > 0.2e-6] == pytest.approx(t[t > 0.2e-6] - 50e-9, abs=1e-12)
+    with pytest.raises(MeasureError):
+        period_average(t, y, 3e-6)
+    with pytest.raises(MeasureError):
+        period_average(t, y[:-1], 100e-9)
 
 
 def test_final_value():

@@ -73,12 +73,8 @@ xpreset presetout 0 presetin vdd_pump 0 lpf
 
 .control
 
-* STATIC CURRENTS, EN LOW, CLOCKS LOW
+* OPERATING POINT, EN LOW, CLOCKS LOW
 op
-let idd_pfd_ua = -i(vpfd)*1e6
-let idd_cp_ua = -i(vcp)*1e6
-let idd_lpf_ua = -i(vlpf)*1e6
-print idd_pfd_ua idd_cp_ua idd_lpf_ua
 let half = v(vdd)/2
 set half = $&half
 * Compliance runs to 1.3 V at 1.62 V and to 1.4 V at 1.8 V and above.
@@ -106,16 +102,27 @@ meas dc dn_ua_0v6 find dn_ua at=0.6
 meas dc dn_ua_1v0 find dn_ua at=1.0
 meas dc dn_ua_1v3 find dn_ua at=1.3
 let window = (v(force) gt 0.499) * (v(force) lt $top + 0.001)
-let up_error_pct = 10*vecmax(abs(up_ua - 10)*window)
-let dn_error_pct = 10*vecmax(abs(dn_ua - 10)*window)
+* The pump switches half of its reference, 5 uA here.
+let up_error_pct = 20*vecmax(abs(up_ua - 5)*window)
+let dn_error_pct = 20*vecmax(abs(dn_ua - 5)*window)
 print up_error_pct dn_error_pct
 set up_ua = $&up_ua_1v0
 set dn_ua = $&dn_ua_1v0
 
-* The step settings are those of the whole-circuit benches. With a maximum step much above
-* 0.1 ns a latch in the flops has two solutions at one time point, and flops change state
-* with no clock edge (doc/failures.rst, entry 14).
-tran 2.5n 6.4u 0 0.1n
+* The step settings are those of the whole-circuit benches. The post script counts flop changes
+* that follow no clock edge, which static latches gave at this step (doc/failures.rst, entry 14).
+tran 2.5n 6.4u 0 2.5n
+
+* STATIC CURRENTS, EN LOW, CLOCKS LOW
+* Read in the transient, 10 ns before the first clock edge: the TSPC flops' dynamic nodes have no
+* defined DC solution, and the operating point can settle on a state that the clear then rewrites.
+meas tran idd_pfd find i(vpfd) at=10n
+meas tran idd_cp find i(vcp) at=10n
+meas tran idd_lpf find i(vlpf) at=10n
+let idd_pfd_ua = -idd_pfd*1e6
+let idd_cp_ua = -idd_cp*1e6
+let idd_lpf_ua = -idd_lpf*1e6
+print idd_pfd_ua idd_cp_ua idd_lpf_ua
 
 * FLOP STATES FOR THE POST SCRIPT
 let supply = v(vdd_pfd)

@@ -1,0 +1,81 @@
+ESTAL tuning loop: recovery from a stopped VCO, during acquisition and after lock
+
+* The master loop alone: bias, converter, the drawn core with the next stage on node 1, slicer,
+* amplitude loop, watchdog, detector, pump and loop filter, wired as in cells/estal.spice. The
+* filter's other integrators only load the bias lines, which the wire loads below stand in for.
+
+* SUPPLY, BIAS REFERENCE, ENABLE AND REFERENCE CLOCK
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+ven enx 0 pwl(0 0 1u 0 1.001u {vdd})
+ren enx en 100
+vref refx 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rref refx refclk 100
+
+* VCO STOPS
+* A kit nfet shorts the VCO's output nodes from 2 to 5.5 us, while the loop acquires, and from 13
+* to 16.5 us, after it has locked. Each restart has 7.5 us to lock, which the phase needs: the loop
+* filter's zero (20 kOhm and 80 pF) leaves a tail of 1.6 us. Each stop outlasts the watchdog's detection time at every corner.
+* The switch has some 20 Ohm; one of W 4 (some 300 Ohm) let the VCO start again against it once the
+* pump had raised its current.
+vstop stopx 0 pwl(0 0 2u 0 2.005u {vdd} 5.5u {vdd} 5.505u 0 13u 0 13.005u {vdd} 16.5u {vdd} 16.505u 0)
+rstop stopx stop 1k
+xstop vcop stop vcon 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* MASTER LOOP
+xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
+xcore inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 core
+xg12 n1p n1n n2p n2n vbf vtg vbcn 0 gm k=1.062
+xl2 n2p n2n n2p n2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
+xslicer vcop vcon ibias vcoclk vdd 0 slicer
+xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc
+xwatch vcoclk en vbf run vdd 0 watchdog
+xpfd refclk vcoclk run up upb dn dnb vdd 0 pfd
+xcp dn dnb up upb vbcp vtune vdd 0 cp
+xlpf vtune run vpre vdd 0 lpf
+
+* FILTER INPUT, QUIET AT THE COMMON MODE
+rsp vcm inp 1k
+rsn vcm inn 1k
+csp inp 0 1p
+csn inn 0 1p
+
+* WIRE LOADS, AS IN CELLS/ESTAL.SPICE
+cw1 vtg 0 60f
+cw2 vbp 0 60f
+cw3 vbpc 0 60f
+cw4 vbcn 0 60f
+cw5 vbf 0 60f
+cw6 vbpf 0 60f
+cw7 ibias 0 60f
+cw8 vcm 0 40f
+cw9 vtune 0 20f
+cw10 vpre 0 20f
+cw11 vcoclk 0 10f
+cw12 up 0 5f
+cw13 upb 0 5f
+cw14 dn 0 5f
+cw15 dnb 0 5f
+cw22 vgx 0 10f
+cw23 vbcp 0 10f
+cw24 run 0 5f
+
+.option klu
+
+.control
+save v(vtune) v(run) v(refclk) v(vcoclk) v(stop)
+tran 2.5n 24u 0 2.5n
+let vtune = v(vtune)
+let run = v(run)
+let ref = v(refclk)
+let clk = v(vcoclk)
+let stop = v(stop)
+linearize vtune run ref clk stop
+set wr_singlescale
+set wr_vecnames
+wrdata recovery.txt vtune run ref clk stop
+rusage time
+.endc
+.end
