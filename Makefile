@@ -32,12 +32,17 @@ extract: layout
 	$(SIGNOFF) extract signoff/core.toml core
 	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core.merged.spice
 
+# Both configurations run at once: the core's DRC, LVS and four short runs fill the gaps that the
+# whole circuit's runs leave. Each prints its report when it ends, with its wall time.
 signoff: extract
-	@status=0; for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$config -j $$(nproc) || status=1; \
-	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); $(SIGNOFF) run $$config -j $$(nproc) > build/$$name.signoff.log 2>&1; rc=$$?; \
+	    cat build/$$name.signoff.log; echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; exit $$rc ) & \
+	  pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	exit $$status
 
 gmid: setup

@@ -1,15 +1,15 @@
 ESTAL tuning loop: Kvco, pump current and loop-filter impedance from transistor runs
 
-* VCO SWEPT IN 2 US STEPS OF VTUNE
+* VCO SWEPT IN 1.5 US STEPS OF VTUNE FROM 0.7 V, BELOW EVERY CORNER'S LOCK POINT
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 ven enx 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren enx en 100
-vt vtx 0 pwl(0 0.60 2u 0.60 2.01u 0.65 4u 0.65 4.01u 0.70 6u 0.70 6.01u 0.75 8u 0.75 8.01u 0.80 10u 0.80
-+ 10.01u 0.85 12u 0.85 12.01u 0.90 14u 0.90 14.01u 0.95 16u 0.95 16.01u 1.00 18u 1.00 18.01u 1.05 20u 1.05
-+ 20.01u 1.10 22u 1.10 22.01u 1.15 24u 1.15 24.01u 1.20 26u 1.20 26.01u 1.25 28u 1.25 28.01u 1.30 30u 1.30
-+ 30.01u 1.35 32u 1.35)
+vt vtx 0 pwl(0 0.70 1.5u 0.70 1.51u 0.75 3u 0.75 3.01u 0.80 4.5u 0.80 4.51u 0.85 6u 0.85 6.01u 0.90
++ 7.5u 0.90 7.51u 0.95 9u 0.95 9.01u 1.00 10.5u 1.00 10.51u 1.05 12u 1.05 12.01u 1.10 13.5u 1.10
++ 13.51u 1.15 15u 1.15 15.01u 1.20 16.5u 1.20 16.51u 1.25 18u 1.25 18.01u 1.30 19.5u 1.30 19.51u
++ 1.35 21u 1.35)
 rt vtx vtune 1k
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
@@ -45,7 +45,7 @@ rlpf lout vpre 1e12
 
 .control
 save v(clk) v(vtune) v(vcop) v(vcon) i(vpout) i(vqout) v(lout) v(vtg2)
-tran 1n 32u 0 1n
+tran 2n 21u 0 2n
 let vtune = v(vtune)
 let clk = v(clk)
 let vco = v(vcop) - v(vcon)

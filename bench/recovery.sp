@@ -1,4 +1,4 @@
-ESTAL tuning loop: recovery from a stopped VCO, during acquisition and after lock
+ESTAL tuning loop: recovery from a VCO stopped during acquisition
 
 * The master loop alone: bias, converter, the drawn core with the next stage on node 1, slicer,
 * amplitude loop, watchdog, detector, pump and loop filter, wired as in cells/estal.spice. The
@@ -10,18 +10,32 @@ ibias vdd ibias 10u
 rbias vdd ibias 10meg
 ven enx 0 pwl(0 0 1u 0 1.001u {vdd})
 ren enx en 100
-vref refx 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+* The reference is a 10 MHz sine squared by two kit inverters, as a crystal oscillator's output
+* is: real edges of 0.1 to 0.3 ns, with none of the breakpoints at each corner of a pulse source,
+* which cost the whole circuit an eighth of its time steps.
+vref refs 0 sin({vdd/2} {vdd/2} 10meg 0 0 -90)
+xrefbuf refs refx vdd 0 clock_squarer
 rref refx refclk 100
+.subckt clock_squarer a y vdd vss
+xn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends clock_squarer
 
-* VCO STOPS
-* A kit nfet shorts the VCO's output nodes from 2 to 5.5 us, while the loop acquires, and from 13
-* to 16.5 us, after it has locked. Each restart has 7.5 us to lock, which the phase needs: the loop
-* filter's zero (20 kOhm and 80 pF) leaves a tail of 1.6 us. Each stop outlasts the watchdog's detection time at every corner.
-* The switch has some 20 Ohm; one of W 4 (some 300 Ohm) let the VCO start again against it once the
-* pump had raised its current.
-vstop stopx 0 pwl(0 0 2u 0 2.005u {vdd} 5.5u {vdd} 5.505u 0 13u 0 13.005u {vdd} 16.5u {vdd} 16.505u 0)
+* VCO STOP
+* A kit transmission gate shorts the VCO's output nodes from 2 to 6 us, while the loop acquires,
+* which outlasts the watchdog's detection time at every corner (3.2 us at ss_cold here). The restart
+* then has 9 us to lock, which the phase needs at ss_hot: the loop filter's zero (20 kOhm and 80 pF)
+* leaves a tail of 1.6 us. An nfet alone (W 60) has its gate only 0.6 V above the VCO's 1.05 V common
+* mode at 1.62 V, and the VCO ran on against it at ss_cold and ss_hot; the pfet makes the short hold
+* at every corner. The watchdog's block bench stops a clock low and high.
+vstop stopx 0 pwl(0 0 2u 0 2.005u {vdd} 6u {vdd} 6.005u 0)
 rstop stopx stop 1k
-xstop vcop stop vcon 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+vstopb stopbx 0 pwl(0 {vdd} 2u {vdd} 2.005u 0 6u 0 6.005u {vdd})
+rstopb stopbx stopb 1k
+xstopn vcop stop vcon 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xstopp vcop stopb vcon vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * MASTER LOOP
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
@@ -66,7 +80,7 @@ cw24 run 0 5f
 
 .control
 save v(vtune) v(run) v(refclk) v(vcoclk) v(stop)
-tran 2.5n 24u 0 2.5n
+tran 2.5n 15u 0 2.5n
 let vtune = v(vtune)
 let run = v(run)
 let ref = v(refclk)

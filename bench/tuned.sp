@@ -19,10 +19,13 @@ vn6 sn b5 sin(0 -10m 20meg)
 
 .option klu
 
+* 11 us: at ss_hot the phase needs some 7 us after enable to stay within 5 ns, since the loop filter's
+* zero leaves a tail of 1.6 us after the frequency has settled; the last 2 us are read.
+
 .control
 save v(xdut.vtune) v(refclk) v(xdut.vcoclk) v(outp) v(outn)
-tran 2.5n 9u 0 2.5n
-meas tran vtune_lock avg v(xdut.vtune) from=8u to=9u
+tran 2.5n 11u 0 2.5n
+meas tran vtune_lock avg v(xdut.vtune) from=10u to=11u
 set lock_value = $&vtune_lock
 let vtune = v(xdut.vtune)
 let ref = v(refclk)

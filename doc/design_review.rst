@@ -153,9 +153,11 @@ the sign-off run that the README names, with the drawn core extracted where a be
      - medium
      - ``signoff run signoff/estal.toml`` took 435 core-minutes; a ``tuned`` run took 9 minutes at
        tt and 27 at ff_cold.
-     - Drawn core extracted with its fingers merged (``layout/reduce.py``), KLU, records of 9 us,
-       lock-point bench in place of the tuned ``.ac`` and the whole-circuit noise run, logic of L
-       0.5 (entry 20). ``.ci/run`` prints each configuration's wall time.
+     - Drawn core extracted with its fingers merged (``layout/reduce.py``), KLU, records of 8 to
+       10 us, lock-point bench in place of the tuned ``.ac`` and the whole-circuit noise run, logic
+       of L 0.5 (entry 20), a counter that stops once released, a reference squared from a sine
+       (no pulse breakpoints), the ``loop`` sweep at 2 ns steps, and both configurations run at
+       once. ``.ci/run`` prints each configuration's wall time.
      - Wall times printed by ``.ci/run``; the README gives the last run's.
    * - R15
      - high
@@ -165,7 +167,7 @@ the sign-off run that the README names, with the drawn core extracted where a be
        (``cells/watchdog.spice``) presets the loop filter and re-arms the hold-off when the
        slicer's edges stop for about 2 us (entry 21).
      - ``range_zero``; ``recovery_locked`` and ``recovery_time`` (bench ``recovery``: the VCO
-       shorted while acquiring and after lock) at every corner; block bench ``watchdog``.
+       shorted for 4 us while acquiring) at every corner; block bench ``watchdog``.
    * - R16
      - high
      - (Review of the changed plan.) The first folded converter's lock points, with the body
@@ -221,6 +223,8 @@ the sign-off run that the README names, with the drawn core extracted where a be
    * - R23
      - low
      - A recovery bench that stops the VCO with an ideal switch, in one case only, shows little.
-     - ``bench/recovery.sp`` stops the VCO with a kit nfet driven through 1 kOhm, once while
-       acquiring and once after lock; the block bench ``watchdog`` stops the clock low and high.
+     - ``bench/recovery.sp`` stops the whole master loop's VCO with a kit transmission gate driven
+       through 1 kOhm while it acquires; the block bench ``watchdog`` stops the clock low and high
+       after it has run at 10 MHz and at 1 MHz. A second stop after lock was dropped from
+       ``recovery`` for CPU time: it doubled the run and exercises the same path.
      - ``recovery_locked``, ``recovery_time``; ``make blocks``.

@@ -282,6 +282,17 @@ logic device of the slicer's output, the detector and the watchdog now has L 0.5
 to 0.3 ns, which a 10 MHz clock and a pump pulse of 3 to 6 ns do not notice. The ``system`` run at
 ff_cold then took 392 s of CPU time.
 
+Two more changes cut the time steps that logic events force. The hold-off counter kept toggling
+at the VCO's rate after it had released the detector; its clock is now gated by ``release``, which
+took a 9 us ``tuned`` run at tt from 53936 to 46553 Newton iterations (signoff sim of scratch
+copies, CPU time from ngspice's ``rusage``). A pulse source sets four breakpoints in every period,
+after each of which ngspice restarts with a short step; the reference is now a sine squared by two
+kit inverters, which took the same run from 10236 to 7752 time points and from 183 s to 160 s.
+Looser tolerances were tried and dropped: ``trtol=20``, ``reltol=2e-3`` and ``chgtol=1e-13`` each
+left the tt run unlocked or with its cutoff 1 to 5% off, ``method=gear`` doubled the iterations, and
+``bypass=1``, though 41% faster, moved the 20 MHz tone by 1.1 to 1.5 dB and HD3 at ss_hot from
+-50.2 to -58.9 dBc, since it skips devices whose voltages change by less than the tolerance.
+
 21. Stopped VCO holding the loop at a rail
 ------------------------------------------
 
@@ -300,12 +311,11 @@ clock restarts.
 
 A first ``recovery`` bench stopped the VCO with a W 4 nfet across its output nodes. The pump raised
 ``vtune`` to 1.36 V within a microsecond, and at that current the VCO started again against the
-switch, so the watchdog never fired. The switch is now W 60 (some 20 Ohm). At tt, with the VCO
-stopped for 3.5 us while acquiring and again after lock, the pump took ``vtune`` to 1.58 V and
-1.54 V before the watchdog fired (2.11 us and 2.10 us), the preset brought it back to ``vpre``, and
-the loop locked again 2.90 us and 2.89 us after the VCO was released. A first version of the bench
-gave each restart only 5.5 us, and the phase was still moving by some 5 ns a microsecond at its end:
-the loop filter's zero leaves a tail of about 1.6 us, so each restart now has 7.5 us.
+switch, so the watchdog never fired. A W 60 nfet held at tt, but at ss_cold and ss_hot its gate is
+only 0.6 V above the VCO's common mode at 1.62 V, and the VCO ran on and locked through the whole
+stop. The bench now shorts the nodes with a transmission gate (nfet and pfet, W 60) for 4 us while
+the loop acquires. With 7.5 us after the release the phase was still moving at ss_hot, as in the
+``tuned`` runs, so the restart now has 9 us. The figures of the last sign-off run are in the README.
 
 22. Pump ripple read as settling
 --------------------------------
@@ -319,3 +329,45 @@ reference frequency is the locked loop's steady state, not settling. ``measure.l
 as ``system`` and ``recovery`` do; the average stays within 0.920 to 0.926 V from 7 us on, and the
 run reads a lock time of 2.59 us. The pytest cases put 3% dips on a known settle: without the average
 it is refused, with it the known time is found, and a settle twice as slow reads twice as long.
+
+23. VCO stopped by the amplitude loop under mismatch
+----------------------------------------------------
+
+The first sign-off run with the TSPC detector lost lock in two of sixteen mismatch samples at
+ss_cold: the VCO stopped some 1.7 us after enable, for 3 us in one sample and 1.3 us in the other. A
+bench of the master loop alone (bias, converter, drawn core, slicer, amplitude loop, watchdog,
+detector, pump and filter; 7 us from enable, eight fixed-seed samples at ss_cold) showed two causes.
+
+First, in three of the eight samples the VCO stopped and ``vgx`` kept falling to 0.48 to 0.60 V: the
+amplitude loop read a stopped VCO as one too large. Its amplitude reference is the 8 mV (at -40 C)
+by which the reference pair's source sits above the rectifier's with no oscillation, and the
+mismatch of the W 4 L 1 OTA pair and the W 1 L 2 mirror and current sources, some 4 to 5 mV rms,
+took all of it in those samples. Those devices now have four times the area at the same W/L (OTA
+pair W 16 L 4, mirror and sources L 8), for an offset near 1.5 mV rms. The VCO's nodes see no
+change, since the rectifier pair is the same.
+
+Second, the loop rang: the VCO's amplitude answers ``vgx`` like an integrator near its steady
+state, and with the OTA's integrator that is a loop of two integrators. After the start-up overshoot
+``vgx`` swung below its final value and the amplitude fell to 0.03 V in one sample. A 50 kOhm
+res_high_po in series with the 1.8 pF capacitor puts a zero in the loop, and in the same eight
+samples the least amplitude after start-up is now within 3% of the final one.
+
+In ngspice the stopped VCO starts again only from numerical noise, so the time it stays stopped,
+and whether the loop then locks within the record, depend on the run. Reruns of these samples
+outside signoff first disagreed with signoff's runs, until they were given signoff's compatibility
+mode (``set ngbehavior=hsa`` in a .spiceinit), which changes how the kit's mismatch parameters are
+read.
+
+24. Records too short for the phase at ss_hot
+---------------------------------------------
+
+To save CPU time the ``tuned`` record was cut from 10 to 9 us. In the sign-off run that followed,
+every run at ss_hot, the nominal one and all sixteen mismatch samples, read ``locked = 0``: at
+ss_hot the loop's frequency settles within 3 us of enable, but the phase still moves from 8 ns to
+2 ns over the last 2 us, against the 5 ns that ``locked`` allows. The tail is the loop filter's zero
+(20 kOhm and 80 pF, 1.6 us) acting on the phase error left by the acquisition. At 10 us the same
+corner read a phase within 2.5 ns over the last 2 us, but after the amplitude loop's repair (entry
+23) the acquisition left up to 52 ns of phase error at ss_hot, and 10 us read 6 ns. ``tuned`` now
+runs 11 us; ``system``, whose rows
+read the settled ``vtune`` and the tones but not ``locked``, stays at 9 us, and ``hd3`` reads the
+last microsecond of an 8 us record.

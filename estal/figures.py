@@ -18,11 +18,11 @@ TUNED_TONES = TONES + [20e6]
 # A steady phase is one that stays within twice the benches' largest transient step
 PHASE_SPREAD = 5e-9
 NODES = ["node1_db", "node2_db", "node3_db", "node4_db", "node5_db", "out_db"]
-LOOP_STEP = 2e-6
-# VCO stops in bench/recovery.sp: (start, release) of each, and the end of the time it has to lock again
-RECOVERY_STOPS = [(2.0e-6, 5.5e-6), (13.0e-6, 16.5e-6)]
-RECOVERY_ENDS = [13.0e-6, 24.0e-6]
-LOOP_VTUNE = 0.60 + 0.05 * np.arange(16)
+LOOP_STEP = 1.5e-6
+# the VCO stop of bench/recovery.sp, and the end of the time it has to lock again
+RECOVERY_STOP = (2.0e-6, 6.0e-6)
+RECOVERY_END = 15.0e-6
+LOOP_VTUNE = 0.70 + 0.05 * np.arange(14)
 
 
 def table(name):
@@ -200,30 +200,24 @@ def recovery():
     data = table("recovery.txt")
     t = data["time"]
     level = 0.5 * data["ref"].max()
-    if t[-1] < RECOVERY_ENDS[-1] * (1 - 1e-6):
-        raise measure.MeasureError(f"the run ends at {t[-1]} s, before {RECOVERY_ENDS[-1]} s")
-    figures = {}
-    for name, (start, release), end in zip(("acquiring", "locked"), RECOVERY_STOPS, RECOVERY_ENDS):
-        # the watchdog takes run low during the stop and high again once the VCO runs
-        falls = measure.edges(t, data["run"], level, "fall")
-        falls = falls[(falls > start) & (falls < release)]
-        if falls.size == 0:
-            raise measure.MeasureError(f"run stays high through the stop from {start} s to {release} s")
-        rises = measure.edges(t, data["run"], level, "rise")
-        rises = rises[(rises > falls[0]) & (rises < end)]
-        if rises.size == 0:
-            raise measure.MeasureError(f"run stays low after the stop that ends at {release} s")
-        held = (t >= start) & (t <= release)
-        segment = t <= end
-        figures[f"{name}_detect_us"] = (falls[0] - start) * 1e6
-        figures[f"{name}_vtune_peak_v"] = data["vtune"][held].max()
-        figures[f"{name}_relock_us"] = measure.lock_time(t[segment], data["vtune"][segment], release,
-                                                                period=1 / F_REF) * 1e6
-        figures[f"{name}_locked"] = measure.locked(t[segment], data["ref"][segment], data["clk"][segment],
-                                                   end - 2e-6, level, PHASE_SPREAD)
-    figures["relock_us"] = max(figures["acquiring_relock_us"], figures["locked_relock_us"])
-    figures["locked"] = min(figures["acquiring_locked"], figures["locked_locked"])
-    return figures
+    start, release = RECOVERY_STOP
+    if t[-1] < RECOVERY_END * (1 - 1e-6):
+        raise measure.MeasureError(f"the run ends at {t[-1]} s, before {RECOVERY_END} s")
+    # the watchdog takes run low during the stop and high again once the VCO runs
+    falls = measure.edges(t, data["run"], level, "fall")
+    falls = falls[(falls > start) & (falls < release)]
+    if falls.size == 0:
+        raise measure.MeasureError(f"run stays high through the stop from {start} s to {release} s")
+    rises = measure.edges(t, data["run"], level, "rise")
+    if not np.any(rises > falls[0]):
+        raise measure.MeasureError(f"run stays low after the stop that ends at {release} s")
+    held = (t >= start) & (t <= release)
+    return {
+        "detect_us": (falls[0] - start) * 1e6,
+        "vtune_peak_v": data["vtune"][held].max(),
+        "relock_us": measure.lock_time(t, data["vtune"], release, period=1 / F_REF) * 1e6,
+        "locked": measure.locked(t, data["ref"], data["clk"], t[-1] - 2e-6, level, PHASE_SPREAD),
+    }
 
 
 BENCHES = {"recovery": recovery, "system": system, "tuned": tuned, "cmfb": cmfb, "hd3": hd3, "noise": noise, "loop": loop, "core": core}

@@ -20,8 +20,8 @@ def write(path, names, columns):
 
 
 def loop_files(folder, kvco=KVCO, vlock=VLOCK, sign=1):
-    t = np.arange(0, 32e-6, 0.5e-9)
-    step = np.minimum((t // figures.LOOP_STEP).astype(int), 15)
+    t = np.arange(0, figures.LOOP_STEP * figures.LOOP_VTUNE.size, 0.5e-9)
+    step = np.minimum((t // figures.LOOP_STEP).astype(int), figures.LOOP_VTUNE.size - 1)
     vtune = figures.LOOP_VTUNE[step]
     freq = figures.F_REF + sign * kvco * (vtune - vlock)
     phase = np.cumsum(freq) * 0.5e-9
@@ -145,55 +145,41 @@ def test_noise_groups_refuse_bad_files(tmp_path):
         figures.noise_group("m")
 
 
-def recovery_file(folder, relock=(3e-6, 3.5e-6), stops=((2.0e-6, 5.5e-6), (13.0e-6, 16.5e-6)),
-                  detect=2e-6, end=24e-6, stay_down=False):
-    """A loop that locks at 0.9 V, is preset to 0.95 V by each stop after the detection time, and
+def recovery_file(folder, relock=3e-6, stop=(2.0e-6, 6.0e-6), detect=2e-6, end=15e-6, stay_down=False):
+    """A loop that locks at 0.9 V, is preset to 0.95 V by the stop after the detection time, and
     settles back from the release along a ramp that enters the 1% band (9 mV) at relock."""
     dt = 1e-9
     t = np.arange(0, end + dt / 2, dt)
+    start, release = stop
     vtune = np.full_like(t, 0.9)
     run = np.full_like(t, 1.8)
-    clk_phase = np.mod(t, 100e-9) < 50e-9
-    stopped = np.zeros_like(t, dtype=bool)
-    for (start, release), settle in zip(stops, relock):
-        down = (t >= start + detect) & (t < release + (50e-9 if not stay_down else end))
-        run[down] = 0.0
-        stopped |= (t >= start) & (t < release)
-        after = t >= release
-        # 0.05 V above 0.9 V at the release, 9 mV above it at release + settle
-        ramp = settle / (1 - 0.009 / 0.05)
-        vtune[after] = 0.9 + 0.05 * np.clip(1 - (t[after] - release) / ramp, 0, None)
-        vtune[(t >= start + detect) & (t < release)] = 0.95
-    clk = np.where(clk_phase & ~stopped, 1.8, 0.0)
+    run[(t >= start + detect) & (t < (2 * end if stay_down else release + 50e-9))] = 0.0
+    stopped = (t >= start) & (t < release)
+    after = t >= release
+    ramp = relock / (1 - 0.009 / 0.05)
+    vtune[after] = 0.9 + 0.05 * np.clip(1 - (t[after] - release) / ramp, 0, None)
+    vtune[(t >= start + detect) & (t < release)] = 0.95
     ref = np.where(np.mod(t, 100e-9) < 50e-9, 1.8, 0.0)
+    clk = np.where(stopped, 0.0, ref)
     write(folder / "recovery.txt", ["time", "vtune", "run", "ref", "clk", "stop"],
           [t, vtune, run, ref, clk, stopped * 1.8])
 
 
 def test_recovery_figures_known_relock(tmp_path, monkeypatch):
-    recovery_file(tmp_path, relock=(3e-6, 3.5e-6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    found = figures.recovery()
-    # vtune is averaged over one 100 ns reference period, which delays the crossing by 50 ns
-    assert found["acquiring_relock_us"] == pytest.approx(3.05, abs=0.02)
-    assert found["locked_relock_us"] == pytest.approx(3.55, abs=0.02)
-    assert found["relock_us"] == pytest.approx(3.55, abs=0.02)
-    assert found["acquiring_detect_us"] == pytest.approx(2.0, abs=0.01)
-    assert found["acquiring_vtune_peak_v"] == pytest.approx(0.95, abs=1e-6)
-    assert found["locked"] == 1
-
-
-def test_recovery_figures_take_the_later_relock_in_either_order(tmp_path, monkeypatch):
-    recovery_file(tmp_path, relock=(3.5e-6, 3e-6))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    found = figures.recovery()
-    assert found["relock_us"] == pytest.approx(3.55, abs=0.02)
-    assert found["acquiring_relock_us"] > found["locked_relock_us"]
+    for relock in (3e-6, 1.5e-6):
+        recovery_file(tmp_path, relock=relock)
+        found = figures.recovery()
+        # vtune is averaged over one 100 ns reference period, which delays the crossing by 50 ns
+        assert found["relock_us"] == pytest.approx(relock * 1e6 + 0.05, abs=0.02)
+        assert found["detect_us"] == pytest.approx(2.0, abs=0.01)
+        assert found["vtune_peak_v"] == pytest.approx(0.95, abs=1e-6)
+        assert found["locked"] == 1
 
 
 def test_recovery_figures_need_run_to_fall_and_rise(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    recovery_file(tmp_path, detect=4e-6)
+    recovery_file(tmp_path, detect=4.5e-6)
     with pytest.raises(MeasureError, match="stays high"):
         figures.recovery()
     recovery_file(tmp_path, stay_down=True)
@@ -205,6 +191,6 @@ def test_recovery_figures_refuse_a_short_or_missing_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         figures.recovery()
-    recovery_file(tmp_path, end=18e-6, stops=((2.0e-6, 5.5e-6), (13.0e-6, 16.5e-6)))
+    recovery_file(tmp_path, end=10e-6)
     with pytest.raises(MeasureError, match="ends at"):
         figures.recovery()

@@ -2,9 +2,9 @@
 
 ESTAL is a sixth-order Butterworth leapfrog Gm-C low-pass filter with a 10 MHz cutoff, tuned by a
 master VCO that is phase-locked to a 10 MHz reference. Every transconductor of the filter and the VCO
-takes its tuned tail current from one converter, so the filter's cutoff follows the VCO. This is the
-first cut of the whole circuit. Every figure below comes from schematic simulation; no block is drawn
-or extracted yet.
+takes its tuned tail current from one converter, so the filter's cutoff follows the VCO. These are
+engineering notes of the design as it stands; the figures are in the README's results table, which
+names its run, and the final datasheet with its curves is not written yet (`signoff/pending`).
 
 ## Ports (cell `estal`)
 
@@ -22,29 +22,28 @@ or extracted yet.
 
 The filter is the doubly terminated LC ladder (g = 0.5176, 1.4142, 1.9319, 1.9319, 1.4142, 0.5176)
 built as six integrators from 13 transconductors and 6 loads. Nodes 1 to 4 are scaled so that every
-node peaks within 0.33 dB of the input near the cutoff (`doc/plots/node_gain.png`). The input
-transconductor is doubled, so the passband gain is near 0 dB (-0.23 dB at tt with the mixer-like
-source of 1 kOhm and 1 pF).
+node peaks within 1 dB of the input near the cutoff. The input transconductor is doubled, so the
+passband gain is near 0 dB with the mixer-like source of 1 kOhm and 1 pF.
 
-Each transconductor is an nfet active-source-degeneration pair with cascoded outputs. Its tail is a
-fixed 5 uA from `vbf` plus a tuned part from `vtg`. The `tune` cell turns `vtune` into `vtg`: a
-degenerated nfet subtracts its current from a fixed 70 uA, and the remainder flows into the `vtg`
-diode. A higher `vtune` therefore gives a lower frequency, and the charge pump's polarity is swapped
-to suit. Each node pair has one cascoded pfet_01v8_lvt load that supplies 1.2 times the tail current,
-and common-mode feedback that sinks the excess. The Miller capacitors of that feedback are part of
-the integrating capacitance.
+Each transconductor is an nfet pair with cross-coupled source degeneration and cascoded outputs. Its
+tail is a fixed 5 uA from `vbf` plus a tuned part from `vtg`. The `tune` cell turns `vtune` into `vtg`
+with a folded converter: an nfet with about 15 kOhm of degeneration sets a current that rises with
+`vtune`, 2.1 uA is taken from it, and the rest flows into the `vtg` diode, so a higher `vtune` gives a
+higher frequency. Each node pair has one cascoded pfet_01v8_lvt load and common-mode feedback; the
+feedback's Miller capacitors are part of the integrating capacitance.
 
-The VCO is two unit integrators in a loop with a Gnl amplitude regulator (a unity-gain linear gm of
-0.3 units against a weak-inversion cross-coupled pair). The slicer turns it into a clock. The PFD is
-held in reset until the slicer has given 4 edges after `en`, and a delayed differential kick starts
-the VCO. The charge pump gives 10 uA into an on-chip loop filter of 20 kOhm, 83 pF and 3 pF.
+The VCO is two unit integrators in a loop with a Gnl negative resistance, whose tail `vgx` is set by
+an amplitude loop (`agc`) that holds the VCO at 150 to 300 mVppd. The master VCO and filter
+integrator 1 form the drawn cell `core`. The slicer turns the VCO into a clock for a TSPC phase
+detector, which is held in reset until the slicer has given 4 edges after `en`; a delayed
+differential kick starts the VCO. The charge pump's current follows the converter (a 2 uA floor plus
+0.8 of the tuned diode current, halved) into an on-chip loop filter of 20 kOhm, 80 pF and 2 pF. A
+watchdog presets the loop filter and re-arms the hold-off when the slicer's edges stop for about 2 us.
 
 ## Results
 
 The figures of the last sign-off run, at the four corners and over 32 mismatch samples, are in the
-results table of the README. At tt the whole circuit locks 3.7 us after enable, draws 2.71 mA, and
-reads a 10.05 MHz cutoff from its output tones, with 36.5 dB of attenuation at 20 MHz and -51.7 dBc of
-HD3. Rows that are not met are listed with their figures in `signoff/pending`.
+results table of the README, which says which figures come from the extracted core.
 
 ## Plots
 
@@ -63,6 +62,6 @@ The original design is the 0.35 um, 2.85 V filter of Liu, Ma and Shi (Journal of
 |---|---|---|---|
 | Supply | 2.85 V | 1.8 V, 1.62 V minimum | the SKY130 core devices |
 | Bulk of the input devices | common p-well tied to ground | p-substrate at vss, no deep n-well | the stack fits at 1.62 V with body effect, and the source nodes stay free of well capacitance |
-| Loop filter | discrete devices | on chip: res_high_po 20 kOhm, MIM 83 pF and 3 pF, both nodes preset | no pins for external parts |
+| Loop filter | discrete devices | on chip: res_high_po 20 kOhm, MIM 80 pF and 2 pF, both nodes preset | no pins for external parts |
 | Tuning voltage | direct gate control of the tails | a 0.6 to 1.3 V window into a converter that drives every tuned tail through one diode | at 1.62 V a tail on `vtune` leaves saturation above about 1 V |
 | Loads | pfet loads | cascoded pfet_01v8_lvt | pfet_01v8's threshold near 1.2 V at the slow cold corner leaves no room for a cascode |
