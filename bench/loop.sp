@@ -49,7 +49,6 @@ tran 2n 21u 0 2n
 let vtune = v(vtune)
 let clk = v(clk)
 let vco = v(vcop) - v(vcon)
-linearize vtune clk vco
 set wr_singlescale
 set wr_vecnames
 wrdata loop_vco.txt vtune clk vco

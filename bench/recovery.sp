@@ -8,7 +8,7 @@ ESTAL tuning loop: recovery from a VCO stopped during acquisition
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-ven enx 0 pwl(0 0 1u 0 1.001u {vdd})
+ven enx 0 pwl(0 0 0.3u 0 0.301u {vdd})
 ren enx en 100
 * The reference is a 10 MHz sine squared by two kit inverters, as a crystal oscillator's output
 * is: real edges of 0.1 to 0.3 ns, with none of the breakpoints at each corner of a pulse source,
@@ -24,15 +24,15 @@ xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 .ends clock_squarer
 
 * VCO STOP
-* A kit transmission gate shorts the VCO's output nodes from 2 to 6 us, while the loop acquires,
+* A kit transmission gate shorts the VCO's output nodes from 1.3 to 5.3 us, while the loop acquires,
 * which outlasts the watchdog's detection time at every corner (3.2 us at ss_cold here). The restart
 * then has 9 us to lock, which the phase needs at ss_hot: the loop filter's zero (20 kOhm and 80 pF)
 * leaves a tail of 1.6 us. An nfet alone (W 60) has its gate only 0.6 V above the VCO's 1.05 V common
 * mode at 1.62 V, and the VCO ran on against it at ss_cold and ss_hot; the pfet makes the short hold
 * at every corner. The watchdog's block bench stops a clock low and high.
-vstop stopx 0 pwl(0 0 2u 0 2.005u {vdd} 6u {vdd} 6.005u 0)
+vstop stopx 0 pwl(0 0 1.3u 0 1.305u {vdd} 5.3u {vdd} 5.305u 0)
 rstop stopx stop 1k
-vstopb stopbx 0 pwl(0 {vdd} 2u {vdd} 2.005u 0 6u 0 6.005u {vdd})
+vstopb stopbx 0 pwl(0 {vdd} 1.3u {vdd} 1.305u 0 5.3u 0 5.305u {vdd})
 rstopb stopbx stopb 1k
 xstopn vcop stop vcon 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xstopp vcop stopb vcon vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -80,13 +80,12 @@ cw24 run 0 5f
 
 .control
 save v(vtune) v(run) v(refclk) v(vcoclk) v(stop)
-tran 2.5n 15u 0 2.5n
+tran 2.5n 14.3u 0 2.5n
 let vtune = v(vtune)
 let run = v(run)
 let ref = v(refclk)
 let clk = v(vcoclk)
 let stop = v(stop)
-linearize vtune run ref clk stop
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.txt vtune run ref clk stop

@@ -1,5 +1,6 @@
 ESTAL whole circuit from supply ramp and enable
 
+.param ramp=1 t_en=2u
 .include whole_circuit.inc
 
 * MIXER-LIKE SOURCE: IN-BAND TONE AND TONES STRADDLING THE CUTOFF
@@ -28,7 +29,6 @@ let ref = v(refclk)
 let clk = v(xdut.vcoclk)
 let out = v(outp) - v(outn)
 let idd = -i(vsup)
-linearize vtune enable vco ref clk out idd
 set wr_singlescale
 set wr_vecnames
 wrdata system.txt vtune enable vco ref clk out idd

@@ -1,5 +1,7 @@
 ESTAL tuned filter: whole circuit locked by transient, cutoff and attenuation from its output tones
 
+* From the operating point with the supply up and en low; the power-up is the system bench's.
+.param ramp=0 t_en=0.3u
 .include whole_circuit.inc
 
 * MIXER-LIKE SOURCE: IN-BAND TONE, TONES STRADDLING THE CUTOFF AND ONE AT 20 MHZ
@@ -19,19 +21,18 @@ vn6 sn b5 sin(0 -10m 20meg)
 
 .option klu
 
-* 11 us: at ss_hot the phase needs some 7 us after enable to stay within 5 ns, since the loop filter's
-* zero leaves a tail of 1.6 us after the frequency has settled; the last 2 us are read.
+* 9.3 us: at ss_hot the phase needs some 7 us after enable to stay within 5 ns, since the loop
+* filter's zero leaves a tail of 1.6 us after the frequency has settled; the last 2 us are read.
 
 .control
 save v(xdut.vtune) v(refclk) v(xdut.vcoclk) v(outp) v(outn)
-tran 2.5n 11u 0 2.5n
-meas tran vtune_lock avg v(xdut.vtune) from=10u to=11u
+tran 2.5n 9.3u 0 2.5n
+meas tran vtune_lock avg v(xdut.vtune) from=8.3u to=9.3u
 set lock_value = $&vtune_lock
 let vtune = v(xdut.vtune)
 let ref = v(refclk)
 let clk = v(xdut.vcoclk)
 let out = v(outp) - v(outn)
-linearize vtune ref clk out
 set wr_singlescale
 set wr_vecnames
 wrdata tuned_lock.txt vtune ref clk out

@@ -2,12 +2,13 @@
 .include $ROOT/cells/estal.spice
 
 * SUPPLY AND REFERENCES
-* ramp = 0 starts supply and enable high, for an operating point taken after a lock
-.param ramp=1
+* Each bench sets ramp and t_en. ramp = 1: the supply ramps up in 0.5 us and en rises at t_en, 2 us
+* (power-up, bench system). ramp = 0: the supply is up from the operating point, en low, and en
+* rises at t_en (benches that read the loop and the filter from enable, not from power-up).
 vsup vdd 0 pwl(0 {vdd*(1-ramp)} 0.5u {vdd})
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-ven enx 0 pwl(0 {vdd*(1-ramp)} 2u {vdd*(1-ramp)} 2.001u {vdd})
+ven enx 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
 ren enx en 100
 * The reference is a 10 MHz sine squared by two kit inverters, as a crystal oscillator's output
 * is: real edges of 0.1 to 0.3 ns, with none of the breakpoints at each corner of a pulse source,

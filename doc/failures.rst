@@ -371,3 +371,15 @@ corner read a phase within 2.5 ns over the last 2 us, but after the amplitude lo
 runs 11 us; ``system``, whose rows
 read the settled ``vtune`` and the tones but not ``locked``, stays at 9 us, and ``hd3`` reads the
 last microsecond of an 8 us record.
+
+25. Edge times read from a resampled record
+-------------------------------------------
+
+In the sign-off run with 11 us records, mismatch sample 7 at ss_cold read ``locked = 0`` with its VCO
+at 100.0 ns periods: the phase to the reference wandered from -2.4 to +2.6 ns over the last 2 us.
+The benches wrote their records through ngspice's ``linearize`` onto the 2.5 ns output grid, and
+``measure.edges`` then placed each clock edge, which takes 0.1 to 0.3 ns, by interpolating between
+samples 2.5 ns apart, an error of up to some 1.2 ns on each of the two edges of a pair. The benches
+now write the simulator's own time points, which crowd around every edge, and the measurement code
+interpolates on them (tones and harmonics are read on a coherent grid made from them, as before).
+The limit of 5 ns on the phase's spread is unchanged.

@@ -20,8 +20,8 @@ PHASE_SPREAD = 5e-9
 NODES = ["node1_db", "node2_db", "node3_db", "node4_db", "node5_db", "out_db"]
 LOOP_STEP = 1.5e-6
 # the VCO stop of bench/recovery.sp, and the end of the time it has to lock again
-RECOVERY_STOP = (2.0e-6, 6.0e-6)
-RECOVERY_END = 15.0e-6
+RECOVERY_STOP = (1.3e-6, 5.3e-6)
+RECOVERY_END = 14.3e-6
 LOOP_VTUNE = 0.70 + 0.05 * np.arange(14)
 
 

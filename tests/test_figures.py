@@ -145,7 +145,7 @@ def test_noise_groups_refuse_bad_files(tmp_path):
         figures.noise_group("m")
 
 
-def recovery_file(folder, relock=3e-6, stop=(2.0e-6, 6.0e-6), detect=2e-6, end=15e-6, stay_down=False):
+def recovery_file(folder, relock=3e-6, stop=(1.3e-6, 5.3e-6), detect=2e-6, end=14.3e-6, stay_down=False):
     """A loop that locks at 0.9 V, is preset to 0.95 V by the stop after the detection time, and
     settles back from the release along a ramp that enters the 1% band (9 mV) at relock."""
     dt = 1e-9

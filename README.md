@@ -10,11 +10,13 @@ power Gm-C filter with on-chip automatic tuning for a WLAN transceiver", Journal
 
 ```
  ibias ─► bias ──► vbf, vbpf, vcm, vbcn, vpre ───────────────────────────┐
- vtune ─► tune ──► vtg (tuned tails), vbp, vbpc (loads) ─────────────────┤
+ vtune ─► tune ──► vtg (tuned tails), vbp, vbpc (loads), vbcp (pump) ────┤
  refclk ─► pfd ─► cp ─► lpf ─► vtune                                     │
-            ▲  hold-off (4 edges)                                        │
+            ▲  hold-off (4 edges)   ▲ preset                             │
+            │        run ◄── watchdog (no edges for ~2 us)               │
             └── slicer ◄── core: vco (2 gm, gnl, 2 loads) ◄──────────────┤
- en ─────► pfd, lpf preset, vco kick                                     │
+                   agc ◄───────┘   (amplitude loop, sets vgx)            │
+ en ─────► watchdog, agc, vco kick                                       │
  inp/inn ─► core: integrator 1 ─► leapfrog: integrators 2 to 6 ◄─────────┘
                                         └─► outp/outn ─► VGA input (0.5 pF each side)
 ```
@@ -146,7 +148,7 @@ the path), these two commands do all the set-up they need:
 | Command | What it does |
 |---|---|
 | `make main` | the whole circuit at the typical corner, from supply ramp and enable to lock and filtered tones, and prints its figures |
-| `make test` | the pytest cases of the measurement code, then `signoff run` on each configuration in `signoff/`, with each one's wall time |
+| `make test` | the pytest cases of the measurement code, then `signoff run` on both configurations in `signoff/` at once, each with its wall time |
 
 `make layout` writes the core's GDS to `build/gds/core.gds` and `make layout_plot` draws
 `doc/plots/core_layout.png` from it. `make ladder` prints the leapfrog synthesis and node scaling, `make gmid` remakes the gm/Id tables and
@@ -159,7 +161,8 @@ The project needs `signoff`, the machine's sign-off command, which judges every 
 `signoff/estal.limits.toml` (an unchanged copy of the specification's limits) over the corners and
 mismatch samples. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`. It also needs ngspice and the SKY130
-kit, and Python with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`).
+kit, Magic, Netgen and KLayout for the drawn core, and Python with numpy, scipy, matplotlib, pytest and
+gdstk (`requirements.txt`).
 
 ## Repository
 

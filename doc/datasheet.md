@@ -47,8 +47,9 @@ results table of the README, which says which figures come from the extracted co
 
 ## Plots
 
-- `doc/plots/node_gain.png`: gain of every node from the input, tt, locked.
-- `doc/plots/lock_tt.png`: `vtune` and the VCO from supply ramp and enable, tt.
+- `doc/plots/node_gain.png`: gain of every node from the input at the lock point, tt (`cmfb` bench, `.ac`).
+- `doc/plots/lock_tt.png`: `vtune` and the VCO from supply ramp and enable, tt (`system` bench).
+- `doc/plots/core_layout.png`: the drawn core (`make layout_plot`).
 - `doc/plots/gmid.png`: gm/Id tables of nfet_01v8 and pfet_01v8.
 
 Each was made from the named bench's run by `estal/plots.py` or `estal/gmid.py`.
