@@ -21,12 +21,12 @@ xen1 en enx vdd vss pfd_inv
 xen2 enx eni vdd vss pfd_inv
 
 * HOLD-OFF COUNTER
-* A ripple counter of toggling flops, cleared while en is low. Stage 2 takes D high so that
-* release latches on the fourth vco edge. Release then holds the counter's clock low, so release
-* stays high however long the vco runs afterwards, and the counter no longer switches.
+* A ripple counter of toggling flops, cleared while en is low. Stage 2 sets release on the fourth vco
+* edge. Release then holds the counter's clock low, so the counter no longer switches, and a keeper
+* holds release, whose flop would otherwise float with its clock stopped.
 xcount0 vcoc qb0 enx q0 qb0 vdd vss pfd_dff
 xcount1 qb0 qb1 enx q1 qb1 vdd vss pfd_dff
-xcount2 qb1 vdd enx release releaseb vdd vss pfd_dff
+xcount2 qb1 enx release vdd vss pfd_hold
 
 * PHASE DETECTOR FLOPS
 xupff refi clr upq vdd vss pfd_set
@@ -98,10 +98,24 @@ xp1 a clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 
 xp2 x rst a vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blocks the precharge during reset, so the two never fight
 xn1 x rst vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; reset pulls x low
 xp3 qb x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; takes qb high once x is low
-xn2 qb x b vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; two in series, twice the inverter nfet
-xn3 b clk vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; evaluates on the rising clock
+xn3 qb clk b vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; evaluates on the rising clock; next to qb, so that qb shares no charge with b while clk is low
+xn2 b x vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; two in series, twice the inverter nfet
 xq qb q vdd vss pfd_inv
 .ends pfd_set
+
+* Release flop: the detector flop with a keeper. With its clock stopped low, qb would float low for as
+* long as the loop runs; the long, narrow xk holds it there while q is high, and xp3 overrides it
+* when rst clears the flop.
+.subckt pfd_hold clk rst q vdd vss
+xp1 a clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; precharge, in series with the reset block
+xp2 x rst a vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blocks the precharge during reset, so the two never fight
+xn1 x rst vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; reset pulls x low
+xp3 qb x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; takes qb high once x is low
+xn3 qb clk b vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; evaluates on the rising clock; next to qb, so that qb shares no charge with b while clk is low
+xn2 b x vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; two in series, twice the inverter nfet
+xq qb q vdd vss pfd_inv
+xk qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; keeper, about a tenth of the strength of xp3
+.ends pfd_hold
 
 * Counter flop: TSPC rising-edge D flop with an active-high clear. Stage 1 takes n to not D while
 * clk is low; stage 2 precharges x high while clk is low and pulls it low on the rising clock if n
@@ -118,8 +132,8 @@ xn2 x n s2 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=
 xn3 s2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; evaluates on the rising clock
 xn4 x clr vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; clear pulls x low
 xp5 qi x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; takes qi high once x is low
-xn5 qi x s4 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; two in series, twice the inverter nfet
-xn6 s4 clk vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; stage 3 drives only while clk is high
+xn6 qi clk s4 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; stage 3 drives only while clk is high; next to qi, so that qi shares no charge with s4 while clk is low
+xn5 s4 x vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; two in series, twice the inverter nfet
 xq qi q vdd vss pfd_inv
 xqb q qb vdd vss pfd_inv
 .ends pfd_dff

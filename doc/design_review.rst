@@ -26,63 +26,61 @@ the sign-off run that the README names, with the drawn core extracted where a be
        its threshold is about 1.17 V there.
      - nfet_01v8 input pair and degeneration, cascoded pfet loads, ``vcm`` from a replica of the
        input device over a 0.25 V resistor drop (``bias``).
-     - Every row at ss_cold, all met. Row ``integrator_headroom`` (bench ``integrator``) shows every
-       device of ``gm`` and ``load`` saturated with 50 mV of peak swing at ss_cold; it is open at tt,
-       ss_hot and ff_cold, 20 to 30 mV short.
+     - Every row at ss_cold. Row ``integrator_headroom`` (bench ``cmfb``) shows every device of
+       ``gm`` and ``load`` saturated with 50 mV of peak swing at each corner's lock point, at every
+       corner (R9).
    * - R2
      - high
      - A pfet diode in the tuning path leaves a 0.3 V window at ss_cold, so the VCO tops out near
        10 MHz.
      - No pfet diode on ``vtune``. The converter in ``tune`` subtracts a degenerated nfet current
        from a fixed 70 uA and mirrors the rest into every tuned tail.
-     - ``range_high`` and ``range_low`` (bench ``range``), met at every corner; ``mismatch_lock``,
-       met in all 32 samples.
+     - ``range_high`` and ``range_low`` (bench ``range``) at every corner; ``mismatch_lock`` in all
+       32 samples. The converter was folded later (R11, R16).
    * - R3
      - high
      - Integrator DC gain of 15 to 30 moves the filter's cutoff but not the VCO's frequency.
-     - Cascodes on both sides of the output. One integrator shows A0 of 43 to 50 dB and an excess
-       phase of 0.1 to 0.2 deg at 10 MHz over the corners. The residual ratio is corrected in the
-       capacitors by ``cs`` in ``estal``.
-     - ``cutoff`` at every corner, open at ss_hot (9.39 MHz); ``integrator_gain`` and
-       ``integrator_phase``, open at ss_hot (and the phase at ff_cold); ``tuned`` prints ``fc_ratio``.
+     - Cascodes on both sides of the output, sized for each corner's lock current (R9). The residual
+       ratio of filter to VCO is corrected by a 1% trim of the filter's capacitors
+       (``estal/ladder.py``, ``FILTER_TRIM``).
+     - ``cutoff`` at every corner; ``integrator_gain`` and ``integrator_phase`` (bench ``cmfb``) at
+       every corner's lock point; ``tuned`` prints ``fc_ratio``.
    * - R4
      - high
      - ``.ac`` and ``.noise`` ignore ``.ic``, so a filter bench with the loop in it runs with
        ``vtune`` at a rail.
-     - ``tuned`` and ``noise`` lock the whole circuit by transient, then take their .ac and .noise
-       operating point from a 1 us ``optran`` started at the lock value (``.ic``) in the same run and
-       mismatch draw. ``tuned`` prints ``vtune_ac`` beside ``vtune_lock``. Under mismatch the VCO can
-       start in the ``optran`` and move ``vtune``, so the cutoff and attenuation rows come from tones
-       on the locked transient, and the .ac cutoff is printed apart (``doc/failures.rst``, entry 11).
-     - ``cutoff``, ``attenuation`` (met at every corner), ``noise`` (open, 437 uVrms at tt),
-       ``mismatch_cutoff`` (met at ss_cold, open at ss_hot).
+     - ``tuned`` reads the cutoff and attenuation rows from tones on the locked transient
+       (``doc/failures.rst``, entry 11). The ``.ac`` and ``.noise`` runs are in ``bench/lockpoint.sp``,
+       which holds ``vtune`` at the VCO's 10 MHz point, found by transient runs in the same deck, so
+       no analysis depends on ``.ic`` or an ``optran``.
+     - ``cutoff``, ``attenuation``, ``mismatch_cutoff`` (bench ``tuned``), ``noise`` (bench
+       ``noise``).
    * - R5
      - high
      - Kvco spread and a depleting MOS C1 cut the loop's phase margin to 35 to 44 deg.
      - C1 is MIM. The ``loop`` bench takes Kvco and Icp from transistor runs and the filter impedance
        from ``.ac``.
-     - ``loop_pm`` (bench ``loop``), met at every corner, 47 deg at ff_cold where Kvco is
-       31 MHz/V against 6 MHz/V at ss_hot.
+     - ``loop_pm`` (bench ``loop``) at every corner.
    * - R6
      - medium
      - ``en`` releases pump and preset together, so ``vtune`` runs to a rail while the VCO starts.
      - The PFD is held in reset until the slicer has given 4 edges. Both loop-filter nodes are
-       preset to ``vpre``, whose replica is three times the converter so that it charges 83 pF
-       within a microsecond. A delayed differential kick starts the VCO.
-     - ``startup`` and ``lock_time`` (bench ``system``), met at every corner.
+       preset to ``vpre`` from a replica of the converter (now 8 times its current, R18). A delayed
+       differential kick starts the VCO.
+     - ``startup`` and ``lock_time`` (bench ``system``) at every corner; ``arm_edges`` and
+       ``rearm_edges`` of the block bench ``pfd_cp``.
    * - R7
      - medium
      - A cutoff from the ratio of two tones assumes an ideal skirt and reads up to 5% off.
      - ``fc_from_tones`` interpolates the -3.01 dB crossing among tones on both sides of 10 MHz on a
        coherent window.
-     - ``function_tt`` (met), ``function`` (open at ss_hot); pytest
-       ``test_lossy_ladder_cutoff_from_ac`` and ``test_lossy_ladder_cutoff_from_tones``.
+     - ``function_tt``, ``function``; pytest ``test_lossy_ladder_cutoff_from_ac`` and
+       ``test_lossy_ladder_cutoff_from_tones``.
    * - R8
      - medium
      - The planned per-run caps add to more than the 30 minutes of CI.
      - One lock per run. ``.ci/run`` prints each configuration's wall time.
-     - ``.ci/run`` prints the wall time of each configuration. A ``tuned`` run takes about 4
-       minutes of one core against the planned 2.5.
+     - ``.ci/run`` prints the wall time of each configuration (R14).
    * - S1
      - high
      - With ``vtune`` on degenerated tails, the tails leave saturation above about 0.97 V at ss_cold,
@@ -97,13 +95,14 @@ the sign-off run that the README names, with the drawn core extracted where a be
        not stand in the filter.
      - Cell ``core`` holds the VCO and integrator 1, and ``leapfrog`` holds integrators 2 to 6 with
        node 1 and node 2 as ports.
-     - Not drawn yet: listed in ``signoff/pending``.
+     - ``signoff/core.toml``: DRC, LVS and row ``core_startup`` on the drawn core; every bench of
+       ``signoff/estal.toml`` that instantiates ``core`` simulates its extraction.
    * - S3
      - medium
      - A mismatch sample whose VCO never starts keeps ``vtune`` flat at ``vpre`` and would read as
        locked.
      - ``locked`` needs equal reference and VCO edge counts and a steady phase over the last 2 us.
-     - ``mismatch_lock``, met in all 32 samples; pytest ``test_not_locked`` (a flat VCO clock gives 0).
+     - ``mismatch_lock`` in all 32 samples; pytest ``test_not_locked`` (a flat VCO clock gives 0).
    * - R9
      - high
      - The unit integrator was sized for the nominal current. At ss_hot with ``vtune`` at that

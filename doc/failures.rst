@@ -200,10 +200,10 @@ Figure                      tt             ss_cold        ss_hot         ff_cold
 stray_changes               0              0              0              0
 arm_edges                   4              4              4              4
 rearm_edges                 4              4              4              4
-pulse_min_ns                4.27           5.93           6.24           2.81
-release_after_edge4_ns      4.01           5.50           5.52           2.84
-lead_rate_mv_us, expected   -2.58, -2.81   -2.25, -2.40   -2.14, -2.48   -3.17, -3.27
-lag_rate_mv_us, expected    3.73, 3.63     3.41, 3.18     3.30, 3.16     4.05, 4.23
+pulse_min_ns                4.63           6.41           6.77           3.07
+release_after_edge4_ns      4.41           6.10           6.10           3.16
+lead_rate_mv_us, expected   -2.44, -2.81   -2.12, -2.40   -1.92, -2.48   -3.11, -3.27
+lag_rate_mv_us, expected    3.93, 3.63     3.59, 3.18     3.37, 3.16     4.29, 4.23
 ==========================  =============  =============  =============  =============
 
 The rates are those of a 5 uA pump (half of the bench's 10 uA reference): the up side sinks 4.4 to
@@ -383,3 +383,23 @@ samples 2.5 ns apart, an error of up to some 1.2 ns on each of the two edges of 
 now write the simulator's own time points, which crowd around every edge, and the measurement code
 interpolates on them (tones and harmonics are read on a coherent grid made from them, as before).
 The limit of 5 ns on the phase's spread is unchanged.
+
+26. Charge sharing in the TSPC flops, and a release flop with its clock stopped
+------------------------------------------------------------------------------
+
+The next sign-off run (27.3 min on 8 cores, every binding row met but one) read ``locked = 0`` for
+mismatch sample 1 at ss_cold. A rerun with the detector's nodes saved showed ``dn`` rising some 20 ns
+before any VCO edge, a 25 ns pulse where the others were 5 to 10 ns, and a 5 ns phase step after it.
+In the detector flop the output node ``qb`` hangs on two nfets in series, the clocked one below. While
+the clock is low after a reset, the precharge takes ``x`` high, the upper nfet turns on, and ``qb``,
+then floating high, shares its charge with the empty node between the two: a drop of a quarter of
+the supply, which at ss_cold with that sample's mismatch crossed the inverter's threshold once in
+9 us. The clocked nfet is now next to the output in the detector flop and in the counter flop's third
+stage, so ``qb`` and ``qi`` are cut off from the stack while the clock is low.
+
+The same reading showed a hazard that no run had hit yet: since the counter's clock stops low after
+release (entry 20), the flop that holds ``release`` kept its state on a floating node for as long as
+the loop runs, which leakage would undo in time. That flop is now ``pfd_hold``, the detector flop
+with a long, narrow keeper (W 0.42 L 4) that holds its output node low while ``release`` is high and
+that the reset's pfet overrides. The block bench ``pfd_cp`` gives the figures of entry 14's table with
+both changes.
