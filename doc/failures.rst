@@ -105,7 +105,8 @@ pump drives ``vtune`` away. A 0.35 us ``optran`` kept ``vtune`` but left the bia
 gain of -347 dB at tt). The ``tuned`` bench now takes its rows from tones on the locking run itself
 (the plan's fallback), on a 0.25 MHz grid with no sum of two tones at 20 MHz. It still takes the .ac at
 the ``optran`` point and prints ``cutoff_ac_mhz`` and ``vtune_ac`` apart from the rows. At tt the two
-cutoffs agree within 0.12% (9.997 and 10.009 MHz), and ``vtune_ac`` is within 0.4 mV of the lock.
+cutoffs agree within 0.12% (9.997 and 10.009 MHz), and ``vtune_ac`` is within 0.4 mV of the lock. The
+.ac has since moved to the lock-point bench (entry 15), and ``tuned`` no longer runs one.
 
 12. Cutoff low at ss_hot
 ------------------------

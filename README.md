@@ -23,49 +23,25 @@ power Gm-C filter with on-chip automatic tuning for a WLAN transceiver", Journal
 
 ## Results
 
-The table is the one that the last `signoff run signoff/estal.toml` wrote (on commit 21b24e8, 19 December
-2026, copied from `build/signoff/estal/spec/table.md`). Every figure is from schematic simulation of
-the whole circuit or of the named block, with the core still as its schematic. The corners are tt, ss_cold, ss_hot
-and ff_cold, each row at all four unless it names fewer, and the mismatch rows take 16 fixed-seed
-samples at ss_cold and at ss_hot. "Worst" is the figure nearest to or furthest past the limit, and
-"Where" the corner or sample that gave it.
+The table is the one that `signoff run signoff/estal.toml` wrote in the last run of `.ci/run` on a
+clean clone (@RUN@), copied from `build/signoff/estal/spec/table.md`, with a last column that says
+where each figure comes from. Every bench that instantiates the drawn core (`system`, `tuned`,
+`hd3`, `noise`, `cmfb` and `recovery`) simulates its extraction: capacitance only, the parallel
+fingers merged by `layout/reduce.py`. The other cells have no layout and are simulated from their
+schematics, which is why signoff's Status column reads "on the schematic" for every row. The corners
+are tt, ss_cold, ss_hot and ff_cold, each row at all four unless it names fewer, and the mismatch
+rows take 16 fixed-seed samples at ss_cold and at ss_hot. "Worst" is the figure nearest to or
+furthest past the limit, and "Where" the corner or sample that gave it.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Tuned -3 dB cutoff, 10 MHz +-5%, with the extracted core | at least 9.5, at most 10.5 | 9.3867 | MHz | ss_hot | 9.3867 | 10.036 | missed on the schematic |
-| Every mismatch run locks, 1.62 V, slow, -40 C and 85 C | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic |
-| Tuned cutoff under mismatch, 10 MHz +-7%, 1.62 V, slow, -40 C and 85 C | at least 9.3, at most 10.7 | 9.1421 | MHz | ss_hot sample 15 | 9.1421 | 10.356 | missed on the schematic |
-| Tuning voltage within 1% of its final value after enable | at most 20 | 7.5077 | us | ss_hot | 3.4035 | 7.5077 | met on the schematic |
-| HD3, 200 mVppd differential input at 2 MHz, tuned | at most -36 | -48.473 | dBc | ff_cold | -55.15 | -48.473 | met on the schematic |
-| Integrated output noise, 100 kHz to 10 MHz, .noise | at most 400 | 436.64 | uVrms | tt | 436.64 | 436.64 | missed on the schematic |
-| Attenuation at 20 MHz below the passband, tuned | at least 30 | 35.75 | dB | ss_hot | 35.75 | 36.816 | met on the schematic |
-| Supply current of the whole IP, tuning included, locked | at most 3 | 2.7109 | mA | tt | 2.7109 | 2.7109 | met on the schematic |
-| Whole circuit from enable: cutoff read from its output tones, typical corner | at least 9.5, at most 10.5 | 10.053 | MHz | tt | 10.053 | 10.053 | met on the schematic |
-| Whole circuit from enable: cutoff read from its output tones | at least 9.5, at most 10.5 | 9.3586 | MHz | ss_hot | 9.3586 | 10.106 | missed on the schematic |
-| VCO reaches half of its final amplitude after enable, supply ramped | at most 10 | 0.21483 | us | ss_hot | 0.043679 | 0.21483 | met on the schematic |
-| Phase margin of the worst common-mode feedback loop | at least 45 | 76.753 | deg | ff_cold | 76.753 | 81.321 | met on the schematic |
-| Phase margin of the tuning loop | at least 45 | 46.661 | deg | ff_cold | 46.661 | 58.793 | met on the schematic |
-| Model against transistors, tuned cutoff, magnitude of the error | at most 2 |  | % |  |  |  | not measured |
-| Model yield within 10 MHz +-5% at 1.62 V, 1000 samples | at least 99 |  | % |  |  |  | not measured (stretch) |
-| Self-checking bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Routed logic: DRC and routing violations | at most 0 |  |  |  |  |  | not measured |
-| Logic: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Logic: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| VCO frequency at vtune 0.6 V, the fast end of the window, 10% above the reference | at least 11 | 11.11 | MHz | ss_hot | 11.11 | 21.727 | met on the schematic |
-| VCO frequency at vtune 1.3 V, the slow end of the window, 10% below the reference | at most 9 | 8.7841 | MHz | ff_cold | 6.8328 | 8.7841 | met on the schematic |
-| Unit integrator DC gain at the preset tuning voltage, at least 100 | at least 40 | 33.921 | dB | ss_hot | 33.921 | 44.589 | missed on the schematic |
-| Unit integrator phase error from -90 deg at 10 MHz, loss included | at least -0.3, at most 0.3 | -0.71531 | deg | ss_hot | -0.71531 | -0.25666 | missed on the schematic |
-| Least Vds - Vdsat of the unit integrator's devices, less 50 mV of peak swing | at least 0 | -0.020789 | V | ff_cold | -0.020789 | 0.017058 | missed on the schematic |
-| Highest peak of any node's gain from the input, scaled nodes within 1 dB | at most 1 | 0.32874 | dB | tt | -2.903 | 0.32874 | met on the schematic |
-| Lowest peak of any node's gain from the input, scaled nodes within 1 dB | at least -1 | -4.5239 | dB | ss_hot | -4.5239 | -0.29541 | missed on the schematic |
+@TABLE@
 
-The run took 1224 s on 8 cores. The mismatch runs all locked. The rows at ss_hot that miss share one
-cause: the integrator loss there, which the VCO's amplitude regulator cancels in the VCO but not in the
-filter (`doc/failures.rst`, entry 12).
+@SUMMARY@
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
-`signoff/pending`, which `.ci/run` prints after the tests.
+`signoff/pending`, which `.ci/run` prints after the tests. The design failures met on the way, with
+their causes and fixes, are in `doc/failures.rst`, and the review findings in `doc/design_review.rst`.
+The block benches of the tuning loop (`make blocks`) and the crossed corners (`make crossed`,
+`doc/crossed.md`) run outside CI.
 
 ### Drawn core
 
@@ -89,56 +65,34 @@ That bench holds `vtune` at `vpre`, drives integrator 1 from the mixer-like sour
 next stage, loads the VCO with the slicer and the amplitude loop (`cells/agc.spice`, which drives
 `vgx`), and measures the VCO's start after `en`.
 
-The last `signoff run signoff/core.toml -j 2` (commit ba29271) gave SIGNOFF PASS in 278 s, with the
-row taken from the extracted layout and the planted fault (`tests/faults/island_spacing.patch`,
-islands 0.25 um apart) caught by the DRC check.
+The last run of `signoff/core.toml` is the one that `.ci/run` made with the results table below: SIGNOFF
+PASS, with the row taken from the extracted layout and the planted fault
+(`tests/faults/island_spacing.patch`, islands 0.25 um apart) caught by the DRC check.
 
 | Check | Result |
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no violation |
 | LVS, Magic's extraction against `cells/core.spice` | circuits match uniquely |
-| Size | 197.7 x 170.4 um (33,698 um2) |
+| Size | 197.7 x 170.6 um (33,738 um2) |
 | Wiring capacitance | 3.72 pF in all |
-| Row `core_startup`, at most 10 us | met at every corner, worst 0.120 us at ss_hot |
+| Row `core_startup`, at most 10 us | met at every corner, worst 0.0995 us at ff_cold |
 
-| Corner | VCO start, extracted | VCO start, schematic | Amplitude, extracted | VCO at `vpre`, extracted | VCO at `vpre`, schematic | Analysis time, extracted |
-|---|---|---|---|---|---|---|
-| tt | 0.049 us | 0.037 us | 208 mVppd | 9.31 MHz | 9.52 MHz | 47 s |
-| ss_cold | 0.076 us | 0.050 us | 207 mVppd | 8.28 MHz | 8.42 MHz | 50 s |
-| ss_hot | 0.120 us | 0.085 us | 272 mVppd | 7.13 MHz | 7.32 MHz | 50 s |
-| ff_cold | 0.0002 us | 0.100 us | 180 mVppd | 12.09 MHz | 12.38 MHz | 179 s |
-
-The amplitude loop lets the VCO overshoot to 460 to 650 mVppd within the first microsecond and brings
-it to within about 10% of its final amplitude by 3 us, where the bench ends. At ff_cold the extracted
-VCO reaches half of its final amplitude in the period of enable itself, below the envelope's
-resolution of one period.
-
-`python3 layout/wiring.py` reads `build/extracted/core.spice` and prints the differential wiring
-capacitance of each node pair that sets a frequency. The MIM buses on opposite sides, the pairs kept
-apart and the MIM rows next to the cascodes took it from the first drawing to this one:
-
-| Node | First drawing | Now | Extracted less schematic, at 10 MHz |
+| Corner | VCO start | Amplitude | VCO at `vpre` |
 |---|---|---|---|
-| VCO node A (`vcop`, `vcon`) | 81.6 fF | 58.4 fF | 32.3 fF |
-| VCO node B | 63.0 fF | 51.8 fF | 36.9 fF |
-| Node 1 (`n1p`, `n1n`) | 56.7 fF | 50.0 fF | 5.8 fF |
-| Node 2, the core's part | 3.6 fF | 3.1 fF | 3.0 fF |
+| tt | 0.047 us | 219 mVppd | 10.80 MHz |
+| ss_cold | 0.057 us | 194 mVppd | 9.79 MHz |
+| ss_hot | 0.089 us | 249 mVppd | 8.24 MHz |
+| ff_cold | 0.100 us | 187 mVppd | 14.16 MHz |
 
-Most of what remains is in the drain straps of the large load cascodes. Shared drains also save
-junction capacitance against the schematic, so the extracted node gains less than its wiring (last
-column, from a 10 MHz .ac run with every device biased at tt). `estal/ladder.py` counts that difference
-for these nodes, and gives the unit sides in `cells/` (A 9.27 um, B 9.68 um, node 1 5.46 um). The node
-capacitances of that run still fall short of their ladder targets:
+(`core` bench, extracted layout; the amplitude is twice the envelope's `vco_amplitude_v`.)
 
-| Node | Ladder target | Schematic | Extracted |
-|---|---|---|---|
-| VCO node A | 1800 fF | 1713.5 fF | 1745.8 fF |
-| VCO node B | 1800 fF | 1716.6 fF | 1753.5 fF |
-| Node 1 | 931.7 fF | 771.3 fF | 777.1 fF |
-
-The same run gives the device groups less capacitance than the ladder's figures assume, most of all
-the load (40 fF for each unit of k against 95 fF), which is why node 1, with a load of k 2.941, is 17%
-short. The ladder's device figures are still to be measured again.
+`python3 layout/wiring.py build/extracted/core.spice` prints the differential wiring capacitance of
+each node pair that sets a frequency: VCO node A (`vcop`, `vcon`) 58.7 fF, node B 52.9 fF, node 1
+(`n1p`, `n1n`) 51.0 fF and the core's part of node 2 3.1 fF. Most of it is in the drain straps of the
+large load cascodes. `estal/ladder.py` counts the extracted wiring of these nodes, against the
+schematic, together with the device capacitance of each group that the block bench `ladder`
+(`bench/blocks/ladder.sp`) measures in its own bias, and gives the unit sides in `cells/` (A 9.44 um,
+B 9.82 um, node 1 6.17 um), which `layout/core.py` draws.
 
 ## Commands
 

@@ -1,0 +1,57 @@
+# Crossed corners
+
+`make crossed` runs the shortest bench of each block once at the crossings of the specification's
+ranges that CI's four corners leave out: slow and cold at the high supply, fast and hot at the low
+supply, passives against transistors, and the typical process at both extremes
+(`bench/crossed.toml`). It runs outside CI; these are its figures from the run at commit febd769
+(`signoff sim`, 72 runs, 746 s on 8 cores, 20 December 2026). The drawn core is extracted where a
+bench instantiates it (`core`, `cmfb`, `recovery`); everything else is schematic.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.98 V | -40 C | high |
+| ss_cold_lo | ss | 1.62 V | -40 C | low |
+| ss_hot_lo | ss | 1.62 V | 85 C | low |
+| ff_hot | ff | 1.62 V | 85 C | low |
+| ff_hot_hi | ff | 1.62 V | 85 C | high |
+| ff_cold_hi | ff | 1.98 V | -40 C | high |
+| tt_cold_hv | tt | 1.98 V | -40 C | typical |
+| tt_hot_lv | tt | 1.62 V | 85 C | typical |
+
+## Figures against the rows and expectations
+
+| Bench | Figure | Least | Greatest | Row or expectation |
+|---|---|---|---|---|
+| range | VCO at 1.3 V | 13.01 MHz (ff_hot_hi) | 22.37 MHz | at least 11 MHz |
+| range | VCO at 0.6 V | 2.30 MHz | 3.72 MHz (ff_hot) | at most 9 MHz |
+| range | VCO at 0 V | 1.92 MHz (ff_hot_hi) | 2.73 MHz | at least 1 MHz |
+| range | amplitude at 1.3 V and 0.6 V | 185 mVppd (ff_cold_hi) | 257 mVppd (ff_hot) | 150 to 300 mVppd |
+| loop | phase margin | 50.6 deg (ff_cold_hi) | 54.6 deg | at least 45 deg |
+| loop | lock point | 0.838 V (ff_hot) | 1.054 V (ff_hot_hi) | 100 mV or more inside 0.6 to 1.3 V |
+| cmfb | saturation margin at the lock point | 0.032 V (ss_cold_lo) | 0.070 V | at least 0 |
+| cmfb | integrator A0 | 50.8 dB (ff_hot_hi) | 53.0 dB | at least 40 dB |
+| cmfb | integrator excess phase | -0.024 deg | 0.059 deg (ss_cold_lo) | within 0.3 deg |
+| cmfb | worst CMFB phase margin | 55.3 deg (ss_cold_lo) | 70.6 deg | at least 45 deg |
+| cmfb | highest node peak | 0.04 dB | 0.89 dB (ss_cold_lo) | at most 1 dB |
+| cmfb | lowest node peak | -0.46 dB (ff_hot_hi) | 0.02 dB | at least -1 dB |
+| cmfb | cutoff from .ac at the VCO's 10 MHz point | 10.07 MHz | 10.40 MHz (ss_cold_hv) | 9.5 to 10.5 MHz |
+| core | VCO start after enable, extracted | 0.003 us | 0.084 us (ss_hot_lo) | at most 10 us |
+| pfd_cp | flop changes away from clock edges | 0 | 0 | 0 |
+| pfd_cp | VCO edges to release, after enable and again after re-arm | 4 | 4 | 4 |
+| slicer | extra clock edges | -1 | 0 | none above 0 (-1 is the last input crossing, whose clock edge falls after the run) |
+| watchdog | detection of a stopped clock, low and high | 1.37 us (ff_hot) | 3.20 us (ss_cold_hv) | well above the 0.5 us half period at 1 MHz, below the 4 us stop of `recovery` |
+| watchdog | timing node with a 1 MHz clock | 1.26 V (ff_hot) | 1.78 V | no trip |
+| recovery | locked again after the 4 us stop | 1 | 1 | 1 |
+| recovery | relock time | 1.60 us | 4.58 us (ff_hot_hi) | at most 20 us |
+| recovery | highest vtune during the stop | 1.35 V | 1.85 V (ss_cold_hv) | preset back to `vpre` |
+
+The `ladder` bench's device capacitances and Gm slopes are printed for `estal/ladder.py` and have no
+limit.
+
+## What failed
+
+Nothing failed at these crossings in this run. The figures that come closest to a limit are the
+cutoff from `.ac` at ss_cold_hv, 4% above 10 MHz (the `tuned` row reads tones, and its figures at the
+four corners are within 1.4%), the loop's phase margin at ff_cold_hi, and the watchdog's detection in
+`recovery` at ss_cold_hv, 3.26 us against the 4 us stop. The `system`, `tuned`, `hd3` and `noise` benches of the
+whole circuit were not run at the crossings, since each takes several minutes of one core.
