@@ -92,10 +92,12 @@ xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps
 * Detector flop: TSPC with D held high and an active-high reset. While clk is low, x is precharged
 * high unless rst is high; while clk is high, qb is pulled low if x is high. rst pulls x low, which
 * lets xp3 take qb high whatever clk does, and x stays low until clk falls, so a reset that ends
-* while clk is still high does not set the flop again. q is the buffered output.
+* while clk is still high does not set the flop again. In each series stack the clocked device sits
+* next to the dynamic node, so no node inside a stack can share charge with x or qb while the clock
+* holds them (doc/failures.rst, entries 26 and 27). q is the buffered output.
 .subckt pfd_set clk rst q vdd vss
-xp1 a clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; precharge, in series with the reset block
-xp2 x rst a vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blocks the precharge during reset, so the two never fight
+xp2 a rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blocks the precharge during reset, so the two never fight
+xp1 x clk a vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; precharge; next to x, so that a reset ending while clk is high leaves no charge on a to share into x
 xn1 x rst vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; reset pulls x low
 xp3 qb x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; takes qb high once x is low
 xn3 qb clk b vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; evaluates on the rising clock; next to qb, so that qb shares no charge with b while clk is low
@@ -107,8 +109,8 @@ xq qb q vdd vss pfd_inv
 * long as the loop runs; the long, narrow xk holds it there while q is high, and xp3 overrides it
 * when rst clears the flop.
 .subckt pfd_hold clk rst q vdd vss
-xp1 a clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; precharge, in series with the reset block
-xp2 x rst a vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blocks the precharge during reset, so the two never fight
+xp2 a rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blocks the precharge during reset, so the two never fight
+xp1 x clk a vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; precharge; next to x, so that a reset ending while clk is high leaves no charge on a to share into x
 xn1 x rst vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; reset pulls x low
 xp3 qb x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; takes qb high once x is low
 xn3 qb clk b vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; evaluates on the rising clock; next to qb, so that qb shares no charge with b while clk is low
@@ -126,8 +128,8 @@ xk qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=
 xp1 s1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; same as the inverter pfet, stage 1 has half a period to settle
 xp2 n clk s1 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; stage 1 is transparent while clk is low
 xn1 n d vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; same as the inverter nfet
-xp3 s3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; precharge of x
-xp4 x clr s3 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blocks the precharge while cleared
+xp4 s3 clr vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blocks the precharge while cleared
+xp3 x clk s3 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; precharge of x; next to x, as in pfd_set
 xn2 x n s2 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; two in series, twice the inverter nfet
 xn3 s2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; evaluates on the rising clock
 xn4 x clr vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; clear pulls x low

@@ -201,10 +201,10 @@ Figure                      tt             ss_cold        ss_hot         ff_cold
 stray_changes               0              0              0              0
 arm_edges                   4              4              4              4
 rearm_edges                 4              4              4              4
-pulse_min_ns                4.63           6.41           6.77           3.07
-release_after_edge4_ns      4.41           6.10           6.10           3.16
-lead_rate_mv_us, expected   -2.44, -2.81   -2.12, -2.40   -1.92, -2.48   -3.11, -3.27
-lag_rate_mv_us, expected    3.93, 3.63     3.59, 3.18     3.37, 3.16     4.29, 4.23
+pulse_min_ns                4.51           6.22           6.63           3.04
+release_after_edge4_ns      4.32           6.07           5.82           3.07
+lead_rate_mv_us, expected   -2.63, -2.81   -2.20, -2.40   -1.72, -2.48   -3.12, -3.27
+lag_rate_mv_us, expected    4.08, 3.63     3.56, 3.18     3.87, 3.16     4.35, 4.23
 ==========================  =============  =============  =============  =============
 
 The rates are those of a 5 uA pump (half of the bench's 10 uA reference): the up side sinks 4.4 to
@@ -403,4 +403,21 @@ release (entry 20), the flop that holds ``release`` kept its state on a floating
 the loop runs, which leakage would undo in time. That flop is now ``pfd_hold``, the detector flop
 with a long, narrow keeper (W 0.42 L 4) that holds its output node low while ``release`` is high and
 that the reset's pfet overrides. The block bench ``pfd_cp`` gives the figures of entry 14's table with
-both changes.
+these changes and those of entry 27.
+
+27. Charge sharing in the precharge stacks
+------------------------------------------
+
+The next clean-clone run met every binding row but ``mismatch_lock`` again: sample 16 at ss_cold
+read ``locked = 0``, its phase to the reference spreading over 5.18 ns in the last 2 us, where the
+other runs spread over 1.8 to 5.0 ns. A ``tuned`` run at ss_cold without the filter's input tones
+showed the cause plainly: at 8.43 us, with the reference and VCO edges 0.2 ns apart, the detector
+gave a 45 ns ``dn`` pulse, which knocked ``vtune`` down by 90 mV and the phase out by 15 ns. After a
+reset that ends while the clock is still high, the detector flop's node ``x`` must stay low until the
+clock falls. Its precharge pfets sat clock above reset, so the node between them, charged to the
+supply before the reset, was joined to ``x`` the moment the reset ended, and took it to 0.7 V:
+enough for the evaluating nfet to pull ``qb`` down and set the flop 10 ns later. The counter flop's
+precharge stack had the same order. In both, the clocked pfet is now next to ``x``. Near zero phase
+such events recur, so the phase spread of every run depends on them, and their figures before this
+change are those of entries 25 and 26: one of 32 samples unlocked in each of the two clean-clone
+runs.
