@@ -136,7 +136,9 @@ the sign-off run that the README names, with the drawn core extracted where a be
      - The loads are gone. The cause is the long step, at which a static latch has two solutions
        at one time point; no tolerance or integration method helps, and a 0.1 ns step costs 4.6
        times the iterations (entry 14). The flops are now TSPC, with no regenerative node, and the
-       logic has L 0.5 (entry 20).
+       logic has L 0.5 (entry 20). In every series stack of a flop the clocked device sits next to
+       the dynamic node, against charge sharing that set the detector flops near zero phase (entries
+       26 and 27); the release flop has a weak keeper, since its clock stops once it is set.
      - Block bench ``pfd_cp`` (``make blocks``) at the whole circuit's step: ``stray_changes`` 0
        at tt, ss_cold, ss_hot and ff_cold, and at the crossed corners (``make crossed``).
    * - R13
@@ -157,7 +159,9 @@ the sign-off run that the README names, with the drawn core extracted where a be
        of L 0.5 (entry 20), a counter that stops once released, a reference squared from a sine
        (no pulse breakpoints), the ``loop`` sweep at 2 ns steps, and both configurations run at
        once. ``.ci/run`` prints each configuration's wall time.
-     - Wall times printed by ``.ci/run``; the README gives the last run's.
+     - Wall times printed by ``.ci/run``: 1638 s and 2113 s in the last two runs on a clean clone
+       (190 and 245 core-minutes of simulation for nearly the same design), so the 30 minutes are
+       not met in every run; open (README).
    * - R15
      - high
      - At a corner between CI's four the VCO stopped during acquisition and the detector, seeing

@@ -421,3 +421,19 @@ precharge stack had the same order. In both, the clocked pfet is now next to ``x
 such events recur, so the phase spread of every run depends on them, and their figures before this
 change are those of entries 25 and 26: one of 32 samples unlocked in each of the two clean-clone
 runs.
+
+28. Phase wander near zero phase (open)
+---------------------------------------
+
+After entry 27 the detector gives no more long pulses, but the clean-clone run that followed still
+read ``locked = 0`` for mismatch samples 7 and 8 at ss_cold: over the last 2 us their phase to the
+reference spread over 5.61 and 5.68 ns, against the 5 ns that ``locked`` allows, while the other 34
+runs spread over 1.5 to 4.9 ns (measured outside signoff on the same records). In both the loop's
+frequency is settled (100 ns periods within 1 ns) and the phase wanders by 2 to 3 ns either side of
+zero, where the reference and VCO edges nearly coincide, on top of the last of the loop filter's
+1.6 us tail. Row ``mismatch_lock`` stands in ``signoff/pending`` with these figures. Its attempts are
+entries 23 (18 of 32 runs unlocked before it: the amplitude loop's offset and ringing, and the 9 us
+records of entry 24), 26 (one of 32 after it: charge sharing into ``qb``) and 27 (one of 32 before
+it, two of 32 after it: charge sharing into ``x``). Not yet tried: a static phase offset that keeps
+the two edges apart at lock (a small, deliberate imbalance of the pump), and a loop filter with a
+higher zero, which shortens the tail but costs phase margin.

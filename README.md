@@ -24,7 +24,7 @@ power Gm-C filter with on-chip automatic tuning for a WLAN transceiver", Journal
 ## Results
 
 The table is the one that `signoff run signoff/estal.toml` wrote in the last run of `.ci/run` on a
-clean clone (@RUN@), copied from `build/signoff/estal/spec/table.md`, with a last column that says
+clean clone (commit 5938310, 20 December 2026; the table and `signoff/pending` at that commit read the same, but for the pending row of `mismatch_lock`, added after the run), copied from `build/signoff/estal/spec/table.md`, with a last column that says
 where each figure comes from. Every bench that instantiates the drawn core (`system`, `tuned`,
 `hd3`, `noise`, `cmfb` and `recovery`) simulates its extraction: capacitance only, the parallel
 fingers merged by `layout/reduce.py`. The other cells have no layout and are simulated from their
@@ -33,9 +33,54 @@ are tt, ss_cold, ss_hot and ff_cold, each row at all four unless it names fewer,
 rows take 16 fixed-seed samples at ss_cold and at ss_hot. "Worst" is the figure nearest to or
 furthest past the limit, and "Where" the corner or sample that gave it.
 
-@TABLE@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Tuned -3 dB cutoff, 10 MHz +-5%, with the extracted core | at least 9.5, at most 10.5 | 10.132 | MHz | ff_cold | 9.9385 | 10.132 | met on the schematic | whole circuit, extracted core (tuned) |
+| Every mismatch run locks, 1.62 V, slow, -40 C and 85 C | at least 1 | 0 |  | ss_cold sample 7 | 0 | 1 | missed on the schematic | whole circuit, extracted core (tuned) |
+| Tuned cutoff under mismatch, 10 MHz +-7%, 1.62 V, slow, -40 C and 85 C | at least 9.3, at most 10.7 | 10.319 | MHz | ss_cold sample 2 | 9.6865 | 10.319 | met on the schematic | whole circuit, extracted core (tuned) |
+| Tuning voltage within 1% of its final value after enable | at most 20 | 3.7422 | us | ff_cold | 2.0856 | 3.7422 | met on the schematic | whole circuit, extracted core (system) |
+| HD3, 200 mVppd differential input at 2 MHz, tuned | at most -36 | -48.692 | dBc | ss_cold | -50.422 | -48.692 | met on the schematic | whole circuit, extracted core (hd3) |
+| Integrated output noise, 100 kHz to 10 MHz, .noise | at most 400 | 295.18 | uVrms | tt | 295.18 | 295.18 | met on the schematic | extracted core and schematic leapfrog, .noise at the lock point (noise) |
+| Attenuation at 20 MHz below the passband, tuned | at least 30 | 35.868 | dB | ff_cold | 35.868 | 36.743 | met on the schematic | whole circuit, extracted core (tuned) |
+| Supply current of the whole IP, tuning included, locked | at most 3 | 1.6504 | mA | tt | 1.6504 | 1.6504 | met on the schematic | whole circuit, extracted core (system) |
+| Whole circuit from enable: cutoff read from its output tones, typical corner | at least 9.5, at most 10.5 | 10.003 | MHz | tt | 10.003 | 10.003 | met on the schematic | whole circuit, extracted core (system) |
+| Whole circuit from enable: cutoff read from its output tones | at least 9.5, at most 10.5 | 10.111 | MHz | ff_cold | 9.9687 | 10.111 | met on the schematic | whole circuit, extracted core (system) |
+| VCO reaches half of its final amplitude after enable, supply ramped | at most 10 | 0.27541 | us | ss_cold | 0 | 0.27541 | met on the schematic | whole circuit, extracted core (system) |
+| Phase margin of the worst common-mode feedback loop | at least 45 | 58.45 | deg | ff_cold | 58.45 | 70.604 | met on the schematic | schematic unit integrators at the extracted VCO's lock point (cmfb) |
+| Phase margin of the tuning loop | at least 45 | 53.161 | deg | ff_cold | 53.161 | 54.995 | met on the schematic | schematic VCO, pump and filter (loop) |
+| Model against transistors, tuned cutoff, magnitude of the error | at most 2 |  | % |  |  |  | not measured | not built |
+| Model yield within 10 MHz +-5% at 1.62 V, 1000 samples | at least 99 |  | % |  |  |  | not measured (stretch) | not built |
+| Self-checking bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured | not built |
+| Reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured | not built |
+| Routed logic: DRC and routing violations | at most 0 |  |  |  |  |  | not measured | not built |
+| Logic: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Logic: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| The loop locks again after the VCO is stopped for 4 us while it acquires | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | master loop, extracted core (recovery) |
+| Tuning voltage within 1% of its final value after the stopped VCO is released, the lock_time limit | at most 20 | 4.0068 | us | ff_cold | 2.025 | 4.0068 | met on the schematic | master loop, extracted core (recovery) |
+| VCO frequency at vtune 1.3 V, the fast end of the window, 10% above the reference | at least 11 | 12.252 | MHz | ss_hot | 12.252 | 25.076 | met on the schematic | schematic VCO (range) |
+| VCO frequency at vtune 0.6 V, the slow end of the window, 10% below the reference | at most 9 | 3.2439 | MHz | ff_cold | 1.9576 | 3.2439 | met on the schematic | schematic VCO (range) |
+| VCO still oscillating at vtune 0 V, on the fixed tails alone | at least 1 | 1.6888 | MHz | ss_hot | 1.6888 | 3.2423 | met on the schematic | schematic VCO (range) |
+| VCO amplitude at vtune 1.3 V, held by the amplitude loop | at least 150, at most 300 | 184.35 | mVppd | ff_cold | 184.35 | 248.65 | met on the schematic | schematic VCO (range) |
+| VCO amplitude at vtune 0.6 V, held by the amplitude loop | at least 150, at most 300 | 187.41 | mVppd | ss_cold | 187.41 | 233.44 | met on the schematic | schematic VCO (range) |
+| Unit integrator DC gain at the VCO's 10 MHz point, at least 100 | at least 40 | 51.004 | dB | ss_hot | 51.004 | 52.525 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
+| Unit integrator phase error from -90 deg at 10 MHz, loss included, at the VCO's 10 MHz point | at least -0.3, at most 0.3 | 0.07455 | deg | ff_cold | -0.02301 | 0.07455 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
+| Least Vds - Vdsat of the unit integrator's devices at the VCO's 10 MHz point, less 50 mV of peak swing | at least 0 | 0.036643 | V | ff_cold | 0.036643 | 0.068958 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
+| Highest peak of any node's gain from the input, scaled nodes within 1 dB | at most 1 | 0.72007 | dB | ss_cold | 0.19268 | 0.72007 | met on the schematic | extracted core and schematic leapfrog, .ac at the lock point (cmfb) |
+| Lowest peak of any node's gain from the input, scaled nodes within 1 dB | at least -1 | -0.30904 | dB | ss_hot | -0.30904 | 0.035691 | met on the schematic | extracted core and schematic leapfrog, .ac at the lock point (cmfb) |
 
-@SUMMARY@
+Every binding row is met at the four corners but `mismatch_lock`: 2 of the 32 mismatch runs
+(ss_cold samples 7 and 8) read `locked = 0`, their phase to the reference spreading over 5.61 and
+5.68 ns in the last 2 us against the 5 ns that `locked` allows, with the frequency settled. It stands
+in `signoff/pending` with those figures after three recorded attempts (`doc/failures.rst`, entries 23
+and 26 to 28). The mismatch cutoffs, from the same runs, lie between 9.69 and 10.32 MHz. `signoff/core.toml`
+gave SIGNOFF PASS, and both planted faults were caught (`tests/faults/island_spacing.patch` by DRC,
+`tests/faults/agc_inputs_swapped.patch` by `amplitude_high`).
+
+`.ci/run` took 2113 s on 8 cores, with `signoff/estal.toml` (2089 s) and `signoff/core.toml` (187 s)
+run at once: 245 core-minutes of simulation, of which `tuned` took 159. The run before it, of nearly
+the same design (commit c0314d3), took 1638 s and 190 core-minutes, with the same benches and records
+and every bench slower in the later run by 25 to 80%, those without the detector too; the machine's
+speed varies that much, and CI's 30 minutes is not met in every run.
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which `.ci/run` prints after the tests. The design failures met on the way, with
@@ -65,7 +110,7 @@ That bench holds `vtune` at `vpre`, drives integrator 1 from the mixer-like sour
 next stage, loads the VCO with the slicer and the amplitude loop (`cells/agc.spice`, which drives
 `vgx`), and measures the VCO's start after `en`.
 
-The last run of `signoff/core.toml` is the one that `.ci/run` made with the results table below: SIGNOFF
+The last run of `signoff/core.toml` is the one that `.ci/run` made with the results table above: SIGNOFF
 PASS, with the row taken from the extracted layout and the planted fault
 (`tests/faults/island_spacing.patch`, islands 0.25 um apart) caught by the DRC check.
 
