@@ -29,8 +29,8 @@ xcount1 qb0 qb1 enx q1 qb1 vdd vss pfd_dff
 xcount2 qb1 enx release vdd vss pfd_hold
 
 * PHASE DETECTOR FLOPS
-xupff refi clr upq vdd vss pfd_set
-xdnff vcoi clr dnq vdd vss pfd_set
+xupff refi clr upq upqb vdd vss pfd_set
+xdnff vcoi clr dnq dnqb vdd vss pfd_set
 
 * RESET
 * The flops are cleared from the buffered outputs, so the pump switches have
@@ -95,7 +95,7 @@ xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps
 * while clk is still high does not set the flop again. In each series stack the clocked device sits
 * next to the dynamic node, so no node inside a stack can share charge with x or qb while the clock
 * holds them (doc/failures.rst, entries 26 and 27). q is the buffered output.
-.subckt pfd_set clk rst q vdd vss
+.subckt pfd_set clk rst q qb vdd vss
 xp2 a rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blocks the precharge during reset, so the two never fight
 xp1 x clk a vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; precharge; next to x, so that a reset ending while clk is high leaves no charge on a to share into x
 xn1 x rst vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; reset pulls x low
@@ -106,17 +106,11 @@ xq qb q vdd vss pfd_inv
 .ends pfd_set
 
 * Release flop: the detector flop with a keeper. With its clock stopped low, qb would float low for as
-* long as the loop runs; the long, narrow xk holds it there while q is high, and xp3 overrides it
+* long as the loop runs; the long, narrow xk holds it there while q is high, and the flop's xp3 overrides it
 * when rst clears the flop.
 .subckt pfd_hold clk rst q vdd vss
-xp2 a rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blocks the precharge during reset, so the two never fight
-xp1 x clk a vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; precharge; next to x, so that a reset ending while clk is high leaves no charge on a to share into x
-xn1 x rst vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; reset pulls x low
-xp3 qb x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; takes qb high once x is low
-xn3 qb clk b vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; evaluates on the rising clock; next to qb, so that qb shares no charge with b while clk is low
-xn2 b x vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; two in series, twice the inverter nfet
-xq qb q vdd vss pfd_inv
-xk qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; keeper, about a tenth of the strength of xp3
+xff clk rst q qb vdd vss pfd_set
+xk qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; keeper, about a tenth of the strength of the flop's xp3
 .ends pfd_hold
 
 * Counter flop: TSPC rising-edge D flop with an active-high clear. Stage 1 takes n to not D while
