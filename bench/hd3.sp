@@ -10,9 +10,11 @@ vsn sn vcm sin(0 -50m 2meg)
 
 .option klu
 
+* 4.8 us: the acquisition mode has vtune within 1% of its final value some 3 us after enable at every
+* corner; HD3 is read over the last microsecond, two periods of the tone.
 .control
 save v(outp) v(outn) v(xdut.vtune)
-tran 2.5n 6.3u 0 2.5n
+tran 2.5n 4.8u 0 2.5n
 let out = v(outp) - v(outn)
 let vtune = v(xdut.vtune)
 set wr_singlescale

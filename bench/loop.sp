@@ -1,6 +1,8 @@
 ESTAL tuning loop: Kvco, pump current and loop-filter impedance from transistor runs
 
 * VCO SWEPT IN 1.5 US STEPS OF VTUNE FROM 0.7 V, BELOW EVERY CORNER'S LOCK POINT
+* Each step is read from 0.3 us after it, once vtg and the amplitude have settled; at the slow
+* corners the lowest steps give only a few MHz, and 1.2 us holds enough of their edges.
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
@@ -8,8 +10,8 @@ ven enx 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren enx en 100
 vt vtx 0 pwl(0 0.70 1.5u 0.70 1.51u 0.75 3u 0.75 3.01u 0.80 4.5u 0.80 4.51u 0.85 6u 0.85 6.01u 0.90
 + 7.5u 0.90 7.51u 0.95 9u 0.95 9.01u 1.00 10.5u 1.00 10.51u 1.05 12u 1.05 12.01u 1.10 13.5u 1.10
-+ 13.51u 1.15 15u 1.15 15.01u 1.20 16.5u 1.20 16.51u 1.25 18u 1.25 18.01u 1.30 19.5u 1.30 19.51u
-+ 1.35 21u 1.35)
++ 13.51u 1.15 15u 1.15 15.01u 1.20 16.5u 1.20 16.51u 1.25 18u 1.25 18.01u 1.30 19.5u 1.30
++ 19.51u 1.35 21u 1.35)
 rt vtx vtune 1k
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
@@ -26,10 +28,15 @@ rbias3 vdd ibias3 10meg
 xbias3 ibias3 vbf3 vbpf3 vcm3 vbcn3 vpre3 vdd 0 bias
 xtune3 vsweep vbf3 vbpf3 ibias3 vtg3 vbp3 vbpc3 vbcp3 vdd 0 tune
 vsweep vsweep 0 dc 1
-xpumpup vdd 0 0 vdd vbcp3 pout vdd 0 cp
+xpumpup vdd 0 0 vdd 0 vdd vbcp3 pout vdd 0 cp
 vpout pout vsweep 0
-xpumpdn 0 vdd vdd 0 vbcp3 qout vdd 0 cp
+xpumpdn 0 vdd vdd 0 0 vdd vbcp3 qout vdd 0 cp
 vqout qout vsweep 0
+* the same in the acquisition mode (fast high), for the loop's figures during the first 32 edges
+xpumpupf vdd 0 0 vdd vdd 0 vbcp3 poutf vdd 0 cp
+vpoutf poutf vsweep 0
+xpumpdnf 0 vdd vdd 0 vdd 0 vbcp3 qoutf vdd 0 cp
+vqoutf qoutf vsweep 0
 
 * CONVERTER ALONE, FOR THE POLE OF ITS VTG LINE
 ibias2 vdd ibias2 10u
@@ -38,13 +45,16 @@ xbias2 ibias2 vbf2 vbpf2 vcm2 vbcn2 vpre2 vdd 0 bias
 xtune2 vt2 vbf2 vbpf2 ibias2 vtg2 vbp2 vbpc2 vbcp2 vdd 0 tune
 vt2 vt2 0 dc 0.95 ac 1
 
-* LOOP FILTER DRIVEN BY A TEST CURRENT, ENABLED
-xlpf lout vdd vpre vdd 0 lpf
+* LOOP FILTER DRIVEN BY A TEST CURRENT, ENABLED, IN THE LOCKED AND THE ACQUISITION MODE
+xlpf lout vdd 0 vdd vpre vdd 0 lpf
 ilpf 0 lout dc 0 ac 1
 rlpf lout vpre 1e12
+xlpff loutf vdd vdd 0 vpre vdd 0 lpf
+ilpff 0 loutf dc 0 ac 1
+rlpff loutf vpre 1e12
 
 .control
-save v(clk) v(vtune) v(vcop) v(vcon) i(vpout) i(vqout) v(lout) v(vtg2)
+save v(clk) v(vtune) v(vcop) v(vcon) i(vpout) i(vqout) i(vpoutf) i(vqoutf) v(lout) v(loutf) v(vtg2)
 tran 2n 21u 0 2n
 let vtune = v(vtune)
 let clk = v(clk)
@@ -55,13 +65,17 @@ wrdata loop_vco.txt vtune clk vco
 dc vsweep 0.4 1.5 0.02
 let sink = i(vpout)
 let source = -i(vqout)
-wrdata loop_up.txt sink
-wrdata loop_dn.txt source
+let sink_fast = i(vpoutf)
+let source_fast = -i(vqoutf)
+wrdata loop_up.txt sink sink_fast
+wrdata loop_dn.txt source source_fast
 ac dec 50 1k 100meg
 let zre = real(v(lout))
 let zim = imag(v(lout))
 let hre = real(v(vtg2))
 let him = imag(v(vtg2))
-wrdata loop_z.txt zre zim hre him
+let zfre = real(v(loutf))
+let zfim = imag(v(loutf))
+wrdata loop_z.txt zre zim hre him zfre zfim
 .endc
 .end

@@ -10,24 +10,13 @@ ibias vdd ibias 10u
 rbias vdd ibias 10meg
 ven enx 0 pwl(0 0 0.3u 0 0.301u {vdd})
 ren enx en 100
-* The reference is a 10 MHz sine squared by two kit inverters, as a crystal oscillator's output
-* is: real edges of 0.1 to 0.3 ns, with none of the breakpoints at each corner of a pulse source,
-* which cost the whole circuit an eighth of its time steps.
-vref refs 0 sin({vdd/2} {vdd/2} 10meg 0 0 -90)
-xrefbuf refs refx vdd 0 clock_squarer
-rref refx refclk 100
-.subckt clock_squarer a y vdd vss
-xn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends clock_squarer
+.include reference.inc
 
 * VCO STOP
 * A kit transmission gate shorts the VCO's output nodes from 1.3 to 5.3 us, while the loop acquires,
 * which outlasts the watchdog's detection time at every corner (3.2 us at ss_cold here). The restart
-* then has 9 us to lock, which the phase needs at ss_hot: the loop filter's zero (20 kOhm and 80 pF)
-* leaves a tail of 1.6 us. An nfet alone (W 60) has its gate only 0.6 V above the VCO's 1.05 V common
+* then has 7 us to lock, in the acquisition mode for its first 32 VCO edges as from enable, and the
+* phase is read over the last 2 us. An nfet alone (W 60) has its gate only 0.6 V above the VCO's 1.05 V common
 * mode at 1.62 V, and the VCO ran on against it at ss_cold and ss_hot; the pfet makes the short hold
 * at every corner. The watchdog's block bench stops a clock low and high.
 vstop stopx 0 pwl(0 0 1.3u 0 1.305u {vdd} 5.3u {vdd} 5.305u 0)
@@ -46,9 +35,9 @@ xl2 n2p n2n n2p n2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
 xslicer vcop vcon ibias vcoclk vdd 0 slicer
 xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc
 xwatch vcoclk en vbf run vdd 0 watchdog
-xpfd refclk vcoclk run up upb dn dnb vdd 0 pfd
-xcp dn dnb up upb vbcp vtune vdd 0 cp
-xlpf vtune run vpre vdd 0 lpf
+xpfd refclk vcoclk run up upb dn dnb fast fastb vdd 0 pfd
+xcp dn dnb up upb fast fastb vbcp vtune vdd 0 cp
+xlpf vtune run fast fastb vpre vdd 0 lpf
 
 * FILTER INPUT, QUIET AT THE COMMON MODE
 rsp vcm inp 1k
@@ -75,12 +64,14 @@ cw15 dnb 0 5f
 cw22 vgx 0 10f
 cw23 vbcp 0 10f
 cw24 run 0 5f
+cw25 fast 0 5f
+cw26 fastb 0 5f
 
 .option klu
 
 .control
 save v(vtune) v(run) v(refclk) v(vcoclk) v(stop)
-tran 2.5n 14.3u 0 2.5n
+tran 2.5n 12.3u 0 2.5n
 let vtune = v(vtune)
 let run = v(run)
 let ref = v(refclk)

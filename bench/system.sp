@@ -16,12 +16,13 @@ vn3 b3 b2 sin(0 -10m 9.5meg)
 vn4 b4 b3 sin(0 -10m 11meg)
 vn5 sn b4 sin(0 -10m 12meg)
 
-* KLU cuts the time of this transient by a fifth.
+* KLU cuts the time of this transient by a fifth. 8 us: en at 2 us, the loop settled some 4 us later
+* (acquisition mode for its first 32 VCO edges), and the tones read over the last 2 us.
 .option klu
 
 .control
 save v(xdut.vtune) v(en) v(xdut.vcop) v(xdut.vcon) v(refclk) v(xdut.vcoclk) v(outp) v(outn) i(vsup)
-tran 2.5n 9u 0 2.5n
+tran 2.5n 8u 0 2.5n
 let vtune = v(xdut.vtune)
 let enable = v(en)
 let vco = v(xdut.vcop) - v(xdut.vcon)

@@ -21,13 +21,15 @@ vn6 sn b5 sin(0 -10m 20meg)
 
 .option klu
 
-* 9.3 us: at ss_hot the phase needs some 7 us after enable to stay within 5 ns, since the loop
-* filter's zero leaves a tail of 1.6 us after the frequency has settled; the last 2 us are read.
+* 6.8 us: with the acquisition mode for the first 32 VCO edges, the phase of the 34 runs at ss_cold
+* and ss_hot (nominal and 16 samples each) spread over at most 2.8 ns in the window of 4.8 to 6.8 us,
+* against the 5 ns that locked allows, and at most 3.8 ns in the window that ends at 6.3 us
+* (doc/failures.rst, entry 30). The last 2 us are read.
 
 .control
 save v(xdut.vtune) v(refclk) v(xdut.vcoclk) v(outp) v(outn)
-tran 2.5n 9.3u 0 2.5n
-meas tran vtune_lock avg v(xdut.vtune) from=8.3u to=9.3u
+tran 2.5n 6.8u 0 2.5n
+meas tran vtune_lock avg v(xdut.vtune) from=5.8u to=6.8u
 set lock_value = $&vtune_lock
 let vtune = v(xdut.vtune)
 let ref = v(refclk)

@@ -14,10 +14,10 @@ xagc vcop vcon en vcm ibias vbpf vgx vdd vss agc
 * run is en while the VCO gives edges; it re-arms the hold-off and presets the loop filter when
 * the VCO stops, so a stopped VCO cannot hold vtune at a rail.
 xwatch vcoclk en vbf run vdd vss watchdog
-xpfd refclk vcoclk run up upb dn dnb vdd vss pfd
+xpfd refclk vcoclk run up upb dn dnb fast fastb vdd vss pfd
 * A higher vtune gives a higher frequency, so up drives the pump's source side
-xcp dn dnb up upb vbcp vtune vdd vss cp
-xlpf vtune run vpre vdd vss lpf
+xcp dn dnb up upb fast fastb vbcp vtune vdd vss cp
+xlpf vtune run fast fastb vpre vdd vss lpf
 
 * ESTIMATED WIRE LOADS
 * Bias lines run the length of the filter; signal nets between blocks are short. The drawn core's
@@ -40,6 +40,8 @@ cw12 up vss 5f
 cw13 upb vss 5f
 cw14 dn vss 5f
 cw15 dnb vss 5f
+cw25 fast vss 5f
+cw26 fastb vss 5f
 cw18 n2p vss 10f
 cw19 n2n vss 10f
 .ends estal

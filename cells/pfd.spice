@@ -1,4 +1,4 @@
-.subckt pfd ref vco en up upb dn dnb vdd vss
+.subckt pfd ref vco en up upb dn dnb fast fastb vdd vss
 
 * Every logic device has L 0.5. Edges of 0.1 to 0.3 ns are ample at 10 MHz, and minimum-length
 * gates, which switch in some 20 ps at ff_cold, multiply the Newton iterations of the whole circuit.
@@ -15,18 +15,29 @@ xref2 refx refi vdd vss pfd_inv
 xref3 refx refload vdd vss pfd_inv
 xvco1 vco vcox vdd vss pfd_inv
 xvco2 vcox vcoi vdd vss pfd_inv
-* the counter's clock stops once release is high, so its flops stop switching after the hold-off
-xvco3 vcox release vcoc vdd vss pfd_nor2
+* the counter's clock stops once slow is high, so its flops stop switching after the acquisition
+xvco3 vcox slow vcoc vdd vss pfd_nor2
 xen1 en enx vdd vss pfd_inv
 xen2 enx eni vdd vss pfd_inv
 
-* HOLD-OFF COUNTER
-* A ripple counter of toggling flops, cleared while en is low. Stage 2 sets release on the fourth vco
-* edge. Release then holds the counter's clock low, so the counter no longer switches, and a keeper
-* holds release, whose flop would otherwise float with its clock stopped.
+* HOLD-OFF AND ACQUISITION COUNTER
+* A ripple counter of toggling flops, cleared while en is low. Release rises on the fourth vco edge
+* and arms the detector. Slow rises on the 32nd and ends the acquisition mode: from release to slow,
+* fast is high and the pump and the loop filter run at twice the loop's bandwidth and zero, which
+* settles the acquisition in about a third of the time (doc/failures.rst, entry 30). Slow then holds
+* the counter's clock low, so the counter no longer switches. Release and slow are held by flops
+* with keepers, which would otherwise float with their clocks stopped.
 xcount0 vcoc qb0 enx q0 qb0 vdd vss pfd_dff
 xcount1 qb0 qb1 enx q1 qb1 vdd vss pfd_dff
-xcount2 qb1 enx release vdd vss pfd_hold
+xrelease qb1 enx release vdd vss pfd_hold
+xcount2 qb1 qb2 enx q2 qb2 vdd vss pfd_dff
+xcount3 qb2 qb3 enx q3 qb3 vdd vss pfd_dff
+xcount4 qb3 qb4 enx q4 qb4 vdd vss pfd_dff
+xslow qb4 enx slow vdd vss pfd_hold
+* ACQUISITION MODE
+xslowb slow slowb vdd vss pfd_inv
+xfastb release slowb fastb vdd vss pfd_nand2
+xfast fastb fast vdd vss pfd_inv
 
 * PHASE DETECTOR FLOPS
 xupff refi clr upq upqb vdd vss pfd_set

@@ -422,8 +422,8 @@ such events recur, so the phase spread of every run depends on them, and their f
 change are those of entries 25 and 26: one of 32 samples unlocked in each of the two clean-clone
 runs.
 
-28. Phase wander near zero phase (open)
----------------------------------------
+28. Phase wander near zero phase
+--------------------------------
 
 After entry 27 the detector gives no more long pulses, but the clean-clone run that followed still
 read ``locked = 0`` for mismatch samples 7 and 8 at ss_cold: over the last 2 us their phase to the
@@ -434,6 +434,84 @@ zero, where the reference and VCO edges nearly coincide, on top of the last of t
 1.6 us tail. Row ``mismatch_lock`` stands in ``signoff/pending`` with these figures. Its attempts are
 entries 23 (18 of 32 runs unlocked before it: the amplitude loop's offset and ringing, and the 9 us
 records of entry 24), 26 (one of 32 after it: charge sharing into ``qb``) and 27 (one of 32 before
-it, two of 32 after it: charge sharing into ``x``). Not yet tried: a static phase offset that keeps
-the two edges apart at lock (a small, deliberate imbalance of the pump), and a loop filter with a
-higher zero, which shortens the tail but costs phase margin.
+it, two of 32 after it: charge sharing into ``x``). The wander was the simulator's: entry 29 has its
+cause and the fix, after which all 32 runs locked.
+
+29. Phase wander from a reference without breakpoints
+----------------------------------------------------
+
+The phase wander of entry 28 was the simulator's, not the loop's. ``signoff sim`` of ``tuned`` at
+ss_cold with 16 samples gave ``locked = 0`` for samples 7 and 8 again, as the clean-clone run had;
+their decks, rerun outside signoff with the same compatibility mode, showed the period of the
+reference itself scattering by 0.6 to 0.76 ns rms, although it comes from an ideal 10 MHz sine: the
+time points around each reference edge were 2.0 to 2.5 ns apart, so the simulator stepped across the
+0.2 ns edge, and both the detector and the measurement saw its time wherever the step happened to
+land. The VCO's edges had the same error. The loop tracked it, and its phase to the reference
+wandered by 2 to 3 ns either side of zero. A sine has no breakpoints, which is why it had been
+chosen over a pulse source (entry 20).
+
+The reference is now a ramp that rises in 8 ns and falls over the rest of the period, squared by the
+same two inverters (``bench/reference.inc``, shared by ``system``, ``tuned``, ``hd3`` and
+``recovery``). It puts a breakpoint 4 ns before each rising edge, and the simulator steps through
+the reference edge and a VCO edge near it in fractions of a nanosecond. On the same two samples the
+reference period now scatters by 0.1 ns rms, the VCO's by 0.3 to 0.6 ns, and the phase spread over
+the last 2 us fell from 5.45 and 5.48 ns to 0.59 and 1.60 ns (spreads read by a script on the
+records, which takes the largest less the least phase); both read ``locked = 1``. With the
+acquisition mode of entry 30 as well, ``signoff sim`` of ``tuned`` at ss_cold and ss_hot with 16
+samples each (9.3 us records) read ``locked = 1`` in all 34 runs, with spreads of 0.45 to 1.5 ns.
+The transient takes 10 to 12% more Newton iterations (52.8 and 53.2 thousand against 46.9 and 49.0
+thousand). Two other shapes were tried on the same samples: a trapezoid with 4 ns edges (16 to 19%
+more iterations, since it also puts breakpoints at the falling edge) and a ramp rising in 4 ns (15
+to 19% more, and a VCO edge that leads the reference by more than 2 ns still fell between time
+points).
+
+A simulator option that skips the evaluation of devices whose voltages barely change (``bypass``)
+was tried too, since it cut the time of a ``tuned`` run by 39%: it moved the attenuation at 20 MHz
+by 1.25 dB and the HD3 at tt from -49.9 to -46.8 dBc, so it is not used.
+
+30. Slow phase settling, and an acquisition mode
+------------------------------------------------
+
+With the reference of entry 29 every run locked, but the phase still needed some 6 us after enable
+to settle within a nanosecond or two, so ``tuned`` could not be shortened for CI's time (R14). Two
+causes showed in the phase to the reference, averaged over 0.4 us, and in the VCO's periods:
+
+- The VCO's period runs up to 30% long for about 1.2 us after enable, while its amplitude overshoots
+  and settles (the ``core`` bench, read at four of the crossed corners: first periods of 83 to 94
+  ns, then 113 to 128 ns, then back to 89 to 106 ns). The detector is armed on the fourth edge, in
+  the middle of that, and the loop pulls the VCO through a phase error of up to a period: ``vtune``
+  rose from 0.995 to 1.16 V at ss_cold, where the preset is only 11 mV from the lock point.
+- At ss_hot and ff_cold the preset is 128 and 114 mV from the lock point (1.113 and 0.817 V against
+  0.986 and 0.931 V), so the loop acquires frequency as well.
+
+Either way the loop filter's integrating capacitor ends the acquisition some 20 to 40 mV off, and
+the zero (20 kOhm and 80 pF) lets it go at 1.6 us: the phase came back from 20 to 40 ns at 2.4 us to
+within 2 ns only at 5.6 to 6.8 us after enable, at every corner.
+
+Three changes were tried on some of the same runs. Arming the detector on the reference's falling
+edge, so that the first pair of edges compared is the nearest (first phase error within half a
+period), changed nothing that showed. Arming it on the 16th VCO edge, after the start-up, settled
+ss_cold by 3 us but slowed ss_hot, whose frequency acquisition then started later and from a VCO no
+longer helped along by the start-up: its phase spread over the last 2 us was 9.2 ns at 8.3 us. A
+loop at twice the bandwidth and twice the zero (four times the pump current into half the resistor)
+settled every corner within 0.8 to 2.3 ns by 5.3 to 6.3 us, but has 39.0 and 39.6 deg of phase
+margin at ff_cold and tt, below the 45 of row ``loop_pm``.
+
+The loop now runs in that faster mode during the acquisition only: ``fast`` is high from the fourth
+VCO edge, where the detector is armed, to the 32nd, some 3 us later. Then the loop is in its locked
+mode, whose margin ``loop_pm`` judges (53 to 54 deg at the four corners, as before); the ``loop``
+bench prints the acquisition mode's figures beside it (``icp_fast_ua``, ``bw_fast_khz``,
+``pm_fast_deg``). In the pump, three more units join each current device at its switch, turned on at
+their gates; in the loop filter a transmission gate shorts half of the resistor. The first version
+added branches with switches of their own: the phase jumped by 7 ns at ss_cold when the mode
+changed. Its second version turned the added branches on with pfets in series, which left too little
+headroom at 1.62 V; and the filter's first transmission gate (a standard pfet of W 10) left 20 kOhm
+at ss_cold, where the loop filter sits near 1 V, so the mode did not change there. With the gate
+switching and a low-Vt pfet, the phase of the 34 runs at ss_cold and ss_hot (nominal and 16 samples
+each, ``signoff sim``) spread over at most 3.8 ns in the 2 us window that ends 6.3 us after the
+start of the run, and over at most 2.8 ns in the one that ends at 6.8 us; without the acquisition
+mode the nominal runs at tt, ss_hot and ff_cold had spread over 8.0 to 9.6 ns in the window that
+ends at 6.3 us. So ``tuned`` now runs 6.8 us, ``hd3`` 4.8 us, ``system`` 8 us and ``recovery`` 12.3
+us, against 9.3, 6.3, 9 and 14.3 us. In the acquisition mode the ``loop`` bench gives 34.8 deg of
+phase margin at ss_cold, 38.2 at tt, 38.9 at ff_cold and 41.0 at ss_hot, at 680 to 930 kHz; the mode
+lasts some 3 us, and the phase settles within it. The locked mode has 53 to 55 deg, as before.

@@ -19,9 +19,11 @@ TUNED_TONES = TONES + [20e6]
 PHASE_SPREAD = 5e-9
 NODES = ["node1_db", "node2_db", "node3_db", "node4_db", "node5_db", "out_db"]
 LOOP_STEP = 1.5e-6
+# each step of the loop bench is read once vtg and the VCO's amplitude have settled
+LOOP_SETTLE = 0.3e-6
 # the VCO stop of bench/recovery.sp, and the end of the time it has to lock again
 RECOVERY_STOP = (1.3e-6, 5.3e-6)
-RECOVERY_END = 14.3e-6
+RECOVERY_END = 12.3e-6
 LOOP_VTUNE = 0.70 + 0.05 * np.arange(14)
 
 
@@ -151,7 +153,7 @@ def loop():
     level = 0.5 * vco["clk"].max()
     freqs = []
     for step in range(LOOP_VTUNE.size):
-        start = step * LOOP_STEP + 0.2 * LOOP_STEP
+        start = step * LOOP_STEP + LOOP_SETTLE
         freqs.append(measure.clock_frequency(t, vco["clk"], level, start, (step + 1) * LOOP_STEP))
     freqs = np.array(freqs)
 
@@ -164,18 +166,24 @@ def loop():
     kvco = (freqs[k + 1] - freqs[k]) / (LOOP_VTUNE[k + 1] - LOOP_VTUNE[k])
 
     sink, source = table("loop_up.txt"), table("loop_dn.txt")
-    icp = 0.5 * (abs(np.interp(vlock, sink["v-sweep"], sink["sink"]))
-                 + abs(np.interp(vlock, source["v-sweep"], source["source"])))
+
+    def pump(suffix):
+        return 0.5 * (abs(np.interp(vlock, sink["v-sweep"], sink["sink" + suffix]))
+                      + abs(np.interp(vlock, source["v-sweep"], source["source" + suffix])))
 
     # Type-2 loop: pump into the filter impedance, the converter's vtg pole, the VCO as an
-    # integrator, and the detector's half-period sampling delay
+    # integrator, and the detector's half-period sampling delay. The locked mode is the loop's
+    # steady state; the acquisition mode (fast) runs for the first 32 VCO edges after enable.
     z = table("loop_z.txt")
     freq = z["frequency"]
     s = 2j * np.pi * freq
     converter = (z["hre"] + 1j * z["him"]) / complex(z["hre"][0], z["him"][0])
-    gain = icp / (2 * np.pi) * (z["zre"] + 1j * z["zim"]) * converter * (2 * np.pi * kvco) / s * np.exp(-s / (2 * F_REF))
-    unity, margin = measure.loop_margin(freq, gain)
-    return {"vlock": vlock, "kvco_mhz_v": kvco / 1e6, "icp_ua": icp * 1e6, "bw_khz": unity / 1e3, "pm_deg": margin}
+    vco = converter * (2 * np.pi * kvco) / s * np.exp(-s / (2 * F_REF))
+    icp, icp_fast = pump(""), pump("_fast")
+    unity, margin = measure.loop_margin(freq, icp / (2 * np.pi) * (z["zre"] + 1j * z["zim"]) * vco)
+    unity_fast, margin_fast = measure.loop_margin(freq, icp_fast / (2 * np.pi) * (z["zfre"] + 1j * z["zfim"]) * vco)
+    return {"vlock": vlock, "kvco_mhz_v": kvco / 1e6, "icp_ua": icp * 1e6, "bw_khz": unity / 1e3, "pm_deg": margin,
+            "icp_fast_ua": icp_fast * 1e6, "bw_fast_khz": unity_fast / 1e3, "pm_fast_deg": margin_fast}
 
 
 def core():

@@ -29,21 +29,23 @@ def loop_files(folder, kvco=KVCO, vlock=VLOCK, sign=1):
     write(folder / "loop_vco.txt", ["time", "vtune", "clk", "vco"], [t, vtune, clk, clk - 0.9])
 
     volts = np.linspace(0.4, 1.5, 56)
-    write(folder / "loop_up.txt", ["v-sweep", "sink"], [volts, -ICP * np.ones_like(volts)])
-    write(folder / "loop_dn.txt", ["v-sweep", "source"], [volts, -ICP * np.ones_like(volts)])
+    ones = np.ones_like(volts)
+    write(folder / "loop_up.txt", ["v-sweep", "sink", "sink_fast"], [volts, -ICP * ones, -4 * ICP * ones])
+    write(folder / "loop_dn.txt", ["v-sweep", "source", "source_fast"], [volts, -ICP * ones, -4 * ICP * ones])
 
     f = np.logspace(3, 8, 251)
     s = 2j * np.pi * f
     z = 1 / (s * C2 + 1 / (R + 1 / (s * C1)))
-    write(folder / "loop_z.txt", ["frequency", "zre", "zim", "hre", "him"],
-          [f, z.real, z.imag, np.ones_like(f), np.zeros_like(f)])
+    zf = 1 / (s * C2 + 1 / (R / 2 + 1 / (s * C1)))
+    write(folder / "loop_z.txt", ["frequency", "zre", "zim", "hre", "him", "zfre", "zfim"],
+          [f, z.real, z.imag, np.ones_like(f), np.zeros_like(f), zf.real, zf.imag])
 
 
-def reference_margin():
+def reference_margin(icp=ICP, r=R):
     def gain(f):
         s = 2j * np.pi * f
-        z = 1 / (s * C2 + 1 / (R + 1 / (s * C1)))
-        return ICP / (2 * np.pi) * z * 2 * np.pi * KVCO / s * np.exp(-s / (2 * figures.F_REF))
+        z = 1 / (s * C2 + 1 / (r + 1 / (s * C1)))
+        return icp / (2 * np.pi) * z * 2 * np.pi * KVCO / s * np.exp(-s / (2 * figures.F_REF))
 
     unity = optimize.brentq(lambda f: abs(gain(f)) - 1, 1e4, 1e7)
     return unity, 180 + np.degrees(np.angle(gain(unity)))
@@ -59,6 +61,12 @@ def test_loop_figures_known_loop(tmp_path, monkeypatch):
     assert found["icp_ua"] == pytest.approx(10.0, rel=1e-6)
     assert found["bw_khz"] == pytest.approx(unity / 1e3, rel=0.03)
     assert found["pm_deg"] == pytest.approx(margin, abs=1.0)
+    # acquisition mode: four times the pump into half the resistor
+    unity_fast, margin_fast = reference_margin(icp=4 * ICP, r=R / 2)
+    assert found["icp_fast_ua"] == pytest.approx(40.0, rel=1e-6)
+    assert found["bw_fast_khz"] == pytest.approx(unity_fast / 1e3, rel=0.03)
+    assert found["pm_fast_deg"] == pytest.approx(margin_fast, abs=1.0)
+    assert found["bw_fast_khz"] > 1.5 * found["bw_khz"]
 
 
 def test_loop_figures_follow_kvco(tmp_path, monkeypatch):
@@ -145,7 +153,7 @@ def test_noise_groups_refuse_bad_files(tmp_path):
         figures.noise_group("m")
 
 
-def recovery_file(folder, relock=3e-6, stop=(1.3e-6, 5.3e-6), detect=2e-6, end=14.3e-6, stay_down=False):
+def recovery_file(folder, relock=3e-6, stop=figures.RECOVERY_STOP, detect=2e-6, end=figures.RECOVERY_END, stay_down=False):
     """A loop that locks at 0.9 V, is preset to 0.95 V by the stop after the detection time, and
     settles back from the release along a ramp that enters the 1% band (9 mV) at relock."""
     dt = 1e-9

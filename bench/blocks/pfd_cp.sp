@@ -45,30 +45,35 @@ xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 .ends clock_buffer
 
 * LOOP
-xpfd ref vco en up upb dn dnb vdd_pfd 0 pfd
-xcp up upb dn dnb vbn pump vdd_cp 0 cp
+* The pump and the filter are held in the locked mode (fast low), whose currents and charges the
+* bench reads; the detector's fast output, which the whole circuit uses for its first 32 vco edges,
+* drives a wire load, and the bench prints when it ends.
+xpfd ref vco en up upb dn dnb fast fastb vdd_pfd 0 pfd
+cfast fast 0 5f
+cfastb fastb 0 5f
+xcp up upb dn dnb 0 vdd_cp vbn pump vdd_cp 0 cp
 vicp pump vtune 0
-xlpf vtune en vpre vdd_lpf 0 lpf
+xlpf vtune en 0 vdd_lpf vpre vdd_lpf 0 lpf
 
 * PUMP COPIES, SWITCHES HELD ON
 * One has up held high and sinks, the other has dn held high and sources.
 * Both outputs follow vforce through their own ammeters.
 vpump vdd_pump 0 {vdd}
-xsink vdd_pump 0 0 vdd_pump vbn outsink vdd_pump 0 cp
-xsource 0 vdd_pump vdd_pump 0 vbn outsource vdd_pump 0 cp
+xsink vdd_pump 0 0 vdd_pump 0 vdd_pump vbn outsink vdd_pump 0 cp
+xsource 0 vdd_pump vdd_pump 0 0 vdd_pump vbn outsource vdd_pump 0 cp
 vforce force 0 1.0
 vsink force outsink 0
 vsource force outsource 0
 
 * FILTER COPY FOR ITS CAPACITANCE
 vcopy copy 0 dc 0.95 ac 1
-xcopy copy vdd_pump vpre vdd_pump 0 lpf
+xcopy copy vdd_pump 0 vdd_pump vpre vdd_pump 0 lpf
 
 * FILTER COPY FOR THE PRESET TIME
 * Both nodes start empty and en stays low; vpre comes from a stiff source
 * here, since the bias cell drives it much harder than the 10 kOhm above.
 vpreset presetin 0 0.95
-xpreset presetout 0 presetin vdd_pump 0 lpf
+xpreset presetout 0 0 vdd_pump presetin vdd_pump 0 lpf
 .ic v(presetout)=0 v(xpreset.mid)=0
 
 .control
@@ -164,6 +169,10 @@ meas tran holdoff_dn_v max v(dn) from=300n to=715n
 meas tran release_time when v(xpfd.release)=$half rise=1
 let release_after_edge4_ns = (release_time - 625n)*1e9
 print holdoff_dv_mv release_after_edge4_ns
+* the acquisition mode ends on the 32nd vco edge after en, near 3.4 us
+meas tran slow_time when v(xpfd.slow)=$half rise=1
+let slow_us = slow_time*1e6
+print slow_us
 * preset to within 1 % of vpre
 meas tran preset_out_time when v(presetout)=0.9405 rise=1
 meas tran preset_mid_time when v(xpreset.mid)=0.9405 rise=1

@@ -12,7 +12,7 @@ power Gm-C filter with on-chip automatic tuning for a WLAN transceiver", Journal
  ibias ─► bias ──► vbf, vbpf, vcm, vbcn, vpre ───────────────────────────┐
  vtune ─► tune ──► vtg (tuned tails), vbp, vbpc (loads), vbcp (pump) ────┤
  refclk ─► pfd ─► cp ─► lpf ─► vtune                                     │
-            ▲  hold-off (4 edges)   ▲ preset                             │
+            ▲  hold-off, fast mode  ▲ preset                             │
             │        run ◄── watchdog (no edges for ~2 us)               │
             └── slicer ◄── core: vco (2 gm, gnl, 2 loads) ◄──────────────┤
                    agc ◄───────┘   (amplitude loop, sets vgx)            │

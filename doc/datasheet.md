@@ -37,8 +37,12 @@ an amplitude loop (`agc`) that holds the VCO at 150 to 300 mVppd. The master VCO
 integrator 1 form the drawn cell `core`. The slicer turns the VCO into a clock for a TSPC phase
 detector, which is held in reset until the slicer has given 4 edges after `en`; a delayed
 differential kick starts the VCO. The charge pump's current follows the converter (a 2 uA floor plus
-0.8 of the tuned diode current, halved) into an on-chip loop filter of 20 kOhm, 80 pF and 2 pF. A
-watchdog presets the loop filter and re-arms the hold-off when the slicer's edges stop for about 2 us.
+0.8 of the tuned diode current, halved) into an on-chip loop filter of 20 kOhm, 80 pF and 2 pF.
+From the 4th to the 32nd VCO edge the loop is in an acquisition mode, with four times the pump
+current and half the resistor: twice the bandwidth and twice the zero, about 0.9 MHz with 38 deg of
+phase margin, which settles the phase in about a third of the time. The locked mode that follows has
+about 0.45 MHz and 53 deg (bench `loop`). A watchdog presets the loop filter and re-arms the hold-off
+and the acquisition mode when the slicer's edges stop for about 2 us.
 
 ## Results
 
