@@ -24,7 +24,7 @@ xen2 enx eni vdd vss pfd_inv
 * A ripple counter of toggling flops, cleared while en is low. Release rises on the fourth vco edge
 * and arms the detector. Slow rises on the 32nd and ends the acquisition mode: from release to slow,
 * fast is high and the pump and the loop filter run at twice the loop's bandwidth and zero, which
-* settles the acquisition in about a third of the time (doc/failures.rst, entry 30). Slow then holds
+* settles the phase some 2 us sooner (doc/failures.rst, entry 30). Slow then holds
 * the counter's clock low, so the counter no longer switches. Release and slow are held by flops
 * with keepers, which would otherwise float with their clocks stopped.
 xcount0 vcoc qb0 enx q0 qb0 vdd vss pfd_dff

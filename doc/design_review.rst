@@ -157,12 +157,14 @@ the sign-off run that the README names, with the drawn core extracted where a be
      - Drawn core extracted with its fingers merged (``layout/reduce.py``), KLU, lock-point bench in
        place of the tuned ``.ac`` and the whole-circuit noise run, logic of L 0.5 (entry 20), a
        counter that stops once the acquisition ends, the ``loop`` sweep at 2 ns steps, and both
-       configurations run at once. The loop settles in about a third of the time in an acquisition
-       mode of twice the bandwidth for its first 32 VCO edges (entry 30), so the records are
-       shorter: ``tuned`` 6.3 us, ``hd3`` 4.8 us, ``system`` 8 us and ``recovery`` 12.3 us, against
+       configurations run at once. The loop's phase settles some 2 us sooner with an acquisition mode
+       of twice the bandwidth for its first 32 VCO edges (entry 30), so the records are shorter: ``tuned`` 6.8 us, ``hd3`` 4.8 us, ``system`` 8 us and ``recovery`` 12.3 us, against
        9.3, 6.3, 9 and 14.3 us. The reference now has breakpoints at its rising edges (entry 29),
        which costs some 10% more iterations. ``.ci/run`` prints each configuration's wall time.
-     - Wall times printed by ``.ci/run`` (README).
+     - Wall times printed by ``.ci/run``: 1593 s on a clean clone at commit dbc0576 (191
+       core-minutes of simulation, ``tuned`` 129 of them), against 1638 and 2113 s for the design
+       before; the machine's speed varies by 25 to 80% between runs, so a slow machine may still
+       take over 30 minutes (README).
    * - R15
      - high
      - At a corner between CI's four the VCO stopped during acquisition and the detector, seeing

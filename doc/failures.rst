@@ -512,6 +512,28 @@ each, ``signoff sim``) spread over at most 3.8 ns in the 2 us window that ends 6
 start of the run, and over at most 2.8 ns in the one that ends at 6.8 us; without the acquisition
 mode the nominal runs at tt, ss_hot and ff_cold had spread over 8.0 to 9.6 ns in the window that
 ends at 6.3 us. So ``tuned`` now runs 6.8 us, ``hd3`` 4.8 us, ``system`` 8 us and ``recovery`` 12.3
-us, against 9.3, 6.3, 9 and 14.3 us. In the acquisition mode the ``loop`` bench gives 34.8 deg of
-phase margin at ss_cold, 38.2 at tt, 38.9 at ff_cold and 41.0 at ss_hot, at 680 to 930 kHz; the mode
-lasts some 3 us, and the phase settles within it. The locked mode has 53 to 55 deg, as before.
+us, against 9.3, 6.3, 9 and 14.3 us. In the clean-clone run at commit dbc0576 the ``loop`` bench
+(schematic) gives the acquisition mode 34.8 deg of phase margin at ss_cold, 38.5 at ff_cold, 39.5 at
+tt and 41.0 at ss_hot, at 680 to 950 kHz; the mode lasts some 3 us, and the phase settles within it.
+The locked mode has 53.1 to 54.7 deg, as before.
+In that clean-clone run all 36 ``tuned`` runs read ``locked = 1``, their phase spreading over at
+most 2.6 ns in the last 2 us, and ``.ci/run`` took 1593 s.
+
+31. A VCO that en low does not stop at 1.62 V (open)
+----------------------------------------------------
+
+signoff noted that in 8 of the 17 ``tuned`` runs at ss_cold of the clean-clone run at commit dbc0576
+(and in one of them for ``hd3``) the operating point converged only through ngspice's transient
+fallback. In the three of those runs that were read, that point left the VCO's outputs 0.08 to
+0.21 V apart, and the slicer gave an edge every 140 ns before ``en`` rose at 0.3 us: the VCO
+oscillated with ``en`` low. The switches that short the VCO's two node pairs while ``en`` is low
+(``xsa`` and ``xsb`` in ``cells/vco.spice``) are nfets whose gate is at the supply while the nodes
+sit near 1.05 V, so at 1.62 V they have some 0.57 V of gate drive, below the threshold that body
+effect and -40 C give them, and they stay off; with ``en`` low the amplitude loop also holds ``vgx``
+at the supply, where the Gnl is at its strongest. The ``system`` runs, whose supply ramps from zero
+and kicks nothing, show the VCO's amplitude growing from 1 to 6 mV before ``en`` at tt, ss_cold and
+ss_hot. No row is missed, since the loop filter stays preset and the detector cleared while ``en``
+is low, and those ``tuned`` runs locked; but ``en`` low does not stop the VCO at low supply, as the
+pin table says it does. The fix, a transmission gate for each short (an nfet and a pfet, as the
+``recovery`` bench's stop uses), changes the VCO and the drawn core, and is not built yet; it stands
+in ``signoff/pending``.

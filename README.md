@@ -24,30 +24,32 @@ power Gm-C filter with on-chip automatic tuning for a WLAN transceiver", Journal
 ## Results
 
 The table is the one that `signoff run signoff/estal.toml` wrote in the last run of `.ci/run` on a
-clean clone (commit 5938310, 20 December 2026; the table and `signoff/pending` at that commit read the same, but for the pending row of `mismatch_lock`, added after the run), copied from `build/signoff/estal/spec/table.md`, with a last column that says
-where each figure comes from. Every bench that instantiates the drawn core (`system`, `tuned`,
-`hd3`, `noise`, `cmfb` and `recovery`) simulates its extraction: capacitance only, the parallel
-fingers merged by `layout/reduce.py`. The other cells have no layout and are simulated from their
-schematics, which is why signoff's Status column reads "on the schematic" for every row. The corners
-are tt, ss_cold, ss_hot and ff_cold, each row at all four unless it names fewer, and the mismatch
-rows take 16 fixed-seed samples at ss_cold and at ss_hot. "Worst" is the figure nearest to or
-furthest past the limit, and "Where" the corner or sample that gave it.
+clean clone (commit dbc0576, 20 December 2026; the commits after it change documentation, comments
+and the project's own rows of `signoff/pending` only), copied from
+`build/signoff/estal/spec/table.md`, with a last column that says where each figure comes from.
+Every bench that instantiates the drawn core (`system`, `tuned`, `hd3`, `noise`, `cmfb` and
+`recovery`) simulates its extraction: capacitance only, the parallel fingers merged by
+`layout/reduce.py`. The other cells have no layout and are simulated from their schematics, which is
+why signoff's Status column reads "on the schematic" for every row. The corners are tt, ss_cold,
+ss_hot and ff_cold, each row at all four unless it names fewer, and the mismatch rows take 16
+fixed-seed samples at ss_cold and at ss_hot. "Worst" is the figure nearest to or furthest past the
+limit, and "Where" the corner or sample that gave it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Tuned -3 dB cutoff, 10 MHz +-5%, with the extracted core | at least 9.5, at most 10.5 | 10.132 | MHz | ff_cold | 9.9385 | 10.132 | met on the schematic | whole circuit, extracted core (tuned) |
-| Every mismatch run locks, 1.62 V, slow, -40 C and 85 C | at least 1 | 0 |  | ss_cold sample 7 | 0 | 1 | missed on the schematic | whole circuit, extracted core (tuned) |
-| Tuned cutoff under mismatch, 10 MHz +-7%, 1.62 V, slow, -40 C and 85 C | at least 9.3, at most 10.7 | 10.319 | MHz | ss_cold sample 2 | 9.6865 | 10.319 | met on the schematic | whole circuit, extracted core (tuned) |
-| Tuning voltage within 1% of its final value after enable | at most 20 | 3.7422 | us | ff_cold | 2.0856 | 3.7422 | met on the schematic | whole circuit, extracted core (system) |
-| HD3, 200 mVppd differential input at 2 MHz, tuned | at most -36 | -48.692 | dBc | ss_cold | -50.422 | -48.692 | met on the schematic | whole circuit, extracted core (hd3) |
+| Tuned -3 dB cutoff, 10 MHz +-5%, with the extracted core | at least 9.5, at most 10.5 | 10.137 | MHz | ff_cold | 9.9419 | 10.137 | met on the schematic | whole circuit, extracted core (tuned) |
+| Every mismatch run locks, 1.62 V, slow, -40 C and 85 C | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic | whole circuit, extracted core (tuned) |
+| Tuned cutoff under mismatch, 10 MHz +-7%, 1.62 V, slow, -40 C and 85 C | at least 9.3, at most 10.7 | 9.6794 | MHz | ss_cold sample 6 | 9.6794 | 10.31 | met on the schematic | whole circuit, extracted core (tuned) |
+| Tuning voltage within 1% of its final value after enable | at most 20 | 2.1996 | us | tt | 1.8449 | 2.1996 | met on the schematic | whole circuit, extracted core (system) |
+| HD3, 200 mVppd differential input at 2 MHz, tuned | at most -36 | -48.392 | dBc | ff_cold | -50.358 | -48.392 | met on the schematic | whole circuit, extracted core (hd3) |
 | Integrated output noise, 100 kHz to 10 MHz, .noise | at most 400 | 295.18 | uVrms | tt | 295.18 | 295.18 | met on the schematic | extracted core and schematic leapfrog, .noise at the lock point (noise) |
-| Attenuation at 20 MHz below the passband, tuned | at least 30 | 35.868 | dB | ff_cold | 35.868 | 36.743 | met on the schematic | whole circuit, extracted core (tuned) |
-| Supply current of the whole IP, tuning included, locked | at most 3 | 1.6504 | mA | tt | 1.6504 | 1.6504 | met on the schematic | whole circuit, extracted core (system) |
-| Whole circuit from enable: cutoff read from its output tones, typical corner | at least 9.5, at most 10.5 | 10.003 | MHz | tt | 10.003 | 10.003 | met on the schematic | whole circuit, extracted core (system) |
-| Whole circuit from enable: cutoff read from its output tones | at least 9.5, at most 10.5 | 10.111 | MHz | ff_cold | 9.9687 | 10.111 | met on the schematic | whole circuit, extracted core (system) |
-| VCO reaches half of its final amplitude after enable, supply ramped | at most 10 | 0.27541 | us | ss_cold | 0 | 0.27541 | met on the schematic | whole circuit, extracted core (system) |
+| Attenuation at 20 MHz below the passband, tuned | at least 30 | 35.962 | dB | ff_cold | 35.962 | 36.662 | met on the schematic | whole circuit, extracted core (tuned) |
+| Supply current of the whole IP, tuning included, locked | at most 3 | 1.6526 | mA | tt | 1.6526 | 1.6526 | met on the schematic | whole circuit, extracted core (system) |
+| Whole circuit from enable: cutoff read from its output tones, typical corner | at least 9.5, at most 10.5 | 10.025 | MHz | tt | 10.025 | 10.025 | met on the schematic | whole circuit, extracted core (system) |
+| Whole circuit from enable: cutoff read from its output tones | at least 9.5, at most 10.5 | 10.131 | MHz | ff_cold | 9.925 | 10.131 | met on the schematic | whole circuit, extracted core (system) |
+| VCO reaches half of its final amplitude after enable, supply ramped | at most 10 | 0.27391 | us | ss_cold | 0 | 0.27391 | met on the schematic | whole circuit, extracted core (system) |
 | Phase margin of the worst common-mode feedback loop | at least 45 | 58.45 | deg | ff_cold | 58.45 | 70.604 | met on the schematic | schematic unit integrators at the extracted VCO's lock point (cmfb) |
-| Phase margin of the tuning loop | at least 45 | 53.161 | deg | ff_cold | 53.161 | 54.995 | met on the schematic | schematic VCO, pump and filter (loop) |
+| Phase margin of the tuning loop | at least 45 | 53.082 | deg | ss_cold | 53.082 | 54.746 | met on the schematic | schematic VCO, pump and filter (loop) |
 | Model against transistors, tuned cutoff, magnitude of the error | at most 2 |  | % |  |  |  | not measured | not built |
 | Model yield within 10 MHz +-5% at 1.62 V, 1000 samples | at least 99 |  | % |  |  |  | not measured (stretch) | not built |
 | Self-checking bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured | not built |
@@ -56,7 +58,7 @@ furthest past the limit, and "Where" the corner or sample that gave it.
 | Logic: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
 | Logic: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
 | The loop locks again after the VCO is stopped for 4 us while it acquires | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | master loop, extracted core (recovery) |
-| Tuning voltage within 1% of its final value after the stopped VCO is released, the lock_time limit | at most 20 | 4.0068 | us | ff_cold | 2.025 | 4.0068 | met on the schematic | master loop, extracted core (recovery) |
+| Tuning voltage within 1% of its final value after the stopped VCO is released, the lock_time limit | at most 20 | 3.007 | us | ss_cold | 1.8067 | 3.007 | met on the schematic | master loop, extracted core (recovery) |
 | VCO frequency at vtune 1.3 V, the fast end of the window, 10% above the reference | at least 11 | 12.252 | MHz | ss_hot | 12.252 | 25.076 | met on the schematic | schematic VCO (range) |
 | VCO frequency at vtune 0.6 V, the slow end of the window, 10% below the reference | at most 9 | 3.2439 | MHz | ff_cold | 1.9576 | 3.2439 | met on the schematic | schematic VCO (range) |
 | VCO still oscillating at vtune 0 V, on the fixed tails alone | at least 1 | 1.6888 | MHz | ss_hot | 1.6888 | 3.2423 | met on the schematic | schematic VCO (range) |
@@ -68,19 +70,28 @@ furthest past the limit, and "Where" the corner or sample that gave it.
 | Highest peak of any node's gain from the input, scaled nodes within 1 dB | at most 1 | 0.72007 | dB | ss_cold | 0.19268 | 0.72007 | met on the schematic | extracted core and schematic leapfrog, .ac at the lock point (cmfb) |
 | Lowest peak of any node's gain from the input, scaled nodes within 1 dB | at least -1 | -0.30904 | dB | ss_hot | -0.30904 | 0.035691 | met on the schematic | extracted core and schematic leapfrog, .ac at the lock point (cmfb) |
 
-Every binding row is met at the four corners but `mismatch_lock`: 2 of the 32 mismatch runs
-(ss_cold samples 7 and 8) read `locked = 0`, their phase to the reference spreading over 5.61 and
-5.68 ns in the last 2 us against the 5 ns that `locked` allows, with the frequency settled. It stands
-in `signoff/pending` with those figures after three recorded attempts (`doc/failures.rst`, entries 23
-and 26 to 28). The mismatch cutoffs, from the same runs, lie between 9.69 and 10.32 MHz. `signoff/core.toml`
-gave SIGNOFF PASS, and both planted faults were caught (`tests/faults/island_spacing.patch` by DRC,
-`tests/faults/agc_inputs_swapped.patch` by `amplitude_high`).
+Every binding row is met at the four corners and under mismatch: all 32 mismatch runs read
+`locked = 1`, their phase to the reference spreading over at most 2.6 ns in the last 2 us against
+the 5 ns that `locked` allows, and their cutoffs lie between 9.68 and 10.31 MHz. The wander that
+kept two of them unlocked before was the simulator's, which stepped across the edges of a reference
+made from a sine (`doc/failures.rst`, entry 29). `signoff/core.toml` gave SIGNOFF PASS, and both
+planted faults were caught (`tests/faults/island_spacing.patch` by DRC,
+`tests/faults/agc_inputs_swapped.patch` by `amplitude_high`). signoff notes that the operating point
+of `tuned` and `hd3` converged only through ngspice's transient fallback in some runs at ss_cold (8
+of the 17 `tuned` runs there, and 4 of 17 in the design before the acquisition mode). With `en` low
+the detector and its counter stay cleared and the loop filter preset, but in those runs the VCO
+already oscillates when `en` rises: its shorting switches are too weak at 1.62 V to stop it, which
+is open (`signoff/pending`, `doc/failures.rst` entry 31).
 
-`.ci/run` took 2113 s on 8 cores, with `signoff/estal.toml` (2089 s) and `signoff/core.toml` (187 s)
-run at once: 245 core-minutes of simulation, of which `tuned` took 159. The run before it, of nearly
-the same design (commit c0314d3), took 1638 s and 190 core-minutes, with the same benches and records
-and every bench slower in the later run by 25 to 80%, those without the detector too; the machine's
-speed varies that much, and CI's 30 minutes is not met in every run.
+The loop acquires in a mode of twice its bandwidth for its first 32 VCO edges (`bench/loop.sp` prints
+`bw_fast_khz` and `pm_fast_deg`: 680 to 950 kHz and 35 to 41 deg over the four corners, against 380
+to 530 kHz and 53 to 55 deg in the locked mode that `loop_pm` judges), which settles the phase some
+2 us sooner and let the whole-circuit records shrink (`doc/failures.rst`, entry 30). `.ci/run` took
+1593 s on 8 cores, with `signoff/estal.toml` (1572 s) and `signoff/core.toml` (144 s) run at once:
+191 core-minutes of simulation, of which `tuned` took 129 (36 runs of up to 6.2 minutes), read from
+the times of the run folders. Two earlier runs of the design before this change took 1638 s and
+2113 s, 190 and 245 core-minutes, with every bench 25 to 80% slower in the later one: the machine's
+speed varies that much, so a slow machine may still take over 30 minutes.
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which `.ci/run` prints after the tests. The design failures met on the way, with

@@ -48,9 +48,30 @@ bench instantiates it (`core`, `cmfb`, `recovery`); everything else is schematic
 The `ladder` bench's device capacitances and Gm slopes are printed for `estal/ladder.py` and have no
 limit.
 
+## The loop's benches after the acquisition mode
+
+The acquisition mode (`doc/failures.rst`, entry 30) changed the detector, the pump and the loop
+filter, so `loop`, `recovery` and `pfd_cp` ran again at the eight crossings at commit dbc0576
+(`signoff sim`, 24 runs, 450 s on 8 cores, 20 December 2026). The other benches' figures above are
+from the run at febd769, and their decks and cells have not changed since; the rows above for these
+three benches are from that earlier run.
+
+| Bench | Figure | Least | Greatest | Row or expectation |
+|---|---|---|---|---|
+| loop | phase margin, locked mode | 50.3 deg (ff_cold_hi) | 54.6 deg | at least 45 deg |
+| loop | phase margin, acquisition mode | 34.3 deg (ff_cold_hi) | 41.1 deg | printed, no row |
+| loop | bandwidth, locked and acquisition mode | 400 and 736 kHz | 535 and 939 kHz | printed, no row |
+| loop | lock point | 0.837 V (ff_hot) | 1.054 V (ff_hot_hi) | 100 mV or more inside 0.6 to 1.3 V |
+| pfd_cp | flop changes away from clock edges | 0 | 0 | 0 |
+| pfd_cp | VCO edges to release, after enable and again after re-arm | 4 | 4 | 4 |
+| pfd_cp | end of the acquisition mode after enable | 3.500 us | 3.508 us | the 32nd VCO edge |
+| recovery | locked again after the 4 us stop | 1 | 1 | 1 |
+| recovery | relock time | 1.73 us | 2.70 us (ss_cold_hv) | at most 20 us |
+| recovery | watchdog detection during the stop | 1.41 us (ff_hot) | 3.22 us (ss_cold_hv) | below the 4 us stop |
+
 ## What failed
 
-Nothing failed at these crossings in this run. The figures that come closest to a limit are the
+Nothing failed at these crossings in either run. The figures that come closest to a limit are the
 cutoff from `.ac` at ss_cold_hv, 4% above 10 MHz (the `tuned` row reads tones, and its figures at the
 four corners are within 1.4%), the loop's phase margin at ff_cold_hi, and the watchdog's detection in
 `recovery` at ss_cold_hv, 3.26 us against the 4 us stop. The `system`, `tuned`, `hd3` and `noise` benches of the

@@ -16,7 +16,7 @@ names its run, and the final datasheet with its curves is not written yet (`sign
 | vcm | output | common-mode reference for the mixer load and the VGA (1.0 to 1.1 V) |
 | refclk | input | 10 MHz CMOS reference clock |
 | ibias | input | 10 uA bias reference current into the pin |
-| en | input | enable; low presets the loop filter to `vpre`, holds the PFD in reset and stops the VCO |
+| en | input | enable; low presets the loop filter to `vpre`, holds the PFD in reset and shorts the VCO's nodes (switches too weak at 1.62 V: `doc/failures.rst`, entry 31) |
 
 ## Operation
 
@@ -37,12 +37,13 @@ an amplitude loop (`agc`) that holds the VCO at 150 to 300 mVppd. The master VCO
 integrator 1 form the drawn cell `core`. The slicer turns the VCO into a clock for a TSPC phase
 detector, which is held in reset until the slicer has given 4 edges after `en`; a delayed
 differential kick starts the VCO. The charge pump's current follows the converter (a 2 uA floor plus
-0.8 of the tuned diode current, halved) into an on-chip loop filter of 20 kOhm, 80 pF and 2 pF.
-From the 4th to the 32nd VCO edge the loop is in an acquisition mode, with four times the pump
-current and half the resistor: twice the bandwidth and twice the zero, about 0.9 MHz with 38 deg of
-phase margin, which settles the phase in about a third of the time. The locked mode that follows has
-about 0.45 MHz and 53 deg (bench `loop`). A watchdog presets the loop filter and re-arms the hold-off
-and the acquisition mode when the slicer's edges stop for about 2 us.
+0.8 of the tuned diode current, halved) into an on-chip loop filter of 20 kOhm, 80 pF and 2 pF. From
+the 4th to the 32nd VCO edge the loop is in an acquisition mode, with three more units of pump
+current (3.6 times the current) and half the resistor: about twice the bandwidth and twice the zero,
+0.68 to 0.95 MHz with 35 to 41 deg of phase margin at the four corners, which settles the phase some
+2 us sooner. The locked mode that follows has 0.38 to 0.53 MHz and 53 to 55 deg (bench `loop`,
+schematic, clean-clone run at commit dbc0576). A watchdog presets the loop filter and re-arms the
+hold-off and the acquisition mode when the slicer's edges stop for about 2 us.
 
 ## Results
 
@@ -51,8 +52,11 @@ results table of the README, which says which figures come from the extracted co
 
 ## Plots
 
-- `doc/plots/node_gain.png`: gain of every node from the input at the lock point, tt (`cmfb` bench, `.ac`).
-- `doc/plots/lock_tt.png`: `vtune` and the VCO from supply ramp and enable, tt (`system` bench).
+- `doc/plots/node_gain.png`: gain of every node from the input at the lock point, tt (`cmfb` bench, `.ac`,
+  extracted core and schematic leapfrog, clean-clone run at commit dbc0576).
+- `doc/plots/lock_tt.png`: `vtune` and the VCO from supply ramp and enable, tt (`system` bench, whole
+  circuit with the extracted core, clean-clone run at commit dbc0576). The acquisition mode, from the
+  4th to the 32nd VCO edge, shows as the larger ripple on `vtune` up to about 5 us.
 - `doc/plots/core_layout.png`: the drawn core (`make layout_plot`).
 - `doc/plots/gmid.png`: gm/Id tables of nfet_01v8 and pfet_01v8.
 
