@@ -23,8 +23,9 @@ xpsw psrc dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xpdum psrc dn psrc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the switch, takes back its channel charge
 
 * ACQUISITION CURRENT
-* While fast is high, three more units join each current device at its switch: four times the pump
-* current, which with half the loop filter's resistor doubles the loop's bandwidth and its zero.
+* While fast is high, three more units join each current device at its switch: four units where one
+* ran (3.6 times the current in the loop bench, which reads both modes), which with half the loop
+* filter's resistor about doubles the loop's bandwidth and its zero.
 * The same switch and dummy carry the current in both modes, and the added devices stay joined to
 * out and to the switched node, so the charge injected at each edge, and with it the loop's static
 * phase offset, hardly moves when the mode changes. They are turned on and off at their gates, with

@@ -3,8 +3,8 @@
 * FILTER
 xra out rmid vss sky130_fd_pr__res_high_po w=1 l=30.75 ; half of about 20 kOhm
 xrb rmid mid vss sky130_fd_pr__res_high_po w=1 l=30.75 ; the other half, shorted while fast is high
-* While fast is high, the transmission gate shorts xrb: half the resistor, which with four times the
-* pump current doubles the bandwidth and the zero for the acquisition.
+* While fast is high, the transmission gate shorts xrb: half the resistor, which with four units of
+* pump current about doubles the bandwidth and the zero for the acquisition.
 xsn rmid fast mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; with xsp some hundreds of Ohm against 10 kOhm
 xsp rmid fastb mid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low-Vt, shortest length: alone near 1.1 V at 1.62 V and -40 C, where a standard pfet of W 10 left 20 kOhm
 xc1a mid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; C1, four units of about 20 pF
