@@ -1,4 +1,4 @@
-ESTAL drawn core: VCO start-up after enable, with integrator 1 and its neighbours around it
+ESTAL drawn core: VCO held by en low after a kick, then its start-up after enable, with integrator 1 and its neighbours around it
 
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/tune.spice
@@ -11,8 +11,18 @@ ESTAL drawn core: VCO start-up after enable, with integrator 1 and its neighbour
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-ven enx 0 pwl(0 0 50n 0 51n {vdd})
+ven enx 0 pwl(0 0 550n 0 551n {vdd})
 ren enx en 100
+
+* KICK WHILE EN IS LOW
+* Complementary ramps at 50 ns drive some 18 uA for 5 ns into each VCO node through 50 fF. A series
+* capacitor is used so that the source adds no conductance that would help the shorts.
+vkp kpx 0 pwl(0 0 50n 0 55n {vdd})
+vkn knx 0 pwl(0 {vdd} 50n {vdd} 55n 0)
+rkp kpx kp 1k
+rkn knx kn 1k
+ckp kp vcop 50f
+ckn kn vcon 50f
 
 * BIAS AND TUNING, VTUNE HELD AT THE PRESET VOLTAGE
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
@@ -36,7 +46,7 @@ xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc
 
 .control
 save v(vcop) v(vcon) v(clk)
-tran 2n 3u 0 2n
+tran 2n 3.5u 0 2n
 let vco = v(vcop) - v(vcon)
 let clk = v(clk)
 linearize vco clk

@@ -28,10 +28,14 @@ xcb8 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
 xgnl outp outn vbf vtg vbcn vgx vss gnl
 
 * ENABLE: NODES SHORTED WHILE LOW
+* Transmission gates of low-Vt devices. An nfet alone on enb has some 0.57 V of gate drive at 1.62 V with the nodes
+* near 1.05 V, below its threshold at -40 C, and the pfet alone is weak with the nodes near 0.8 V.
 xi1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)} ; minimum inverter
 xi1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.29*0.5} as={0.29*0.5} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} ; minimum inverter
-xsa outp enb outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)} ; shorts the node pair while en is low, well below the Gnl resistance
-xsb bp enb bn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)} ; shorts the node pair while en is low, well below the Gnl resistance
+xsap outp en outn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad={0.29*8} as={0.29*8} pd={2*(8+0.29)} ps={2*(8+0.29)} ; with xsan at most 3.3 kOhm from 0.8 to 1.3 V, a quarter of the Gnl's strongest -13 kOhm
+xsan outp enb outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)} ; carries the short with the nodes low, where the pfet fades
+xsbp bp en bn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad={0.29*8} as={0.29*8} pd={2*(8+0.29)} ps={2*(8+0.29)} ; matches xsap
+xsbn bp enb bn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)} ; matches xsan
 
 * START KICK, DELAYED PAST THE SWITCH TURN-OFF
 * Long-channel inverters delay the kick by about a nanosecond, so the shorting switches are already off.

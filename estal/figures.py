@@ -7,7 +7,11 @@ import numpy as np
 from estal import measure
 
 T_ENABLE = 2e-6 + 0.5e-9
-T_CORE_ENABLE = 50e-9 + 0.5e-9  # middle of the en edge in bench/core.sp
+T_CORE_ENABLE = 550e-9 + 0.5e-9  # middle of the en edge in bench/core.sp
+# The core bench kicks the VCO at 50 ns while en is low, then reads what is left of it later, before en rises
+CORE_HOLD_KICK = 50e-9
+CORE_HOLD = (250e-9, 500e-9)
+CORE_KICK_SEEN = 1e-3  # least differential excursion, V, that shows the kick reached the nodes
 # The core bench ends once the VCO amplitude has settled for this long
 CORE_SETTLED = 0.5e-6
 CORE_KICK = 25e-9  # after enable, where the kick alone sets the amplitude
@@ -198,10 +202,27 @@ def core():
         raise measure.MeasureError(f"the VCO ends at {amplitude[-1]:.3g} V, no more than the {kick:.3g} V after its kick")
     level = 0.5 * data["clk"].max()
     return {
+        "vco_held_mvppd": core_held(t, vco) * 1e3,
         "vco_start_us": measure.start_time(t, vco, T_CORE_ENABLE, 1 / F_REF, window=CORE_SETTLED) * 1e6,
         "vco_amplitude_v": amplitude[-1],
         "f_vco_mhz": measure.clock_frequency(t, data["clk"], level, t[-1] - CORE_SETTLED, t[-1]) / 1e6,
     }
+
+
+def core_held(t, vco):
+    """Peak-to-peak of the VCO in the hold window, once its kick has been seen."""
+    start, stop = CORE_HOLD
+    if t[0] > CORE_HOLD_KICK or t[-1] < stop:
+        raise measure.MeasureError(f"the record from {t[0]} to {t[-1]} s does not cover the kick and the hold window")
+    after = (t >= CORE_HOLD_KICK) & (t < start)
+    before = t < CORE_HOLD_KICK
+    excursion = np.abs(vco[after] - np.mean(vco[before])).max() if before.any() and after.any() else 0.0
+    if excursion < CORE_KICK_SEEN:
+        raise measure.MeasureError(f"the kick moves the VCO by {excursion:.3g} V, under {CORE_KICK_SEEN} V")
+    held = vco[(t >= start) & (t <= stop)]
+    if held.size < 10:
+        raise measure.MeasureError(f"the hold window holds {held.size} samples")
+    return float(held.max() - held.min())
 
 
 def recovery():

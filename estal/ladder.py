@@ -20,7 +20,7 @@ REGULATOR = 38.6
 SLICER = 17.4
 AMPLITUDE_SENSE = 24.6
 KICK = 17.2  # half of a 4 um MIM to the kick inverter
-SHORTING_SWITCH = 3.0
+SHORTING_SWITCH = 3.0  # off transmission gate of cells/vco.spice, 2.98 fF by the method of bench/blocks/ladder.sp at tt
 WIRE = 2.5
 # Drawn core, from its extraction at tt (signoff extract, build/extracted/core.spice): the extracted less the
 # schematic differential capacitance of each node at 10 MHz. That is the wiring less the drain junctions that

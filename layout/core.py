@@ -16,7 +16,7 @@ GM = {"pair": (12, 0.5), "degen": (4, 0.5), "cascode": (8, 0.25), "fixed": (2, 1
 LOAD = {"source": (240, 2), "cascode": (160, 1), "sink": (8, 4)}
 LOAD_FIXED = {"sense": (2, 1), "tail": (1, 2), "pbias": (2, 2)}
 GNL = {"pair": (16, 0.5), "steer": (16, 0.5), "fixed": (2, 1), "tuned": (16, 1)}
-VCO = {"switch": (4, 0.15), "inv_p": (1, 0.15), "inv_n": (0.5, 0.15), "delay": (0.42, 2)}
+VCO = {"switch_n": (4, 0.15), "switch_p": (8, 0.35), "inv_p": (1, 0.15), "inv_n": (0.5, 0.15), "delay": (0.42, 2)}
 CAPS = {"vco_a": (9.44, 4), "vco_b": (9.82, 4), "int1": (6.17, 4), "miller": (10, 1), "kick": (4, 1)}
 FINGER = {"tail": 8, "pair": 6, "cascode": 8, "sink": 8, "pload": 20, "pcascode": 16}
 
@@ -181,12 +181,13 @@ def vco_extras():
     width, length = GNL["steer"]
     n = count(width, FINGER["tail"], 2)
     pair.append(with_dummies(run(n, "gnl.sl", "vgx", "gnl.sc", width / n, length, "n")))
-    switches = [one("vcop", "enb", "vcon", VCO["switch"], "n"), one("bp", "enb", "bn", VCO["switch"], "n"),
+    switches = [one("vcop", "enb", "vcon", VCO["switch_n"], "nlvt"), one("bp", "enb", "bn", VCO["switch_n"], "nlvt"),
                 one("enb", "en", "vss", VCO["inv_n"], "n"), one("end", "enb", "vss", VCO["delay"], "n"),
                 one("endb", "end", "vss", VCO["delay"], "n")]
     inverters = [one("enb", "en", "vdd", VCO["inv_p"], "p"), one("end", "enb", "vdd", VCO["delay"], "p"),
                  one("endb", "end", "vdd", VCO["delay"], "p")]
-    return {"tail": tail, "pair": pair, "cascode": switches, "pcascode": inverters}
+    pswitches = [one("vcop", "en", "vcon", VCO["switch_p"], "plvt"), one("bp", "en", "bn", VCO["switch_p"], "plvt")]
+    return {"tail": tail, "pair": pair, "cascode": switches, "pcascode": inverters, "pswitch": pswitches}
 
 
 def array(kind, p, n):
@@ -211,7 +212,11 @@ def floorplan():
     side = lambda blocks, row: [group for block in blocks for group in block.get(row, [])]
     rows = [("n", side(vco, row), side(integrator, row)) for row in ("tail", "pair", "cascode")]
     rows.append(("n", la["nfets"] + lb["nfets"], l1["nfets"]))
-    rows.append(("p", la["pcascode"] + lb["pcascode"] + vco[3]["pcascode"], l1["pcascode"]))
+
+    # each pfet switch sits beside the load cascodes whose drains are its nodes, to keep the node tracks short
+    switch_a, switch_b = vco[3]["pswitch"]
+    pcascode = la["pcascode"][:1] + [switch_a] + la["pcascode"][1:] + lb["pcascode"][:1] + [switch_b] + lb["pcascode"][1:]
+    rows.append(("p", pcascode + vco[3]["pcascode"], l1["pcascode"]))
     first, second = halves(l1["source"][0][1:-1])
     sources = [("p", la["source"], [first]), ("p", lb["source"], [second])]
 
@@ -370,7 +375,7 @@ class Row:
         # low threshold over each run of lvt islands
         runs = []
         for island, x in sorted(self.placed, key=lambda pair: pair[1]):
-            if island.kind != "plvt":
+            if not island.kind.endswith("lvt"):
                 continue
             if runs and x - runs[-1][1] < KIND_GAP:
                 runs[-1][1] = x + island.size

@@ -98,12 +98,21 @@ def test_figures_need_a_run_folder(monkeypatch):
         figures.hd3()
 
 
-def core_file(folder, start=1e-6, amplitude=0.2, freq=12e6):
+def hold_part(t, kick=0.02, held=0.0):
+    """A kick at CORE_HOLD_KICK that dies in 5 ns, and an oscillation of held volts peak-to-peak until enable."""
+    since = t - figures.CORE_HOLD_KICK
+    pulse = np.where(since >= 0, kick * np.exp(-np.maximum(since, 0) / 5e-9), 0)
+    low = (since >= 0) & (t < figures.T_CORE_ENABLE)
+    return pulse + np.where(low, held / 2 * np.sin(2 * np.pi * 10e6 * t), 0)
+
+
+def core_file(folder, start=1e-6, amplitude=0.2, freq=12e6, kick=0.02, held=0.0):
     """A VCO whose envelope ramps linearly from enable to its final value over start seconds."""
     t = np.arange(0, 3e-6, 1e-9)
     ramp = np.clip((t - figures.T_CORE_ENABLE) / start, 0, 1)
     phase = np.sin(2 * np.pi * freq * t)
-    write(folder / "core.txt", ["time", "vco", "clk"], [t, amplitude * ramp * phase, np.where(phase > 0, 1.8, 0.0)])
+    vco = amplitude * ramp * phase + hold_part(t, kick, held)
+    write(folder / "core.txt", ["time", "vco", "clk"], [t, vco, np.where(phase > 0, 1.8, 0.0)])
 
 
 def test_core_figures_known_start(tmp_path, monkeypatch):
@@ -113,6 +122,13 @@ def test_core_figures_known_start(tmp_path, monkeypatch):
     assert found["vco_start_us"] == pytest.approx(0.5, abs=0.06)
     assert found["vco_amplitude_v"] == pytest.approx(0.2, rel=0.02)
     assert found["f_vco_mhz"] == pytest.approx(12, rel=0.01)
+    assert found["vco_held_mvppd"] == pytest.approx(0, abs=1e-6)
+
+
+def test_core_figures_known_hold(tmp_path, monkeypatch):
+    core_file(tmp_path, held=3e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.core()["vco_held_mvppd"] == pytest.approx(3.0, rel=0.02)
 
 
 def test_core_figures_need_an_oscillation(tmp_path, monkeypatch):
@@ -126,7 +142,29 @@ def test_core_figures_refuse_a_dying_kick(tmp_path, monkeypatch):
     t = np.arange(0, 3e-6, 1e-9)
     decay = np.where(t > figures.T_CORE_ENABLE, 0.03 * np.exp(-(t - figures.T_CORE_ENABLE) / 0.4e-6), 0)
     phase = np.sin(2 * np.pi * 12e6 * t)
-    write(tmp_path / "core.txt", ["time", "vco", "clk"], [t, decay * phase, np.where(phase > 0, 1.8, 0.0)])
+    write(tmp_path / "core.txt", ["time", "vco", "clk"], [t, decay * phase + hold_part(t), np.where(phase > 0, 1.8, 0.0)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        figures.core()
+
+
+def test_core_hold_needs_the_kick(tmp_path, monkeypatch):
+    core_file(tmp_path, kick=0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="kick"):
+        figures.core()
+
+
+def test_core_hold_needs_its_window():
+    t = np.arange(0, 0.4e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        figures.core_held(t, hold_part(t))
+
+
+@pytest.mark.parametrize("case", [None, "core_garbled.txt"])
+def test_core_figures_refuse_a_missing_or_garbled_record(tmp_path, monkeypatch, case):
+    if case:
+        (tmp_path / "core.txt").write_text((Path(__file__).parent / "cases" / case).read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         figures.core()
