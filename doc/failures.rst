@@ -519,21 +519,61 @@ The locked mode has 53.1 to 54.7 deg, as before.
 In that clean-clone run all 36 ``tuned`` runs read ``locked = 1``, their phase spreading over at
 most 2.6 ns in the last 2 us, and ``.ci/run`` took 1593 s.
 
-31. A VCO that en low does not stop at 1.62 V (open)
+31. A VCO that en low did not stop at 1.62 V (closed)
 ----------------------------------------------------
 
 signoff noted that in 8 of the 17 ``tuned`` runs at ss_cold of the clean-clone run at commit dbc0576
 (and in one of them for ``hd3``) the operating point converged only through ngspice's transient
 fallback. In the three of those runs that were read, that point left the VCO's outputs 0.08 to
 0.21 V apart, and the slicer gave an edge every 140 ns before ``en`` rose at 0.3 us: the VCO
-oscillated with ``en`` low. The switches that short the VCO's two node pairs while ``en`` is low
-(``xsa`` and ``xsb`` in ``cells/vco.spice``) are nfets whose gate is at the supply while the nodes
-sit near 1.05 V, so at 1.62 V they have some 0.57 V of gate drive, below the threshold that body
-effect and -40 C give them, and they stay off; with ``en`` low the amplitude loop also holds ``vgx``
-at the supply, where the Gnl is at its strongest. The ``system`` runs, whose supply ramps from zero
-and kicks nothing, show the VCO's amplitude growing from 1 to 6 mV before ``en`` at tt, ss_cold and
-ss_hot. No row is missed, since the loop filter stays preset and the detector cleared while ``en``
-is low, and those ``tuned`` runs locked; but ``en`` low does not stop the VCO at low supply, as the
-pin table says it does. The fix, a transmission gate for each short (an nfet and a pfet, as the
-``recovery`` bench's stop uses), changes the VCO and the drawn core, and is not built yet; it stands
-in ``signoff/pending``.
+oscillated with ``en`` low. The switches that shorted the VCO's two node pairs while ``en`` is low
+were nfets whose gate is at the supply while the nodes sit near 1.05 V, so at 1.62 V they had some
+0.57 V of gate drive, below the threshold that body effect and -40 C give them, and they stayed off.
+With ``en`` low the amplitude loop also holds ``vgx`` at the supply, where the Gnl is at its
+strongest. The ``system`` runs, whose supply ramps from zero and kicks nothing, showed the VCO's
+amplitude growing from 1 to 6 mV before ``en`` at tt, ss_cold and ss_hot. No row was missed, since
+the loop filter stays preset and the detector cleared while ``en`` is low.
+
+Each node pair is now shorted by a transmission gate of low-Vt devices: a ``pfet_01v8_lvt`` of W 8,
+L 0.35 with its gate on ``en``, and an ``nfet_01v8_lvt`` of W 4, L 0.15 on ``enb``. A DC sweep of the
+pair with the nodes at 0.8 to 1.3 V gives at most 3.3 kOhm over the four corners and the eight of
+``bench/crossed.toml`` (ss_cold, nodes at 0.85 V), against -13.2 kOhm for the Gnl with ``vgx`` at the
+supply (ss_cold_hv, -15.8 kOhm at ss_cold). The former nfet of W 4 gave 32 kOhm at 0.8 V and over
+50 MOhm from 1.0 V up at ss_cold. The pfet stays strong where the nfet fades and the reverse, so we
+chose the gate over a pfet alone, which would need W 20 or more for the same resistance at 0.8 V.
+
+The pfet turns off on ``en`` itself. In a schematic run of the core bench both gates are at the rails
+0.5 ns after the middle of the ``en`` edge, while the delayed kick starts 1.7 ns (ff_cold) to 4.5 ns
+(ss_cold) after it, so the kick still finds the switches off.
+
+Off, the gate adds 2.98 fF of differential capacitance to a node at tt against 1.36 fF for the former
+nfet (measured as in ``bench/blocks/ladder.sp``), which ``SHORTING_SWITCH`` of ``estal/ladder.py``
+(3.0 fF) already allowed for. In the drawn core each pfet is placed beside the load cascodes of its
+node, and the extracted wiring grew by 2.4 fF on node A and 2.1 fF on node B (``layout/wiring.py``).
+Some 4 fF of 1800 fF (0.2%) leaves the MIM sides as they are.
+
+The core bench now kicks the VCO at 50 ns with ``en`` low (18 uA for 5 ns into each node through
+50 fF), reads its differential peak-to-peak from 250 to 500 ns (row ``core_held`` of
+``signoff/core.toml``, at most 2 mVppd) and raises ``en`` at 550 ns, from which ``vco_start_us`` is
+read as before. The runs (``signoff sim``, drawn core) gave:
+
+=========  =======================  =======================  ==============
+Corner     Former nfets (mVppd)     Transmission gates       vco_start_us
+=========  =======================  =======================  ==============
+tt         15.6                     8.2e-7                   0.048
+ss_cold    608                      1.5e-7                   0.055
+ss_hot     not run                  6.9e-8                   0.095
+ff_cold    not run                  2.4e-6                   0.0995
+=========  =======================  =======================  ==============
+
+With the former nfets at ss_cold the VCO was at full swing when ``en`` rose, so the bench's script
+refused the start-up and the row read as not measured; the 608 mVppd was read from the same record.
+The eight crossed corners gave at most 1.5e-6 mVppd. The core bench takes 55 to 75 s per corner, as
+before.
+
+In the whole circuit, one ``tuned`` run at ss_cold without mismatch read a cutoff of 9.96 MHz,
+``locked = 1`` and 36.3 dB at 20 MHz, and its operating point converged through gmin stepping, with
+no edge from the slicer before ``en``. The ``system`` run at tt read a lock time of 2.20 us, a
+start-up of 0.051 us, a cutoff of 10.04 MHz and 1.656 mA, and the VCO stayed within 0.33 mVppd in
+every 100 ns before ``en``, with no steady growth. The 16 mismatch samples at ss_cold, where the
+transient fallback was seen, were not rerun here.
