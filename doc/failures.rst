@@ -568,7 +568,7 @@ ff_cold    not run                  2.4e-6                   0.0995
 
 With the former nfets at ss_cold the VCO was at full swing when ``en`` rose, so the bench's script
 refused the start-up and the row read as not measured; the 608 mVppd was read from the same record.
-The eight crossed corners gave at most 1.5e-6 mVppd. The core bench takes 55 to 75 s per corner, as
+The eight crossed corners gave at most 1.5e-6 mVppd. The core bench takes 52 to 75 s per corner, as
 before.
 
 In the whole circuit, one ``tuned`` run at ss_cold without mismatch read a cutoff of 9.96 MHz,
