@@ -9,7 +9,7 @@ C_UNIT = 1800.0
 FILTER_TRIM = 0.99
 
 # DIFFERENTIAL CAPACITANCE OF EACH DEVICE GROUP, FF
-# From bench/blocks/parasitics.sp at tt, each group biased as in the filter near the lock current.
+# From bench/blocks/ladder.sp at tt, each group biased as in the filter near the lock current.
 # A node's gm outputs and its load have the same size k, and together they give UNIT_NODE + UNIT_PER_K * k
 # (the constant is mostly the load's two Miller capacitors).
 UNIT_NODE = 106.5
@@ -25,6 +25,8 @@ WIRE = 2.5
 # Drawn core, from its extraction at tt (signoff extract, build/extracted/core.spice): the extracted less the
 # schematic differential capacitance of each node at 10 MHz. That is the wiring less the drain junctions that
 # shared diffusion saves. They replace WIRE on the VCO nodes and node 1, and add the core's part to node 2.
+# The transmission gates that short the VCO's nodes added 2.4 fF (A) and 2.1 fF (B) of wiring after the
+# sides were drawn, 0.13% of a node, which the drawn sides do not follow.
 WIRE_VCO_A = 32.3
 WIRE_VCO_B = 36.9
 WIRE_NODE_1 = 5.8
