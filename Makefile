@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup main test pytest signoff layout extract crossed layout_plot gmid ladder plots blocks clean
+.PHONY: setup main test pytest signoff layout extract crossed layout_plot gmid ladder plots blocks model clean
 
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
@@ -44,6 +44,10 @@ signoff: extract
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	exit $$status
+
+# the model against the transistors at the typical corner, with its yield
+model: setup extract
+	$(SIGNOFF) sim signoff/estal.toml model --corner tt --out build/model
 
 gmid: setup
 	$(PYTHON) estal/gmid.py
