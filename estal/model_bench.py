@@ -41,7 +41,7 @@ def write_deck(name, folder, values, output=None):
     text = (DECKS / f"{name}.sp").read_text()
     for key, value in values.items():
         text = text.replace(f"${key}", str(value))
-    left = re.findall(r"\$[A-Z][A-Z_]+", text)
+    left = re.findall(r"\$[A-Z][A-Z0-9_]+", text)
     if left:
         raise BenchError(f"{name}.sp keeps {', '.join(left)} after substitution")
     path = Path(folder) / f"{output or name}.sp"

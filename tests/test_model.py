@@ -262,6 +262,22 @@ def test_cells_of_the_project_parse():
     assert {(source, target, sign) for _, source, target, sign, _ in vco_cells.gm} == {("b", "a", 1), ("a", "b", -1)}
 
 
+def test_cells_that_do_not_parse_fail(tmp_path):
+    good = "xg12 n1p n1n n2p n2n vbf vtg vbcn vss gm k=1.062\nxc21 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8\n"
+    cells = model.parse_cells(good)
+    assert cells.gm == [("xg12", "n1", "n2", 1, 1.062)] and cells.mims == {"n2": [11.8]}
+    with pytest.raises(ModelError):
+        model.parse_cells("xg12 n1p n1n n2p n2n vbf vtg vss gm k=1.062\n")
+    with pytest.raises(ModelError):
+        model.parse_cells("xc21 n2p n3n sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8\n")
+    with pytest.raises(ModelError):
+        model.parse_cells("xc21 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=11.8 l=12\n")
+    with pytest.raises(ModelError):
+        model.parse_cells("xg12 n1p n1n n2p n2n vbf vtg vbcn vss gm k=x\n")
+    with pytest.raises(ModelError):
+        model.read_cells(tmp_path)
+
+
 def test_node_names_of_a_pair():
     assert model.node_name("n3p") == "n3"
     assert model.node_name("xleap.outn") == "n6"
