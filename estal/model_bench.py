@@ -74,6 +74,8 @@ def finish(run):
     handle.close()
     text = log.read_text()
     errors = [line for line in text.splitlines() if "error" in line.lower() and "reltol" not in line.lower()]
+    # an operating point that fails turns silently into a transient one, which leaves another circuit state
+    errors += [line for line in text.splitlines() if "transient op" in line.lower()]
     if code != 0 or errors:
         raise BenchError(f"{log.name}: ngspice exit {code}; {'; '.join(errors[:3])}")
     return text, time.time() - began
