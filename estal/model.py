@@ -6,13 +6,14 @@ from pathlib import Path
 import numpy as np
 from scipy import interpolate, optimize
 
-from estal import ladder, measure
+from estal import figures, ladder, measure
 
-F_REF = 10e6
+F_REF = figures.F_REF
 OMEGA_REF = 2 * math.pi * F_REF
 BOLTZMANN = 1.380649e-23
-TONES = [1e6, 8.5e6, 9.5e6, 11e6, 12e6]
-F_STOP = 20e6
+# the tuned bench's tones, so that model and transistors share its cutoff
+TONES = figures.TUNED_TONES[:-1]
+F_STOP = figures.TUNED_TONES[-1]
 HD3_FREQUENCY = 2e6
 HD3_INPUT = 0.1  # peak of 200 mVppd differential
 NOISE_BAND = (100e3, 10e6)

@@ -38,8 +38,8 @@ vcp c2p hold dc 0
 vcn c2n hold dc 0
 
 * GM AT SIZES 0.8 AND 1.25, OUTPUTS HELD
-* A cell's Gm grows faster than k, and not in a straight line: the cells of the filter lie 0.5% below
-* the line through these two sizes.
+* A cell's Gm grows faster than k, and not in a straight line: at tt the cells of the filter lie 0.5%
+* below the line through these two sizes.
 vu1 u1p hold dc 0 ac 0.5
 vu2 u1n hold dc 0 ac -0.5
 xgs u1p u1n s1p s1n vbf vtg vbcn 0 gm k=0.8
