@@ -75,21 +75,25 @@ vinj inj 0 dc 0 ac 1
 
 .control
 * LOCK POINT
-* Secant steps on vtune over short VCO runs. Old measures are cleared first, so a VCO that gives no
-* edges stops the run.
+* Newton steps on vtune over short VCO runs, with the slope of the first two runs. Old measures are
+* cleared first, so a VCO that gives no edges stops the run. Each run is read from 2.1 us, because the
+* amplitude loop settles some 2 us after en and the VCO runs up to 3% slow before that. A secant through
+* the last two runs is not used: once they lie a few mV apart, the 0.2% scatter of a three-period
+* reading sends it far off. Vectors that the loop carries from one run to the next are made before the
+* first run, because a vector made inside the loop belongs to that run's plot and is lost with it.
 save v(clk)
-let v_old = 0.9
-let v_new = 1.05
-let f_old = 0
-let f_new = 0
-let vlock = v_old
+let v_first = 0.9
+let v_second = 1.05
+let slope = 0
+let f_first = 0
+let vlock = v_first
 let step = 0
 while step < 4
   if step = 1
-    let vlock = v_new
+    let vlock = v_second
   end
   if step > 1
-    let vlock = v_new + (10e6 - f_new) * (v_new - v_old) / (f_new - f_old)
+    let vlock = vlock + (10e6 - f) / slope
     if vlock < 0.5
       let vlock = 0.5
     end
@@ -99,26 +103,20 @@ while step < 4
   end
   alterparam vtune = $&vlock
   reset
-  tran 2n 2.4u 0 2n
+  tran 2n 3u 0 2n
   unlet t_first t_last
-  meas tran t_first when v(clk)=0.9 rise=2 td=1.2u
-  meas tran t_last when v(clk)=0.9 rise=5 td=1.2u
+  meas tran t_first when v(clk)=0.9 rise=2 td=2.1u
+  meas tran t_last when v(clk)=0.9 rise=5 td=2.1u
   let f = 3 / (t_last - t_first)
   if step = 0
-    let f_old = f
-  else
-    if step = 1
-      let f_new = f
-    else
-      let v_old = v_new
-      let f_old = f_new
-      let v_new = vlock
-      let f_new = f
-    end
+    let f_first = f
+  end
+  if step = 1
+    let slope = (f - f_first) / (v_second - v_first)
   end
   let step = step + 1
 end
-let vlock = v_new + (10e6 - f_new) * (v_new - v_old) / (f_new - f_old)
+let vlock = vlock + (10e6 - f) / slope
 echo "vtune_lock = $&vlock"
 alterparam vtune = $&vlock
 reset

@@ -577,3 +577,42 @@ no edge from the slicer before ``en``. The ``system`` run at tt read a lock time
 start-up of 0.051 us, a cutoff of 10.04 MHz and 1.656 mA, and the VCO stayed within 0.33 mVppd in
 every 100 ns before ``en``, with no steady growth. The 16 mismatch samples at ss_cold, where the
 transient fallback was seen, were not rerun here.
+
+32. The lock point read before the amplitude loop settled (closed)
+-------------------------------------------------------------------
+
+The model bench found that the VCO runs up to 3% slow until the amplitude loop settles, some 2 us
+after ``en``. ``bench/lockpoint.sp`` (benches ``cmfb`` and ``noise``) read each run of its search from
+1.2 to 1.6 us after the start, 1.0 to 1.4 us after ``en``, so it took its figures above the 10 MHz
+point: at ss_cold it settled on ``vtune`` 1.0196 V, where the VCO runs at 10.30 MHz once its
+amplitude has settled, while the model bench's own search finds 1.0054 V.
+
+Each run of the search is now read from 2.1 us and lasts 3 us. Read that late, a secant through the
+last two runs failed: they lay 1 mV apart, and the scatter of a three-period reading (about 0.2%)
+sent the secant to 1.025 V. The search now takes Newton steps with the slope of its first two runs
+(0.9 and 1.05 V). A first try of that also failed, because a vector made inside the ``while`` loop
+belongs to the plot of the run that made it and is gone in the next one, so the slope read zero; the
+loop's vectors are now made before the first run. At ss_cold (``signoff sim ... cmfb --corner
+ss_cold``, extracted core) the search settles on 1.0080 V, the ``.ac`` cutoff there is 9.97 MHz, and
+the run takes 188 s against about 150 s before. Every row of the bench was met in that run.
+
+33. The model against the transistors' tuned cutoff (closed)
+-------------------------------------------------------------
+
+``model.cutoff_err_pct`` (row ``model_match``, at most 2% at every corner) took four attempts, each
+run with ``signoff sim signoff/estal.toml model`` on the extracted core:
+
+1. A small-signal VCO with the straight Gm law of ``estal/ladder.py``, compared with a lock point
+   read before the amplitude loop settled (entry 32): 0.51% at tt and 0.90% at ss_cold. The
+   agreement was with a wrong reference.
+2. The same model against the settled lock point: 1.78% at tt and 2.05% at ss_cold, a miss.
+3. The Gm of the cell measured at k = 0.8 and 1.25 with a parabola through them, no wire load on the
+   leapfrog's nodes (``cells/leapfrog.spice`` carries none), and the describing function of the unit
+   gm at the VCO's amplitude from a polynomial fit: 1.42% at ss_cold.
+4. The describing function and the third harmonic from the DC sweep by spline: 0.64% at tt, 1.03% at
+   ss_cold, 1.07% at ss_hot and 0.30% at ff_cold. This is the model that was kept.
+
+The rest of the error is in the VCO. The small-signal matrix of the extracted VCO at ss_cold (C_A
+2022.9 fF, C_B 2033.6 fF, Gm 126.2 uS, against the model's 2027.6 fF, 2034.4 fF and 125.8 uS) gives
+9.90 MHz, while the transistors run at 10.0 MHz there. Driving the node groups with a 96 mV sine
+accounts for +0.56% (the gm) and +0.09% (node A). The remaining 0.3 to 0.5% is not explained.
