@@ -67,4 +67,16 @@ xc65 outn outp sky130_fd_pr__cap_mim_m3_1 w=5.07 l=5.07
 xc66 outn outp sky130_fd_pr__cap_mim_m3_1 w=5.07 l=5.07
 xc67 outn outp sky130_fd_pr__cap_mim_m3_1 w=5.07 l=5.07
 xc68 outn outp sky130_fd_pr__cap_mim_m3_1 w=5.07 l=5.07
+
+* ESTIMATED WIRE LOADS
+* Nodes 3 to 6 run between neighbouring cells of the filter: 5 fF a side, 2.5 fF differential, as
+* estal/ladder.py budgets. Node 2's wiring to the core is in cells/estal.spice.
+cw3p n3p vss 5f
+cw3n n3n vss 5f
+cw4p n4p vss 5f
+cw4n n4n vss 5f
+cw5p n5p vss 5f
+cw5n n5n vss 5f
+cw6p outp vss 5f
+cw6n outn vss 5f
 .ends leapfrog

@@ -314,12 +314,12 @@ class Circuit:
 
 
 def drawn_wiring():
-    """Capacitance beside the devices, F: only the drawn core has wiring (node 1 and the core's part of
-    node 2), and the VGA input loads node 6."""
-    wire = np.zeros(len(NODES))
+    """Capacitance beside the devices, F: the drawn core's wiring (node 1 and the core's part of node 2),
+    the leapfrog's estimated wire loads on nodes 3 to 6, and the VGA input on node 6."""
+    wire = np.full(len(NODES), ladder.WIRE * 1e-15)
     wire[0] = ladder.WIRE_NODE_1 * 1e-15
     wire[1] = ladder.WIRE_NODE_2_CORE * 1e-15
-    wire[-1] = ladder.VGA * 1e-15
+    wire[-1] += ladder.VGA * 1e-15
     return wire
 
 
