@@ -2,8 +2,8 @@
 module lock_det #(
   parameter int WINDOW = 64,       // reference cycles per window, also the count at lock
   parameter int TOLERANCE = 1,     // counts either side of WINDOW
-  // Two windows, not four, so that locked rises within the 20 us lock time: the loop settles about
-  // 3 us after enable and two windows of 6.4 us fit after that, where four would end past 25 us.
+  // Two windows, not four, keep the rise of locked within the 20 us lock time, because the loop
+  // settles about 3 us after enable and four windows of 6.4 us would end past 25 us.
   parameter int WINDOWS = 2,
   parameter int STALL = 4,         // reference cycles with no VCO count before the VCO is taken as stopped
   parameter int REF_TIMEOUT = 48,  // VCO cycles with no heartbeat before the reference is taken as stopped
@@ -19,7 +19,7 @@ module lock_det #(
   localparam int GOOD_BITS = $clog2(WINDOWS + 1);
   localparam int STALL_BITS = $clog2(STALL + 1);
   localparam int TIMEOUT_BITS = $clog2(REF_TIMEOUT);
-  localparam int FILL = 4;  // cycles from release to the first window start
+  localparam int FILL = 4;  // cycles from release until the synchroniser holds the running count
 
   // RESET SYNCHRONISERS
   // en low clears both domains at once, and each leaves reset on its own clock. The window logic is
