@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup main test pytest signoff layout extract crossed layout_plot gmid ladder plots blocks clean
+.PHONY: setup main test pytest signoff layout extract cosim crossed layout_plot gmid ladder plots blocks rtl flow clean
 
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
@@ -11,7 +11,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # whole circuit at the typical corner: supply ramp, enable, lock and tones
-main: setup extract
+main: setup extract cosim
 	$(SIGNOFF) sim signoff/estal.toml system --corner tt --out build/main
 
 test: setup pytest signoff
@@ -32,9 +32,16 @@ extract: layout
 	$(SIGNOFF) extract signoff/core.toml core
 	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core.merged.spice
 
+# the lock detector compiled for the whole-circuit benches, which run it in ngspice's d_cosim
+cosim: build/rtl/lock_det_cosim.vvp
+
+build/rtl/lock_det_cosim.vvp: rtl/lock_det_cosim.sv rtl/lock_det.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ rtl/lock_det_cosim.sv rtl/lock_det.sv
+
 # Both configurations run at once: the core's DRC, LVS and four short runs fill the gaps that the
 # whole circuit's runs leave. Each prints its report when it ends, with its wall time.
-signoff: extract
+signoff: extract cosim
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -44,6 +51,15 @@ signoff: extract
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	exit $$status
+
+# the lock detector's Icarus benches
+rtl:
+	bench/rtl/run.sh lock_det_tb failures
+	bench/rtl/run.sh lock_det_reset_tb unknown_outputs
+
+# the lock detector through the stock OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
 
 gmid: setup
 	$(PYTHON) estal/gmid.py

@@ -16,13 +16,14 @@ vn3 b3 b2 sin(0 -10m 9.5meg)
 vn4 b4 b3 sin(0 -10m 11meg)
 vn5 sn b4 sin(0 -10m 12meg)
 
-* KLU cuts the time of this transient by a fifth. 8 us: en at 2 us, the loop settled some 4 us later
-* (acquisition mode for its first 32 VCO edges), and the tones read over the last 2 us.
+* KLU cuts the time of this transient by a fifth. 16.5 us: en at 2 us, the loop settled some 2 us
+* later (acquisition mode for its first 32 VCO edges), locked raised by the detector at the end of its
+* second good window of 6.4 us, about 13.4 us after en, and the tones read over the last 2 us.
 .option klu
 
 .control
-save v(xdut.vtune) v(en) v(xdut.vcop) v(xdut.vcon) v(refclk) v(xdut.vcoclk) v(outp) v(outn) i(vsup)
-tran 2.5n 8u 0 2.5n
+save v(xdut.vtune) v(en) v(xdut.vcop) v(xdut.vcon) v(refclk) v(xdut.vcoclk) v(outp) v(outn) i(vsup) v(locked)
+tran 2.5n 16.5u 0 2.5n
 let vtune = v(xdut.vtune)
 let enable = v(en)
 let vco = v(xdut.vcop) - v(xdut.vcon)
@@ -30,8 +31,9 @@ let ref = v(refclk)
 let clk = v(xdut.vcoclk)
 let out = v(outp) - v(outn)
 let idd = -i(vsup)
+let lock = v(locked)
 set wr_singlescale
 set wr_vecnames
-wrdata system.txt vtune enable vco ref clk out idd
+wrdata system.txt vtune enable vco ref clk out idd lock
 .endc
 .end

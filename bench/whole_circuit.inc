@@ -1,5 +1,15 @@
 * The top cell is included, not listed, so that the drawn core inside it is simulated extracted.
+* The lock detector's cell is included too, because signoff resolves $ROOT and copies the compiled
+* detector (make cosim) into the run folder only for included files, not for listed cells.
 .include $ROOT/cells/estal.spice
+.include $ROOT/cells/lock_det.spice
+
+* With any XSPICE device in the circuit, ngspice cuts trtol from 7 to 1 for every device, which made
+* bench system three times slower. xtrtol keeps the default of 7, under which the analog blocks were
+* run before the detector joined them.
+.control
+set xtrtol=7
+.endc
 
 * SUPPLY AND REFERENCES
 * Each bench sets ramp and t_en. ramp = 1: the supply ramps up in 0.5 us and en rises at t_en, 2 us
@@ -19,6 +29,6 @@ csp inp 0 1p
 csn inn 0 1p
 
 * DEVICE UNDER TEST AND VGA INPUT
-xdut vdd 0 inp inn outp outn vcm refclk ibias en estal
+xdut vdd 0 inp inn outp outn vcm refclk ibias en locked estal
 cvp outp 0 0.5p
 cvn outn 0 0.5p

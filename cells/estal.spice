@@ -1,4 +1,4 @@
-.subckt estal vdd vss inp inn outp outn vcm refclk ibias en
+.subckt estal vdd vss inp inn outp outn vcm refclk ibias en locked
 
 * BIAS AND TUNING
 xbias ibias vbf vbpf vcm vbcn vpre vdd vss bias
@@ -18,6 +18,9 @@ xpfd refclk vcoclk run up upb dn dnb fast fastb vdd vss pfd
 * A higher vtune gives a higher frequency, so up drives the pump's source side
 xcp dn dnb up upb fast fastb vbcp vtune vdd vss cp
 xlpf vtune run fast fastb vpre vdd vss lpf
+
+* LOCK DETECTOR
+xlock refclk vcoclk en locked vss lock_det
 
 * ESTIMATED WIRE LOADS
 * Bias lines run the length of the filter; signal nets between blocks are short. The drawn core's

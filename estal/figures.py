@@ -49,7 +49,18 @@ def system():
     data = table("system.txt")
     t = data["time"]
     amps = measure.tone_amplitudes(t, data["out"], TONES, t[-1] - 2e-6, t[-1])
+
+    # LOCK DETECTOR
+    level = 0.5 * data["ref"].max()
+    if np.interp(T_ENABLE, t, data["lock"]) >= level:
+        raise measure.MeasureError("locked is already high at enable")
+    rise = measure.crossing(t, data["lock"], level, "rise")
+    falls = measure.edges(t, data["lock"], level, "fall")
+    if np.any(falls > rise):
+        raise measure.MeasureError(f"locked falls again at {falls[falls > rise][0] * 1e6:.3f} us")
+
     return lock_figures(data) | {
+        "locked_us": (rise - T_ENABLE) * 1e6,
         "lock_time_us": measure.lock_time(t, data["vtune"], T_ENABLE, period=1 / F_REF) * 1e6,
         "vco_start_us": measure.start_time(t, data["vco"], T_ENABLE, 1 / F_REF) * 1e6,
         "idd_ma": measure.final_value(t, data["idd"], 2e-6) * 1e3,

@@ -202,3 +202,45 @@ def test_recovery_figures_refuse_a_short_or_missing_run(tmp_path, monkeypatch):
     recovery_file(tmp_path, end=10e-6)
     with pytest.raises(MeasureError, match="ends at"):
         figures.recovery()
+
+
+def system_file(folder, rise=15.3e-6, fall=None, end=16.5e-6):
+    """The whole circuit settled at a 10 MHz cutoff, with locked rising at rise (and falling at fall)."""
+    dt = 2.5e-9
+    t = np.arange(0, end + dt / 2, dt)
+    after = np.clip(t - figures.T_ENABLE, 0, None)
+    vtune = 1.0 - 0.2 * np.exp(-after / 0.3e-6)
+    enable = np.where(t > figures.T_ENABLE, 1.8, 0.0)
+    vco = np.where(t > figures.T_ENABLE, 0.1, 0.0) * np.sin(2 * np.pi * figures.F_REF * t)
+    ref = np.where(np.mod(t, 100e-9) < 50e-9, 1.8, 0.0)
+    gains = [1 / np.sqrt(1 + (f / 10e6) ** 12) for f in figures.TONES]
+    out = sum(0.02 * gain * np.sin(2 * np.pi * f * t) for f, gain in zip(figures.TONES, gains))
+    idd = np.full_like(t, 1.6e-3)
+    lock = 1.8 * np.clip((t - rise) / 1e-9 + 0.5, 0, 1)
+    if fall is not None:
+        lock = np.minimum(lock, 1.8 * np.clip((fall - t) / 1e-9 + 0.5, 0, 1))
+    write(folder / "system.txt", ["time", "vtune", "enable", "vco", "ref", "clk", "out", "idd", "lock"],
+          [t, vtune, enable, vco, ref, ref, out, idd, lock])
+
+
+def test_system_figures_known_lock(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for rise in (15.3e-6, 8.1e-6):
+        system_file(tmp_path, rise=rise)
+        found = figures.system()
+        assert found["locked_us"] == pytest.approx((rise - figures.T_ENABLE) * 1e6, abs=0.003)
+        assert found["fc_mhz"] == pytest.approx(10, rel=0.01)
+        assert found["locked"] == 1
+
+
+def test_system_figures_need_locked_to_rise_and_stay(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    system_file(tmp_path, rise=20e-6)
+    with pytest.raises(MeasureError, match="no crossing"):
+        figures.system()
+    system_file(tmp_path, rise=12e-6, fall=14e-6)
+    with pytest.raises(MeasureError, match="falls again"):
+        figures.system()
+    system_file(tmp_path, rise=1e-6)
+    with pytest.raises(MeasureError, match="already high"):
+        figures.system()
