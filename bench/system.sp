@@ -16,13 +16,18 @@ vn3 b3 b2 sin(0 -10m 9.5meg)
 vn4 b4 b3 sin(0 -10m 11meg)
 vn5 sn b4 sin(0 -10m 12meg)
 
-* KLU cuts the time of this transient by a fifth. 8 us: en at 2 us, the loop settled some 4 us later
-* (acquisition mode for its first 32 VCO edges), and the tones read over the last 2 us.
+* KLU cuts the time of this transient by a fifth. The loop settles some 2 us after en at 2 us
+* (acquisition mode for its first 32 VCO edges), and the detector raises locked at the end of its
+* second good window of 6.4 us: 13.3 us after en at tt and ff_cold, where the first window is good,
+* and 19.7 us at ss_cold, where the VCO's slow start leaves the first window two counts short. The
+* run stops once locked is high, or 20.5 us after en (the 20 us lock time and a margin), and the
+* tones are read over its last 2 us. 1.5 V lies above half of the highest supply and below the lowest.
 .option klu
 
 .control
-save v(xdut.vtune) v(en) v(xdut.vcop) v(xdut.vcon) v(refclk) v(xdut.vcoclk) v(outp) v(outn) i(vsup)
-tran 2.5n 8u 0 2.5n
+save v(xdut.vtune) v(en) v(xdut.vcop) v(xdut.vcon) v(refclk) v(xdut.vcoclk) v(outp) v(outn) i(vsup) v(locked)
+stop when v(locked) > 1.5
+tran 2.5n 22.5u 0 2.5n
 let vtune = v(xdut.vtune)
 let enable = v(en)
 let vco = v(xdut.vcop) - v(xdut.vcon)
@@ -30,8 +35,9 @@ let ref = v(refclk)
 let clk = v(xdut.vcoclk)
 let out = v(outp) - v(outn)
 let idd = -i(vsup)
+let lock = v(locked)
 set wr_singlescale
 set wr_vecnames
-wrdata system.txt vtune enable vco ref clk out idd
+wrdata system.txt vtune enable vco ref clk out idd lock
 .endc
 .end
