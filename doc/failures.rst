@@ -616,3 +616,27 @@ The rest of the error is in the VCO. The small-signal matrix of the extracted VC
 2022.9 fF, C_B 2033.6 fF, Gm 126.2 uS, against the model's 2027.6 fF, 2034.4 fF and 125.8 uS) gives
 9.90 MHz, while the transistors run at 10.0 MHz there. Driving the node groups with a 96 mV sine
 accounts for +0.56% (the gm) and +0.09% (node A). The remaining 0.3 to 0.5% is not explained.
+
+34. XSPICE devices slowed the whole circuit threefold (closed)
+---------------------------------------------------------------
+
+Once the lock detector joined ``estal`` through ``d_cosim``, bench ``system`` took 919 s at tt
+instead of about 380 s. With any XSPICE device in a circuit, ngspice cuts the truncation-error
+tolerance ``trtol`` from 7 to 1 for every device. ``set xtrtol=7`` in ``bench/whole_circuit.inc``
+keeps the default that every earlier run of the analog blocks used: the same run then took 383 s,
+and ``locked_us`` was unchanged (13.307 us). ``lock_time_us`` read 2.40 us under ``xtrtol`` 7 and
+1.99 us under ``trtol`` 1, which shows how much the step of ``vtune``'s ripple moves that figure.
+
+35. ``locked`` takes a third window at the slow corners (open, no row)
+-----------------------------------------------------------------------
+
+The detector opens its first window 0.6 us after ``en`` and asserts ``locked`` after two windows of
+64 reference cycles within one count. At tt and ff_cold the first window is good and ``locked``
+rises 13.3 us after ``en``. At ss_cold and ss_hot the VCO starts slowly in the whole circuit (its
+first edge 0.38 us after ``en`` at ss_cold, the next ones at about 4 MHz), and the phase detector is
+released only at its 4th edge, so the cycles lost before then are never made up: the first window
+counts 62, and ``locked`` rises at the end of the third window, 19.7 us after ``en``. That is 0.3 us
+inside the 20 us within which the specification wants ``vtune`` settled, and any loop that settles
+within 7 us of ``en`` gets ``locked`` by 19.8 us. Opening the first window later would give 14.4 us
+at every corner of CI but 20.8 us to a loop that settles late, so the design was left as it is.
+No row judges ``locked``'s time; ``system`` prints it (``locked_us``) and fails if it never rises.
