@@ -254,9 +254,8 @@ def main():
     # BLOCK RUNS AND THE MODEL
     grid = " ".join(str(v) for v in VTUNE_GRID)
     sweep = f"{VTUNE_GRID[0]} {VTUNE_GRID[-1] + 1e-3} {VTUNE_GRID[1] - VTUNE_GRID[0]}"
-    cubic = start(write_deck("cubic", folder, paths | {"VTUNE_SWEEP": sweep}))
+    finish(start(write_deck("cubic", folder, paths | {"VTUNE_SWEEP": sweep})))
     blocks_text, blocks_time = finish(start(write_deck("blocks", folder, paths | {"VTUNE_GRID": grid})))
-    finish(cubic)
     write_table(folder / "model_blocks.txt", model.BLOCK_COLUMNS, block_table(blocks_text, folder / "cubic.txt"))
     holds = tagged(blocks_text, "bias", 3)
 
@@ -266,30 +265,33 @@ def main():
     # small-signal lock point, where the transistors' search starts
     seed = model.lock_vtune(blocks, vco_cells)
 
-    # MISMATCH RUN BESIDE THE TRANSISTORS' SEARCH
+    # MISMATCH RUN
+    # One ngspice run at a time, because signoff already runs a bench on every core.
     instances, readout = mismatch_lines(MISMATCH_INSTANCES)
     header = mismatch_header(env["SIGNOFF_HEADER"], folder)
-    mismatch = start(write_deck("mismatch", folder, {"SIGNOFF_HEADER": header,
+    mismatch_text, mismatch_time = finish(start(write_deck("mismatch", folder, {"SIGNOFF_HEADER": header,
                                                       "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
                                                       "VTUNE_LOCK": f"{seed:.6f}",
                                                       "HOLD": f"{hold_voltage(holds, seed):.6f}",
-                                                      "INSTANCES": instances, "READOUT": readout}))
+                                                      "INSTANCES": instances, "READOUT": readout})))
+
+    # TRANSISTORS' LOCK POINT
     vlock, swing, passes, search_time = search(folder, paths, seed)
 
     # the model's VCO at the amplitude that the amplitude loop holds on transistors
     amplitude = swing / 2
     result = model.tuned(blocks, filter_cells, vco_cells, temperature, amplitude)
 
-    # TRANSISTORS' FILTER BESIDE THE YIELD
-    filter_run = start(write_deck("filter", folder, paths | {"VTUNE_LOCK": f"{vlock:.6f}"}))
-    mismatch_text, mismatch_time = finish(mismatch)
+    # YIELD
     (folder / "model_mismatch.txt").write_text(
         "".join(f"{key} = {value:.9g}\n" for key, value in mismatch_figures(mismatch_text).items()))
     sigmas = model.read_mismatch(folder / "model_mismatch.txt")
     cutoffs = model.yield_samples(blocks, filter_cells, vco_cells, sigmas, YIELD_SAMPLES, YIELD_SEED, amplitude)
     write_table(folder / "model_yield.txt", ["sample", "cutoff_mhz"],
                 [[index, value / 1e6] for index, value in enumerate(cutoffs)])
-    _, filter_time = finish(filter_run)
+
+    # TRANSISTORS' FILTER
+    _, filter_time = finish(start(write_deck("filter", folder, paths | {"VTUNE_LOCK": f"{vlock:.6f}"})))
     transistors = transistor_figures(folder)
 
     figures = {

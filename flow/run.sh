@@ -17,7 +17,7 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    FLOW_VARIANT=base NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
+    FLOW_VARIANT=base NUM_CORES=1 finish > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2
   echo "the stock flow failed; its log is $work/flow.log" >&2
   exit 1
@@ -28,7 +28,7 @@ fi
 # target pipes OpenROAD into tee and loses its exit status, so the parser also requires the report's
 # end marker.
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    FLOW_VARIANT=base NUM_CORES=2 run RUN_SCRIPT="$root/flow/report.tcl" RUN_LOG_NAME_STEM=final_checks \
+    FLOW_VARIANT=base NUM_CORES=1 run RUN_SCRIPT="$root/flow/report.tcl" RUN_LOG_NAME_STEM=final_checks \
     > "$work/final_checks.out" 2>&1; then
   echo "the final checks failed; see $work/final_checks.out" >&2
   exit 1
