@@ -44,7 +44,8 @@ the sign-off run that the README names, with the drawn core extracted where a be
        ratio of filter to VCO is corrected by a 1% trim of the filter's capacitors
        (``estal/ladder.py``, ``FILTER_TRIM``).
      - ``cutoff`` at every corner; ``integrator_gain`` and ``integrator_phase`` (bench ``cmfb``) at
-       every corner's lock point; ``tuned`` prints ``fc_ratio``.
+       every corner's lock point; ``tuned`` prints ``fc_ratio``; ``model_match`` (bench ``model``),
+       whose model carries each integrator's loss, at every corner.
    * - R4
      - high
      - ``.ac`` and ``.noise`` ignore ``.ic``, so a filter bench with the loop in it runs with
@@ -158,13 +159,19 @@ the sign-off run that the README names, with the drawn core extracted where a be
        place of the tuned ``.ac`` and the whole-circuit noise run, logic of L 0.5 (entry 20), a
        counter that stops once the acquisition ends, the ``loop`` sweep at 2 ns steps, and both
        configurations run at once. The loop's phase settles some 2 us sooner with an acquisition mode
-       of twice the bandwidth for its first 32 VCO edges (entry 30), so the records are shorter: ``tuned`` 6.8 us, ``hd3`` 4.8 us, ``system`` 8 us and ``recovery`` 12.3 us, against
-       9.3, 6.3, 9 and 14.3 us. The reference now has breakpoints at its rising edges (entry 29),
-       which costs some 10% more iterations. ``.ci/run`` prints each configuration's wall time.
+       of twice the bandwidth for its first 32 VCO edges (entry 30), so the records are shorter:
+       ``tuned`` 6.8 us, ``hd3`` 4.8 us, ``system`` 8 us and ``recovery`` 12.3 us, against 9.3, 6.3, 9
+       and 14.3 us. The reference now has breakpoints at its rising edges (entry 29), which costs
+       some 10% more iterations. Since the lock detector joined the whole circuit, ``system`` runs
+       until ``locked`` rises, at most 22.5 us, and ``xtrtol`` keeps ngspice's default truncation
+       tolerance with its XSPICE devices (entry 34). ``.ci/run`` prints each configuration's wall
+       time.
      - Wall times printed by ``.ci/run``: 1593 s on a clean clone at commit dbc0576 (191
        core-minutes of simulation, ``tuned`` 129 of them), against 1638 and 2113 s for the design
-       before; the machine's speed varies by 25 to 80% between runs, so a slow machine may still
-       take over 30 minutes (README).
+       before. With the model, the lock detector's flow and the longer ``system`` records, 1915 s at
+       commit ddb6d06 (215 core-minutes, ``system`` 31 of them, and 166 s of planted faults at the
+       end) and 2074 s in the run before it (README). This is over the 30 minutes, and the
+       machine's speed varies by 25 to 80% between runs.
    * - R15
      - high
      - At a corner between CI's four the VCO stopped during acquisition and the detector, seeing

@@ -4,9 +4,11 @@ ESTAL is a sixth-order Butterworth leapfrog Gm-C low-pass channel filter for the
 WLAN receiver, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). Its cutoff is held at 10 MHz by a
 master VCO, built from the same transconductor and capacitor as the filter and phase-locked to a
 10 MHz reference. The loop sets one tuning voltage, `vtune`, which moves the tail current of every
-transconductor in the VCO and the filter. It brings a 0.35 um, 2.85 V design (Liu, Ma and Shi, "A low
-power Gm-C filter with on-chip automatic tuning for a WLAN transceiver", Journal of Semiconductors
-31(6), 2010) down to 1.8 V.
+transconductor in the VCO and the filter. A lock detector in SystemVerilog (`rtl/lock_det.sv`)
+asserts `locked` once the VCO has counted 64 edges, within one, in two windows of 64 reference
+cycles in a row. It brings a 0.35 um, 2.85 V design (Liu, Ma and Shi, "A low power Gm-C filter with
+on-chip automatic tuning for a WLAN transceiver", Journal of Semiconductors 31(6), 2010) down to
+1.8 V.
 
 ```
  ibias ─► bias ──► vbf, vbpf, vcm, vbcn, vpre ───────────────────────────┐
@@ -19,85 +21,89 @@ power Gm-C filter with on-chip automatic tuning for a WLAN transceiver", Journal
  en ─────► watchdog, agc, vco kick                                       │
  inp/inn ─► core: integrator 1 ─► leapfrog: integrators 2 to 6 ◄─────────┘
                                         └─► outp/outn ─► VGA input (0.5 pF each side)
+ refclk, slicer's clock, en ─► lock_det (RTL, windows of 64 reference cycles) ─► locked
 ```
 
 ## Results
 
 The table is the one that `signoff run signoff/estal.toml` wrote in the last run of `.ci/run` on a
-clean clone (commit dbc0576, 20 December 2026; the commits after it change documentation, comments
-and the project's own rows of `signoff/pending` only), copied from
-`build/signoff/estal/spec/table.md`, with a last column that says where each figure comes from.
-Every bench that instantiates the drawn core (`system`, `tuned`, `hd3`, `noise`, `cmfb` and
-`recovery`) simulates its extraction: capacitance only, the parallel fingers merged by
-`layout/reduce.py`. The other cells have no layout and are simulated from their schematics, which is
-why signoff's Status column reads "on the schematic" for every row. The corners are tt, ss_cold,
-ss_hot and ff_cold, each row at all four unless it names fewer, and the mismatch rows take 16
-fixed-seed samples at ss_cold and at ss_hot. "Worst" is the figure nearest to or furthest past the
-limit, and "Where" the corner or sample that gave it.
+clean clone (commit ddb6d06, 20 December 2026; the commits after it change documentation and plots
+only), copied from `build/signoff/estal/spec/table.md`, with a last column that says where each
+figure comes from. Every bench that instantiates the drawn core (`system`, `tuned`, `hd3`, `noise`,
+`cmfb`, `recovery` and `model`) simulates its extraction: capacitance only, the parallel fingers
+merged by `layout/reduce.py`. The other cells have no layout and are simulated from their
+schematics, which is why signoff's Status column reads "on the schematic" for those rows. The
+corners are tt, ss_cold, ss_hot and ff_cold, each row at all four unless it names fewer, and the
+mismatch rows take 16 fixed-seed samples at ss_cold and at ss_hot. "Worst" is the figure nearest to
+or furthest past the limit, and "Where" the corner or sample that gave it. The logic rows come from
+command benches that no analog corner bears on, and are listed at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Tuned -3 dB cutoff, 10 MHz +-5%, with the extracted core | at least 9.5, at most 10.5 | 10.137 | MHz | ff_cold | 9.9419 | 10.137 | met on the schematic | whole circuit, extracted core (tuned) |
+| Tuned -3 dB cutoff, 10 MHz +-5%, with the extracted core | at least 9.5, at most 10.5 | 10.149 | MHz | ff_cold | 9.9505 | 10.149 | met on the schematic | whole circuit, extracted core (tuned) |
 | Every mismatch run locks, 1.62 V, slow, -40 C and 85 C | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic | whole circuit, extracted core (tuned) |
-| Tuned cutoff under mismatch, 10 MHz +-7%, 1.62 V, slow, -40 C and 85 C | at least 9.3, at most 10.7 | 9.6794 | MHz | ss_cold sample 6 | 9.6794 | 10.31 | met on the schematic | whole circuit, extracted core (tuned) |
-| Tuning voltage within 1% of its final value after enable | at most 20 | 2.1996 | us | tt | 1.8449 | 2.1996 | met on the schematic | whole circuit, extracted core (system) |
-| HD3, 200 mVppd differential input at 2 MHz, tuned | at most -36 | -48.392 | dBc | ff_cold | -50.358 | -48.392 | met on the schematic | whole circuit, extracted core (hd3) |
-| Integrated output noise, 100 kHz to 10 MHz, .noise | at most 400 | 295.18 | uVrms | tt | 295.18 | 295.18 | met on the schematic | extracted core and schematic leapfrog, .noise at the lock point (noise) |
-| Attenuation at 20 MHz below the passband, tuned | at least 30 | 35.962 | dB | ff_cold | 35.962 | 36.662 | met on the schematic | whole circuit, extracted core (tuned) |
-| Supply current of the whole IP, tuning included, locked | at most 3 | 1.6526 | mA | tt | 1.6526 | 1.6526 | met on the schematic | whole circuit, extracted core (system) |
-| Whole circuit from enable: cutoff read from its output tones, typical corner | at least 9.5, at most 10.5 | 10.025 | MHz | tt | 10.025 | 10.025 | met on the schematic | whole circuit, extracted core (system) |
-| Whole circuit from enable: cutoff read from its output tones | at least 9.5, at most 10.5 | 10.131 | MHz | ff_cold | 9.925 | 10.131 | met on the schematic | whole circuit, extracted core (system) |
-| VCO reaches half of its final amplitude after enable, supply ramped | at most 10 | 0.27391 | us | ss_cold | 0 | 0.27391 | met on the schematic | whole circuit, extracted core (system) |
-| Phase margin of the worst common-mode feedback loop | at least 45 | 58.45 | deg | ff_cold | 58.45 | 70.604 | met on the schematic | schematic unit integrators at the extracted VCO's lock point (cmfb) |
-| Phase margin of the tuning loop | at least 45 | 53.082 | deg | ss_cold | 53.082 | 54.746 | met on the schematic | schematic VCO, pump and filter (loop) |
-| Model against transistors, tuned cutoff, magnitude of the error | at most 2 |  | % |  |  |  | not measured | not built |
-| Model yield within 10 MHz +-5% at 1.62 V, 1000 samples | at least 99 |  | % |  |  |  | not measured (stretch) | not built |
-| Self-checking bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured | not built |
-| Reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured | not built |
-| Routed logic: DRC and routing violations | at most 0 |  |  |  |  |  | not measured | not built |
-| Logic: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Logic: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Tuned cutoff under mismatch, 10 MHz +-7%, 1.62 V, slow, -40 C and 85 C | at least 9.3, at most 10.7 | 9.69 | MHz | ss_cold sample 6 | 9.69 | 10.171 | met on the schematic | whole circuit, extracted core (tuned) |
+| Tuning voltage within 1% of its final value after enable | at most 20 | 3.7039 | us | ss_cold | 1.898 | 3.7039 | met on the schematic | whole circuit, extracted core (system) |
+| HD3, 200 mVppd differential input at 2 MHz, tuned | at most -36 | -48.518 | dBc | ff_cold | -50.566 | -48.518 | met on the schematic | whole circuit, extracted core (hd3) |
+| Integrated output noise, 100 kHz to 10 MHz, .noise | at most 400 | 296.75 | uVrms | tt | 296.75 | 296.75 | met on the schematic | extracted core and schematic leapfrog, .noise at the lock point (noise) |
+| Attenuation at 20 MHz below the passband, tuned | at least 30 | 35.85 | dB | ff_cold | 35.85 | 36.634 | met on the schematic | whole circuit, extracted core (tuned) |
+| Supply current of the whole IP, tuning included, locked | at most 3 | 1.6583 | mA | tt | 1.6583 | 1.6583 | met on the schematic | whole circuit, extracted core (system) |
+| Whole circuit from enable: cutoff read from its output tones, typical corner | at least 9.5, at most 10.5 | 10.039 | MHz | tt | 10.039 | 10.039 | met on the schematic | whole circuit, extracted core (system) |
+| Whole circuit from enable: cutoff read from its output tones | at least 9.5, at most 10.5 | 10.154 | MHz | ff_cold | 9.9653 | 10.154 | met on the schematic | whole circuit, extracted core (system) |
+| VCO reaches half of its final amplitude after enable, supply ramped | at most 10 | 0.27564 | us | ss_cold | 0 | 0.27564 | met on the schematic | whole circuit, extracted core (system) |
+| Phase margin of the worst common-mode feedback loop | at least 45 | 58.066 | deg | ff_cold | 58.066 | 70.571 | met on the schematic | schematic unit integrators at the extracted VCO's lock point (cmfb) |
+| Phase margin of the tuning loop | at least 45 | 53.093 | deg | ss_cold | 53.093 | 54.55 | met on the schematic | schematic VCO, pump and filter (loop) |
+| Model against transistors, tuned cutoff, magnitude of the error | at most 2 | 0.88395 | % | ss_hot | 0.096127 | 0.88395 | met on the schematic | model from block runs, against the whole filter with the extracted core (model) |
+| Model yield within 10 MHz +-5% at 1.62 V, 1000 samples | at least 99 | 99.9 | % | ss_cold | 99.9 | 100 | met on the schematic (stretch) | model from block runs (model) |
+| Self-checking bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus (rtl_bench) |
+| Reset test: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus (rtl_reset) |
+| Routed logic: DRC and routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | stock OpenROAD flow, sky130hd (flow) |
+| Logic: worst setup slack, slow and fast corners, 5% derate | at least 0 | 8.0226 | ns | tt | 8.0226 | 8.0226 | met | stock OpenROAD flow, sky130hd (flow) |
+| Logic: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0981 | ns | tt | 0.0981 | 0.0981 | met | stock OpenROAD flow, sky130hd (flow) |
 | The loop locks again after the VCO is stopped for 4 us while it acquires | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | master loop, extracted core (recovery) |
-| Tuning voltage within 1% of its final value after the stopped VCO is released, the lock_time limit | at most 20 | 3.007 | us | ss_cold | 1.8067 | 3.007 | met on the schematic | master loop, extracted core (recovery) |
-| VCO frequency at vtune 1.3 V, the fast end of the window, 10% above the reference | at least 11 | 12.252 | MHz | ss_hot | 12.252 | 25.076 | met on the schematic | schematic VCO (range) |
-| VCO frequency at vtune 0.6 V, the slow end of the window, 10% below the reference | at most 9 | 3.2439 | MHz | ff_cold | 1.9576 | 3.2439 | met on the schematic | schematic VCO (range) |
-| VCO still oscillating at vtune 0 V, on the fixed tails alone | at least 1 | 1.6888 | MHz | ss_hot | 1.6888 | 3.2423 | met on the schematic | schematic VCO (range) |
-| VCO amplitude at vtune 1.3 V, held by the amplitude loop | at least 150, at most 300 | 184.35 | mVppd | ff_cold | 184.35 | 248.65 | met on the schematic | schematic VCO (range) |
-| VCO amplitude at vtune 0.6 V, held by the amplitude loop | at least 150, at most 300 | 187.41 | mVppd | ss_cold | 187.41 | 233.44 | met on the schematic | schematic VCO (range) |
-| Unit integrator DC gain at the VCO's 10 MHz point, at least 100 | at least 40 | 51.004 | dB | ss_hot | 51.004 | 52.525 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
-| Unit integrator phase error from -90 deg at 10 MHz, loss included, at the VCO's 10 MHz point | at least -0.3, at most 0.3 | 0.07455 | deg | ff_cold | -0.02301 | 0.07455 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
-| Least Vds - Vdsat of the unit integrator's devices at the VCO's 10 MHz point, less 50 mV of peak swing | at least 0 | 0.036643 | V | ff_cold | 0.036643 | 0.068958 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
-| Highest peak of any node's gain from the input, scaled nodes within 1 dB | at most 1 | 0.72007 | dB | ss_cold | 0.19268 | 0.72007 | met on the schematic | extracted core and schematic leapfrog, .ac at the lock point (cmfb) |
-| Lowest peak of any node's gain from the input, scaled nodes within 1 dB | at least -1 | -0.30904 | dB | ss_hot | -0.30904 | 0.035691 | met on the schematic | extracted core and schematic leapfrog, .ac at the lock point (cmfb) |
+| Tuning voltage within 1% of its final value after the stopped VCO is released, the lock_time limit | at most 20 | 2.792 | us | ss_cold | 1.9988 | 2.792 | met on the schematic | master loop, extracted core (recovery) |
+| VCO frequency at vtune 1.3 V, the fast end of the window, 10% above the reference | at least 11 | 12.217 | MHz | ss_hot | 12.217 | 25.06 | met on the schematic | schematic VCO (range) |
+| VCO frequency at vtune 0.6 V, the slow end of the window, 10% below the reference | at most 9 | 3.2407 | MHz | ff_cold | 1.9567 | 3.2407 | met on the schematic | schematic VCO (range) |
+| VCO still oscillating at vtune 0 V, on the fixed tails alone | at least 1 | 1.6876 | MHz | ss_hot | 1.6876 | 3.2394 | met on the schematic | schematic VCO (range) |
+| VCO amplitude at vtune 1.3 V, held by the amplitude loop | at least 150, at most 300 | 184.35 | mVppd | ff_cold | 184.35 | 248.6 | met on the schematic | schematic VCO (range) |
+| VCO amplitude at vtune 0.6 V, held by the amplitude loop | at least 150, at most 300 | 187.48 | mVppd | ss_cold | 187.48 | 232.87 | met on the schematic | schematic VCO (range) |
+| Unit integrator DC gain at the VCO's 10 MHz point, at least 100 | at least 40 | 51.017 | dB | ss_hot | 51.017 | 52.505 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
+| Unit integrator phase error from -90 deg at 10 MHz, loss included, at the VCO's 10 MHz point | at least -0.3, at most 0.3 | 0.0828 | deg | ff_cold | -0.02159 | 0.0828 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
+| Least Vds - Vdsat of the unit integrator's devices at the VCO's 10 MHz point, less 50 mV of peak swing | at least 0 | 0.036157 | V | ff_cold | 0.036157 | 0.068765 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
+| Highest peak of any node's gain from the input, scaled nodes within 1 dB | at most 1 | 0.74462 | dB | ss_cold | 0.19504 | 0.74462 | met on the schematic | extracted core and schematic leapfrog, .ac at the lock point (cmfb) |
+| Lowest peak of any node's gain from the input, scaled nodes within 1 dB | at least -1 | -0.30758 | dB | ss_hot | -0.30758 | 0.040366 | met on the schematic | extracted core and schematic leapfrog, .ac at the lock point (cmfb) |
 
-Every binding row is met at the four corners and under mismatch: all 32 mismatch runs read
-`locked = 1`, their phase to the reference spreading over at most 2.6 ns in the last 2 us against
-the 5 ns that `locked` allows, and their cutoffs lie between 9.68 and 10.31 MHz. The wander that
-kept two of them unlocked before was the simulator's, which stepped across the edges of a reference
-made from a sine (`doc/failures.rst`, entry 29). `signoff/core.toml` gave SIGNOFF PASS, and both
-planted faults were caught (`tests/faults/island_spacing.patch` by DRC,
-`tests/faults/agc_inputs_swapped.patch` by `amplitude_high`). signoff notes that the operating point
-of `tuned` and `hd3` converged only through ngspice's transient fallback in some runs at ss_cold (8
-of the 17 `tuned` runs there, and 4 of 17 in the design before the acquisition mode). With `en` low
-the detector and its counter stay cleared and the loop filter preset, but in those runs the VCO
-already oscillates when `en` rises: its shorting switches are too weak at 1.62 V to stop it, which
-is open (`signoff/pending`, `doc/failures.rst` entry 31).
+Every row of the specification is met at the four corners and under mismatch, and the stretch row
+`model_yield` too. Both configurations gave SIGNOFF PASS (`signoff/estal.toml` in 1890 s and
+`signoff/core.toml` in 136 s). All four planted faults were caught:
+`tests/faults/island_spacing.patch` by DRC, `tests/faults/agc_inputs_swapped.patch` by
+`amplitude_high`, `tests/faults/load_junction_areas.patch` (junction areas of the load cascodes ten
+times too large, which the model's unit runs see and the extracted core does not) by `model_match`,
+and `tests/faults/lock_tolerance_exclusive.patch` (the detector's tolerance compare excluding its
+bounds) by `logic_bench`. signoff notes that the operating point of one `tuned` run (ss_cold, sample
+10) converged only through ngspice's transient fallback, against 8 of the 17 runs at ss_cold before
+the VCO's shorting switches became transmission gates; in that run the slicer gives no edge before
+`en`, so the VCO is held stopped while `en` is low (`doc/failures.rst`, entry 31).
 
-The loop acquires in a mode of twice its bandwidth for its first 32 VCO edges (`bench/loop.sp` prints
-`bw_fast_khz` and `pm_fast_deg`: 680 to 950 kHz and 35 to 41 deg over the four corners, against 380
-to 530 kHz and 53 to 55 deg in the locked mode that `loop_pm` judges), which settles the phase some
-2 us sooner and let the whole-circuit records shrink (`doc/failures.rst`, entry 30). `.ci/run` took
-1593 s on 8 cores, with `signoff/estal.toml` (1572 s) and `signoff/core.toml` (144 s) run at once:
-191 core-minutes of simulation, of which `tuned` took 129 (36 runs of up to 6.2 minutes), read from
-the times of the run folders. Two earlier runs of the design before this change took 1638 s and
-2113 s, 190 and 245 core-minutes, with every bench 25 to 80% slower in the later one: the machine's
-speed varies that much, so a slow machine may still take over 30 minutes.
+The whole-circuit benches run the lock detector in Icarus through ngspice's `d_cosim`
+(`cells/lock_det.spice`, included by `bench/whole_circuit.inc`). Bench `system` stops once `locked`
+is high, or 20.5 us after `en`. `locked` rose 13.3 us after `en` at tt and ff_cold and 19.7 us at
+ss_cold and ss_hot: at ss_cold and ss_hot the VCO's slow start leaves the first window two counts
+short, so the third window asserts it (`doc/failures.rst`, entry 35).
 
-Rows that are not met, and parts that are not built yet, are listed with their reasons in
-`signoff/pending`, which `.ci/run` prints after the tests. The design failures met on the way, with
-their causes and fixes, are in `doc/failures.rst`, and the review findings in `doc/design_review.rst`.
-The block benches of the tuning loop (`make blocks`) and the crossed corners (`make crossed`,
-`doc/crossed.md`) run outside CI.
+`.ci/run` took 1915 s on 8 cores, with `signoff/estal.toml` and `signoff/core.toml` run at once:
+215 core-minutes of simulation and flow, read from the times of the run folders, and 166 s of planted
+faults at the end. Of these, `tuned` took 119 core-minutes (36 runs), `system` 31 (4 runs of up to
+543 s, whose records now run until `locked` rises, against 10 for the 8 us records before), the
+model 4.5 and the stock flow 6. That is 32 minutes, over the 30 that CI aims at. An earlier run of
+the same design took 2074 s (246 core-minutes), with the model bench running two ngspice at a time
+and the flow two threads, which left more jobs than cores; the benches that had not changed ran
+5 to 40% slower in it, as the machine's speed varies from run to run.
+
+Nothing is open in `signoff/pending`, which `.ci/run` prints after the tests. The design failures met
+on the way, with their causes and fixes, are in `doc/failures.rst`, and the review findings in
+`doc/design_review.rst`. The block benches of the tuning loop (`make blocks`) and the crossed corners
+(`make crossed`, `doc/crossed.md`) run outside CI.
 
 ### Drawn core
 
@@ -119,69 +125,104 @@ in full in its differential capacitance.
 extraction with the schematic, and runs the `core` bench on the extracted netlist (capacitance only).
 That bench holds `vtune` at `vpre`, drives integrator 1 from the mixer-like source, loads it with the
 next stage, loads the VCO with the slicer and the amplitude loop (`cells/agc.spice`, which drives
-`vgx`), and measures the VCO's start after `en`.
+`vgx`), kicks the VCO while `en` is low and reads what is left of it 200 to 450 ns later, and then
+measures the VCO's start after `en`. While `en` is low each of the VCO's node pairs is shorted by a
+transmission gate of low-threshold devices (`doc/failures.rst`, entry 31).
 
 The last run of `signoff/core.toml` is the one that `.ci/run` made with the results table above: SIGNOFF
-PASS, with the row taken from the extracted layout and the planted fault
+PASS, with both rows taken from the extracted layout and the planted fault
 (`tests/faults/island_spacing.patch`, islands 0.25 um apart) caught by the DRC check.
 
 | Check | Result |
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no violation |
 | LVS, Magic's extraction against `cells/core.spice` | circuits match uniquely |
-| Size | 197.7 x 170.6 um (33,738 um2) |
-| Wiring capacitance | 3.72 pF in all |
+| Size | 197.7 x 168.6 um (33,342 um2) |
+| Wiring capacitance | 3.74 pF in all |
 | Row `core_startup`, at most 10 us | met at every corner, worst 0.0995 us at ff_cold |
+| Row `core_held`, at most 2 mVppd | met at every corner, worst 2.4e-6 (ff_cold) mVppd |
 
-| Corner | VCO start | Amplitude | VCO at `vpre` |
-|---|---|---|---|
-| tt | 0.047 us | 219 mVppd | 10.80 MHz |
-| ss_cold | 0.057 us | 194 mVppd | 9.79 MHz |
-| ss_hot | 0.089 us | 249 mVppd | 8.24 MHz |
-| ff_cold | 0.100 us | 187 mVppd | 14.16 MHz |
+| Corner | VCO start | Amplitude | VCO at `vpre` | Held with `en` low |
+|---|---|---|---|---|
+| tt | 0.048 us | 219 mVppd | 10.74 MHz | 8.2e-7 mVppd |
+| ss_cold | 0.055 us | 194 mVppd | 9.62 MHz | 1.5e-7 mVppd |
+| ss_hot | 0.095 us | 249 mVppd | 8.18 MHz | 6.9e-8 mVppd |
+| ff_cold | 0.100 us | 187 mVppd | 13.96 MHz | 2.4e-6 mVppd |
 
 (`core` bench, extracted layout; the amplitude is twice the envelope's `vco_amplitude_v`.)
 
 `python3 layout/wiring.py build/extracted/core.spice` prints the differential wiring capacitance of
-each node pair that sets a frequency: VCO node A (`vcop`, `vcon`) 58.7 fF, node B 52.9 fF, node 1
-(`n1p`, `n1n`) 51.0 fF and the core's part of node 2 3.1 fF. Most of it is in the drain straps of the
-large load cascodes. `estal/ladder.py` counts the extracted wiring of these nodes, against the
-schematic, together with the device capacitance of each group that the block bench `ladder`
-(`bench/blocks/ladder.sp`) measures in its own bias, and gives the unit sides in `cells/` (A 9.44 um,
-B 9.82 um, node 1 6.17 um), which `layout/core.py` draws.
+each node pair that sets a frequency: VCO node A (`vcop`, `vcon`) 61.1 fF, node B 55.0 fF,
+node 1 (`n1p`, `n1n`) 51.2 fF and the core's part of node 2 3.1 fF. Most of it is in the
+drain straps of the large load cascodes. `estal/ladder.py` counts the extracted wiring of these nodes,
+against the schematic, together with the device capacitance of each group that the block bench
+`ladder` (`bench/blocks/ladder.sp`) measures in its own bias, and gives the unit sides in `cells/`
+(A 9.44 um, B 9.82 um, node 1 6.17 um), which `layout/core.py` draws. The transmission gates that
+short the VCO's nodes added 2.4 and 2.1 fF of wiring to nodes A and B after the sides were drawn,
+0.13% of a node, which the sides do not follow.
+
+### Model
+
+`estal/model.py` is a model of the filter's errors and noise: the leapfrog from the ladder synthesis
+with each integrator's own Gm, output conductance and node capacitance, the master VCO's tuned
+condition, and from them the cutoff, the attenuation at 20 MHz, HD3 from the cubic Gm term and the
+output noise. The `model` bench (`estal/model_bench.py`, decks in `bench/model/`) takes its parameters
+from block runs at the same corner, finds the extracted VCO's 10 MHz point by a stepped search of
+`vtune`, runs the whole filter's `.ac` and `.noise` there, and compares the two cutoffs
+(`model_match`). It also draws the spread of a unit Gm and a unit MIM from the kit's mismatch models
+and runs a 1000-sample yield (`model_yield`). The datasheet has its figures at every corner.
+
+### Lock detector and flow
+
+`rtl/lock_det.sv` counts VCO edges in windows of 64 reference cycles; the count crosses to the
+reference clock in Gray code through two flip-flops. It asserts `locked` after two windows in a row
+within one count of 64, and drops it on a bad window, a stopped VCO or reference, or `en` low.
+`bench/rtl/lock_det_tb.sv` checks it against a model of its decision (locked, slightly off inside and
+outside one count, far off, stopped VCO, stopped reference, `en` falling), and
+`bench/rtl/lock_det_reset_tb.sv` fails on any unknown output after reset; both run in Icarus
+(`make rtl`). `flow/run.sh` takes it through the stock OpenROAD flow on sky130hd (`make flow`, build in
+`build/flow`), at the kit's slow and fast libraries with a 5% derate (`flow/lock_det.sdc`), and prints
+its violations and worst slacks from the flow's reports (`flow/report.py`). Its 80 flip-flops fit a
+95 by 95 um die.
 
 ## Commands
 
-On a fresh machine of this project's kind (ngspice, the SKY130 kit under `$PDK_ROOT` and `signoff` on
-the path), these two commands do all the set-up they need:
+On a fresh machine of this project's kind (ngspice, Icarus, Yosys, OpenROAD with its flow at
+`$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and `signoff` on the path), these two commands do all the
+set-up they need:
 
 | Command | What it does |
 |---|---|
-| `make main` | the whole circuit at the typical corner, from supply ramp and enable to lock and filtered tones, and prints its figures |
+| `make main` | the whole circuit at the typical corner, from supply ramp and enable to lock, `locked` and filtered tones, and prints its figures |
 | `make test` | the pytest cases of the measurement code, then `signoff run` on both configurations in `signoff/` at once, each with its wall time |
 
 `make layout` writes the core's GDS to `build/gds/core.gds` and `make layout_plot` draws
-`doc/plots/core_layout.png` from it. `make ladder` prints the leapfrog synthesis and node scaling, `make gmid` remakes the gm/Id tables and
-`doc/plots/gmid.png`, `make plots` remakes the datasheet plots from the last sign-off run, and
-`make blocks` runs the block benches of the tuning loop at the four corners.
+`doc/plots/core_layout.png` from it. `make model` runs the model bench at tt, `make rtl` the lock
+detector's two Icarus benches, `make flow` its stock flow, and `make cosim` compiles it for the
+whole-circuit benches. `make ladder` prints the leapfrog synthesis and node scaling, `make gmid`
+remakes the gm/Id tables and `doc/plots/gmid.png`, `make plots` remakes the datasheet plots from the
+last sign-off run, and `make blocks` runs the block benches of the tuning loop at the four corners.
 
 ## Tools
 
 The project needs `signoff`, the machine's sign-off command, which judges every row of
 `signoff/estal.limits.toml` (an unchanged copy of the specification's limits) over the corners and
 mismatch samples. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`. It also needs ngspice and the SKY130
-kit, Magic, Netgen and KLayout for the drawn core, and Python with numpy, scipy, matplotlib, pytest and
-gdstk (`requirements.txt`).
+means that everything that failed is listed in `signoff/pending`. It also needs ngspice with its
+XSPICE `d_cosim` and Icarus Verilog (`iverilog`, `vvp`), the SKY130 kit, Magic, Netgen and KLayout
+for the drawn core, Yosys and OpenROAD with the OpenROAD flow scripts for the lock detector, and
+Python with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written subcircuit a block |
-| `bench/` | the ngspice decks of the sign-off benches, the whole-circuit fixture they share (`whole_circuit.inc`), and block benches in `bench/blocks/` |
-| `estal/` | measurement code, bench figures, leapfrog synthesis and the gm/Id script |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
-| `layout/` | the drawn core (`core.py`) and the script that plots it |
+| `cells/` | one hand-written subcircuit a block, and the lock detector's co-simulation cell |
+| `bench/` | the ngspice decks of the sign-off benches, the whole-circuit fixture they share (`whole_circuit.inc`), the model's decks in `bench/model/`, the lock detector's Icarus benches in `bench/rtl/`, and block benches in `bench/blocks/` |
+| `estal/` | measurement code, bench figures, the model and its bench, leapfrog synthesis, plots and the gm/Id script |
+| `rtl/` | the lock detector in SystemVerilog and its co-simulation wrapper |
+| `flow/` | the stock OpenROAD flow's configuration, constraints, script and report parser for the lock detector |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `layout/` | the drawn core (`core.py`), its plot, the finger merge and the wiring report |
 | `doc/` | datasheet, design review, design failures and plots |

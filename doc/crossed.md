@@ -69,10 +69,34 @@ three benches are from that earlier run.
 | recovery | relock time | 1.73 us | 2.70 us (ss_cold_hv) | at most 20 us |
 | recovery | watchdog detection during the stop | 1.41 us (ff_hot) | 3.22 us (ss_cold_hv) | below the 4 us stop |
 
+## The lock point and the VCO's enable switches
+
+The lock-point search of `bench/lockpoint.sp` read the VCO before its amplitude loop had settled, some
+3% above the 10 MHz point at ss_cold (`doc/failures.rst`, entry 32), and the VCO's shorting switches
+became transmission gates (entry 31). So `cmfb` and `core` ran again at the eight crossings at commit
+ddb6d06 (`signoff sim bench/crossed.toml cmfb core`, 16 runs, 240 s on 8 cores, 20 December 2026),
+with the drawn core extracted. The other benches above were not run again.
+
+| Bench | Figure | Least | Greatest | Row or expectation |
+|---|---|---|---|---|
+| cmfb | lock point | 0.847 V (ff_hot) | 1.071 V (ff_hot_hi) | 100 mV or more inside 0.6 to 1.3 V |
+| cmfb | cutoff from `.ac` at the lock point | 9.87 MHz (ss_cold_hv) | 10.05 MHz | within 5% of 10 MHz |
+| cmfb | attenuation at 20 MHz from `.ac` | 35.7 dB (ff_cold_hi) | 36.8 dB | at least 30 dB |
+| cmfb | CMFB phase margins | 54.5 deg (ss_cold_lo) | 70.0 deg | at least 45 deg |
+| cmfb | integrator DC gain | 50.8 dB (ff_hot_hi) | 52.9 dB | at least 40 dB |
+| cmfb | integrator excess phase at 10 MHz | -0.018 deg | 0.073 deg (ss_cold_lo) | within 0.3 deg |
+| cmfb | saturation margin | 0.031 V (ss_cold_lo) | 0.069 V | at least 0 V |
+| cmfb | node peaks, highest and lowest | -0.46 dB (ff_hot_hi) | 0.91 dB (ss_cold_lo) | within 1 dB |
+| core | VCO held with `en` low, after a kick | 8.4e-8 mVppd | 1.5e-6 mVppd (ff_cold_hi) | at most 2 mVppd |
+| core | VCO start after `en` | 0.006 us | 0.080 us (ss_hot_lo) | at most 10 us |
+
+With the lock point read after the amplitude loop has settled, the `.ac` cutoff at ss_cold_hv is
+9.87 MHz, where the early reading gave 10.40 MHz.
+
 ## What failed
 
-Nothing failed at these crossings in either run. The figures that come closest to a limit are the
-cutoff from `.ac` at ss_cold_hv, 4% above 10 MHz (the `tuned` row reads tones, and its figures at the
-four corners are within 1.4%), the loop's phase margin at ff_cold_hi, and the watchdog's detection in
-`recovery` at ss_cold_hv, 3.26 us against the 4 us stop. The `system`, `tuned`, `hd3` and `noise` benches of the
-whole circuit were not run at the crossings, since each takes several minutes of one core.
+Nothing failed at these crossings in any of the three runs. The figures that come closest to a limit
+are the node peak at ss_cold_lo (0.91 dB against 1 dB), the loop's phase margin at ff_cold_hi, and the
+watchdog's detection in `recovery` at ss_cold_hv, 3.26 us against the 4 us stop. The `system`,
+`tuned`, `hd3`, `noise` and `model` benches were not run at the crossings, since the whole-circuit
+runs take several minutes of one core each.

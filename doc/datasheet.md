@@ -1,14 +1,14 @@
 # ESTAL datasheet
 
-ESTAL is a sixth-order Butterworth leapfrog Gm-C low-pass filter with a 10 MHz cutoff, tuned by a
-master VCO that is phase-locked to a 10 MHz reference. Every transconductor of the filter and the VCO
-takes its tuned tail current from one converter, so the filter's cutoff follows the VCO. These are
-engineering notes of the design as it stands; the figures are in the README's results table, which
-names its run, and the final datasheet with its curves is not written yet (`signoff/pending`).
+ESTAL is a sixth-order Butterworth leapfrog Gm-C low-pass filter for the I path of a 5 GHz WLAN
+receiver, with a 10 MHz cutoff held by a master VCO that is phase-locked to a 10 MHz reference. Every
+transconductor of the filter and the VCO takes its tuned tail current from one converter, so the
+filter's cutoff follows the VCO. It is built on SKY130 for a 1.8 V supply. A lock detector in
+SystemVerilog tells the receiver when the loop has settled.
 
-## Ports (cell `estal`)
+## Pins (cell `estal`)
 
-| Port | Direction | Description |
+| Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | differential baseband input, common mode at `vcm` |
@@ -16,7 +16,20 @@ names its run, and the final datasheet with its curves is not written yet (`sign
 | vcm | output | common-mode reference for the mixer load and the VGA (1.0 to 1.1 V) |
 | refclk | input | 10 MHz CMOS reference clock |
 | ibias | input | 10 uA bias reference current into the pin |
-| en | input | enable; low presets the loop filter to `vpre`, holds the PFD in reset and shorts the VCO's nodes (switches too weak at 1.62 V: `doc/failures.rst`, entry 31) |
+| en | input | enable; low presets the loop filter to `vpre`, holds the phase detector and the lock detector in reset and shorts the VCO's nodes |
+| locked | output | high once two windows of 64 reference cycles have each counted 64 +-1 VCO edges; low on a bad window, a stopped clock or `en` low |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V, 1.8 V nominal |
+| Temperature | -40 to 85 C |
+| Reference | 10 MHz, rail to rail |
+| Bias reference | 10 uA into `ibias` |
+| Source | mixer-like, 1 kOhm and 1 pF on each input |
+| Load | VGA input, 0.5 pF on each output |
+| Input amplitude | 200 mVppd differential for the HD3 figure |
 
 ## Operation
 
@@ -42,25 +55,114 @@ the 4th to the 32nd VCO edge the loop is in an acquisition mode, with three more
 current (3.6 times the current) and half the resistor: about twice the bandwidth and twice the zero,
 0.68 to 0.95 MHz with 35 to 41 deg of phase margin at the four corners, which settles the phase some
 2 us sooner. The locked mode that follows has 0.38 to 0.53 MHz and 53 to 55 deg (bench `loop`,
-schematic, clean-clone run at commit dbc0576). A watchdog presets the loop filter and re-arms the
+schematic, run at commit ddb6d06). A watchdog presets the loop filter and re-arms the
 hold-off and the acquisition mode when the slicer's edges stop for about 2 us.
+
+The lock detector (`rtl/lock_det.sv`) counts VCO edges in windows of 64 reference cycles. The count
+crosses to the reference clock in Gray code through two flip-flops, and `locked` is asserted after two
+windows in a row within one count of 64. Two windows, not four, keep `locked` within the 20 us in
+which the specification wants `vtune` settled. It drops on the first bad window, within four
+reference cycles of a stopped VCO, after 48 VCO cycles without the reference, and at once when `en`
+falls. It acts on no analog node. In the whole-circuit benches it runs in Icarus through ngspice's
+`d_cosim`, behind input bridges that switch at half the supply and an output bridge with 1 ns edges.
 
 ## Results
 
-The figures of the last sign-off run, at the four corners and over 32 mismatch samples, are in the
-results table of the README, which says which figures come from the extracted core.
+All figures are from the run of `.ci/run` on a clean clone at commit ddb6d06 on 20 December 2026
+(`signoff run` on `signoff/estal.toml` and `signoff/core.toml`; the commits after it change
+documentation and plots only), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with 16 fixed-seed mismatch samples at each
+of ss_cold and ss_hot. "Extracted core" means that the drawn core (master VCO and integrator 1) is
+simulated from its extraction (capacitance only) and every other cell from its schematic. The
+README's table lists every row with its worst corner.
 
-## Plots
+| Figure | Limit | Result | Source |
+|---|---|---|---|
+| Tuned -3 dB cutoff | 9.5 to 10.5 MHz | 9.95 to 10.15 MHz | whole circuit, extracted core (`tuned`) |
+| Cutoff under mismatch, 1.62 V, slow, -40 and 85 C | 9.3 to 10.7 MHz | 9.69 to 10.17 MHz | whole circuit, extracted core (`tuned`, 32 samples) |
+| Every mismatch run locks | all | 32 of 32 | whole circuit, extracted core (`tuned`, 32 samples) |
+| Cutoff from the output tones after power-up | 9.5 to 10.5 MHz | 9.97 to 10.15 MHz | whole circuit, extracted core (`system`) |
+| `vtune` within 1% of its final value after `en` | at most 20 us | 1.90 to 3.70 us | whole circuit, extracted core (`system`) |
+| `locked` rises after `en` | (no limit) | 13.3 (tt, ff_cold) and 19.7 (ss_cold, ss_hot) us | whole circuit with the detector in Icarus (`system`) |
+| VCO at half its amplitude after `en` | at most 10 us | 0 to 0.28 us | whole circuit, extracted core (`system`) |
+| HD3, 200 mVppd at 2 MHz | at most -36 dBc | -50.6 to -48.5 dBc | whole circuit, extracted core (`hd3`) |
+| Attenuation at 20 MHz | at least 30 dB | 35.9 to 36.6 dB | whole circuit, extracted core (`tuned`) |
+| Output noise, 100 kHz to 10 MHz, tt | at most 400 uVrms | 297 uVrms | `.noise` at the lock point, extracted core (`noise`) |
+| Supply current, 1.8 V, 27 C, locked | at most 3.0 mA | 1.66 mA | whole circuit, extracted core (`system`) |
+| Tuning loop phase margin | at least 45 deg | 53.1 to 54.6 deg | schematic VCO, pump and filter (`loop`) |
+| Worst CMFB phase margin | at least 45 deg | 58.1 to 70.6 deg | schematic integrators at the extracted VCO's lock point (`cmfb`) |
+| Model against transistors, tuned cutoff | at most 2% | 0.10 to 0.88 % | model and whole filter, extracted core (`model`) |
+| Model yield, 1000 samples, 1.62 V (stretch) | at least 99% | 99.9 (ss_cold) and 100 (ss_hot) % | model (`model`, ss_cold and ss_hot) |
+| Lock detector: failed checks, unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus (`rtl_bench`, `rtl_reset`) |
+| Lock detector routed: violations, setup and hold slack | 0, at least 0 ns | 0 violations, setup 8.02 ns, hold 0.098 ns | stock OpenROAD flow, sky130hd, slow and fast corners, 5% derate (`flow`) |
+| Drawn core: DRC, LVS, VCO held with `en` low, start-up | clean, match, at most 2 mVppd, at most 10 us | clean, match, at most 2.4e-6 mVppd, 0.048 to 0.100 us | extracted layout (`signoff/core.toml`) |
 
-- `doc/plots/node_gain.png`: gain of every node from the input at the lock point, tt (`cmfb` bench, `.ac`,
-  extracted core and schematic leapfrog, clean-clone run at commit dbc0576).
-- `doc/plots/lock_tt.png`: `vtune` and the VCO from supply ramp and enable, tt (`system` bench, whole
-  circuit with the extracted core, clean-clone run at commit dbc0576). The acquisition mode, from the
-  4th to the 32nd VCO edge, shows as the larger ripple on `vtune` up to about 5 us.
-- `doc/plots/core_layout.png`: the drawn core (`make layout_plot`).
-- `doc/plots/gmid.png`: gm/Id tables of nfet_01v8 and pfet_01v8.
+The start-up figure reads 0 at ff_cold, where the VCO passes half of its final amplitude within its
+first period after `en`.
 
-Each was made from the named bench's run by `estal/plots.py` or `estal/gmid.py`.
+## Model
+
+`estal/model.py` builds the leapfrog from the ladder synthesis (`estal/ladder.py`) with the sizes
+drawn in `cells/`, and takes every parameter from block runs that the `model` bench makes at the same
+corner: the unit transconductor's Gm, output conductance, capacitance, cubic term and noise over the
+tuning range, the load's, and the MIM's area and edge terms. It solves the master VCO's 10 MHz
+condition with its own node loads and the Gnl cancelling the loss at the amplitude that the amplitude
+loop holds, sets every Gm of the filter from it, and gives the cutoff from the tuned bench's tones,
+the attenuation at 20 MHz, HD3 from the cubic term, and the output noise. The same bench finds the
+transistors' 10 MHz point of the extracted VCO by a short stepped search of `vtune` and runs the whole
+filter's `.ac` and `.noise` there.
+
+| Corner | Cutoff, model | Cutoff, transistors | Error | Attenuation, model and transistors | Noise, model and transistors | Yield |
+|---|---|---|---|---|---|---|
+| tt | 10.02 MHz | 9.98 MHz | 0.45% | 36.0 and 36.2 dB | 293 and 297 uVrms | 100% |
+| ss_cold | 10.02 MHz | 9.93 MHz | 0.84% | 35.8 and 36.1 dB | 257 and 262 uVrms | 99.9% |
+| ss_hot | 9.99 MHz | 9.90 MHz | 0.88% | 36.1 and 36.4 dB | 305 and 309 uVrms | 100% |
+| ff_cold | 10.14 MHz | 10.13 MHz | 0.10% | 35.6 and 35.7 dB | 274 and 278 uVrms | 98.9% |
+
+The yield row is judged at ss_cold and ss_hot (1.62 V); the yield at tt and ff_cold is printed
+only. The model's HD3 counts only the unit transconductor's cubic term and reads -62.5 to -49.6 dBc,
+against -50.6 to -48.5 dBc from the `hd3` bench on transistors, which it is not compared with. Mismatch enters from the kit's
+mismatch models: the spread of a unit Gm (1.0 to 1.7% at the four corners) and of a unit MIM from 40
+separate instances in one run, scaled by area to each instance, drawn 1000 times with a fixed seed.
+
+## Curves
+
+Each plot except the last was made by `estal/plots.py` (`make plots`) from the run at commit ddb6d06.
+
+![Node gains](plots/node_gain.png)
+
+Gain of every node from the input at the lock point, tt (`cmfb` bench, `.ac`, extracted core and
+schematic leapfrog).
+
+![Lock transient](plots/lock_tt.png)
+
+`vtune`, the VCO and `locked` from supply ramp and enable, tt (`system` bench, whole circuit with the
+extracted core and the detector in Icarus). The acquisition mode, from the 4th to the 32nd VCO edge,
+shows as the larger ripple on `vtune` up to about 5 us.
+
+![VCO start-up](plots/vco_start_tt.png)
+
+The VCO's start after `en`, tt (`system` bench).
+
+![HD3 spectrum](plots/hd3_tt.png)
+
+Output spectrum over the last microsecond of the `hd3` bench, tt, 200 mVppd at 2 MHz.
+
+![Noise density](plots/noise_tt.png)
+
+Output noise density at the lock point, tt (`noise` bench, `.noise`, extracted core). ngspice's
+devices are silent in transient, so this is the filter's noise with the loop held at its lock point.
+
+![Model yield](plots/model_yield.png)
+
+The model's tuned cutoff over 1000 mismatch samples at ss_cold and ss_hot (`model` bench).
+
+![Drawn core](plots/core_layout.png)
+
+The drawn core, master VCO on the left and integrator 1 on the right (`make layout_plot`).
+
+`doc/plots/gmid.png` holds the gm/Id tables of nfet_01v8 and pfet_01v8 from which the devices were
+sized (`make gmid`).
 
 ## Changes from the original design
 
