@@ -20,7 +20,6 @@ MISMATCH_INSTANCES = 40
 MISMATCH_SEED = 1
 YIELD_SAMPLES = 1000
 YIELD_SEED = 1
-TONES_AC = model.TONES + [model.F_STOP]
 
 
 class BenchError(RuntimeError):
@@ -49,29 +48,13 @@ def write_deck(name, folder, values, output=None):
     return path
 
 
-RUNNING = []
-
-
-def start(deck):
+def run(deck):
+    """One ngspice run of one thread, in the deck's folder; returns its log and its wall time."""
     log = deck.with_suffix(".log")
-    handle = open(log, "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                               stderr=subprocess.STDOUT)
-    RUNNING.append(process)
-    return process, handle, log, time.time()
-
-
-def stop_all():
-    for process in RUNNING:
-        if process.poll() is None:
-            process.kill()
-            process.wait()
-
-
-def finish(run):
-    process, handle, log, began = run
-    code = process.wait()
-    handle.close()
+    began = time.time()
+    with open(log, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                              stderr=subprocess.STDOUT).returncode
     text = log.read_text()
     errors = [line for line in text.splitlines() if "error" in line.lower() and "reltol" not in line.lower()]
     # an operating point that fails turns silently into a transient one, which leaves another circuit state
@@ -187,9 +170,9 @@ def stair_frequencies(path):
     data = measure.read_table(path)
     t, vco = data["time"], data["vco"]
     result = []
+    every = measure.edges(t, vco, 0.0, "rise")
     for begin, end in SEARCH_WINDOWS:
-        rises = measure.edges(t, vco, 0.0, "rise")
-        rises = rises[(rises >= begin) & (rises <= end)]
+        rises = every[(every >= begin) & (every <= end)]
         if rises.size < 4:
             raise BenchError(f"{rises.size} VCO periods in {begin}..{end} s, the VCO does not run")
         inside = (t >= begin) & (t <= end)
@@ -210,11 +193,11 @@ def lock_point(voltages, frequencies, step):
 def transistor_figures(folder):
     ac = measure.read_table(Path(folder) / "filter_ac.txt")
     freq, gain = ac["frequency"], ac["out_db"]
-    amplitudes = np.array([10 ** (measure.gain_at(freq, gain, f) / 20) for f in TONES_AC])
+    amplitudes = np.array([10 ** (measure.gain_at(freq, gain, f) / 20) for f in model.TONES])
     noise = measure.read_table(Path(folder) / "filter_noise.txt")
     return {
-        "cutoff": measure.fc_from_tones(model.TONES, amplitudes[:-1], 0),
-        "atten_db": 20 * np.log10(amplitudes[0] / amplitudes[-1]),
+        "cutoff": measure.fc_from_tones(model.TONES, amplitudes, 0),
+        "atten_db": measure.attenuation_db(freq, gain, model.F_STOP, model.TONES[0]),
         "noise_uvrms": measure.integrated_noise(noise["frequency"], noise["density"], *model.NOISE_BAND) * 1e6,
     }
 
@@ -229,7 +212,7 @@ def search(folder, paths, center):
         name = f"search_{attempt + 1}"
         deck = write_deck("search", folder, paths | {f"VTUNE_{index + 1}": f"{value:.6f}"
                                                      for index, value in enumerate(voltages)}, name)
-        _, seconds = finish(start(deck))
+        _, seconds = run(deck)
         spent += seconds
         steps = stair_frequencies(Path(folder) / "search.txt")
         (Path(folder) / "search.txt").rename(Path(folder) / f"{name}.txt")
@@ -254,8 +237,8 @@ def main():
     # BLOCK RUNS AND THE MODEL
     grid = " ".join(str(v) for v in VTUNE_GRID)
     sweep = f"{VTUNE_GRID[0]} {VTUNE_GRID[-1] + 1e-3} {VTUNE_GRID[1] - VTUNE_GRID[0]}"
-    finish(start(write_deck("cubic", folder, paths | {"VTUNE_SWEEP": sweep})))
-    blocks_text, blocks_time = finish(start(write_deck("blocks", folder, paths | {"VTUNE_GRID": grid})))
+    run(write_deck("cubic", folder, paths | {"VTUNE_SWEEP": sweep}))
+    blocks_text, blocks_time = run(write_deck("blocks", folder, paths | {"VTUNE_GRID": grid}))
     write_table(folder / "model_blocks.txt", model.BLOCK_COLUMNS, block_table(blocks_text, folder / "cubic.txt"))
     holds = tagged(blocks_text, "bias", 3)
 
@@ -266,14 +249,14 @@ def main():
     seed = model.lock_vtune(blocks, vco_cells)
 
     # MISMATCH RUN
-    # One ngspice run at a time, because signoff already runs a bench on every core.
     instances, readout = mismatch_lines(MISMATCH_INSTANCES)
     header = mismatch_header(env["SIGNOFF_HEADER"], folder)
-    mismatch_text, mismatch_time = finish(start(write_deck("mismatch", folder, {"SIGNOFF_HEADER": header,
-                                                      "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
-                                                      "VTUNE_LOCK": f"{seed:.6f}",
-                                                      "HOLD": f"{hold_voltage(holds, seed):.6f}",
-                                                      "INSTANCES": instances, "READOUT": readout})))
+    mismatch_deck = write_deck("mismatch", folder, {"SIGNOFF_HEADER": header,
+                                                    "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
+                                                    "VTUNE_LOCK": f"{seed:.6f}",
+                                                    "HOLD": f"{hold_voltage(holds, seed):.6f}",
+                                                    "INSTANCES": instances, "READOUT": readout})
+    mismatch_text, mismatch_time = run(mismatch_deck)
 
     # TRANSISTORS' LOCK POINT
     vlock, swing, passes, search_time = search(folder, paths, seed)
@@ -291,7 +274,7 @@ def main():
                 [[index, value / 1e6] for index, value in enumerate(cutoffs)])
 
     # TRANSISTORS' FILTER
-    _, filter_time = finish(start(write_deck("filter", folder, paths | {"VTUNE_LOCK": f"{vlock:.6f}"})))
+    _, filter_time = run(write_deck("filter", folder, paths | {"VTUNE_LOCK": f"{vlock:.6f}"}))
     transistors = transistor_figures(folder)
 
     figures = {
@@ -326,8 +309,5 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, model.ModelError, measure.MeasureError) as error:
-        stop_all()
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-    finally:
-        stop_all()
