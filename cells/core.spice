@@ -1,22 +1,10 @@
-.subckt core inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf vbn vdd vss
+.subckt core inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf vbn vdd vss
 
-* MASTER VCO
+* MASTER VCO AND ITS AMPLITUDE LOOP, IN THE MIDDLE
 xvco en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf vbn vdd vss vco
+xagc vcop vcon en vcm vbn vbpf vgx vdd vss agc
 
-* Transconductor sizes k and capacitor sides come from estal/ladder.py.
-
-* INTEGRATOR 1: INPUT, TERMINATION, FEEDBACK FROM NODE 2
-xgin inp inn n1p n1n vbf vtg vbcn vss gm k=1.005
-xgt1 n1p n1n n1n n1p vbf vtg vbcn vss gm k=1
-xg21 n2p n2n n1n n1p vbf vtg vbcn vss gm k=0.941
-xl1 n1p n1n n1p n1n vcm vbp vbpc vbpf vbn vdd vss load k=2.946
-* Unit side from the node's capacitance budget, less the parasitics of its devices
-xc11 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 ; four units a half, anti-parallel halves
-xc12 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
-xc13 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
-xc14 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
-xc15 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 ; plates swapped, the other half
-xc16 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
-xc17 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
-xc18 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+* INTEGRATOR 1 OF EACH CHANNEL, MIRRORED ABOUT THE VCO
+xint1i inip inin n1ip n1in n2ip n2in vcm vbf vtg vbcn vbp vbpc vbpf vbn vdd vss int1
+xint1q inqp inqn n1qp n1qn n2qp n2qn vcm vbf vtg vbcn vbp vbpc vbpf vbn vdd vss int1
 .ends core

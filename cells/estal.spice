@@ -1,16 +1,16 @@
-.subckt estal vdd vss inp inn outp outn vcm refclk ibias en locked
+.subckt estal vdd vss inip inin outip outin inqp inqn outqp outqn vcm refclk ibias en locked
 
 * BIAS AND TUNING
 xbias ibias vbf vbpf vcm vbcn vpre vdd vss bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd vss tune
 
-* FILTER
-xcore inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd vss core
-xleap n1p n1n n2p n2n outp outn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss leapfrog
+* FILTERS, I AND Q, WITH THE MASTER VCO BETWEEN THEIR FIRST INTEGRATORS
+xcore inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss core
+xleapi n1ip n1in n2ip n2in outip outin vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss leapfrog
+xleapq n1qp n1qn n2qp n2qn outqp outqn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss leapfrog
 
 * TUNING LOOP
 xslicer vcop vcon ibias vcoclk vdd vss slicer
-xagc vcop vcon en vcm ibias vbpf vgx vdd vss agc
 * run is en while the VCO gives edges; it re-arms the hold-off and presets the loop filter when
 * the VCO stops, so a stopped VCO cannot hold vtune at a rail.
 xwatch vcoclk en vbf run vdd vss watchdog
@@ -23,16 +23,16 @@ xlpf vtune run fast fastb vpre vdd vss lpf
 xlock refclk vcoclk en locked vss lock_det
 
 * ESTIMATED WIRE LOADS
-* Bias lines run the length of the filter; signal nets between blocks are short. The drawn core's
+* Bias lines run the length of both filters; signal nets between blocks are short. The drawn core's
 * own nets (node 1 and the VCO) carry their extracted wiring instead.
-cw1 vtg vss 60f
-cw2 vbp vss 60f
-cw3 vbpc vss 60f
-cw4 vbcn vss 60f
-cw5 vbf vss 60f
-cw6 vbpf vss 60f
-cw7 ibias vss 60f
-cw8 vcm vss 40f
+cw1 vtg vss 120f
+cw2 vbp vss 120f
+cw3 vbpc vss 120f
+cw4 vbcn vss 120f
+cw5 vbf vss 120f
+cw6 vbpf vss 120f
+cw7 ibias vss 120f
+cw8 vcm vss 80f
 cw9 vtune vss 20f
 cw10 vpre vss 20f
 cw22 vgx vss 10f
@@ -45,6 +45,8 @@ cw14 dn vss 5f
 cw15 dnb vss 5f
 cw25 fast vss 5f
 cw26 fastb vss 5f
-cw18 n2p vss 10f
-cw19 n2n vss 10f
+cw18 n2ip vss 10f
+cw19 n2in vss 10f
+cw20 n2qp vss 10f
+cw21 n2qn vss 10f
 .ends estal
