@@ -10,22 +10,30 @@ ven enx 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren enx en 100
 vt vtx 0 dc {vtune}
 rt vtx vtune 1k
-xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xbias ibias vbf vbpf vcm vbcn vpre 0 vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
-* THE FILTER WITH THE MASTER VCO IN ITS CORE
+* BOTH FILTERS WITH THE MASTER VCO IN THEIR CORE
 * The search runs the core's own VCO, so on the drawn core it finds the extracted VCO's 10 MHz point.
-vsp sp vcm dc 0 ac 0.5
-vsn sn vcm dc 0 ac -0.5
-rsp sp inp 1k
-rsn sn inn 1k
-csp inp 0 1p
-csn inn 0 1p
-xcore inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 core
-xleap n1p n1n n2p n2n outp outn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 leapfrog
-cvp outp 0 0.5p
-cvn outn 0 0.5p
-xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc
+vsip srcip vcm dc 0 ac 0.5
+vsin srcin vcm dc 0 ac -0.5
+vsqp srcqp vcm dc 0 ac 0.5
+vsqn srcqn vcm dc 0 ac -0.5
+rsip srcip inip 1k
+rsin srcin inin 1k
+csip inip 0 1p
+csin inin 0 1p
+rsqp srcqp inqp 1k
+rsqn srcqn inqn 1k
+csqp inqp 0 1p
+csqn inqn 0 1p
+xcore inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 core
+xleapi n1ip n1in n2ip n2in outip outin vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 leapfrog
+xleapq n1qp n1qn n2qp n2qn outqp outqn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 leapfrog
+cvip outip 0 0.5p
+cvin outin 0 0.5p
+cvqp outqp 0 0.5p
+cvqn outqn 0 0.5p
 xslicer vcop vcon ibias clk vdd 0 slicer
 cclk clk 0 10f
 
@@ -184,26 +192,43 @@ let pm_node1 = 180 + phase_node1
 let pm_vco = 180 + phase_vco
 echo "pm_deg = $&pm_node1"
 echo "pm_deg = $&pm_vco"
-let input = v(inp) - v(inn)
-let input_db = db(input)
-let node1_db = db(v(n1p) - v(n1n))
-let node2_db = db(v(n2p) - v(n2n))
-let node3_db = db(v(xleap.n3p) - v(xleap.n3n))
-let node4_db = db(v(xleap.n4p) - v(xleap.n4n))
-let node5_db = db(v(xleap.n5p) - v(xleap.n5n))
-let out_db = db(v(outp) - v(outn))
+let input_i = v(inip) - v(inin)
+let input_q = v(inqp) - v(inqn)
+let input_db = db(input_i)
+let node1_db = db(v(n1ip) - v(n1in))
+let node2_db = db(v(n2ip) - v(n2in))
+let node3_db = db(v(xleapi.n3p) - v(xleapi.n3n))
+let node4_db = db(v(xleapi.n4p) - v(xleapi.n4n))
+let node5_db = db(v(xleapi.n5p) - v(xleapi.n5n))
+let out_db = db(v(outip) - v(outin))
+let node1_q_db = db(v(n1qp) - v(n1qn)) - db(input_q) + input_db
+let node2_q_db = db(v(n2qp) - v(n2qn)) - db(input_q) + input_db
+let node3_q_db = db(v(xleapq.n3p) - v(xleapq.n3n)) - db(input_q) + input_db
+let node4_q_db = db(v(xleapq.n4p) - v(xleapq.n4n)) - db(input_q) + input_db
+let node5_q_db = db(v(xleapq.n5p) - v(xleapq.n5n)) - db(input_q) + input_db
+let out_q_db = db(v(outqp) - v(outqn)) - db(input_q) + input_db
+let gain_i = (v(outip) - v(outin)) / input_i
+let gain_q = (v(outqp) - v(outqn)) / input_q
+let i_re = real(gain_i)
+let i_im = imag(gain_i)
+let q_re = real(gain_q)
+let q_im = imag(gain_q)
 set wr_singlescale
 set wr_vecnames
-wrdata response.txt input_db out_db node1_db node2_db node3_db node4_db node5_db
+wrdata response.txt input_db out_db node1_db node2_db node3_db node4_db node5_db out_q_db node1_q_db node2_q_db node3_q_db node4_q_db node5_q_db i_re i_im q_re q_im
 
-* OUTPUT NOISE
-* Devices are silent in transient, and the loop's switching is not in .noise: this is the filter's
-* noise at the lock point.
-* The plots' numbers depend on the analyses before, so they are reached by their order.
-noise v(outp,outn) vsp dec 20 100k 10meg 1
+* OUTPUT NOISE OF EACH CHANNEL
+* Devices are silent in transient, and the loop's switching is not in .noise: this is the filters'
+* noise at the lock point. Each .noise leaves a spectrum plot and then an integrated one, which is
+* the current plot; the device totals are printed for the I channel.
+noise v(outip,outin) vsip dec 20 100k 10meg 1
 print all > noise_devices.txt
 setplot previous
 let density = onoise_spectrum
-wrdata noise.txt density
+wrdata noise_i.txt density
+noise v(outqp,outqn) vsqp dec 20 100k 10meg 1
+setplot previous
+let density = onoise_spectrum
+wrdata noise_q.txt density
 .endc
 .end

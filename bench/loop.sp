@@ -13,7 +13,7 @@ vt vtx 0 pwl(0 0.70 1.5u 0.70 1.51u 0.75 3u 0.75 3.01u 0.80 4.5u 0.80 4.51u 0.85
 + 13.51u 1.15 15u 1.15 15.01u 1.20 16.5u 1.20 16.51u 1.25 18u 1.25 18.01u 1.30 19.5u 1.30
 + 19.51u 1.35 21u 1.35)
 rt vtx vtune 1k
-xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xbias ibias vbf vbpf vcm vbcn vpre 0 vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 xvco en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 vco
 xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc
@@ -25,7 +25,7 @@ cclk clk 0 10f
 * as they are one node in the loop.
 ibias3 vdd ibias3 10u
 rbias3 vdd ibias3 10meg
-xbias3 ibias3 vbf3 vbpf3 vcm3 vbcn3 vpre3 vdd 0 bias
+xbias3 ibias3 vbf3 vbpf3 vcm3 vbcn3 vpre3 0 vdd 0 bias
 xtune3 vsweep vbf3 vbpf3 ibias3 vtg3 vbp3 vbpc3 vbcp3 vdd 0 tune
 vsweep vsweep 0 dc 1
 xpumpup vdd 0 0 vdd 0 vdd vbcp3 pout vdd 0 cp
@@ -44,7 +44,7 @@ vqoutf qoutf vsweep 0
 * CONVERTER ALONE, FOR THE POLE OF ITS VTG LINE
 ibias2 vdd ibias2 10u
 rbias2 vdd ibias2 10meg
-xbias2 ibias2 vbf2 vbpf2 vcm2 vbcn2 vpre2 vdd 0 bias
+xbias2 ibias2 vbf2 vbpf2 vcm2 vbcn2 vpre2 0 vdd 0 bias
 xtune2 vt2 vbf2 vbpf2 ibias2 vtg2 vbp2 vbpc2 vbcp2 vdd 0 tune
 vt2 vt2 0 dc 0.95 ac 1
 

@@ -8,7 +8,7 @@ vt vtx 0 dc {vtune}
 rt vtx vtune 1k
 
 * MASTER VCO WITH ITS BIAS, CONVERTER, AMPLITUDE LOOP AND SLICER
-xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xbias ibias vbf vbpf vcm vbcn vpre 0 vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 xvco en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 vco
 xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc

@@ -1,7 +1,7 @@
 ESTAL tuning loop: recovery from a VCO stopped during acquisition
 
-* The master loop alone: bias, converter, the drawn core with the next stage on node 1, slicer,
-* amplitude loop, watchdog, detector, pump and loop filter, wired as in cells/estal.spice. The
+* The master loop alone: bias, converter, the drawn core with the next stage on each node 1, slicer,
+* watchdog, detector, pump and loop filter, wired as in cells/analog.spice. The
 * filter's other integrators only load the bias lines, which the wire loads below stand in for.
 
 * SUPPLY, BIAS REFERENCE, ENABLE AND REFERENCE CLOCK
@@ -27,33 +27,38 @@ xstopn vcop stop vcon 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=1
 xstopp vcop stopb vcon vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * MASTER LOOP
-xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xbias ibias vbf vbpf vcm vbcn vpre run vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
-xcore inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 core
-xg12 n1p n1n n2p n2n vbf vtg vbcn 0 gm k=1.062
-xl2 n2p n2n n2p n2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
+xcore inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 core
+xg12i n1ip n1in n2ip n2in vbf vtg vbcn 0 gm k=1.062
+xl2i n2ip n2in n2ip n2in vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
+xg12q n1qp n1qn n2qp n2qn vbf vtg vbcn 0 gm k=1.062
+xl2q n2qp n2qn n2qp n2qn vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
 xslicer vcop vcon ibias vcoclk vdd 0 slicer
-xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc
 xwatch vcoclk en vbf run vdd 0 watchdog
 xpfd refclk vcoclk run up upb dn dnb fast fastb vdd 0 pfd
 xcp dn dnb up upb fast fastb vbcp vtune vdd 0 cp
 xlpf vtune run fast fastb vpre vdd 0 lpf
 
-* FILTER INPUT, QUIET AT THE COMMON MODE
-rsp vcm inp 1k
-rsn vcm inn 1k
-csp inp 0 1p
-csn inn 0 1p
+* FILTER INPUTS, QUIET AT THE COMMON MODE
+rsip vcm inip 1k
+rsin vcm inin 1k
+csip inip 0 1p
+csin inin 0 1p
+rsqp vcm inqp 1k
+rsqn vcm inqn 1k
+csqp inqp 0 1p
+csqn inqn 0 1p
 
-* WIRE LOADS, AS IN CELLS/ESTAL.SPICE
-cw1 vtg 0 60f
-cw2 vbp 0 60f
-cw3 vbpc 0 60f
-cw4 vbcn 0 60f
-cw5 vbf 0 60f
-cw6 vbpf 0 60f
-cw7 ibias 0 60f
-cw8 vcm 0 40f
+* WIRE LOADS, AS IN CELLS/ANALOG.SPICE
+cw1 vtg 0 120f
+cw2 vbp 0 120f
+cw3 vbpc 0 120f
+cw4 vbcn 0 120f
+cw5 vbf 0 120f
+cw6 vbpf 0 120f
+cw7 ibias 0 120f
+cw8 vcm 0 80f
 cw9 vtune 0 20f
 cw10 vpre 0 20f
 cw11 vcoclk 0 10f

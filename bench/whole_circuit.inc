@@ -1,6 +1,9 @@
-* The top cell is included, not listed, so that the drawn core inside it is simulated extracted.
+* The top cells are included, not listed, so that the drawn core inside them is simulated extracted.
 * The lock detector's cell is included too, because signoff resolves $ROOT and copies the compiled
-* detector (make cosim) into the run folder only for included files, not for listed cells.
+* detector (make cosim) into the run folder only for included files, not for listed cells. Each bench
+* places the device under test: estal, or analog where the detector takes no part.
+.include $ROOT/cells/master.spice
+.include $ROOT/cells/analog.spice
 .include $ROOT/cells/estal.spice
 .include $ROOT/cells/lock_det.spice
 
@@ -22,13 +25,18 @@ ven enx 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
 ren enx en 100
 .include reference.inc
 
-* MIXER-LIKE SOURCE IMPEDANCE, DRIVEN FROM SP AND SN BY EACH BENCH
-rsp sp inp 1k
-rsn sn inn 1k
-csp inp 0 1p
-csn inn 0 1p
+* MIXER-LIKE SOURCE IMPEDANCES, DRIVEN FROM SRCIP, SRCIN, SRCQP AND SRCQN BY EACH BENCH
+rsip srcip inip 1k
+rsin srcin inin 1k
+csip inip 0 1p
+csin inin 0 1p
+rsqp srcqp inqp 1k
+rsqn srcqn inqn 1k
+csqp inqp 0 1p
+csqn inqn 0 1p
 
-* DEVICE UNDER TEST AND VGA INPUT
-xdut vdd 0 inp inn outp outn vcm refclk ibias en locked estal
-cvp outp 0 0.5p
-cvn outn 0 0.5p
+* VGA INPUTS
+cvip outip 0 0.5p
+cvin outin 0 0.5p
+cvqp outqp 0 0.5p
+cvqn outqn 0 0.5p

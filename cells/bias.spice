@@ -1,4 +1,4 @@
-.subckt bias ibias vbf vbpf vcm vbcn vpre vdd vss
+.subckt bias ibias vbf vbpf vcm vbcn vpre run vdd vss
 
 * IBIAS DIODE (VBN IS THE PIN ITSELF)
 xm1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)} ; the ibias pin diode, the vbn unit: 10 uA in W/L 1
@@ -22,8 +22,10 @@ xr2 vbcn vcm vss sky130_fd_pr__res_high_po w=1 l=121 ; about 40 kOhm: vbcn 0.4 V
 
 * PRESET: V-TO-I REPLICA AT THE NOMINAL LOCK CURRENT
 * Eight times the converter's device and current with an eighth of its resistor, so the same voltage
-* can charge the 83 pF loop filter within a microsecond.
-xm9 vpre vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; 140 uA, eight times 17.5 uA, which puts vpre between the corners' lock points
+* can charge the 83 pF loop filter within a microsecond. It is needed only while the loop filter is
+* preset, so it runs while run is low (en low, or the watchdog holding the preset).
+xm11 pre run vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; switch, some 50 Ohm, a 7 mV drop at 140 uA
+xm9 vpre vbpf pre vdd sky130_fd_pr__pfet_01v8 w=56 l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; 140 uA, eight times 17.5 uA, which puts vpre between the corners' lock points
 xm10 vpre vpre sp vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; eight converter devices
 xr3 sp vss vss sky130_fd_pr__res_high_po w=8 l=45 ; an eighth of the converter resistor
 .ends bias

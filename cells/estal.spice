@@ -1,52 +1,8 @@
 .subckt estal vdd vss inip inin outip outin inqp inqn outqp outqn vcm refclk ibias en locked
 
-* BIAS AND TUNING
-xbias ibias vbf vbpf vcm vbcn vpre vdd vss bias
-xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd vss tune
-
-* FILTERS, I AND Q, WITH THE MASTER VCO BETWEEN THEIR FIRST INTEGRATORS
-xcore inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss core
-xleapi n1ip n1in n2ip n2in outip outin vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss leapfrog
-xleapq n1qp n1qn n2qp n2qn outqp outqn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd vss leapfrog
-
-* TUNING LOOP
-xslicer vcop vcon ibias vcoclk vdd vss slicer
-* run is en while the VCO gives edges; it re-arms the hold-off and presets the loop filter when
-* the VCO stops, so a stopped VCO cannot hold vtune at a rail.
-xwatch vcoclk en vbf run vdd vss watchdog
-xpfd refclk vcoclk run up upb dn dnb fast fastb vdd vss pfd
-* A higher vtune gives a higher frequency, so up drives the pump's source side
-xcp dn dnb up upb fast fastb vbcp vtune vdd vss cp
-xlpf vtune run fast fastb vpre vdd vss lpf
+* ANALOG BLOCKS
+xanalog vdd vss inip inin outip outin inqp inqn outqp outqn vcm refclk ibias en vcoclk analog
 
 * LOCK DETECTOR
 xlock refclk vcoclk en locked vss lock_det
-
-* ESTIMATED WIRE LOADS
-* Bias lines run the length of both filters; signal nets between blocks are short. The drawn core's
-* own nets (node 1 and the VCO) carry their extracted wiring instead.
-cw1 vtg vss 120f
-cw2 vbp vss 120f
-cw3 vbpc vss 120f
-cw4 vbcn vss 120f
-cw5 vbf vss 120f
-cw6 vbpf vss 120f
-cw7 ibias vss 120f
-cw8 vcm vss 80f
-cw9 vtune vss 20f
-cw10 vpre vss 20f
-cw22 vgx vss 10f
-cw23 vbcp vss 10f
-cw11 vcoclk vss 10f
-cw24 run vss 5f
-cw12 up vss 5f
-cw13 upb vss 5f
-cw14 dn vss 5f
-cw15 dnb vss 5f
-cw25 fast vss 5f
-cw26 fastb vss 5f
-cw18 n2ip vss 10f
-cw19 n2in vss 10f
-cw20 n2qp vss 10f
-cw21 n2qn vss 10f
 .ends estal

@@ -19,9 +19,12 @@ F_REF = 10e6
 F_INBAND = 1e6
 TONES = [1e6, 8.5e6, 9.5e6, 11e6, 12e6]
 TUNED_TONES = TONES + [20e6]
+# the band of the I/Q rows
+IQ_BAND = (1e6, 8e6)
 # A steady phase is one that stays within twice the benches' largest transient step
 PHASE_SPREAD = 5e-9
 NODES = ["node1_db", "node2_db", "node3_db", "node4_db", "node5_db", "out_db"]
+NODES_Q = ["node1_q_db", "node2_q_db", "node3_q_db", "node4_q_db", "node5_q_db", "out_q_db"]
 LOOP_STEP = 1.5e-6
 # each step of the loop bench is read once vtg and the VCO's amplitude have settled
 LOOP_SETTLE = 0.3e-6
@@ -52,7 +55,10 @@ def lock_figures(data):
 def system():
     data = table("system.txt")
     t = data["time"]
-    amps = measure.tone_amplitudes(t, data["out"], TONES, t[-1] - 2e-6, t[-1])
+    cutoffs = {}
+    for channel in ("i", "q"):
+        amps = measure.tone_amplitudes(t, data[f"out_{channel}"], TONES, t[-1] - 2e-6, t[-1])
+        cutoffs[channel] = measure.fc_from_tones(TONES, amps, 0) / 1e6
 
     # LOCK DETECTOR
     level = 0.5 * data["ref"].max()
@@ -68,33 +74,47 @@ def system():
         "lock_time_us": measure.lock_time(t, data["vtune"], T_ENABLE, period=1 / F_REF) * 1e6,
         "vco_start_us": measure.start_time(t, data["vco"], T_ENABLE, 1 / F_REF) * 1e6,
         "idd_ma": measure.final_value(t, data["idd"], 2e-6) * 1e3,
-        "fc_mhz": measure.fc_from_tones(TONES, amps, 0) / 1e6,
+        "fc_i_mhz": cutoffs["i"],
+        "fc_q_mhz": cutoffs["q"],
+        "fc_mhz": measure.furthest(cutoffs, F_REF / 1e6)[1],
     }
 
 
-def tuned():
-    lock = table("tuned_lock.txt")
-    figures = lock_figures(lock)
-    t = lock["time"]
-    amps = measure.tone_amplitudes(t, lock["out"], TUNED_TONES, t[-1] - 2e-6, t[-1])
-    cutoff = measure.fc_from_tones(TUNED_TONES[:-1], amps[:-1], 0)
-    return figures | {
-        "cutoff_mhz": cutoff / 1e6,
-        "atten_20m_db": 20 * np.log10(amps[0] / amps[-1]),
-        "fc_ratio": cutoff / (figures["f_vco_mhz"] * 1e6),
-    }
+def channel_figures(freq, gains):
+    """Each channel's cutoff and attenuation at 20 MHz from its .ac response, the worse of the two,
+    and the I/Q gain and phase differences."""
+    figures, cutoffs, attens = {}, {}, {}
+    for channel, gain in gains.items():
+        gain_db = 20 * np.log10(np.abs(gain))
+        cutoffs[channel] = measure.cutoff_from_ac(freq, gain_db, F_INBAND)
+        attens[channel] = measure.attenuation_db(freq, gain_db, 20e6, F_INBAND)
+        figures[f"cutoff_{channel}_mhz"] = cutoffs[channel] / 1e6
+        figures[f"atten_20m_{channel}_db"] = attens[channel]
+    figures["cutoff_mhz"] = measure.furthest(cutoffs, F_REF)[1] / 1e6
+    figures["atten_20m_db"] = measure.worst(attens, "min")[1]
+    figures["iq_gain_db"], figures["iq_phase_deg"] = measure.iq_difference(freq, gains["i"], gains["q"], *IQ_BAND)
+    figures["iq_gain_5m_db"], figures["iq_phase_5m_deg"] = measure.iq_difference(freq, gains["i"], gains["q"], 5e6, 5e6)
+    return figures
 
 
 def cmfb():
     ac = table("response.txt")
     freq = ac["frequency"]
-    peaks = measure.node_peaks_db(freq, {name: ac[name] for name in NODES}, ac["input_db"])
+    peaks = measure.node_peaks_db(freq, {name: ac[name] for name in NODES + NODES_Q}, ac["input_db"])
+    gains = {channel: ac[f"{channel}_re"] + 1j * ac[f"{channel}_im"] for channel in ("i", "q")}
+    figures = channel_figures(freq, gains)
     return {
-        "cutoff_ac_mhz": measure.cutoff_from_ac(freq, ac["out_db"], F_INBAND) / 1e6,
-        "atten_20m_ac_db": measure.attenuation_db(freq, ac["out_db"], 20e6, F_INBAND),
+        "cutoff_ac_mhz": figures["cutoff_mhz"],
+        "cutoff_ac_i_mhz": figures["cutoff_i_mhz"],
+        "cutoff_ac_q_mhz": figures["cutoff_q_mhz"],
+        "atten_20m_ac_db": figures["atten_20m_db"],
         "node_peak_db": measure.worst(peaks, "max")[1],
         "node_peak_low_db": measure.worst(peaks, "min")[1],
         "passband_db": measure.gain_at(freq, ac["out_db"] - ac["input_db"], F_INBAND),
+        "iq_gain_nominal_db": figures["iq_gain_db"],
+        "iq_phase_nominal_deg": figures["iq_phase_deg"],
+        "iq_gain_nominal_5m_db": figures["iq_gain_5m_db"],
+        "iq_phase_nominal_5m_deg": figures["iq_phase_5m_deg"],
     }
 
 
@@ -102,7 +122,8 @@ def hd3():
     data = table("hd3.txt")
     t = data["time"]
     # two periods of the 2 MHz tone, after the loop has settled
-    return {"hd3_dbc": measure.hd3_dbc(t, data["out"], 2e6, t[-1] - 1e-6, t[-1])}
+    found = {channel: measure.hd3_dbc(t, data[f"out_{channel}"], 2e6, t[-1] - 1e-6, t[-1]) for channel in ("i", "q")}
+    return {"hd3_i_dbc": found["i"], "hd3_q_dbc": found["q"], "hd3_dbc": measure.worst(found, "max")[1]}
 
 
 # DEVICE GROUPS OF THE FILTER'S NOISE
@@ -114,13 +135,13 @@ LOAD_ROLES = {"xm1": "load_sources", "xm2": "load_sources", "xm3": "load_cascode
 
 
 def noise_group(path):
-    """Group of one device's noise, from its instance path, e.g. m.xleap.xg23.xm1.msky130_fd_pr__nfet_01v8."""
+    """Group of one device's noise, from its instance path, e.g. m.xleapi.xg23.xm1.msky130_fd_pr__nfet_01v8."""
     parts = path.split(".")
     if len(parts) < 3:
         raise measure.MeasureError(f"no instance path in {path}")
     if parts[1] == "xcore":
         return "core"
-    if parts[1] == "xleap" and len(parts) >= 4:
+    if parts[1].startswith("xleap") and len(parts) >= 4:
         cell, device = parts[2], parts[3]
         roles = GM_ROLES if cell.startswith("xg") else LOAD_ROLES if cell.startswith("xl") else {}
         return roles.get(device, "cmfb_amplifiers" if cell.startswith("xl") else "other")
@@ -152,13 +173,16 @@ def noise_groups(path):
 
 
 def noise():
-    data = table("noise.txt")
-    figures = {"noise_uvrms": measure.integrated_noise(data["frequency"], data["density"], 100e3, 10e6) * 1e6}
+    found = {}
+    for channel in ("i", "q"):
+        data = table(f"noise_{channel}.txt")
+        found[channel] = measure.integrated_noise(data["frequency"], data["density"], 100e3, 10e6) * 1e6
+    figures = {"noise_i_uvrms": found["i"], "noise_q_uvrms": found["q"], "noise_uvrms": measure.worst(found, "max")[1]}
     if "SIGNOFF_DIR" not in os.environ:
         raise measure.MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
     groups = noise_groups(Path(os.environ["SIGNOFF_DIR"]) / "noise_devices.txt")
     for group, value in sorted(groups.items(), key=lambda item: -item[1]):
-        figures[f"noise_{group}_uvrms"] = value * 1e6
+        figures[f"noise_i_{group}_uvrms"] = value * 1e6
     return figures
 
 
@@ -260,7 +284,7 @@ def recovery():
     }
 
 
-BENCHES = {"recovery": recovery, "system": system, "tuned": tuned, "cmfb": cmfb, "hd3": hd3, "noise": noise, "loop": loop, "core": core}
+BENCHES = {"recovery": recovery, "system": system, "cmfb": cmfb, "hd3": hd3, "noise": noise, "loop": loop, "core": core}
 
 
 def main(argv):

@@ -180,6 +180,41 @@ def cutoff_from_ac(freq, gain_db, ref_freq, drop_db=3.01):
     return found
 
 
+def iq_difference(freq, i_gain, q_gain, f_low, f_high):
+    """Largest gain difference (dB) and phase difference (deg) between two channels' complex
+    responses from f_low to f_high; with f_low equal to f_high, their difference at that frequency."""
+    freq = _scale(freq, "frequency")
+    i_gain = np.asarray(i_gain, dtype=complex)
+    q_gain = np.asarray(q_gain, dtype=complex)
+    for name, gain in (("I", i_gain), ("Q", q_gain)):
+        if gain.shape != freq.shape:
+            raise MeasureError(f"the {name} response and the frequencies differ in length")
+        if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+            raise MeasureError(f"the {name} response holds a zero or a value that is not finite")
+    if not freq[0] <= f_low <= f_high <= freq[-1]:
+        raise MeasureError(f"band {f_low}..{f_high} Hz lies outside {freq[0]}..{freq[-1]} Hz")
+
+    ratio = i_gain / q_gain
+    gain_db = 20 * np.log10(np.abs(ratio))
+    phase_deg = np.degrees(np.angle(ratio))
+    inside = (freq > f_low) & (freq < f_high)
+    band = np.concatenate(([f_low], freq[inside], [f_high]))
+    gain_db = np.interp(band, freq, gain_db)
+    phase_deg = np.interp(band, freq, phase_deg)
+    return float(np.abs(gain_db).max()), float(np.abs(phase_deg).max())
+
+
+def furthest(values, target):
+    """The name and value that lie furthest from target; ties go to the first name in sorted order."""
+    if not values:
+        raise MeasureError("nothing to pick from")
+    for name, value in values.items():
+        if not isinstance(value, (int, float, np.number)) or not math.isfinite(value):
+            raise MeasureError(f"{name} is {value!r}, not a finite number")
+    name = min(sorted(values), key=lambda key: -abs(values[key] - target))
+    return name, values[name]
+
+
 def node_peaks_db(freq, node_db, input_db):
     freq = _vector(freq, "frequency")
     input_db = _vector(input_db, "input gain")

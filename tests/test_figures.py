@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy import optimize
+from scipy import optimize, signal
 
 from estal import figures
 from estal.measure import MeasureError
@@ -242,8 +242,8 @@ def test_recovery_figures_refuse_a_short_or_missing_run(tmp_path, monkeypatch):
         figures.recovery()
 
 
-def system_file(folder, rise=15.3e-6, fall=None, end=16.5e-6):
-    """The whole circuit settled at a 10 MHz cutoff, with locked rising at rise (and falling at fall)."""
+def system_file(folder, rise=15.3e-6, fall=None, end=16.5e-6, cutoff_q=10e6):
+    """The whole circuit settled at a 10 MHz cutoff (Q at cutoff_q), with locked rising at rise (and falling at fall)."""
     dt = 2.5e-9
     t = np.arange(0, end + dt / 2, dt)
     after = np.clip(t - figures.T_ENABLE, 0, None)
@@ -251,14 +251,15 @@ def system_file(folder, rise=15.3e-6, fall=None, end=16.5e-6):
     enable = np.where(t > figures.T_ENABLE, 1.8, 0.0)
     vco = np.where(t > figures.T_ENABLE, 0.1, 0.0) * np.sin(2 * np.pi * figures.F_REF * t)
     ref = np.where(np.mod(t, 100e-9) < 50e-9, 1.8, 0.0)
-    gains = [1 / np.sqrt(1 + (f / 10e6) ** 12) for f in figures.TONES]
-    out = sum(0.02 * gain * np.sin(2 * np.pi * f * t) for f, gain in zip(figures.TONES, gains))
+    def out(cutoff):
+        gains = [1 / np.sqrt(1 + (f / cutoff) ** 12) for f in figures.TONES]
+        return sum(0.02 * gain * np.sin(2 * np.pi * f * t) for f, gain in zip(figures.TONES, gains))
     idd = np.full_like(t, 1.6e-3)
     lock = 1.8 * np.clip((t - rise) / 1e-9 + 0.5, 0, 1)
     if fall is not None:
         lock = np.minimum(lock, 1.8 * np.clip((fall - t) / 1e-9 + 0.5, 0, 1))
-    write(folder / "system.txt", ["time", "vtune", "enable", "vco", "ref", "clk", "out", "idd", "lock"],
-          [t, vtune, enable, vco, ref, ref, out, idd, lock])
+    write(folder / "system.txt", ["time", "vtune", "enable", "vco", "ref", "clk", "out_i", "out_q", "idd", "lock"],
+          [t, vtune, enable, vco, ref, ref, out(10e6), out(cutoff_q), idd, lock])
 
 
 def test_system_figures_known_lock(tmp_path, monkeypatch):
@@ -269,6 +270,58 @@ def test_system_figures_known_lock(tmp_path, monkeypatch):
         assert found["locked_us"] == pytest.approx((rise - figures.T_ENABLE) * 1e6, abs=0.003)
         assert found["fc_mhz"] == pytest.approx(10, rel=0.01)
         assert found["locked"] == 1
+
+
+def test_system_figures_carry_the_worse_channel(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for cutoff_q in (9.6e6, 10.4e6):
+        system_file(tmp_path, cutoff_q=cutoff_q)
+        found = figures.system()
+        assert found["fc_i_mhz"] == pytest.approx(10, rel=0.01)
+        assert found["fc_q_mhz"] == pytest.approx(cutoff_q / 1e6, rel=0.01)
+        assert found["fc_mhz"] == found["fc_q_mhz"]
+
+
+def channel_responses(cutoff_i=10e6, cutoff_q=10e6, gain_db=0.0, delay=0.0):
+    """Two Butterworth channels; I has gain_db more gain and a delay against Q."""
+    freq = np.logspace(5, 8, 301)
+    gains = {}
+    for channel, cutoff in (("i", cutoff_i), ("q", cutoff_q)):
+        b, a = signal.butter(6, 2 * np.pi * cutoff, analog=True)
+        gains[channel] = 0.5 * signal.freqs(b, a, worN=2 * np.pi * freq)[1]
+    gains["i"] = gains["i"] * 10 ** (gain_db / 20) * np.exp(-2j * np.pi * freq * delay)
+    return freq, gains
+
+
+def test_channel_figures_carry_the_worse_channel():
+    freq, gains = channel_responses(cutoff_q=10.3e6, gain_db=0.2, delay=1e-9)
+    found = figures.channel_figures(freq, gains)
+    assert found["cutoff_i_mhz"] == pytest.approx(10, rel=2e-3)
+    assert found["cutoff_q_mhz"] == pytest.approx(10.3, rel=2e-3)
+    assert found["cutoff_mhz"] == found["cutoff_q_mhz"]
+    # the sixth-order roll-off: 20 MHz lies 36.1 dB down from the passband, less for the higher cutoff
+    assert found["atten_20m_i_db"] == pytest.approx(36.12, abs=0.05)
+    assert found["atten_20m_db"] == found["atten_20m_q_db"] < found["atten_20m_i_db"]
+    assert found["iq_gain_5m_db"] == pytest.approx(0.2, abs=0.01)
+    assert found["iq_phase_deg"] > 360 * 8e6 * 1e-9
+    freq, gains = channel_responses(cutoff_i=9.6e6, cutoff_q=10.3e6)
+    assert figures.channel_figures(freq, gains)["cutoff_mhz"] == pytest.approx(9.6, rel=2e-3)
+
+
+def test_channel_figures_of_equal_channels():
+    freq, gains = channel_responses(gain_db=0.3, delay=0.5e-9)
+    found = figures.channel_figures(freq, gains)
+    assert found["iq_gain_db"] == pytest.approx(0.3, abs=1e-6)
+    assert found["iq_phase_deg"] == pytest.approx(360 * 8e6 * 0.5e-9, rel=1e-3)
+    assert found["iq_phase_5m_deg"] == pytest.approx(360 * 5e6 * 0.5e-9, rel=1e-3)
+
+
+def test_channel_figures_refuse_a_missing_channel():
+    freq, gains = channel_responses()
+    with pytest.raises(KeyError):
+        figures.channel_figures(freq, {"i": gains["i"]})
+    with pytest.raises(MeasureError):
+        figures.channel_figures(freq[:-1], gains)
 
 
 def test_system_figures_need_locked_to_rise_and_stay(tmp_path, monkeypatch):

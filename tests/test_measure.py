@@ -9,7 +9,7 @@ from estal import measure
 from estal.measure import (
     MeasureError, attenuation_db, crossing, cutoff_from_ac, edges, envelope,
     fc_from_tones, final_value, period_average, gain_at, hd3_dbc, integrated_noise, lock_time,
-    locked, node_peaks_db, read_table, start_time, tone_amplitudes, worst)
+    furthest, iq_difference, locked, node_peaks_db, read_table, start_time, tone_amplitudes, worst)
 
 CASES = Path(__file__).parent / "cases"
 LADDER_G = (0.5176, 1.4142, 1.9319, 1.9319, 1.4142, 0.5176)
@@ -223,6 +223,60 @@ def test_node_peaks_and_worst():
 
 
 # TONES
+
+# I/Q DIFFERENCES
+
+def iq_pair(freq, gain_db=0.3, delay=0.5e-9):
+    """Two channels, Q a Butterworth response and I the same with gain_db more and a delay."""
+    b, a = signal.butter(6, 2 * np.pi * 10e6, analog=True)
+    _, q = signal.freqs(b, a, worN=2 * np.pi * freq)
+    i = q * 10 ** (gain_db / 20) * np.exp(-2j * np.pi * freq * delay)
+    return i, q
+
+
+def test_iq_difference_known_gain_and_delay():
+    freq = np.logspace(5, 8, 301)
+    i, q = iq_pair(freq)
+    gain, phase = iq_difference(freq, i, q, 1e6, 8e6)
+    assert gain == pytest.approx(0.3, abs=1e-9)
+    # a delay's phase grows with frequency, so the band's top edge sets it
+    assert phase == pytest.approx(360 * 8e6 * 0.5e-9, rel=1e-3)
+    gain, phase = iq_difference(freq, i, q, 5e6, 5e6)
+    assert phase == pytest.approx(360 * 5e6 * 0.5e-9, rel=1e-3)
+    # the same magnitudes with the channels swapped
+    assert iq_difference(freq, q, i, 1e6, 8e6) == pytest.approx(iq_difference(freq, i, q, 1e6, 8e6))
+
+
+def test_iq_difference_stays_in_its_band():
+    freq = np.logspace(5, 8, 301)
+    i, q = iq_pair(freq, gain_db=0.0, delay=0.0)
+    i = np.where(freq > 9e6, 2 * i, i)
+    assert iq_difference(freq, i, q, 1e6, 8e6) == pytest.approx((0.0, 0.0), abs=1e-9)
+    assert iq_difference(freq, i, q, 1e6, 20e6)[0] == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_iq_difference_rejects_bad_data():
+    freq = np.logspace(5, 8, 301)
+    i, q = iq_pair(freq)
+    with pytest.raises(MeasureError, match="differ in length"):
+        iq_difference(freq, i[:-1], q, 1e6, 8e6)
+    with pytest.raises(MeasureError, match="zero"):
+        iq_difference(freq, i, np.where(freq > 2e6, 0, q), 1e6, 8e6)
+    with pytest.raises(MeasureError, match="not finite"):
+        iq_difference(freq, np.where(freq > 2e6, np.nan, i), q, 1e6, 8e6)
+    with pytest.raises(MeasureError, match="outside"):
+        iq_difference(freq, i, q, 1e6, 200e6)
+
+
+def test_furthest_picks_either_side():
+    assert furthest({"i": 9.6, "q": 10.3}, 10) == ("i", 9.6)
+    assert furthest({"i": 10.3, "q": 9.6}, 10) == ("q", 9.6)
+    assert furthest({"i": 10.5, "q": 9.8}, 10) == ("i", 10.5)
+    with pytest.raises(MeasureError):
+        furthest({}, 10)
+    with pytest.raises(MeasureError, match="finite"):
+        furthest({"i": float("nan"), "q": 10.0}, 10)
+
 
 def test_tone_amplitudes_coherent():
     t = np.linspace(0, 5e-6, 10001)

@@ -1,0 +1,71 @@
+ESTAL tuned bench, part one: the master loop locks by transient
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/cells/master.spice
+
+* SUPPLY, BIAS REFERENCE, ENABLE AND REFERENCE CLOCK
+* From the operating point with the supply up and en low; en rises at 0.3 us.
+vsup vdd 0 {vdd}
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+ven enx 0 pwl(0 0 0.3u 0 0.301u {vdd})
+ren enx en 100
+.include $ROOT/bench/reference.inc
+
+* MASTER LOOP
+* Part two places the same instances in the same order up to the marker, so the sample's mismatch
+* draws are the same for both parts there; the marker's voltage shows it.
+xdut vdd 0 inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn vcm vbf vtg vbcn vbp vbpc vbpf refclk ibias en vcoclk master
+imark 0 mark 1u
+xmark mark mark 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FILTER INPUTS, QUIET AT THE COMMON MODE
+rsip vcm inip 1k
+rsin vcm inin 1k
+csip inip 0 1p
+csin inin 0 1p
+rsqp vcm inqp 1k
+rsqn vcm inqn 1k
+csqp inqp 0 1p
+csqn inqn 0 1p
+
+* NEXT STAGE ON EACH NODE 1
+xg12i n1ip n1in n2ip n2in vbf vtg vbcn 0 gm k=1.062
+xl2i n2ip n2in n2ip n2in vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
+xg12q n1qp n1qn n2qp n2qn vbf vtg vbcn 0 gm k=1.062
+xl2q n2qp n2qn n2qp n2qn vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
+cdet vcoclk 0 5f
+
+* GATES OF THE OTHER CELLS OF BOTH LEAPFROGS
+* The bias lines keep the load of every gate that the filters hang on them, so vtg and the load bias
+* move as slowly as in the whole circuit. Saturated gates are taken at 0.7 of Cox W L (Cox 8.3 fF/um2)
+* over the leapfrog's cells other than xg12 and xl2: gm cells of k 9.092 in all, loads of k 8.27.
+.param cgate=5.81e-3 gm_rest=9.092 load_rest=8.27
+cgvtg vtg 0 {2 * gm_rest * 64e-12 * cgate} ; two tuned tails of W 32 L 1 per k
+cgvbf vbf 0 {2 * gm_rest * 4e-12 * cgate} ; two fixed tails of W 2 L 1 per k
+cgvbcn vbcn 0 {2 * gm_rest * 4e-12 * cgate} ; two cascodes of W 8 L 0.25 per k
+cgvbp vbp 0 {2 * load_rest * 960e-12 * cgate} ; two load sources of W 240 L 2 per k
+cgvbpc vbpc 0 {2 * load_rest * 320e-12 * cgate} ; two load cascodes of W 160 L 1 per k
+cgvbpf vbpf 0 {2 * 4 * 4e-12 * cgate} ; one W 2 L 2 source in each of four loads
+cgvbn ibias 0 {2 * 4 * 4e-12 * cgate} ; two W 1 L 2 tails in each of four loads
+
+.option klu
+
+* 6.8 us: with the acquisition mode for the first 32 VCO edges, the phase of the 34 runs at ss_cold
+* and ss_hot (nominal and 16 samples each) spread over at most 2.8 ns in the window of 4.8 to 6.8 us,
+* against the 5 ns that locked allows, and at most 3.8 ns in the window that ends at 6.3 us
+* (doc/failures.rst, entry 30). The last 2 us are read.
+.control
+save v(xdut.vtune) v(refclk) v(vcoclk) v(mark)
+tran 2.5n 6.8u 0 2.5n
+meas tran vtune_lock avg v(xdut.vtune) from=5.8u to=6.8u
+meas tran marker find v(mark) at=0
+let vtune = v(xdut.vtune)
+let ref = v(refclk)
+let clk = v(vcoclk)
+set wr_singlescale
+set wr_vecnames
+wrdata lock.txt vtune ref clk
+.endc
+.end
