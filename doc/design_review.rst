@@ -6,8 +6,10 @@ cases through it and reported only faults they could show. A second reading of t
 S1 to S3, and a review of the first whole circuit added R9 to R15. The changed parts of the plan
 (resized integrator, tuning converter, VCO amplitude and recovery, CPU) were then reviewed again
 before they were built, by a reviewer who had only the specification and those parts, which added
-R16 to R23. The table keeps each finding with its failing case, the fix, and the bench, row or test
-that covers it. "Open" means the covering row is listed in ``signoff/pending``. Figures in the
+R16 to R23. The plan for the Q channel, the 5 MHz mode and the layout of every block was reviewed
+before it was built by a reviewer who had the specification, the plan and the built cells, which
+added R24 to R29. The table keeps each finding with its failing case, the fix, and the bench, row or
+test that covers it. "Open" means the covering row is listed in ``signoff/pending``. Figures in the
 failing cases are from the design that the finding was about; figures in the last column are from
 the sign-off run that the README names, with the drawn core extracted where a bench instantiates it.
 
@@ -241,3 +243,60 @@ the sign-off run that the README names, with the drawn core extracted where a be
        after it has run at 10 MHz and at 1 MHz. A second stop after lock was dropped from
        ``recovery`` for CPU time: it doubled the run and exercises the same path.
      - ``recovery_locked``, ``recovery_time``; ``make blocks``.
+   * - R24
+     - high
+     - I/Q rows of 0.1 dB and 1 deg cannot be met. The passband gain is gin/(A+B), so gin moves it one
+       for one and each of the other twelve cells by half. A unit Gm spread of 1.0 to 1.7% gives 0.24
+       to 0.41 dB (sigma) between I and Q, and at 8 MHz (w tau_g 4.58 rad) 1.1 to 1.8 deg.
+     - Rows of 0.5 dB and 3 deg from 1 to 8 MHz on every sample. The unit Gm spread is halved at the
+       device group that sets it (``doc/matching.md``). The model prints the I/Q spread of 1000
+       samples. Without mismatch the channels differ only by the drawn core, whose two first
+       integrators are mirror images, and own rows hold that difference to 0.05 dB and 0.3 deg.
+     - ``iq_gain`` and ``iq_phase`` (bench ``tuned``, 16 samples at ss_cold and ss_hot);
+       ``iq_gain_nominal`` and ``iq_phase_nominal`` (bench ``cmfb``, every corner); the model
+       bench's ``iq_*_3sigma`` figures; the planted fault ``q_int1_capacitor``.
+   * - R25
+     - medium
+     - Integrator 1 draws about 0.23 mA, so one channel is 1.04 mA and the IP 2.70 mA. The Q channel
+       nearly doubles the load gates on ``vbp`` (130 to 240 pF) and ``vbpc`` (40 to 74 pF) but
+       ``vtg``'s by a quarter. Trimmed replicas would make the load bias 2.4 times slower than the
+       tails (``doc/failures.rst``, entry 6), and a larger ``vtg`` capacitor would take the loop's
+       margin from 53 to about 40 deg.
+     - The ``vbp`` and ``vbpc`` replicas scale with their load and ``vtg`` keeps its capacitance. The
+       ``vpre`` replica (0.14 mA) runs only while ``run`` is low, that is while the loop filter is
+       preset.
+     - ``supply`` at tt; ``system`` locks at every corner; ``loop_pm``.
+   * - R26
+     - high
+     - A flat extraction of ``estal`` takes in the lock detector. LVS cannot match its ``d_cosim``
+       cell, and a gate netlist brings some 80 static flops into every whole-circuit run, which gave
+       127 spurious flop changes and a six times slower run before (entries 14 and 20).
+     - Belongs to the layout of every analog block, which is not built yet. ``estal`` is now
+       ``analog`` plus the detector's ``d_cosim`` cell (``cells/estal.spice``), so the drawn and
+       extracted block will be ``analog``.
+     - Open: ``signoff/analog.toml`` is not written yet and stands in ``signoff/pending``.
+   * - R27
+     - medium
+     - CPU. The first release packed 215 core-minutes into 1749 s. A second channel adds some 40% to
+       every whole-circuit transient, so the planned benches reach about 259 core-minutes.
+     - ``tuned`` locks the master loop alone, with both channels' first integrators, their next
+       stages and the other gates' load on the bias lines, then reads both filters by ``.ac`` at the
+       locked ``vtune`` in a second deck that draws the same mismatch for the master
+       (``estal/tuned_bench.py``). The lock detector runs only where ``locked`` is read.
+     - ``.ci/run`` prints each configuration's wall time; the README gives each bench's
+       core-minutes.
+   * - R28
+     - medium
+     - Area: about 6,000 um2 per load unit and 28.8 units for both channels, with 41,000 um2 of
+       loop-filter MIM, is 0.22 mm2 before the logic, bias, detector and wiring.
+     - Belongs to the layout of every analog block, which is not built yet: a goal of 0.25 mm2 with
+       a MIM loop filter.
+     - Open: ``analog.area_um2`` in ``signoff/pending``.
+   * - R29
+     - medium
+     - A stopped reference is detected by a count of 48 VCO cycles, so ``locked`` stays high for 25
+       to 48 us once the VCO runs down to its floor. ``locked`` rises 19.7 us after ``en`` at the slow
+       corners, with the first window short.
+     - Belongs to the 5 MHz mode, which is not built yet: the first window opens when the phase
+       detector is released, and the reference time-out is set from the slowest VCO of each mode.
+     - Open: the row ``locked`` within 17 us in both modes stands in ``signoff/pending``.

@@ -54,7 +54,7 @@ def lock(run, target):
 
 def hd3_spectrum(run, target):
     data = measure.read_table(run / "spec" / "hd3" / "tt" / "hd3.txt")
-    t, out = data["time"], data["out"]
+    t, out = data["time"], data["out_i"]
     window = t >= t[-1] - 1e-6
     grid = np.linspace(t[window][0], t[-1], 4096, endpoint=False)
     samples = np.interp(grid, t, out)
@@ -67,15 +67,17 @@ def hd3_spectrum(run, target):
     axis.set_ylim(-100, 5)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("output (dBc)")
-    axis.set_title("Output spectrum, 200 mVppd at 2 MHz, tt, extracted core (hd3 bench, last 1 us)", fontsize=9)
+    axis.set_title("I output spectrum, 200 mVppd at 2 MHz, tt, extracted core (hd3 bench, last 1 us)", fontsize=9)
     axis.grid(True, alpha=0.3)
     save(figure, target / "hd3_tt.png", "1 MHz bins, Hann window")
 
 
 def noise_density(run, target):
-    data = measure.read_table(run / "spec" / "noise" / "tt" / "noise.txt")
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    axis.loglog(data["frequency"] / 1e6, data["density"] * 1e9)
+    for channel in ("i", "q"):
+        data = measure.read_table(run / "spec" / "noise" / "tt" / f"noise_{channel}.txt")
+        axis.loglog(data["frequency"] / 1e6, data["density"] * 1e9, label=channel.upper())
+    axis.legend(fontsize=8)
     axis.axvspan(0.1, 10, color="grey", alpha=0.1)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("output noise (nV/rtHz, differential)")

@@ -6,8 +6,9 @@ from estal import figures, measure
 from estal.runs import ROOT, BenchError, environment, printed, run, write_deck
 
 DECKS = ROOT / "bench" / "tuned"
-# the two parts draw the same mismatch up to the marker, so its voltage must agree to the printed digits
-MARKER_TOLERANCE = 1e-8
+# the two parts draw the same mismatch up to the marker, so its voltage must agree within the
+# digits that meas prints; another draw moves it by millivolts
+MARKER_TOLERANCE = 1e-6
 
 
 def main():

@@ -55,7 +55,7 @@ cvqn outqn 0 0.5p
 op
 print v(mark) v(xdut.vtune)
 let marker = v(mark)
-echo "marker = $&marker"
+print marker
 ac dec 100 100k 100meg
 let gain_i = (v(outip) - v(outin)) / (v(inip) - v(inin))
 let gain_q = (v(outqp) - v(outqn)) / (v(inqp) - v(inqn))
