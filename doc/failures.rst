@@ -640,3 +640,23 @@ inside the 20 us within which the specification wants ``vtune`` settled, and any
 within 7 us of ``en`` gets ``locked`` by 19.8 us. Opening the first window later would give 14.4 us
 at every corner of CI but 20.8 us to a loop that settles late, so the design was left as it is.
 No row judges ``locked``'s time; ``system`` prints it (``locked_us``) and fails if it never rises.
+
+36. One tuned deck cannot leave the filters out of its transient (closed)
+--------------------------------------------------------------------------
+
+With the Q channel the single ``tuned`` deck, which locks the whole IP by transient and then reads
+both filters by ``.ac`` at the locked ``vtune`` after ``alterparam`` and ``reset``, took 268 s at tt
+on the schematic, against some 190 s for the first release's one channel. The filters' devices are
+evaluated at every time step although no signal passes them. A netlist ``.if`` on a parameter, which
+``reset`` would re-read, cannot be used: with the kit's models any ``.if`` in the deck makes ngspice
+evaluate the kit's ``.param`` lines in order, and those that refer to the resistor and capacitor
+parameters of files included later fail as undefined.
+
+``tuned`` is now a command bench of two decks (``estal/tuned_bench.py``). The first locks the master
+loop (``cells/master.spice``) with both channels' first integrators, their node 2 held at the common
+mode, and the gates of both leapfrogs as capacitance on the bias lines. The second holds ``vtune`` at the locked
+value through 1 Ohm and runs ``.ac`` of both channels. ngspice draws the kit's mismatch instance by
+instance in netlist order, so both decks place the same instances in the same order up to a marker
+device and the master gets the same draws in both. A sample whose marker differs fails the bench.
+At tt on the schematic the two parts took 121 s and 23 s, and the cutoff agreed with the single deck
+within 0.06%.

@@ -30,25 +30,27 @@ rsqn vcm inqn 1k
 csqp inqp 0 1p
 csqn inqn 0 1p
 
-* NEXT STAGE ON EACH NODE 1
-xg12i n1ip n1in n2ip n2in vbf vtg vbcn 0 gm k=1.062
-xl2i n2ip n2in n2ip n2in vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
-xg12q n1qp n1qn n2qp n2qn vbf vtg vbcn 0 gm k=1.062
-xl2q n2qp n2qn n2qp n2qn vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
+* NODE 2 OF EACH CHANNEL AT THE COMMON MODE
+* The first integrators carry no signal while the loop locks, so their feedback inputs are held.
+vn2ip n2ip vcm 0
+vn2in n2in vcm 0
+vn2qp n2qp vcm 0
+vn2qn n2qn vcm 0
 cdet vcoclk 0 5f
 
-* GATES OF THE OTHER CELLS OF BOTH LEAPFROGS
+* GATES OF BOTH LEAPFROGS
 * The bias lines keep the load of every gate that the filters hang on them, so vtg and the load bias
 * move as slowly as in the whole circuit. Saturated gates are taken at 0.7 of Cox W L (Cox 8.3 fF/um2)
-* over the leapfrog's cells other than xg12 and xl2: gm cells of k 9.092 in all, loads of k 8.27.
-.param cgate=5.81e-3 gm_rest=9.092 load_rest=8.27
-cgvtg vtg 0 {2 * gm_rest * 64e-12 * cgate} ; two tuned tails of W 32 L 1 per k
-cgvbf vbf 0 {2 * gm_rest * 4e-12 * cgate} ; two fixed tails of W 2 L 1 per k
-cgvbcn vbcn 0 {2 * gm_rest * 4e-12 * cgate} ; two cascodes of W 8 L 0.25 per k
-cgvbp vbp 0 {2 * load_rest * 960e-12 * cgate} ; two load sources of W 240 L 2 per k
-cgvbpc vbpc 0 {2 * load_rest * 320e-12 * cgate} ; two load cascodes of W 160 L 1 per k
-cgvbpf vbpf 0 {2 * 4 * 4e-12 * cgate} ; one W 2 L 2 source in each of four loads
-cgvbn ibias 0 {2 * 4 * 4e-12 * cgate} ; two W 1 L 2 tails in each of four loads
+* over the leapfrog's cells: gm cells of k 10.154 in all, loads of k 10.154.
+.param cgate=5.81e-3 leap_gm_k=10.154 leap_load_k=10.154
+cgvtg vtg 0 {2 * leap_gm_k * 64e-12 * cgate} ; two tuned tails of W 32 L 1 per k
+cgvbf vbf 0 {2 * leap_gm_k * 4e-12 * cgate} ; two fixed tails of W 2 L 1 per k
+cgvbcn vbcn 0 {2 * leap_gm_k * 4e-12 * cgate} ; two cascodes of W 8 L 0.25 per k
+cgvbp vbp 0 {2 * leap_load_k * 960e-12 * cgate} ; two load sources of W 240 L 2 per k
+cgvbpc vbpc 0 {2 * leap_load_k * 320e-12 * cgate} ; two load cascodes of W 160 L 1 per k
+cgvbpf vbpf 0 {2 * 5 * 4e-12 * cgate} ; one W 2 L 2 source in each of five loads
+cgvbn ibias 0 {2 * 5 * 4e-12 * cgate} ; two W 1 L 2 tails in each of five loads
+cgvcm vcm 0 {2 * 5 * 4e-12 * cgate} ; two W 2 L 1 reference devices of the CMFB in each of five loads
 
 .option klu
 

@@ -1,28 +1,45 @@
 # ESTAL
 
-ESTAL is a sixth-order Butterworth leapfrog Gm-C low-pass channel filter for the I path of a 5 GHz
-WLAN receiver, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). Its cutoff is held at 10 MHz by a
-master VCO, built from the same transconductor and capacitor as the filter and phase-locked to a
-10 MHz reference. The loop sets one tuning voltage, `vtune`, which moves the tail current of every
-transconductor in the VCO and the filter. A lock detector in SystemVerilog (`rtl/lock_det.sv`)
-asserts `locked` once the VCO has counted 64 edges, within one, in two windows of 64 reference
-cycles in a row. It brings a 0.35 um, 2.85 V design (Liu, Ma and Shi, "A low power Gm-C filter with
-on-chip automatic tuning for a WLAN transceiver", Journal of Semiconductors 31(6), 2010) down to
-1.8 V.
+ESTAL is a pair of sixth-order Butterworth leapfrog Gm-C low-pass channel filters for the I and Q
+paths of a 5 GHz WLAN receiver, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). Both cutoffs are
+held at 10 MHz by one master VCO, built from the same transconductor and capacitor as the filters and
+phase-locked to a 10 MHz reference. The loop sets one tuning voltage, `vtune`, which moves the tail
+current of every transconductor in the VCO and in both filters. The VCO sits in the drawn core
+between the first integrators of I and Q, which are mirror images, so the two channels differ only
+by random mismatch. A lock detector in SystemVerilog (`rtl/lock_det.sv`) asserts `locked` once the
+VCO has counted 64 edges, within one, in two windows of 64 reference cycles in a row. It brings a
+0.35 um, 2.85 V design (Liu, Ma and Shi, "A low power Gm-C filter with on-chip automatic tuning for
+a WLAN transceiver", Journal of Semiconductors 31(6), 2010) down to 1.8 V.
 
 ```
- ibias ─► bias ──► vbf, vbpf, vcm, vbcn, vpre ───────────────────────────┐
- vtune ─► tune ──► vtg (tuned tails), vbp, vbpc (loads), vbcp (pump) ────┤
- refclk ─► pfd ─► cp ─► lpf ─► vtune                                     │
-            ▲  hold-off, fast mode  ▲ preset                             │
-            │        run ◄── watchdog (no edges for ~2 us)               │
-            └── slicer ◄── core: vco (2 gm, gnl, 2 loads) ◄──────────────┤
-                   agc ◄───────┘   (amplitude loop, sets vgx)            │
- en ─────► watchdog, agc, vco kick                                       │
- inp/inn ─► core: integrator 1 ─► leapfrog: integrators 2 to 6 ◄─────────┘
-                                        └─► outp/outn ─► VGA input (0.5 pF each side)
+ ibias ─► bias ──► vbf, vbpf, vcm, vbcn, vpre (while run is low) ────────────────┐
+ vtune ─► tune ──► vtg (tuned tails), vbp, vbpc (loads), vbcp (pump) ────────────┤
+ refclk ─► pfd ─► cp ─► lpf ─► vtune                                             │
+            ▲  hold-off, fast mode  ▲ preset                                     │
+            │        run ◄── watchdog (no edges for ~2 us)                       │
+            └── slicer ◄── core: Q int 1 │ vco, agc │ I int 1 ◄─────────────────┤
+ en ─────► watchdog, agc, vco kick                                               │
+ inip/inin ─► core: I integrator 1 ─► leapfrog (I): integrators 2 to 6 ◄─────────┤
+                                        └─► outip/outin ─► VGA input (0.5 pF each side)
+ inqp/inqn ─► core: Q integrator 1 ─► leapfrog (Q): integrators 2 to 6 ◄─────────┘
+                                        └─► outqp/outqn ─► VGA input (0.5 pF each side)
  refclk, slicer's clock, en ─► lock_det (RTL, windows of 64 reference cycles) ─► locked
 ```
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inip, inin, inqp, inqn | input | differential I and Q inputs, common mode at `vcm` |
+| outip, outin, outqp, outqn | output | filtered outputs, common mode at `vcm`, each drives a VGA input (0.5 pF a side) |
+| vcm | output | common-mode reference for the mixer load and the VGAs |
+| refclk | input | 10 MHz CMOS reference clock |
+| ibias | input | 10 uA into the pin |
+| en | input | enable; low presets the loop filter, holds the phase detector and lock detector in reset, shorts the VCO |
+| locked | output | lock detector |
+
+In SPICE, `estal` (`cells/estal.spice`) is the cell `analog` with the lock detector's `d_cosim` cell.
+`analog` holds `master` (bias, converter, the drawn core, slicer, watchdog, phase detector, pump and
+loop filter) and the two `leapfrog` instances.
 
 ## Results
 
