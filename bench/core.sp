@@ -1,9 +1,8 @@
-ESTAL drawn core: VCO held by en low after a kick, then its start-up after enable, with integrator 1 and its neighbours around it
+ESTAL drawn core: VCO held by en low after a kick, then its start-up after enable, with both channels' integrator 1 and their neighbours around it
 
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/tune.spice
 .include $ROOT/cells/slicer.spice
-.include $ROOT/cells/agc.spice
 .include $ROOT/cells/gm.spice
 .include $ROOT/cells/load.spice
 
@@ -28,21 +27,26 @@ ckn kn vcon 50f
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
 xtune vpre vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
-* DRAWN CORE
-xdut inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 core
+* DRAWN CORE, WITH THE AMPLITUDE LOOP INSIDE
+xdut inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 core
 
-* MIXER-LIKE SOURCE IMPEDANCE, QUIET AT THE COMMON MODE
-rsp vcm inp 1k
-rsn vcm inn 1k
-csp inp 0 1p
-csn inn 0 1p
+* MIXER-LIKE SOURCE IMPEDANCE OF EACH CHANNEL, QUIET AT THE COMMON MODE
+rsip vcm inip 1k
+rsin vcm inin 1k
+csip inip 0 1p
+csin inin 0 1p
+rsqp vcm inqp 1k
+rsqn vcm inqn 1k
+csqp inqp 0 1p
+csqn inqn 0 1p
 
-* NEXT STAGE ON NODE 1 (XG12 AND XL2 OF CELLS/LEAPFROG.SPICE), THE SLICER AND THE AMPLITUDE LOOP ON THE VCO
-xg12 n1p n1n n2p n2n vbf vtg vbcn 0 gm k=1.062
-xl2 n2p n2n n2p n2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
+* NEXT STAGE ON NODE 1 OF EACH CHANNEL (XG12 AND XL2 OF CELLS/LEAPFROG.SPICE), THE SLICER ON THE VCO
+xg12i n1ip n1in n2ip n2in vbf vtg vbcn 0 gm k=1.062
+xl2i n2ip n2in n2ip n2in vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
+xg12q n1qp n1qn n2qp n2qn vbf vtg vbcn 0 gm k=1.062
+xl2q n2qp n2qn n2qp n2qn vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
 xslicer vcop vcon ibias clk vdd 0 slicer
 cclk clk 0 10f
-xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc
 
 .control
 save v(vcop) v(vcon) v(clk)

@@ -4,12 +4,19 @@ from pathlib import Path
 
 import gdstk
 
+from primitives import (BUS_PITCH, CAP_GAP, CUT, DIFF_CUT_ENC, GRID, GROUP_GAP, HEAD, HEAD_POLY, HEAD_W, IMPLANT_ENC, ISLAND_GAP,
+                        KIND_GAP, LI, LICON, LVTN, LVTN_ENC, MET1, MET2, MET2_LABEL, MET3, MET4, NPC, NPC_ENC, NSDM, NWELL,
+                        PLATE_ENC, PLATE_FOOT, POLY, PSDM, ROW_GAP, SPINE_END, SPINE_PITCH, SPINE_W, TAP_W,
+                        TOP_PAD, TRACK_PITCH, TRACK_W, WELL_ENC, Resistor, centroid, count, islands, mim, nm,
+                        one, rect, ring, run, shared_source, square, via, with_dummies)
+
 # DEVICE TABLE
-# Sizes in um as in cells/gm.spice, load.spice, gnl.spice, vco.spice and core.spice; the gm and
+# Sizes in um as in cells/gm.spice, load.spice, gnl.spice, vco.spice, agc.spice and int1.spice; the gm and
 # load widths are per unit k. FINGER is the finger width that each kind of row aims at: a device
 # is split into equal fingers in a count that keeps its pattern whole. The load cascodes take narrower
 # fingers than the load sources, so that their row with its many tracks keeps every p diffusion within
-# 15 um of a well tie (LU.3). A capacitor array has "units" equal units in each of its two halves.
+# 15 um of a well tie (LU.3). A capacitor array has "units" equal units in each of its two halves. A resistor
+# is split into legs of at most RES_LEG um in series.
 GM_K = {"ga": 1, "gb": 1, "lin": 0.25, "gin": 1.005, "gt1": 1, "g21": 0.941}
 LOAD_K = {"la": 1.6, "lb": 1, "l1": 2.946}
 GM = {"pair": (12, 0.5), "degen": (4, 0.5), "cascode": (8, 0.25), "fixed": (2, 1), "tuned": (32, 1)}
@@ -17,122 +24,12 @@ LOAD = {"source": (240, 2), "cascode": (160, 1), "sink": (8, 4)}
 LOAD_FIXED = {"sense": (2, 1), "tail": (1, 2), "pbias": (2, 2)}
 GNL = {"pair": (16, 0.5), "steer": (16, 0.5), "fixed": (2, 1), "tuned": (16, 1)}
 VCO = {"switch_n": (4, 0.15), "switch_p": (8, 0.35), "inv_p": (1, 0.15), "inv_n": (0.5, 0.15), "delay": (0.42, 2)}
-CAPS = {"vco_a": (9.44, 4), "vco_b": (9.82, 4), "int1": (6.17, 4), "miller": (10, 1), "kick": (4, 1)}
+AGC = {"rectifier": (20, 0.5), "rectifier_tail": (4, 8), "reference_tail": (2.96, 8), "mirror": (4, 8), "ota_tail": (0.8, 2),
+       "ota_pair": (16, 4), "hold": (1, 0.15), "sense": (0.35, 90), "zero": (0.35, 54)}
+CAPS = {"vco_a": (9.44, 4), "vco_b": (9.82, 4), "int1": (6.17, 4), "miller": (10, 1), "kick": (4, 1), "ripple": (20, 1),
+        "agc_zero": (30, 1)}
 FINGER = {"tail": 8, "pair": 6, "cascode": 8, "sink": 8, "pload": 20, "pcascode": 16}
-
-# LAYERS (libs.tech/klayout/tech and sky130A.tech)
-NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
-NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
-LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, CAPM = (
-    (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44))
-MET2_LABEL = (69, 5)
-
-# RULES IN NM (the drc section of sky130A.tech and sky130A_mr.drc)
-GRID = 5
-CUT, CUT_SPACE = 170, 170   # licon.1, licon.2; mcon is the same size
-DIFF_CUT_ENC = 60           # licon.5c, along the finger
-GATE_CUT_SPACE = 55         # licon.11
-END_DIFF = 270              # poly.7 and licon.5a at an island end
-ENDCAP = 130                # poly.8
-HEAD = (-470, -300)         # gate contact, 0.3 um below diffusion (licon.14, licon.9)
-HEAD_POLY = (-550, -220)    # licon.8a
-HEAD_W = 270                # licon.8 on both sides
-NPC_ENC = 100
-IMPLANT_ENC = 125           # nsd.5a, psd.5a
-LVTN_ENC = 180              # lvtn.4b
-WELL_ENC = 180              # diff/tap.8, diff/tap.10
-TAP_W = 410                 # tap contact plus licon.7 on both sides
-TRACK_W, TRACK_PITCH = 260, 500   # met1 under via1 (via.4a), 0.24 um apart
-RING_M1 = 300
-SPINE_W, SPINE_PITCH = 300, 700   # met2 under via2 (via2.4, via2.5), 0.4 um apart
-SPINE_END = 200
-ISLAND_GAP, GROUP_GAP, KIND_GAP = 600, 1200, 1800   # the last clears lvtn.3a and lvtn.3b
-ROW_GAP = 1000              # p tap to n well (diff/tap.11) between nfet and pfet rows
-CAP_GAP = 1600              # capm.2b, and capm.11 to the next bottom plate
-PLATE_ENC, PLATE_FOOT = 200, 500  # bottom plate around capm; its foot holds the plate's via2
-TOP_PAD = 2200              # first met3 bus below a unit, capm.2b_a clear of its bottom plate
-BUS_PITCH = 800
-
-
-def nm(um):
-    return GRID * round(um * 1000 / GRID)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, size):
-    rect(cell, layer, x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
-
-
-def cuts(length, size, space, margin):
-    """Offsets of the centres of as many cuts as fit along a length, margin kept at both ends."""
-    n = max(1, (length - 2 * margin + space) // (size + space))
-    start = GRID * ((length - n * size - (n - 1) * space) // (2 * GRID)) + size // 2
-    return [start + i * (size + space) for i in range(n)]
-
-
-def via(cell, x, y, *levels):
-    for level in levels:
-        layer, size = {"mcon": (MCON, CUT), "via1": (VIA1, 150), "via2": (VIA2, 200), "via3": (VIA3, 200)}[level]
-        square(cell, layer, x, y, size)
-
-
-# FINGERS AND PATTERNS
-class Finger:
-    def __init__(self, left, gate, right, width, length, kind):
-        self.left, self.gate, self.right = left, gate, right
-        self.width, self.length, self.kind = width, length, kind  # nm
-
-    def flipped(self):
-        return Finger(self.right, self.gate, self.left, self.width, self.length, self.kind)
-
-
-def count(width, most, multiple):
-    """Finger count: a multiple of the pattern, fingers near the row's width and at least 0.42 um."""
-    n = multiple * max(1, round(width / (multiple * most)))
-    while n > multiple and width / n < 0.42:
-        n -= multiple
-    return n
-
-
-def run(n, left, gate, right, finger, length, kind):
-    """n fingers of one device, alternating so that neighbours share diffusion."""
-    fingers = []
-    for i in range(n):
-        fingers.append(Finger(left, gate, right, nm(finger), nm(length), kind) if i % 2 == 0
-                       else Finger(right, gate, left, nm(finger), nm(length), kind))
-    return fingers
-
-
-def shared_source(a, b, source, width, length, kind, most):
-    """Matched (drain, gate) pairs on one source: units of two fingers in ABBA order."""
-    n = count(width, most, 4) if width / 4 >= 0.42 else 2
-    fingers = []
-    for unit in range(n):
-        drain, gate = a if unit % 4 in (0, 3) else b
-        fingers += run(2, source, gate, drain, width / n, length, kind)
-    return fingers
-
-
-def centroid(a, b, width, length, kind, most):
-    """Matched (source, gate, drain) devices with their own sources: half of A, B, half of A."""
-    n = count(width, most, 2)
-    half = run(n // 2, *a, width / n, length, kind)
-    return half + run(n, *b, width / n, length, kind) + [finger.flipped() for finger in reversed(half)]
-
-
-def with_dummies(fingers):
-    """A shorted finger at each end, its gate and far side on the end's own net."""
-    first, last = fingers[0], fingers[-1]
-    return ([Finger(first.left, first.left, first.left, first.width, first.length, first.kind)] + fingers
-            + [Finger(last.right, last.right, last.right, last.width, last.length, last.kind)])
-
-
-def one(left, gate, right, size, kind):
-    return [Finger(left, gate, right, nm(size[0]), nm(size[1]), kind)]
-
+RES_LEG = 30
 
 # BLOCKS
 def gm(name, inp, inn, outp, outn):
@@ -202,82 +99,92 @@ def halves(fingers):
     return [with_dummies(fingers[:middle]), with_dummies(fingers[middle:])]
 
 
-def floorplan():
-    """Transistor rows from the bottom up, each as (VCO groups, integrator 1 groups), and the MIM rows. The MIM rows
-    sit right above the row of load cascodes, whose drains are the capacitors' nodes, and below the load sources."""
+
+def agc():
+    """The amplitude loop: rectifier and reference pairs with their tails, the OTA's pair, mirror and tail, the
+    start switch, the two common-mode resistors and the zero's resistor."""
+    width, length = AGC["rectifier"]
+    rectifier = shared_source(("vdd", "vcop"), ("vdd", "vcon"), "agc.rs", width, length, "n", FINGER["pair"])
+    # the reference pair (two devices in parallel) in two halves around the rectifier, at its finger width
+    half = run(len(rectifier) // 2, "agc.rr", "agc.cm", "vdd", 2 * width / len(rectifier), length, "n")
+    tails = []
+    for drain, key in (("agc.rs", "rectifier_tail"), ("agc.rr", "reference_tail")):
+        width, length = AGC[key]
+        n = count(width, FINGER["tail"], 2)
+        tails += run(n, "vss", "vbn", drain, width / n, length, "n")
+    width, length = AGC["mirror"]
+    mirror = (run(1, "agc.ma", "agc.ma", "vss", width / 2, length, "n") + run(2, "vss", "agc.ma", "vgx", width / 2, length, "n")
+              + run(1, "vss", "agc.ma", "agc.ma", width / 2, length, "n"))
+    width, length = AGC["ota_pair"]
+    pair = shared_source(("agc.ma", "agc.rr"), ("vgx", "agc.rs"), "agc.ot", width, length, "plvt", FINGER["pcascode"])
+    pfets = [with_dummies(pair), one("agc.ot", "vbpf", "vdd", AGC["ota_tail"], "p"), one("vdd", "en", "vgx", AGC["hold"], "p")]
+    legs = lambda length: -(-length // RES_LEG)
+    resistors = [[Resistor(a, b, *AGC[key], legs(AGC[key][1]))]
+                 for a, b, key in (("vcop", "agc.cm", "sense"), ("vcon", "agc.cm", "sense"), ("vgx", "agc.vc", "zero"))]
+    return {"resistor": resistors, "tail": [with_dummies(tails)], "pair": [with_dummies(half + rectifier + half)],
+            "cascode": [with_dummies(mirror)], "pcascode": pfets}
+
+
+def vco_floorplan():
+    """The VCO's transistor rows from the bottom up, each as (VCO groups, amplitude loop groups), and its MIM rows.
+    The MIM rows sit right above the row of load cascodes, whose drains are the capacitors' nodes, and below the
+    load sources. The amplitude loop's resistors take a low row of their own at the bottom."""
     vco = [gm("ga", "bp", "bn", "vcop", "vcon"), gm("gb", "vcop", "vcon", "bn", "bp"), gm("lin", "vcop", "vcon", "vcon", "vcop"),
            vco_extras()]
-    integrator = [gm("gin", "inp", "inn", "n1p", "n1n"), gm("gt1", "n1p", "n1n", "n1n", "n1p"), gm("g21", "n2p", "n2n", "n1n", "n1p")]
-    la, lb, l1 = load("la", "vcop", "vcon"), load("lb", "bp", "bn"), load("l1", "n1p", "n1n")
-    side = lambda blocks, row: [group for block in blocks for group in block.get(row, [])]
-    rows = [("n", side(vco, row), side(integrator, row)) for row in ("tail", "pair", "cascode")]
-    rows.append(("n", la["nfets"] + lb["nfets"], l1["nfets"]))
+    amplitude = agc()
+    la, lb = load("la", "vcop", "vcon"), load("lb", "bp", "bn")
+    side = lambda row: [group for block in vco for group in block.get(row, [])]
+    rows = [("r", [], amplitude["resistor"])]
+    rows += [("n", side(row), amplitude[row]) for row in ("tail", "pair", "cascode")]
+    rows.append(("n", la["nfets"] + lb["nfets"], []))
 
     # each pfet switch sits beside the load cascodes whose drains are its nodes, to keep the node tracks short
     switch_a, switch_b = vco[3]["pswitch"]
     pcascode = la["pcascode"][:1] + [switch_a] + la["pcascode"][1:] + lb["pcascode"][:1] + [switch_b] + lb["pcascode"][1:]
-    rows.append(("p", pcascode + vco[3]["pcascode"], l1["pcascode"]))
-    first, second = halves(l1["source"][0][1:-1])
-    sources = [("p", la["source"], [first]), ("p", lb["source"], [second])]
+    rows.append(("p", pcascode + vco[3]["pcascode"], amplitude["pcascode"]))
+    sources = [("p", la["source"], []), ("p", lb["source"], [])]
 
     # each group: its units, the nets with a bus below it, the nets with a bus above it
     miller, kick = CAPS["miller"][0], CAPS["kick"][0]
     node_a = (array("vco_a", "vcop", "vcon") + [("end", "vcop", kick), ("endb", "vcon", kick)], ["vcop", "end"], ["vcon", "endb"])
     miller_a = ([("vcop", "la.cmg", miller), ("vcon", "la.cmg", miller)], ["vcop", "la.cmg"], ["vcon"])
     node_b = (array("vco_b", "bp", "bn") + [("bp", "lb.cmg", miller), ("bn", "lb.cmg", miller)], ["bp", "lb.cmg"], ["bn"])
-    node_1 = (array("int1", "n1p", "n1n") + [("n1p", "l1.cmg", miller), ("n1n", "l1.cmg", miller)], ["n1p", "l1.cmg"], ["n1n"])
-    caps = [([node_a], [node_1]), ([miller_a, node_b], [])]
+    ripple, zero = CAPS["ripple"][0], CAPS["agc_zero"][0]
+    filters = ([("agc.rs", "vss", ripple), ("agc.rr", "vss", ripple)], ["agc.rs", "agc.rr"], ["vss"])
+    loop_zero = ([("agc.vc", "vss", zero)], ["agc.vc"], ["vss"])
+    caps = [([node_a], [filters]), ([miller_a, node_b], [loop_zero])]
     return rows, caps, sources
+
+
+def integrator_floorplan():
+    """Integrator 1's transistor rows, its MIM row and its load sources, in the same order as the VCO's, on one side."""
+    blocks = [gm("gin", "inp", "inn", "n1p", "n1n"), gm("gt1", "n1p", "n1n", "n1n", "n1p"), gm("g21", "n2p", "n2n", "n1n", "n1p")]
+    l1 = load("l1", "n1p", "n1n")
+    rows = [("n", [group for block in blocks for group in block.get(row, [])], []) for row in ("tail", "pair", "cascode")]
+    rows += [("n", l1["nfets"], []), ("p", l1["pcascode"], [])]
+    first, second = halves(l1["source"][0][1:-1])
+    sources = [("p", [first], []), ("p", [second], [])]
+    miller = CAPS["miller"][0]
+    node_1 = (array("int1", "n1p", "n1n") + [("n1p", "l1.cmg", miller), ("n1n", "l1.cmg", miller)], ["n1p", "l1.cmg"], ["n1n"])
+    return rows, [([node_1], [])], sources
 
 
 # THE TWO SIDES OF EACH NODE PAIR, WHOSE LINES ARE KEPT APART
 PARTNER = {a: b for pair in ("vcop vcon", "bp bn", "n1p n1n", "n2p n2n", "inp inn") for a, b in (pair.split(), pair.split()[::-1])}
 
-PORTS = "inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf vbn vdd vss".split()
+# PORTS OF THE CORE; EACH BLOCK'S PORTS, WITH ITS LOCAL NAMES FOR INTEGRATOR 1
+PORTS = "inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf vbn vdd vss".split()
+SHARED = "vcm vbf vtg vbcn vbp vbpc vbpf vbn vdd vss".split()
+MIDDLE_PORTS = "en vcop vcon vgx".split() + SHARED
+INTEGRATOR_PORTS = "inp inn n1p n1n n2p n2n".split() + SHARED
+CHANNEL = {"i": lambda net: net[:-1] + "i" + net[-1] if net not in SHARED else net,
+           "q": lambda net: net[:-1] + "q" + net[-1] if net not in SHARED else net}
+BLOCK_GAP = 5000            # n-well to n-well (nwell.2a) with room to spare
+BUS_W, CORE_BUS_PITCH = 600, 1200
 
 
-# TRANSISTOR ROWS
-class Island:
-    """Fingers that share one strip of diffusion."""
 
-    def __init__(self, fingers):
-        self.fingers = fingers
-        self.width, self.length, self.kind = fingers[0].width, fingers[0].length, fingers[0].kind
-        self.space = max(300, 480 - self.length)  # so that the gate contacts of neighbours clear poly.2
-        self.size = 2 * END_DIFF + len(fingers) * self.length + (len(fingers) - 1) * self.space
-
-    def gates(self, x0):
-        return [(x0 + END_DIFF + i * (self.length + self.space) + self.length // 2, finger.gate)
-                for i, finger in enumerate(self.fingers)]
-
-    def columns(self, x0):
-        """Centre and net of each contact column: between gates, and at both ends."""
-        nets = [self.fingers[0].left] + [finger.right for finger in self.fingers]
-        xs = [x0 + END_DIFF - GATE_CUT_SPACE - CUT // 2]
-        xs += [x0 + END_DIFF + i * (self.length + self.space) + self.length + self.space // 2 for i in range(len(self.fingers) - 1)]
-        xs.append(x0 + self.size - END_DIFF + GATE_CUT_SPACE + CUT // 2)
-        return list(zip(xs, nets))
-
-    def draw(self, cell, x0, y0):
-        rect(cell, DIFF, x0, y0, x0 + self.size, y0 + self.width)
-        for x, _ in self.gates(x0):
-            rect(cell, POLY, x - self.length // 2, y0 + HEAD_POLY[0], x - self.length // 2 + self.length, y0 + self.width + ENDCAP)
-        for x, _ in self.columns(x0):
-            for y in cuts(self.width, CUT, CUT_SPACE, DIFF_CUT_ENC):
-                square(cell, LICON, x, y0 + y, CUT)
-
-
-def islands(fingers):
-    found = [[fingers[0]]]
-    for finger in fingers[1:]:
-        last = found[-1][-1]
-        if (finger.left, finger.width, finger.length, finger.kind) == (last.right, last.width, last.length, last.kind):
-            found[-1].append(finger)
-        else:
-            found.append([finger])
-    return [Island(part) for part in found]
-
-
+# TRANSISTOR AND RESISTOR ROWS
 def packed(groups):
     """Islands of a side with their offsets from its start, and the side's length."""
     placed, x = [], 0
@@ -324,9 +231,13 @@ class Channel:
 
 
 class Row:
+    """Islands of one kind (n, p, or r for resistors) in a row, with a met1 channel below and one above it."""
+
     def __init__(self, kind, left, right):
         self.kind = kind
-        left, right = [islands(group) for group in left], [islands(group) for group in right]
+        self.ring = "p" if kind == "p" else "n"  # well ties under pfets, substrate ties under nfets and resistors
+        parts = lambda group: group if isinstance(group[0], Resistor) else islands(group)
+        left, right = [parts(group) for group in left], [parts(group) for group in right]
         self.left, left_size = packed(left)
         self.right, right_size = packed(right)
         self.size = left_size + right_size + 2 * GROUP_GAP
@@ -337,6 +248,7 @@ class Row:
         self.placed = [(island, x0 + x) for island, x in self.left]
         self.placed += [(island, x1 - self.right_size + x) for island, x in self.right]
         self.columns = [column for island, x in self.placed for column in island.columns(x)]
+        self.tops = {x: island.width for island, xi in self.placed for x, _ in island.columns(xi)}
         self.heads = [(x, net, island.length) for island, xi in self.placed for x, net in island.gates(xi)]
         self.channels = [Channel([(x, net) for x, net, _ in self.heads]), Channel(self.columns)]
 
@@ -355,6 +267,26 @@ class Row:
         y0 = self.y0
         for island, x in self.placed:
             island.draw(cell, x, y0)
+        if self.kind != "r":
+            self.draw_gates(cell)
+
+        # contact columns up to their tracks, gate contacts down to theirs; a resistor's ends from its heads
+        for x, net in self.columns:
+            start = y0 + self.tops[x] - 170 if self.kind == "r" else y0 + DIFF_CUT_ENC - 80
+            rect(cell, LI, x - 85, start, x + 85, self.height(1, net) + 85)
+            via(cell, x, self.height(1, net), "mcon")
+        for x, net, _ in self.heads:
+            end = y0 + 170 if self.kind == "r" else y0 + HEAD_POLY[1]
+            rect(cell, LI, x - 85, self.height(0, net) - 85, x + 85, end)
+            via(cell, x, self.height(0, net), "mcon")
+        for side, channel in enumerate(self.channels):
+            for net, (low, high) in channel.spans.items():
+                y = self.height(side, net)
+                rect(cell, MET1, low - 200, y - TRACK_W // 2, high + 200, y + TRACK_W // 2)
+
+    def draw_gates(self, cell):
+        """Gate contacts, gate and source-drain implants, and low threshold over the lvt islands."""
+        y0 = self.y0
 
         # gate contacts, joined by poly where neighbours share a gate
         heads = sorted(self.heads)
@@ -384,53 +316,9 @@ class Row:
         for a, b in runs:
             rect(cell, LVTN, a - LVTN_ENC, y0 - LVTN_ENC, b + LVTN_ENC, y0 + self.wide + LVTN_ENC)
 
-        # contact columns up to their tracks, gate contacts down to theirs
-        for x, net in self.columns:
-            rect(cell, LI, x - 85, y0 + DIFF_CUT_ENC - 80, x + 85, self.height(1, net) + 85)
-            via(cell, x, self.height(1, net), "mcon")
-        for x, net, _ in self.heads:
-            rect(cell, LI, x - 85, self.height(0, net) - 85, x + 85, y0 + HEAD_POLY[1])
-            via(cell, x, self.height(0, net), "mcon")
-        for side, channel in enumerate(self.channels):
-            for net, (low, high) in channel.spans.items():
-                y = self.height(side, net)
-                rect(cell, MET1, low - 200, y - TRACK_W // 2, high + 200, y + TRACK_W // 2)
 
 
-def ring(cell, kind, x0, y0, x1, y1):
-    """Tap ring on the centre lines x0..x1 by y0..y1, strapped in met1: substrate ties, or well ties in a p row."""
-    half = TAP_W // 2
-    for a, b, c, d in ((x0 - half, y0 - half, x1 + half, y0 + half), (x0 - half, y1 - half, x1 + half, y1 + half),
-                       (x0 - half, y0 - half, x0 + half, y1 + half), (x1 - half, y0 - half, x1 + half, y1 + half)):
-        rect(cell, TAP, a, b, c, d)
-        rect(cell, PSDM if kind == "n" else NSDM, a - IMPLANT_ENC, b - IMPLANT_ENC, c + IMPLANT_ENC, d + IMPLANT_ENC)
-        along_x = d - b == TAP_W
-        length = c - a if along_x else d - b
-        for cut, space, layer in ((CUT, CUT_SPACE, LICON), (CUT, 220, MCON)):
-            for offset in cuts(length - 2 * TAP_W, cut, space, 100):
-                x, y = (a + TAP_W + offset, (b + d) // 2) if along_x else ((a + c) // 2, b + TAP_W + offset)
-                square(cell, layer, x, y, cut)
-        # straps end square on the ring's centre lines, so that the corners close without notches
-        x, y = (a + c) // 2, (b + d) // 2
-        if along_x:
-            rect(cell, LI, x0 - 85, y - 85, x1 + 85, y + 85)
-            rect(cell, MET1, x0 - RING_M1 // 2, y - RING_M1 // 2, x1 + RING_M1 // 2, y + RING_M1 // 2)
-        else:
-            rect(cell, LI, x - 85, y0 - 85, x + 85, y1 + 85)
-            rect(cell, MET1, x - RING_M1 // 2, y0 - RING_M1 // 2, x + RING_M1 // 2, y1 + RING_M1 // 2)
-
-
-# MIM UNIT
-def mim(cell, x, y, side, strap, up, foot, head):
-    """capm corner at x, y; bottom plate on met3, grown by foot below and head above where a via2 lands. The top
-    plate is reached by a met4 strap at x strap, through two via3 near its lower edge (upper if up): a full met4
-    plate would add its overlap with met3 to the extraction."""
-    rect(cell, CAPM, x, y, x + side, y + side)
-    rect(cell, MET3, x - PLATE_ENC, y - foot, x + side + PLATE_ENC, y + side + head)
-    for height in (500, 900):
-        square(cell, VIA3, strap, y + side - height if up else y + height, 200)
-
-
+# MIM GROUPS
 class Group:
     """MIM units in a line. Each net has a met3 bus below the line (low) or above it (high), so that the two nets
     of a pair never run side by side; a bottom plate joins the nearest bus of its side directly in met3."""
@@ -531,17 +419,21 @@ class Spines:
         return self.lines[-1]
 
 
-def build():
-    lower, cap_rows, upper = floorplan()
+
+
+def block(name, floorplan, ports):
+    """Draw one block in a cell of its own: its rows, MIM rows, rings and wells, and a met2 spine for each of its
+    ports down to its bottom edge at y 0. Returns the cell, its width and the (x, net) of those spines."""
+    lower, cap_rows, upper = floorplan
     rows = [Row(*row) for row in lower + upper]
     mim_rows = [[Group(*group) for group in left + right] for left, right in cap_rows]
     x0, x1 = 0, max([row.size for row in rows] + [sum(group.size + 4000 for group in groups) for groups in mim_rows]) + 4000
-    cell = gdstk.Cell("core")
+    cell = gdstk.Cell(name)
     spines = Spines(x0 + 1500, x1 - 1500)
     for row in rows:
         row.place(x0 + 2000, x1 - 2000)
 
-    # MIM GROUPS, VCO ON THE LEFT AND INTEGRATOR 1 ON THE RIGHT, FIRST TAKING THEIR STUBS
+    # MIM GROUPS, THE FIRST SIDE'S FROM THE LEFT AND THE SECOND SIDE'S FROM THE RIGHT, FIRST TAKING THEIR STUBS
     for (left, right), groups in zip(cap_rows, mim_rows):
         x = x0 + 2000
         for group in groups[:len(left)]:
@@ -582,7 +474,7 @@ def build():
     # SUPPLY SPINES EVERY 40 UM OR SO; THOSE THAT PASS THE MIM ROWS GO BETWEEN PLATES
     plates = [plate for groups in mim_rows for group in groups for plate in group.plates()]
     passing = lambda last: plates if last >= 2 * len(lower) else ()
-    top_n = max(n for n, channel in enumerate(channels) if rows[n // 2].kind == "n")
+    top_n = max(n for n, channel in enumerate(channels) if rows[n // 2].ring == "n")
     every = (x1 - x0) // 40000 + 1
     for n in range(every):
         x = x0 + (2 * n + 1) * (x1 - x0) // (2 * every)
@@ -590,19 +482,24 @@ def build():
         join(spines.take(x + 1000, "vdd", avoid=plates), -1, len(channels) - 1)
 
     # A SPINE FOR EACH PORT AND EACH NET ON MORE THAN ONE CHANNEL
-    for net in sorted(where, key=lambda net: (net not in PORTS, net)):
-        if net in ("vss", "vdd") or (len(where[net]) < 2 and net not in PORTS):
+    for net in sorted(where, key=lambda net: (net not in ports, net)):
+        if net in ("vss", "vdd") or (len(where[net]) < 2 and net not in ports):
             continue
         points = sorted(x for n in where[net] for x, other in channels[n].points if other == net)
         spine = spines.take(points[len(points) // 2], net, avoid=passing(where[net][-1]),
                             spans=[channels[n].spans[net] for n in where[net]])
-        join(spine, -1 if net in PORTS else where[net][0], where[net][-1])
+        join(spine, -1 if net in ports else where[net][0], where[net][-1])
+    missing = set(ports) - {spine.net for spine in spines.lines if spine.channels and spine.channels[0] < 0}
+    if missing:
+        raise ValueError(f"block {name} has no devices on its ports {sorted(missing)}")
 
-    # ROWS STACKED ON SHARED RING SIDES, EACH AS TALL AS ITS PACKED TRACKS, THE MIM ROWS BETWEEN
+    # ROWS STACKED ON SHARED RING SIDES, EACH AS TALL AS ITS PACKED TRACKS, THE MIM ROWS BETWEEN; BOTTOM EDGE AT 0
     rings, spans = [], defaultdict(list)
     for n, row in enumerate(rows):
-        row.stack(0)
-        if n == len(lower):
+        if n == 0:
+            row.stack(0)
+            row.stack(1500 + TAP_W // 2 - row.low)
+        elif n == len(lower):
             y = rings[-1][2] + 2500
             for groups in mim_rows:
                 y += max(group.depth for group in groups)
@@ -610,11 +507,13 @@ def build():
                     for net, xs in group.draw(cell, y).items():
                         spans[group, net] += xs
                 y += max(group.tall + group.head for group in groups) + 1500
+            row.stack(0)
             row.stack(y + 1000 - row.low)
-        elif n:
-            gap = 0 if rows[n - 1].kind == row.kind else TAP_W + ROW_GAP
+        else:
+            gap = 0 if rows[n - 1].ring == row.ring else TAP_W + ROW_GAP
+            row.stack(0)
             row.stack(rings[-1][2] + gap - row.low)
-        rings.append((row.kind, row.low, row.high))
+        rings.append((row.ring, row.low, row.high))
         row.draw(cell)
     for kind, low, high in rings:
         ring(cell, kind, x0, low, x1, high)
@@ -629,7 +528,6 @@ def build():
     for low, high in wells:
         rect(cell, NWELL, x0 - TAP_W // 2 - WELL_ENC, low - TAP_W // 2 - WELL_ENC, x1 + TAP_W // 2 + WELL_ENC,
              high + TAP_W // 2 + WELL_ENC)
-    edge = rings[0][1] - 1500
 
     # EVERY SPINE'S ENDS
     height = lambda n, net: rows[n // 2].height(n % 2, net)
@@ -639,7 +537,7 @@ def build():
             spans[spine.bus, spine.net].append(spine.x)
         elif spine.channels:
             first, last = spine.channels
-            spine.low = edge if first < 0 else height(first, spine.net)
+            spine.low = 0 if first < 0 else height(first, spine.net)
             spine.high = height(last, spine.net) if spine.net in channels[last].spans else rings[last // 2][2]
     for (group, net), xs in spans.items():
         y = group.bus(net)
@@ -660,12 +558,46 @@ def build():
         if spine.bus:
             via(cell, spine.x, spine.high, "via2")
         rect(cell, MET2, spine.x - SPINE_W // 2, spine.low - SPINE_END, spine.x + SPINE_W // 2, spine.high + SPINE_END)
+    return cell, x1, [(spine.x, spine.net) for spine in spines.lines if spine.channels and spine.channels[0] < 0]
 
-    # PORT LABELS ON MET2 AT THE BOTTOM EDGE
+
+def build():
+    """Integrator 1 of Q, the VCO with its amplitude loop, integrator 1 of I, from left to right on one bottom edge.
+    The two integrators are one drawing and its mirror image, at the same distance from the VCO. Below the edge
+    a met3 bus for each net that the blocks share joins their spines, and every port goes on to the core's
+    bottom edge, where it is labelled."""
+    middle, middle_w, middle_ends = block("vco", vco_floorplan(), MIDDLE_PORTS)
+    side, side_w, side_ends = block("int1", integrator_floorplan(), INTEGRATOR_PORTS)
+    origin = {"q": 0, "vco": side_w + BLOCK_GAP, "i": side_w + 2 * BLOCK_GAP + middle_w}
+    core = gdstk.Cell("core")
+    core.add(gdstk.Reference(side, (origin["q"] + side_w, 0), rotation=3.141592653589793, x_reflection=True))
+    core.add(gdstk.Reference(middle, (origin["vco"], 0)))
+    core.add(gdstk.Reference(side, (origin["i"], 0)))
+    core.flatten()
+    ends = [(origin["vco"] + x, net) for x, net in middle_ends]
+    ends += [(origin["i"] + x, CHANNEL["i"](net)) for x, net in side_ends]
+    ends += [(origin["q"] + side_w - x, CHANNEL["q"](net)) for x, net in side_ends]
+
+    # BUSES OF THE SHARED NETS, THEN EVERY PORT DOWN TO THE EDGE; A SHARED NET LEAVES FROM THE VCO'S SPINE NEAREST
+    # THE MIDDLE
+    centre = origin["vco"] + middle_w // 2
+    bus = {net: -SPINE_END - 1000 - n * CORE_BUS_PITCH for n, net in enumerate(SHARED)}
+    edge = bus[SHARED[-1]] - 1500
+    leaving = {net: min((x for x, other in middle_ends if other == net), key=lambda x: abs(origin["vco"] + x - centre))
+               + origin["vco"] for net in SHARED}
+    for net in SHARED:
+        xs = [x for x, other in ends if other == net]
+        rect(core, MET3, min(xs) - 400, bus[net] - BUS_W // 2, max(xs) + 400, bus[net] + BUS_W // 2)
+        for x in xs:
+            via(core, x, bus[net], "via2")
+            rect(core, MET2, x - SPINE_W // 2, bus[net] - SPINE_END, x + SPINE_W // 2, 0)
+    for x, net in ends:
+        if net not in SHARED or x == leaving[net]:
+            rect(core, MET2, x - SPINE_W // 2, edge - SPINE_END, x + SPINE_W // 2, 0)
     for net in PORTS:
-        spine = next(spine for spine in spines.lines if spine.net == net and spine.low == edge)
-        cell.add(gdstk.Label(net, (spine.x, edge), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
-    return cell
+        x = leaving[net] if net in SHARED else next(x for x, other in ends if other == net)
+        core.add(gdstk.Label(net, (x, edge), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
+    return core
 
 
 def main(argv):
