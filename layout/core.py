@@ -1,3 +1,4 @@
+import math
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -30,6 +31,7 @@ CAPS = {"vco_a": (9.44, 4), "vco_b": (9.82, 4), "int1": (6.17, 4), "miller": (10
         "agc_zero": (30, 1)}
 FINGER = {"tail": 8, "pair": 6, "cascode": 8, "sink": 8, "pload": 20, "pcascode": 16}
 RES_LEG = 30
+
 
 # BLOCKS
 def gm(name, inp, inn, outp, outn):
@@ -121,28 +123,30 @@ def agc():
     legs = lambda length: -(-length // RES_LEG)
     resistors = [[Resistor(a, b, *AGC[key], legs(AGC[key][1]))]
                  for a, b, key in (("vcop", "agc.cm", "sense"), ("vcon", "agc.cm", "sense"), ("vgx", "agc.vc", "zero"))]
-    return {"resistor": resistors, "tail": [with_dummies(tails)], "pair": [with_dummies(half + rectifier + half)],
-            "cascode": [with_dummies(mirror)], "pcascode": pfets}
+    return {"resistor": resistors, "nfets": [with_dummies(tails), with_dummies(half + rectifier + half), with_dummies(mirror)],
+            "pfets": pfets}
 
 
 def vco_floorplan():
-    """The VCO's transistor rows from the bottom up, each as (VCO groups, amplitude loop groups), and its MIM rows.
-    The MIM rows sit right above the row of load cascodes, whose drains are the capacitors' nodes, and below the
-    load sources. The amplitude loop's resistors take a low row of their own at the bottom."""
+    """The VCO block's transistor rows from the bottom up, its MIM rows and its load sources, each row centred on
+    the block. The amplitude loop's resistors, nfets and pfets come first, each kind in a row of its own, so that
+    the VCO's devices stand in the middle of the block, as far from one integrator 1 as from the other. The MIM
+    rows sit right above the row of load cascodes, whose drains are the capacitors' nodes, and below the load
+    sources."""
     vco = [gm("ga", "bp", "bn", "vcop", "vcon"), gm("gb", "vcop", "vcon", "bn", "bp"), gm("lin", "vcop", "vcon", "vcon", "vcop"),
            vco_extras()]
     amplitude = agc()
     la, lb = load("la", "vcop", "vcon"), load("lb", "bp", "bn")
     side = lambda row: [group for block in vco for group in block.get(row, [])]
-    rows = [("r", [], amplitude["resistor"])]
-    rows += [("n", side(row), amplitude[row]) for row in ("tail", "pair", "cascode")]
-    rows.append(("n", la["nfets"] + lb["nfets"], []))
+    rows = [("r", amplitude["resistor"]), ("n", amplitude["nfets"])]
+    rows += [("n", side(row)) for row in ("tail", "pair", "cascode")]
+    rows += [("n", la["nfets"] + lb["nfets"]), ("p", amplitude["pfets"])]
 
     # each pfet switch sits beside the load cascodes whose drains are its nodes, to keep the node tracks short
     switch_a, switch_b = vco[3]["pswitch"]
     pcascode = la["pcascode"][:1] + [switch_a] + la["pcascode"][1:] + lb["pcascode"][:1] + [switch_b] + lb["pcascode"][1:]
-    rows.append(("p", pcascode + vco[3]["pcascode"], amplitude["pcascode"]))
-    sources = [("p", la["source"], []), ("p", lb["source"], [])]
+    rows.append(("p", pcascode + vco[3]["pcascode"]))
+    sources = [("p", la["source"]), ("p", lb["source"])]
 
     # each group: its units, the nets with a bus below it, the nets with a bus above it
     miller, kick = CAPS["miller"][0], CAPS["kick"][0]
@@ -150,23 +154,22 @@ def vco_floorplan():
     miller_a = ([("vcop", "la.cmg", miller), ("vcon", "la.cmg", miller)], ["vcop", "la.cmg"], ["vcon"])
     node_b = (array("vco_b", "bp", "bn") + [("bp", "lb.cmg", miller), ("bn", "lb.cmg", miller)], ["bp", "lb.cmg"], ["bn"])
     ripple, zero = CAPS["ripple"][0], CAPS["agc_zero"][0]
-    filters = ([("agc.rs", "vss", ripple), ("agc.rr", "vss", ripple)], ["agc.rs", "agc.rr"], ["vss"])
-    loop_zero = ([("agc.vc", "vss", zero)], ["agc.vc"], ["vss"])
-    caps = [([node_a], [filters]), ([miller_a, node_b], [loop_zero])]
+    loop = ([("agc.rs", "vss", ripple), ("agc.vc", "vss", zero), ("agc.rr", "vss", ripple)], ["agc.rs", "agc.vc", "agc.rr"], ["vss"])
+    caps = [[node_a], [miller_a, node_b], [loop]]
     return rows, caps, sources
 
 
 def integrator_floorplan():
-    """Integrator 1's transistor rows, its MIM row and its load sources, in the same order as the VCO's, on one side."""
+    """Integrator 1's transistor rows, its MIM row and its load sources, in the same order as the VCO's."""
     blocks = [gm("gin", "inp", "inn", "n1p", "n1n"), gm("gt1", "n1p", "n1n", "n1n", "n1p"), gm("g21", "n2p", "n2n", "n1n", "n1p")]
     l1 = load("l1", "n1p", "n1n")
-    rows = [("n", [group for block in blocks for group in block.get(row, [])], []) for row in ("tail", "pair", "cascode")]
-    rows += [("n", l1["nfets"], []), ("p", l1["pcascode"], [])]
+    rows = [("n", [group for block in blocks for group in block.get(row, [])]) for row in ("tail", "pair", "cascode")]
+    rows += [("n", l1["nfets"]), ("p", l1["pcascode"])]
     first, second = halves(l1["source"][0][1:-1])
-    sources = [("p", [first], []), ("p", [second], [])]
+    sources = [("p", [first]), ("p", [second])]
     miller = CAPS["miller"][0]
     node_1 = (array("int1", "n1p", "n1n") + [("n1p", "l1.cmg", miller), ("n1n", "l1.cmg", miller)], ["n1p", "l1.cmg"], ["n1n"])
-    return rows, [([node_1], [])], sources
+    return rows, [[node_1]], sources
 
 
 # THE TWO SIDES OF EACH NODE PAIR, WHOSE LINES ARE KEPT APART
@@ -175,18 +178,20 @@ PARTNER = {a: b for pair in ("vcop vcon", "bp bn", "n1p n1n", "n2p n2n", "inp in
 # PORTS OF THE CORE; EACH BLOCK'S PORTS, WITH ITS LOCAL NAMES FOR INTEGRATOR 1
 PORTS = "inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf vbn vdd vss".split()
 SHARED = "vcm vbf vtg vbcn vbp vbpc vbpf vbn vdd vss".split()
-MIDDLE_PORTS = "en vcop vcon vgx".split() + SHARED
+VCO_PORTS = "en vcop vcon vgx".split() + SHARED
 INTEGRATOR_PORTS = "inp inn n1p n1n n2p n2n".split() + SHARED
-CHANNEL = {"i": lambda net: net[:-1] + "i" + net[-1] if net not in SHARED else net,
-           "q": lambda net: net[:-1] + "q" + net[-1] if net not in SHARED else net}
 BLOCK_GAP = 5000            # n-well to n-well (nwell.2a) with room to spare
 BUS_W, CORE_BUS_PITCH = 600, 1200
 
 
+def channel_net(net, channel):
+    """The core's name of a net of integrator 1 in channel i or q: n1p becomes n1ip."""
+    return net if net in SHARED else net[:-1] + channel + net[-1]
+
 
 # TRANSISTOR AND RESISTOR ROWS
 def packed(groups):
-    """Islands of a side with their offsets from its start, and the side's length."""
+    """Islands of a row with their offsets from its start, and the row's length."""
     placed, x = [], 0
     for n, group in enumerate(groups):
         if n:
@@ -233,20 +238,18 @@ class Channel:
 class Row:
     """Islands of one kind (n, p, or r for resistors) in a row, with a met1 channel below and one above it."""
 
-    def __init__(self, kind, left, right):
+    def __init__(self, kind, groups):
         self.kind = kind
         self.ring = "p" if kind == "p" else "n"  # well ties under pfets, substrate ties under nfets and resistors
         parts = lambda group: group if isinstance(group[0], Resistor) else islands(group)
-        left, right = [parts(group) for group in left], [parts(group) for group in right]
-        self.left, left_size = packed(left)
-        self.right, right_size = packed(right)
-        self.size = left_size + right_size + 2 * GROUP_GAP
-        self.right_size = right_size
-        self.wide = max(island.width for island, _ in self.left + self.right)
+        self.islands, self.length = packed([parts(group) for group in groups])
+        self.size = self.length + 2 * GROUP_GAP
+        self.wide = max(island.width for island, _ in self.islands)
 
     def place(self, x0, x1):
-        self.placed = [(island, x0 + x) for island, x in self.left]
-        self.placed += [(island, x1 - self.right_size + x) for island, x in self.right]
+        """Islands centred between x0 and x1."""
+        start = x0 + GRID * ((x1 - x0 - self.length) // (2 * GRID))
+        self.placed = [(island, start + x) for island, x in self.islands]
         self.columns = [column for island, x in self.placed for column in island.columns(x)]
         self.tops = {x: island.width for island, xi in self.placed for x, _ in island.columns(xi)}
         self.heads = [(x, net, island.length) for island, xi in self.placed for x, net in island.gates(xi)]
@@ -296,13 +299,10 @@ class Row:
             square(cell, LICON, x, y0 + sum(HEAD) // 2, CUT)
             if n + 1 < len(heads) and heads[n + 1][1] == net and heads[n + 1][0] - x < 2000:
                 rect(cell, POLY, x, y0 + HEAD_POLY[0], heads[n + 1][0], y0 + HEAD_POLY[1])
-        for part in (self.placed[:len(self.left)], self.placed[len(self.left):]):
-            if not part:
-                continue
-            left, right = part[0][1], max(x + island.size for island, x in part)
-            rect(cell, NPC, left, y0 + HEAD[0] - NPC_ENC, right, y0 + HEAD[1] + NPC_ENC)
-            rect(cell, NSDM if self.kind == "n" else PSDM, left - IMPLANT_ENC, y0 - IMPLANT_ENC, right + IMPLANT_ENC,
-                 y0 + self.wide + IMPLANT_ENC)
+        left, right = self.placed[0][1], max(x + island.size for island, x in self.placed)
+        rect(cell, NPC, left, y0 + HEAD[0] - NPC_ENC, right, y0 + HEAD[1] + NPC_ENC)
+        rect(cell, NSDM if self.kind == "n" else PSDM, left - IMPLANT_ENC, y0 - IMPLANT_ENC, right + IMPLANT_ENC,
+             y0 + self.wide + IMPLANT_ENC)
 
         # low threshold over each run of lvt islands
         runs = []
@@ -426,24 +426,20 @@ def block(name, floorplan, ports):
     ports down to its bottom edge at y 0. Returns the cell, its width and the (x, net) of those spines."""
     lower, cap_rows, upper = floorplan
     rows = [Row(*row) for row in lower + upper]
-    mim_rows = [[Group(*group) for group in left + right] for left, right in cap_rows]
+    mim_rows = [[Group(*group) for group in groups] for groups in cap_rows]
     x0, x1 = 0, max([row.size for row in rows] + [sum(group.size + 4000 for group in groups) for groups in mim_rows]) + 4000
     cell = gdstk.Cell(name)
     spines = Spines(x0 + 1500, x1 - 1500)
     for row in rows:
         row.place(x0 + 2000, x1 - 2000)
 
-    # MIM GROUPS, THE FIRST SIDE'S FROM THE LEFT AND THE SECOND SIDE'S FROM THE RIGHT, FIRST TAKING THEIR STUBS
-    for (left, right), groups in zip(cap_rows, mim_rows):
-        x = x0 + 2000
-        for group in groups[:len(left)]:
+    # MIM GROUPS IN A LINE CENTRED ON THE BLOCK, FIRST TAKING THEIR STUBS
+    for groups in mim_rows:
+        length = sum(group.size for group in groups) + 4000 * (len(groups) - 1)
+        x = x0 + GRID * ((x1 - x0 - length) // (2 * GRID))
+        for group in groups:
             group.place(x, spines)
             x += group.size + 4000
-        x = x1 - 2000
-        for group in reversed(groups[len(left):]):
-            x -= group.size
-            group.place(x, spines)
-            x -= 4000
 
     # CHANNELS FROM THE BOTTOM UP (GATES BELOW A ROW, SOURCES AND DRAINS ABOVE), AND WHERE EACH NET IS
     channels = [channel for row in rows for channel in row.channels]
@@ -566,17 +562,17 @@ def build():
     The two integrators are one drawing and its mirror image, at the same distance from the VCO. Below the edge
     a met3 bus for each net that the blocks share joins their spines, and every port goes on to the core's
     bottom edge, where it is labelled."""
-    middle, middle_w, middle_ends = block("vco", vco_floorplan(), MIDDLE_PORTS)
+    middle, middle_w, middle_ends = block("vco", vco_floorplan(), VCO_PORTS)
     side, side_w, side_ends = block("int1", integrator_floorplan(), INTEGRATOR_PORTS)
     origin = {"q": 0, "vco": side_w + BLOCK_GAP, "i": side_w + 2 * BLOCK_GAP + middle_w}
     core = gdstk.Cell("core")
-    core.add(gdstk.Reference(side, (origin["q"] + side_w, 0), rotation=3.141592653589793, x_reflection=True))
+    core.add(gdstk.Reference(side, (origin["q"] + side_w, 0), rotation=math.pi, x_reflection=True))
     core.add(gdstk.Reference(middle, (origin["vco"], 0)))
     core.add(gdstk.Reference(side, (origin["i"], 0)))
     core.flatten()
     ends = [(origin["vco"] + x, net) for x, net in middle_ends]
-    ends += [(origin["i"] + x, CHANNEL["i"](net)) for x, net in side_ends]
-    ends += [(origin["q"] + side_w - x, CHANNEL["q"](net)) for x, net in side_ends]
+    ends += [(origin["i"] + x, channel_net(net, "i")) for x, net in side_ends]
+    ends += [(origin["q"] + side_w - x, channel_net(net, "q")) for x, net in side_ends]
 
     # BUSES OF THE SHARED NETS, THEN EVERY PORT DOWN TO THE EDGE; A SHARED NET LEAVES FROM THE VCO'S SPINE NEAREST
     # THE MIDDLE

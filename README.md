@@ -107,59 +107,86 @@ on the way, with their causes and fixes, are in `doc/failures.rst`, and the revi
 
 ### Drawn core
 
-The master VCO and filter integrator 1 (cell `core`) are drawn by `layout/core.py`, a gdstk script
-whose table of device sizes follows `cells/`. Transistors sit in rows of one kind each: tails, input
-pairs, cascodes and the loads' nfets over the substrate, then the load cascodes in their own n-well,
-with the VCO's devices on the left and integrator 1's on the right. The MIM rows come next, so that
-the capacitors sit right above the cascode drains that they load, and the load sources follow in a
-second n-well at the top. Matched pairs are interdigitated (ABBA) or common-centroid with a dummy at
-each end, and every row has its own tap ring. Each row's nets run on met1 tracks beside it, and met2
-lines join the rows and bring every port to the bottom edge.
+The master VCO with its amplitude loop and the first integrator of each channel (cell `core`) are drawn
+by `layout/core.py`, a gdstk script whose table of device sizes follows `cells/`, from the kit's layers
+and rules and the small pieces in `layout/primitives.py` (a row of transistor fingers, a MIM unit, a
+res_high_po, a via stack and a tap ring), which later drawn blocks import too. The core is three blocks
+on one bottom edge: integrator 1 of Q on the left, the VCO with the amplitude loop (`cells/agc.spice`) in
+the middle, and integrator 1 of I on the right. The two integrators are one drawing and its mirror
+image, 5 um from the VCO block on either side, so that each has the same neighbour, the same distance
+to the VCO and the same wiring.
+
+In each block transistors sit in rows of one kind each, centred on the block: tails, input pairs,
+cascodes and the loads' nfets over the substrate, then the load cascodes in their own n-well. The MIM
+rows come next, so that the capacitors sit right above the cascode drains that they load, and the
+load sources follow in a second n-well at the top. In the VCO block the amplitude loop's resistors, its
+nfets and its pfets come first, each in a row of their own, so that the VCO's devices stand in the
+middle of the core; its three capacitors take the third MIM row. Matched pairs are interdigitated
+(ABBA) or common-centroid with a dummy at each end, and every row has its own tap ring. Each row's nets
+run on met1 tracks beside it, and met2 lines join the rows and bring every port of a block to its
+bottom edge. Below it a met3 bus for each net that the blocks share (supplies and bias lines) joins
+them, and every port of the core goes on to the core's bottom edge, where it is labelled.
 
 Each capacitor array is a line of units in ABBA order with its anti-parallel halves interleaved. The
 two nets of a node have their met3 buses on opposite sides of the line, and their tracks and met2
 lines are never placed next to each other, because coupling between the two sides of a node counts
 in full in its differential capacitance.
 
+Each `sky130_fd_pr__res_high_po` of the amplitude loop (w 0.35 um) is drawn as legs of at most 30 um
+along its row, stacked and joined in series in li, with the layers of the kit's Magic technology file
+(poly under rpm, psdm and npc, poly.res over the body, 2 um licon slots at the heads). Magic extracts
+each leg as `sky130_fd_pr__res_high_po_0p35` with its own l, and LVS adds the legs up to the
+schematic's l of 90 and 54 um. That fixed-width model gives some 14% more than the schematic's generic
+one (`doc/failures.rst`, entry 36).
+
 `signoff/core.toml` checks the GDS with Magic's full rules and the kit's KLayout deck, matches Magic's
 extraction with the schematic, and runs the `core` bench on the extracted netlist (capacitance only).
-That bench holds `vtune` at `vpre`, drives integrator 1 from the mixer-like source, loads it with the
-next stage, loads the VCO with the slicer and the amplitude loop (`cells/agc.spice`, which drives
-`vgx`), kicks the VCO while `en` is low and reads what is left of it 200 to 450 ns later, and then
-measures the VCO's start after `en`. While `en` is low each of the VCO's node pairs is shorted by a
+That bench holds `vtune` at `vpre`, keeps both channels' inputs at the common mode through the
+mixer-like source, loads node 1 of each channel with its next stage, loads the VCO with the slicer,
+kicks the VCO while `en` is low and reads what is left of it 200 to 450 ns later, and then measures
+the VCO's start after `en`. While `en` is low each of the VCO's node pairs is shorted by a
 transmission gate of low-threshold devices (`doc/failures.rst`, entry 31).
 
-The last run of `signoff/core.toml` is the one that `.ci/run` made with the results table above: SIGNOFF
-PASS, with both rows taken from the extracted layout and the planted fault
-(`tests/faults/island_spacing.patch`, islands 0.25 um apart) caught by the DRC check.
+The last run of `signoff/core.toml` on this drawing gave SIGNOFF PASS in 277 s (`-j 3`), with both
+rows taken from the extracted layout and the planted fault (`tests/faults/island_spacing.patch`,
+islands 0.25 um apart) caught by the DRC check. The drawing stays clean under DRC and LVS with the
+tuned tail at (64, 2) um per unit k as well, at 464.6 x 245.8 um.
 
 | Check | Result |
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no violation |
 | LVS, Magic's extraction against `cells/core.spice` | circuits match uniquely |
-| Size | 197.7 x 168.6 um (33,342 um2) |
-| Wiring capacitance | 3.74 pF in all |
+| Size | 345.4 x 244.3 um (84,380 um2) |
+| Wiring capacitance | 6.38 pF in all |
 | Row `core_startup`, at most 10 us | met at every corner, worst 0.0995 us at ff_cold |
-| Row `core_held`, at most 2 mVppd | met at every corner, worst 2.4e-6 (ff_cold) mVppd |
+| Row `core_held`, at most 2 mVppd | met at every corner, worst 2.4e-6 mVppd at ff_cold |
 
 | Corner | VCO start | Amplitude | VCO at `vpre` | Held with `en` low |
 |---|---|---|---|---|
-| tt | 0.048 us | 219 mVppd | 10.74 MHz | 8.2e-7 mVppd |
-| ss_cold | 0.055 us | 194 mVppd | 9.62 MHz | 1.5e-7 mVppd |
-| ss_hot | 0.095 us | 249 mVppd | 8.18 MHz | 6.9e-8 mVppd |
-| ff_cold | 0.100 us | 187 mVppd | 13.96 MHz | 2.4e-6 mVppd |
+| tt | 0.048 us | 220 mVppd | 10.69 MHz | 7.8e-7 mVppd |
+| ss_cold | 0.063 us | 200 mVppd | 9.60 MHz | 1.5e-7 mVppd |
+| ss_hot | 0.089 us | 253 mVppd | 8.16 MHz | 1.1e-7 mVppd |
+| ff_cold | 0.100 us | 188 mVppd | 13.84 MHz | 2.4e-6 mVppd |
 
 (`core` bench, extracted layout; the amplitude is twice the envelope's `vco_amplitude_v`.)
 
 `python3 layout/wiring.py build/extracted/core.spice` prints the differential wiring capacitance of
-each node pair that sets a frequency: VCO node A (`vcop`, `vcon`) 61.1 fF, node B 55.0 fF,
-node 1 (`n1p`, `n1n`) 51.2 fF and the core's part of node 2 3.1 fF. Most of it is in the
-drain straps of the large load cascodes. `estal/ladder.py` counts the extracted wiring of these nodes,
-against the schematic, together with the device capacitance of each group that the block bench
-`ladder` (`bench/blocks/ladder.sp`) measures in its own bias, and gives the unit sides in `cells/`
-(A 9.44 um, B 9.82 um, node 1 6.17 um), which `layout/core.py` draws. The transmission gates that
-short the VCO's nodes added 2.4 and 2.1 fF of wiring to nodes A and B after the sides were drawn,
-0.13% of a node, which the sides do not follow.
+each node pair that sets a frequency, with I and Q side by side:
+
+| Node | I | Q |
+|---|---|---|
+| VCO node A (`vcop`, `vcon`) | 70.0 fF | |
+| VCO node B | 50.2 fF | |
+| Node 1 (`n1ip`, `n1in`; `n1qp`, `n1qn`) | 51.6 fF | 51.6 fF |
+| Node 2, the core's part | 3.9 fF | 3.9 fF |
+
+Most of it is in the drain straps of the large load cascodes. `estal/ladder.py` counts the extracted
+wiring of these nodes, against the schematic, together with the device capacitance of each group
+that the block bench `ladder` (`bench/blocks/ladder.sp`) measures in its own bias, and gives the unit
+sides in `cells/` (A 9.44 um, B 9.82 um, node 1 6.17 um), which `layout/core.py` draws. Those sides
+were worked out from the drawing before this one, with 61.1 fF on node A, 55.0 fF on node B and
+51.2 fF on node 1: node A now also carries the amplitude loop's rectifier gates and resistors, whose
+wiring the sides do not follow yet.
 
 ### Model
 
@@ -224,5 +251,5 @@ Python with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`).
 | `flow/` | the stock OpenROAD flow's configuration, constraints, script and report parser for the lock detector |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `layout/` | the drawn core (`core.py`), its plot, the finger merge and the wiring report |
+| `layout/` | the primitives that drawn blocks share (`primitives.py`), the drawn core (`core.py`), its plot, the finger merge and the wiring report |
 | `doc/` | datasheet, design review, design failures and plots |
