@@ -43,7 +43,8 @@ RES_HEAD = 2080             # licon slot of 0.19 by 2 um (licon.1b, licon.1c) an
 RES_SLOT = (190, 2000)
 RES_LI_ENC = 80             # li.5 at the slot's ends
 RES_RPM, RES_PSDM, RES_NPC = 200, 110, 95   # rpm.3 and the enclosures that Magic writes
-RES_PITCH = 1000            # legs 0.65 um apart, over poly.2 for precision resistors (0.21 um); rpm.1a holds
+RES_RPM_W = 1270            # rpm.1a
+RES_PITCH = 1000            # legs 0.65 um apart, over poly.2 for precision resistors (0.21 um)
 RES_MARGIN = 400            # poly end to the island's end: rpm.2 (0.84 um) to a neighbour's rpm
 
 
@@ -209,7 +210,8 @@ class Resistor:
                 a, b = heads[1 - n % 2]
                 rect(cell, LI, a, low, b, low + RES_PITCH + self.length)
         for layer, grow in ((RPM, RES_RPM), (PSDM, RES_PSDM), (NPC, RES_NPC)):
-            rect(cell, layer, left - grow, y0 - grow, right + grow, y0 + self.width + grow)
+            extra = max(0, RES_RPM_W - self.width - 2 * grow) // (2 * GRID) * GRID if layer == RPM else 0
+            rect(cell, layer, left - grow, y0 - grow - extra, right + grow, y0 + self.width + grow + extra)
 
 
 # TAP RING
