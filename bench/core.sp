@@ -24,7 +24,7 @@ ckp kp vcop 50f
 ckn kn vcon 50f
 
 * BIAS AND TUNING, VTUNE HELD AT THE PRESET VOLTAGE
-xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xbias ibias vbf vbpf vcm vbcn vpre 0 vdd 0 bias
 xtune vpre vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
 * DRAWN CORE, WITH THE AMPLITUDE LOOP INSIDE

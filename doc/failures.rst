@@ -641,21 +641,18 @@ within 7 us of ``en`` gets ``locked`` by 19.8 us. Opening the first window later
 at every corner of CI but 20.8 us to a loop that settles late, so the design was left as it is.
 No row judges ``locked``'s time; ``system`` prints it (``locked_us``) and fails if it never rises.
 
-36. The extracted amplitude loop's resistors take the fixed-width model (open, no row)
---------------------------------------------------------------------------------------
+36. The extracted amplitude loop's resistors take the fixed-width model (closed)
+----------------------------------------------------------------------------------
 
 With the amplitude loop drawn inside the core, Magic extracts each of its ``res_high_po`` of
-w 0.35 um as ``sky130_fd_pr__res_high_po_0p35``: the kit's technology file has a fixed-width device
-for widths of 0.34 to 0.36 um beside the generic one, and Magic takes it. netgen matches it with the
-schematic's ``sky130_fd_pr__res_high_po`` w=0.35, so LVS passes, but the two models differ. At tt and
-27 C (one ngspice ``op``) the generic model gives 88.4 kOhm for l 90 and 53.4 kOhm for l 54, and the
-fixed-width one 100.1 kOhm for l 90 in one piece; the drawn legs, three of 30 um and two of 27 um,
-each with its own heads, give 101.8 and 61.1 kOhm. The benches on the extracted core thus see the
-common-mode resistors 15% and the zero's resistor 14% above the schematic; the legs' heads make 1.7%
-of it in the first. The common-mode resistors only sense the nodes' common mode, but the loop's zero
-moves with its resistor. The ``core`` bench met both of its rows at every corner with them. The fix
-belongs to ``cells/agc.spice``: name the fixed-width model there, so that schematic and layout
-simulate the same device, and size the zero's resistor with it.
+w 0.35 um as ``sky130_fd_pr__res_high_po_0p35``, since the kit's technology file has a fixed-width
+device for that width, and netgen matches it with the schematic's ``sky130_fd_pr__res_high_po``
+w=0.35. A first reading with another of the kit's model libraries put the fixed-width device 14%
+above the generic one. In the models that signoff loads (``libs.tech/combined``) it is the generic
+model at w 0.35, and one ``op`` at tt, ss_cold and ff_cold gives the same value for both in one
+piece (90.5 kOhm for l 90 at tt). The drawn resistors are legs of 30 and 27 um, each with its own
+heads, and come out 2.1% (l 90) and 1.8% (l 54) above the schematic at every one of those corners.
+That is within the resistors' own tolerance, so the schematic keeps one piece.
 
 37. One tuned deck cannot leave the filters out of its transient (closed)
 --------------------------------------------------------------------------
