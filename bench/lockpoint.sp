@@ -1,6 +1,7 @@
 ESTAL at the VCO's 10 MHz point: unit integrator, common-mode loops, the filter's response and noise
 
 .param vtune=0.9
+.include $ROOT/cells/channels.spice
 
 * SUPPLY, BIAS AND ENABLE
 vdd vdd 0 {vdd}
@@ -28,8 +29,7 @@ rsqn srcqn inqn 1k
 csqp inqp 0 1p
 csqn inqn 0 1p
 xcore inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 core
-xleapi n1ip n1in n2ip n2in outip outin vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 leapfrog
-xleapq n1qp n1qn n2qp n2qn outqp outqn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 leapfrog
+xchannels n1ip n1in n2ip n2in outip outin n1qp n1qn n2qp n2qn outqp outqn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 channels
 cvip outip 0 0.5p
 cvin outin 0 0.5p
 cvqp outqp 0 0.5p
@@ -197,15 +197,15 @@ let input_q = v(inqp) - v(inqn)
 let input_db = db(input_i)
 let node1_db = db(v(n1ip) - v(n1in))
 let node2_db = db(v(n2ip) - v(n2in))
-let node3_db = db(v(xleapi.n3p) - v(xleapi.n3n))
-let node4_db = db(v(xleapi.n4p) - v(xleapi.n4n))
-let node5_db = db(v(xleapi.n5p) - v(xleapi.n5n))
+let node3_db = db(v(xchannels.xleapi.n3p) - v(xchannels.xleapi.n3n))
+let node4_db = db(v(xchannels.xleapi.n4p) - v(xchannels.xleapi.n4n))
+let node5_db = db(v(xchannels.xleapi.n5p) - v(xchannels.xleapi.n5n))
 let out_db = db(v(outip) - v(outin))
 let node1_q_db = db(v(n1qp) - v(n1qn)) - db(input_q) + input_db
 let node2_q_db = db(v(n2qp) - v(n2qn)) - db(input_q) + input_db
-let node3_q_db = db(v(xleapq.n3p) - v(xleapq.n3n)) - db(input_q) + input_db
-let node4_q_db = db(v(xleapq.n4p) - v(xleapq.n4n)) - db(input_q) + input_db
-let node5_q_db = db(v(xleapq.n5p) - v(xleapq.n5n)) - db(input_q) + input_db
+let node3_q_db = db(v(xchannels.xleapq.n3p) - v(xchannels.xleapq.n3n)) - db(input_q) + input_db
+let node4_q_db = db(v(xchannels.xleapq.n4p) - v(xchannels.xleapq.n4n)) - db(input_q) + input_db
+let node5_q_db = db(v(xchannels.xleapq.n5p) - v(xchannels.xleapq.n5n)) - db(input_q) + input_db
 let out_q_db = db(v(outqp) - v(outqn)) - db(input_q) + input_db
 let gain_i = (v(outip) - v(outin)) / input_i
 let gain_q = (v(outqp) - v(outqn)) / input_q

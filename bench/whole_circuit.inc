@@ -3,6 +3,7 @@
 * detector (make cosim) into the run folder only for included files, not for listed cells. Each bench
 * places the device under test: estal, or analog where the detector takes no part.
 .include $ROOT/cells/master.spice
+.include $ROOT/cells/channels.spice
 .include $ROOT/cells/analog.spice
 .include $ROOT/cells/estal.spice
 .include $ROOT/cells/lock_det.spice

@@ -3,6 +3,7 @@ ESTAL tuned bench, part two: both filters at the locked tuning voltage
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/master.spice
+.include $ROOT/cells/channels.spice
 
 * SUPPLY, BIAS REFERENCE, ENABLE AND REFERENCE CLOCK, AS IN PART ONE
 vsup vdd 0 {vdd}
@@ -22,13 +23,8 @@ xmark mark mark 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 vhold hold 0 dc $VTUNE_LOCK
 rhold hold xdut.vtune 1
 
-* INTEGRATORS 2 TO 6 OF BOTH CHANNELS, AS IN CELLS/ANALOG.SPICE
-xleapi n1ip n1in n2ip n2in outip outin vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 leapfrog
-xleapq n1qp n1qn n2qp n2qn outqp outqn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 leapfrog
-cw18 n2ip 0 10f
-cw19 n2in 0 10f
-cw20 n2qp 0 10f
-cw21 n2qn 0 10f
+* INTEGRATORS 2 TO 6 OF BOTH CHANNELS
+xchannels n1ip n1in n2ip n2in outip outin n1qp n1qn n2qp n2qn outqp outqn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 channels
 cdet vcoclk 0 5f
 
 * MIXER-LIKE SOURCES AND VGA INPUTS
