@@ -3,26 +3,26 @@
 * INTEGRATOR A (OUTPUT NODE)
 xga bp bn outp outn vbf vtg vbcn vss gm k=1 ; unit gm, as in the filter
 xla outp outn outp outn vcm vbp vbpc vbpf vbn vdd vss load k=1.6 ; unit load plus the linear part and the pair of the regulator
-xca1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44 ; four units a half, anti-parallel halves; unit side from the node's capacitance budget
-xca2 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44
-xca3 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44
-xca4 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44
-xca5 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44 ; plates swapped, the other half
-xca6 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44
-xca7 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44
-xca8 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44
+xca1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22 ; four units a half, anti-parallel halves; unit side from the node's capacitance budget
+xca2 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22
+xca3 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22
+xca4 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22
+xca5 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22 ; plates swapped, the other half
+xca6 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22
+xca7 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22
+xca8 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22
 
 * INTEGRATOR B, INVERTING
 xgb outp outn bn bp vbf vtg vbcn vss gm k=1 ; unit gm, outputs swapped for the loop sign
 xlb bp bn bp bn vcm vbp vbpc vbpf vbn vdd vss load k=1 ; unit load
-xcb1 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82 ; four units a half, anti-parallel halves
-xcb2 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
-xcb3 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
-xcb4 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
-xcb5 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82 ; plates swapped, the other half
-xcb6 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
-xcb7 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
-xcb8 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
+xcb1 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65 ; four units a half, anti-parallel halves
+xcb2 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
+xcb3 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
+xcb4 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
+xcb5 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65 ; plates swapped, the other half
+xcb6 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
+xcb7 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
+xcb8 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 
 * AMPLITUDE REGULATOR
 xgnl outp outn vbf vtg vbcn vgx vss gnl

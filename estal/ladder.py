@@ -13,10 +13,10 @@ FILTER_TRIM = 0.99
 # A node's gm outputs and its load have the same size k, and together they give UNIT_NODE + UNIT_PER_K * k
 # (the constant is mostly the load's two Miller capacitors).
 UNIT_NODE = 106.5
-UNIT_PER_K = 44.5
-GM_INPUT = 19.2
-VCO_NODE_A = 175.9  # unit gm output and a load of 1.6
-REGULATOR = 38.6
+UNIT_PER_K = 44.6
+GM_INPUT = 72.3
+VCO_NODE_A = 176.0  # unit gm output and a load of 1.6
+REGULATOR = 52.8
 SLICER = 17.4
 AMPLITUDE_SENSE = 24.6
 KICK = 17.2  # half of a 4 um MIM to the kick inverter
@@ -35,7 +35,7 @@ VGA = 250.0
 
 # A gm cell's Gm grows a little faster than its size k, because its degeneration device is narrow:
 # Gm = k (1 + GM_SLOPE (k - 1)) units (bench/blocks/ladder.sp, gm_slope, at tt).
-GM_SLOPE = 0.124
+GM_SLOPE = 0.021
 
 # MIM: area and perimeter terms of cap_mim_m3_1, fF/um2 and fF/um
 MIM_AREA = 2.0

@@ -3,7 +3,7 @@ ladder figures: differential capacitance of each device group and the gm cell's 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-vt vtune 0 0.923
+vt vtune 0 0.887
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 

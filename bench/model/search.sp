@@ -16,17 +16,23 @@ rt vtx vtune 1k
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
-* CORE WITH ITS VCO, INTEGRATOR 1 QUIET AND LOADED BY THE NEXT STAGE
-rsp vcm inp 1k
-rsn vcm inn 1k
-csp inp 0 1p
-csn inn 0 1p
-xcore inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 core
-xg12 n1p n1n n2p n2n vbf vtg vbcn 0 gm k=1.062
-xl2 n2p n2n n2p n2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
+* CORE WITH ITS VCO, BOTH INTEGRATORS 1 QUIET AND LOADED BY THE NEXT STAGE
+rip vcm inip 1k
+rin vcm inin 1k
+cip inip 0 1p
+cin inin 0 1p
+rqp vcm inqp 1k
+rqn vcm inqn 1k
+cqp inqp 0 1p
+cqn inqn 0 1p
+xcore inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf
++ ibias vdd 0 core
+xg12i n1ip n1in n2ip n2in vbf vtg vbcn 0 gm k=1.068
+xl2i n2ip n2in n2ip n2in vcm vbp vbpc vbpf ibias vdd 0 load k=1.875
+xg12q n1qp n1qn n2qp n2qn vbf vtg vbcn 0 gm k=1.068
+xl2q n2qp n2qn n2qp n2qn vcm vbp vbpc vbpf ibias vdd 0 load k=1.875
 
-* AMPLITUDE LOOP AND SLICER
-xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc
+* SLICER
 xslicer vcop vcon ibias clk vdd 0 slicer
 cclk clk 0 10f
 
