@@ -18,6 +18,9 @@ HD3_FREQUENCY = 2e6
 HD3_INPUT = 0.1  # peak of 200 mVppd differential
 NOISE_BAND = (100e3, 10e6)
 CUTOFF_WINDOW = (9.5e6, 10.5e6)
+IQ_FREQUENCIES = np.linspace(1e6, 8e6, 29)
+IQ_POINTS = (5e6, 8e6)
+THREE_SIGMA_SHARE = 99.73  # percent of a normal distribution within 3 sigma of its mean
 
 # MIXER-LIKE SOURCE, EACH SIDE
 SOURCE_R = 1e3
@@ -29,6 +32,7 @@ CELL_POSITIONS = {"gm": 9, "load": 12}  # subcircuit name after the instance nam
 KICK_SIDE = 4.0
 
 NODES = ["n1", "n2", "n3", "n4", "n5", "n6"]
+CHANNELS = 2
 VCO_NODES = ["a", "b"]
 
 BLOCK_COLUMNS = [
@@ -106,16 +110,29 @@ def parse_cells(text, netlist=None, rename=None):
     return netlist
 
 
+def channel_count(core):
+    """Integrators 1 that the core instantiates, one a channel."""
+    count = 0
+    for line in core.splitlines():
+        fields = [item for item in line.split(";")[0].split() if "=" not in item]
+        if fields and fields[0].lower().startswith("x") and fields[-1] == "int1":
+            count += 1
+    return count
+
+
 def read_cells(root):
-    """The filter (core integrator 1 and leapfrog) and the VCO, as drawn in the schematics."""
+    """One channel of the filter (integrator 1 and leapfrog) and the VCO, as drawn in the schematics."""
     root = Path(root)
     try:
         core = (root / "cells" / "core.spice").read_text()
+        first = (root / "cells" / "int1.spice").read_text()
         leapfrog = (root / "cells" / "leapfrog.spice").read_text()
         vco = (root / "cells" / "vco.spice").read_text()
     except OSError as error:
         raise ModelError(f"cannot read the cells: {error}") from error
-    filter_cells = parse_cells(leapfrog, parse_cells(core))
+    if channel_count(core) != CHANNELS:
+        raise ModelError(f"the core holds {channel_count(core)} integrators 1, not {CHANNELS}")
+    filter_cells = parse_cells(leapfrog, parse_cells(first))
     vco_cells = parse_cells(vco, rename={"n6": "a"})
     check_cells(filter_cells, NODES, inputs=["in"])
     check_cells(vco_cells, VCO_NODES)
@@ -551,3 +568,58 @@ def error_pct(model, transistors):
     if not transistors > 0:
         raise ModelError(f"transistor figure {transistors} is not positive")
     return abs(model - transistors) / transistors * 100
+
+
+# I/Q MATCHING
+
+def channel_draw(rng, unit, cells, mismatch):
+    """Gm factors of each cell and capacitance factors of each node of one channel."""
+    sigma_gm, sigma_mim = mismatch["sigma_gm"], mismatch["sigma_mim10"]
+    gm_scale = {name: 1 + sigma_gm / math.sqrt(abs(k)) * rng.standard_normal() for name, _, _, _, k in cells.gm}
+    cap_scale = {node: 1 + mim_sigma(unit, np.mean(cells.mims[node]), sigma_mim,
+                                      len(cells.mims[node])) * rng.standard_normal()
+                 for node in NODES}
+    return gm_scale, cap_scale
+
+
+def iq_difference(unit, cells, draw_i, draw_q, freq=IQ_FREQUENCIES, **options):
+    """Gain (dB) and phase (deg) of the I channel less those of the Q channel at each frequency."""
+    response_i = response(filter_circuit(unit, cells, *draw_i, **options), freq)
+    response_q = response(filter_circuit(unit, cells, *draw_q, **options), freq)
+    ratio = response_i / response_q
+    return 20 * np.log10(np.abs(ratio)), np.degrees(np.angle(ratio))
+
+
+def iq_samples(unit, cells, mismatch, samples=1000, seed=1, freq=IQ_FREQUENCIES):
+    """I/Q gain and phase differences of samples pairs of channels at one tuning point, samples x freq.
+
+    Both channels share vtg, so the VCO's own draws move them together and are left out."""
+    rng = np.random.default_rng(seed)
+    gain = np.empty((samples, len(freq)))
+    phase = np.empty_like(gain)
+    for sample in range(samples):
+        draw_i = channel_draw(rng, unit, cells, mismatch)
+        draw_q = channel_draw(rng, unit, cells, mismatch)
+        gain[sample], phase[sample] = iq_difference(unit, cells, draw_i, draw_q, freq)
+    return gain, phase
+
+
+def iq_figures(gain, phase, freq=IQ_FREQUENCIES, points=IQ_POINTS):
+    """3 sigma of the I/Q differences at each point, and the 99.73rd percentile of each sample's largest
+    difference over the band, which is 3 sigma for a normal spread."""
+    gain, phase, freq = np.atleast_2d(gain), np.atleast_2d(phase), np.asarray(freq, float)
+    if gain.shape != phase.shape or gain.shape[1] != freq.size or gain.shape[0] < 2:
+        raise ModelError(f"I/Q samples of shapes {gain.shape} and {phase.shape} do not fit {freq.size} frequencies")
+    if not (np.all(np.isfinite(gain)) and np.all(np.isfinite(phase))):
+        raise ModelError("I/Q samples hold values that are not finite")
+    figures = {}
+    for point in points:
+        index = np.nonzero(np.isclose(freq, point, rtol=1e-9))[0]
+        if index.size != 1:
+            raise ModelError(f"no I/Q frequency at {point / 1e6:g} MHz")
+        name = f"{point / 1e6:g}m"
+        figures[f"iq_gain_3sigma_{name}_db"] = 3 * float(np.std(gain[:, index[0]], ddof=1))
+        figures[f"iq_phase_3sigma_{name}_deg"] = 3 * float(np.std(phase[:, index[0]], ddof=1))
+    figures["iq_gain_max_3sigma_db"] = float(np.percentile(np.abs(gain).max(axis=1), THREE_SIGMA_SHARE))
+    figures["iq_phase_max_3sigma_deg"] = float(np.percentile(np.abs(phase).max(axis=1), THREE_SIGMA_SHARE))
+    return figures

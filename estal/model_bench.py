@@ -20,6 +20,7 @@ MISMATCH_INSTANCES = 40
 MISMATCH_SEED = 1
 YIELD_SAMPLES = 1000
 YIELD_SEED = 1
+IQ_SEED = 2
 
 
 class BenchError(RuntimeError):
@@ -192,11 +193,17 @@ def lock_point(voltages, frequencies, step):
 
 def transistor_figures(folder):
     ac = measure.read_table(Path(folder) / "filter_ac.txt")
-    freq, gain = ac["frequency"], ac["out_db"]
-    amplitudes = np.array([10 ** (measure.gain_at(freq, gain, f) / 20) for f in model.TONES])
+    freq = ac["frequency"]
+
+    def cutoff(gain):
+        amplitudes = np.array([10 ** (measure.gain_at(freq, gain, f) / 20) for f in model.TONES])
+        return measure.fc_from_tones(model.TONES, amplitudes, 0)
+
+    gain = ac["out_db"]
     noise = measure.read_table(Path(folder) / "filter_noise.txt")
     return {
-        "cutoff": measure.fc_from_tones(model.TONES, amplitudes, 0),
+        "cutoff": cutoff(gain),
+        "cutoff_q": cutoff(ac["outq_db"]),
         "atten_db": measure.attenuation_db(freq, gain, model.F_STOP, model.TONES[0]),
         "noise_uvrms": measure.integrated_noise(noise["frequency"], noise["density"], *model.NOISE_BAND) * 1e6,
     }
@@ -273,6 +280,10 @@ def main():
     write_table(folder / "model_yield.txt", ["sample", "cutoff_mhz"],
                 [[index, value / 1e6] for index, value in enumerate(cutoffs)])
 
+    # I/Q MATCHING
+    gain, phase = model.iq_samples(blocks(result.vtune), filter_cells, sigmas, YIELD_SAMPLES, IQ_SEED)
+    matching = model.iq_figures(gain, phase)
+
     # TRANSISTORS' FILTER
     _, filter_time = run(write_deck("filter", folder, paths | {"VTUNE_LOCK": f"{vlock:.6f}"}))
     transistors = transistor_figures(folder)
@@ -281,6 +292,7 @@ def main():
         "cutoff_err_pct": model.error_pct(result.cutoff_mhz, transistors["cutoff"] / 1e6),
         "cutoff_mhz": result.cutoff_mhz,
         "cutoff_transistors_mhz": transistors["cutoff"] / 1e6,
+        "cutoff_q_transistors_mhz": transistors["cutoff_q"] / 1e6,
         "vtune_lock": result.vtune,
         "vtune_lock_transistors": vlock,
         "vco_amplitude_transistors_mvppd": swing * 1e3,
@@ -294,6 +306,7 @@ def main():
         "sigma_mim10_pct": sigmas["sigma_mim10"] * 100,
         "yield_pct": model.yield_pct(cutoffs),
         "yield_sigma_pct": float(np.std(cutoffs) / np.mean(cutoffs) * 100),
+        **matching,
         "search_passes": passes,
         "blocks_s": blocks_time,
         "search_s": search_time,

@@ -252,9 +252,87 @@ def test_yield_without_mismatch_is_one_cutoff():
     assert cutoffs == pytest.approx(np.full(3, nominal), rel=1e-6)
 
 
+# I/Q MATCHING
+
+def no_draw(cells):
+    return {name: 1.0 for name, *_ in cells.gm}, {node: 1.0 for node in model.NODES}
+
+
+def test_identical_channels_match():
+    cells = ideal_filter()
+    gain, phase = model.iq_samples(ideal_unit(), cells, {"sigma_gm": 0.0, "sigma_mim10": 0.0}, samples=4)
+    assert np.abs(gain).max() < 1e-9 and np.abs(phase).max() < 1e-9
+    figures = model.iq_figures(gain, phase)
+    assert all(abs(value) < 1e-9 for value in figures.values())
+
+
+def test_input_gm_error_moves_the_passband_gain_one_for_one():
+    cells = ideal_filter()
+    stronger = no_draw(cells)
+    stronger[0]["xin"] = 1.01
+    gain, phase = model.iq_difference(ideal_unit(), cells, stronger, no_draw(cells), [1e3])
+    assert gain[0] == pytest.approx(20 * math.log10(1.01), rel=1e-4)
+    assert abs(phase[0]) < 1e-3
+    gain, _ = model.iq_difference(ideal_unit(), cells, no_draw(cells), stronger, [1e3])
+    assert gain[0] == pytest.approx(-20 * math.log10(1.01), rel=1e-4)
+
+
+def test_capacitance_error_scales_the_frequency():
+    # 2% more capacitance on every node of Q puts its response at f where I has it at f / 1.02
+    cells = ideal_filter()
+    larger = no_draw(cells)
+    larger[1].update({node: 1.02 for node in model.NODES})
+    freq = np.array([5e6, 8e6])
+    gain, phase = model.iq_difference(ideal_unit(), cells, no_draw(cells), larger, freq, wire=np.zeros(6),
+                                      source_impedance=(0.0, 0.0))
+    response = model.response(ideal_circuit(), freq)
+    shifted = model.response(ideal_circuit(), freq * 1.02)
+    assert gain == pytest.approx(20 * np.log10(np.abs(response / shifted)), rel=1e-6)
+    assert phase == pytest.approx(np.degrees(np.angle(response / shifted)), rel=1e-6)
+    # the slower Q channel lags, so I leads it
+    assert np.all(phase > 1.0)
+
+
+def test_iq_figures_of_known_spreads():
+    samples = 1000
+    signs = np.where(np.arange(samples) % 2, 1.0, -1.0)
+    gain = np.outer(signs, np.linspace(0.01, 0.08, model.IQ_FREQUENCIES.size))
+    phase = -10 * gain
+    figures = model.iq_figures(gain, phase)
+    spread = math.sqrt(samples / (samples - 1))
+    assert figures["iq_gain_3sigma_5m_db"] == pytest.approx(3 * 0.05 * spread, rel=1e-9)
+    assert figures["iq_gain_3sigma_8m_db"] == pytest.approx(3 * 0.08 * spread, rel=1e-9)
+    assert figures["iq_phase_3sigma_8m_deg"] == pytest.approx(3 * 0.8 * spread, rel=1e-9)
+    assert figures["iq_gain_max_3sigma_db"] == pytest.approx(0.08, rel=1e-9)
+    assert figures["iq_phase_max_3sigma_deg"] == pytest.approx(0.8, rel=1e-9)
+
+
+def test_iq_spread_follows_the_unit_spread():
+    cells = ideal_filter()
+    small = model.iq_figures(*model.iq_samples(ideal_unit(), cells, {"sigma_gm": 0.005, "sigma_mim10": 0.0},
+                                               samples=400))
+    large = model.iq_figures(*model.iq_samples(ideal_unit(), cells, {"sigma_gm": 0.01, "sigma_mim10": 0.0},
+                                               samples=400))
+    assert large["iq_gain_3sigma_5m_db"] / small["iq_gain_3sigma_5m_db"] == pytest.approx(2.0, rel=0.02)
+    assert large["iq_phase_3sigma_8m_deg"] / small["iq_phase_3sigma_8m_deg"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_garbled_iq_samples_fail():
+    gain = np.zeros((4, model.IQ_FREQUENCIES.size))
+    with pytest.raises(ModelError):
+        model.iq_figures(gain, gain[:, :-1])
+    with pytest.raises(ModelError):
+        model.iq_figures(gain, np.full_like(gain, np.nan))
+    with pytest.raises(ModelError):
+        model.iq_figures(gain, gain, freq=model.IQ_FREQUENCIES + 1e3)
+    with pytest.raises(ModelError):
+        model.iq_figures(gain[:1], gain[:1])
+
+
 # FILES
 
 def test_cells_of_the_project_parse():
+    assert model.channel_count((ROOT / "cells" / "core.spice").read_text()) == model.CHANNELS
     filter_cells, vco_cells = model.read_cells(ROOT)
     assert len(filter_cells.gm) == 13
     assert sorted(filter_cells.loads) == model.NODES

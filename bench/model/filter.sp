@@ -1,4 +1,4 @@
-model: the whole filter's response and noise on transistors at the VCO's 10 MHz point
+model: both channels' response and the I channel's noise on transistors at the VCO's 10 MHz point
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -13,31 +13,41 @@ rt vtx vtune 1k
 xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
-* MIXER-LIKE SOURCE, FILTER AND VGA INPUT
+* MIXER-LIKE SOURCES, BOTH CHANNELS AND THEIR VGA INPUTS
 vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac -0.5
-rsp sp inp 1k
-rsn sn inn 1k
-csp inp 0 1p
-csn inn 0 1p
-xcore inp inn n1p n1n n2p n2n en vcop vcon vcm vbf vtg vbcn vgx vbp vbpc vbpf ibias vdd 0 core
-xleap n1p n1n n2p n2n outp outn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 leapfrog
-cvp outp 0 0.5p
-cvn outn 0 0.5p
-xagc vcop vcon en vcm ibias vbpf vgx vdd 0 agc
+rsp sp inip 1k
+rsn sn inin 1k
+csp inip 0 1p
+csn inin 0 1p
+vqp qp vcm dc 0 ac 0.5
+vqn qn vcm dc 0 ac -0.5
+rqp qp inqp 1k
+rqn qn inqn 1k
+cqp inqp 0 1p
+cqn inqn 0 1p
+xcore inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf
++ ibias vdd 0 core
+xleapi n1ip n1in n2ip n2in outip outin vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 leapfrog
+xleapq n1qp n1qn n2qp n2qn outqp outqn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 leapfrog
+cvip outip 0 0.5p
+cvin outin 0 0.5p
+cvqp outqp 0 0.5p
+cvqn outqn 0 0.5p
 xslicer vcop vcon ibias clk vdd 0 slicer
 cclk clk 0 10f
 
 .control
 op
 ac dec 200 500k 40meg
-let out_db = db(v(outp) - v(outn))
+let out_db = db(v(outip) - v(outin))
+let outq_db = db(v(outqp) - v(outqn))
 set wr_singlescale
 set wr_vecnames
-wrdata filter_ac.txt out_db
+wrdata filter_ac.txt out_db outq_db
 
 * the spectrum is the plot before the integrated one
-noise v(outp,outn) vsp dec 20 100k 10meg
+noise v(outip,outin) vsp dec 20 100k 10meg
 setplot previous
 let density = onoise_spectrum
 wrdata filter_noise.txt density
