@@ -93,6 +93,11 @@ The MIM side follows from the kit's 2.0 fF/um2 and 0.15 um growth (the bench's 1
 the pole of 1.4467 MHz with 450.4 uS needs 49.55 pF, of which 48.45 pF are gates. The diode's extra
 12 uA at tt is part of the tuning line's current.
 
+The converter's range and the loop were rerun on the schematic with the new `tune` (runs
+`/tmp/match_runs/range` and `loop_ss_cold`): the VCO reaches 12.95 MHz at 1.3 V at ss_hot and 3.45 MHz
+at 0.6 V at ff_cold, with 184 to 248 mVppd, and `loop_pm` reads 60.4 deg at ss_cold. That bench
+loads `vtg` with the VCO alone, so the pole with both channels comes from bench `vtg` above.
+
 ## After
 
 Unit Gm sigma in percent (runs `/tmp/match_runs/matching_*_after`).
