@@ -181,7 +181,7 @@ def main():
     devices = cell_devices()
 
     # SENSITIVITIES AT THE LOCK POINT
-    deck = model_bench.DECKS.parent / "blocks" / "matching.sp"
+    deck = BLOCK_DECKS / "matching.sp"
     text = deck.read_text().replace("$SENSITIVITY", sensitivity_lines(devices))
     text = text.replace("$HEADROOM", headroom_lines(devices))
     for key, value in paths.items():
