@@ -42,20 +42,20 @@ vip ip vcm dc 0 ac 0.5
 vin in vcm dc 0 ac -0.5
 xg ip in op on vbf vtg vbcn 0 gm k=1
 xl op on op on vcm vbp vbpc vbpf ibias vdd 0 load k=1
-xc1 op on sky130_fd_pr__cap_mim_m3_1 w=19.64 l=19.64
-xc2 on op sky130_fd_pr__cap_mim_m3_1 w=19.64 l=19.64
+xc1 op on sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
+xc2 on op sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 xn op on np nn vbf vtg vbcn 0 gm k=1
 xln np nn np nn vcm vbp vbpc vbpf ibias vdd 0 load k=1
 
 * NODE 1 OF THE FILTER: THREE GM CELLS INTO THE LARGEST LOAD, CMFB BROKEN AT ITS SENSE INPUTS
-xgin vcm vcm r1p r1n vbf vtg vbcn 0 gm k=1.005
+xgin vcm vcm r1p r1n vbf vtg vbcn 0 gm k=1.006
 xgt1 r1p r1n r1n r1p vbf vtg vbcn 0 gm k=1
-xg21 vcm vcm r1n r1p vbf vtg vbcn 0 gm k=0.941
-xl1 r1p r1n s1p s1n vcm vbp vbpc vbpf ibias vdd 0 load k=2.946
-xc1a r1p r1n sky130_fd_pr__cap_mim_m3_1 w=12.34 l=12.34
-xc1b r1n r1p sky130_fd_pr__cap_mim_m3_1 w=12.34 l=12.34
-xg12 r1p r1n m2p m2n vbf vtg vbcn 0 gm k=1.062
-xlm m2p m2n m2p m2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.062
+xg21 vcm vcm r1n r1p vbf vtg vbcn 0 gm k=0.936
+xl1 r1p r1n s1p s1n vcm vbp vbpc vbpf ibias vdd 0 load k=2.942
+xc1a r1p r1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xc1b r1n r1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xg12 r1p r1n m2p m2n vbf vtg vbcn 0 gm k=1.068
+xlm m2p m2n m2p m2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.068
 
 * VCO NODE A: GM, REGULATOR AND LOAD, CMFB BROKEN
 * The regulator's tail is held near its locked value, since the amplitude loop is idle in .op.
@@ -63,8 +63,8 @@ vgxa gxa 0 dc 0.65
 xga vcm vcm ap an vbf vtg vbcn 0 gm k=1
 xgnl ap an vbf vtg vbcn gxa 0 gnl
 xla ap an sap san vcm vbp vbpc vbpf ibias vdd 0 load k=1.6
-xca1 ap an sky130_fd_pr__cap_mim_m3_1 w=18.88 l=18.88
-xca2 an ap sky130_fd_pr__cap_mim_m3_1 w=18.88 l=18.88
+xca1 ap an sky130_fd_pr__cap_mim_m3_1 w=18.44 l=18.44
+xca2 an ap sky130_fd_pr__cap_mim_m3_1 w=18.44 l=18.44
 xgb ap an bn bp vbf vtg vbcn 0 gm k=1
 xlb bp bn bp bn vcm vbp vbpc vbpf ibias vdd 0 load k=1
 

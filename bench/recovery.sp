@@ -30,10 +30,10 @@ xstopp vcop stopb vcon vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 p
 xbias ibias vbf vbpf vcm vbcn vpre run vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 xcore inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 core
-xg12i n1ip n1in n2ip n2in vbf vtg vbcn 0 gm k=1.062
-xl2i n2ip n2in n2ip n2in vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
-xg12q n1qp n1qn n2qp n2qn vbf vtg vbcn 0 gm k=1.062
-xl2q n2qp n2qn n2qp n2qn vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
+xg12i n1ip n1in n2ip n2in vbf vtg vbcn 0 gm k=1.068
+xl2i n2ip n2in n2ip n2in vcm vbp vbpc vbpf ibias vdd 0 load k=1.875
+xg12q n1qp n1qn n2qp n2qn vbf vtg vbcn 0 gm k=1.068
+xl2q n2qp n2qn n2qp n2qn vcm vbp vbpc vbpf ibias vdd 0 load k=1.875
 xslicer vcop vcon ibias vcoclk vdd 0 slicer
 xwatch vcoclk en vbf run vdd 0 watchdog
 xpfd refclk vcoclk run up upb dn dnb fast fastb vdd 0 pfd

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 vt vtune 0 0.887
-xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xbias ibias vbf vbpf vcm vbcn vpre 0 vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
 * Each node pair is driven with 1 V differential about a buffered copy of vcm, and every other

@@ -13,7 +13,7 @@ ven enx 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren enx en 100
 vt vtx 0 dc {vtune}
 rt vtx vtune 1k
-xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xbias ibias vbf vbpf vcm vbcn vpre 0 vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
 * MASTER VCO WITH ITS AMPLITUDE LOOP AND SLICER
@@ -40,8 +40,8 @@ vip iip vcm dc 0 ac 0.5
 vin iin vcm dc 0 ac -0.5
 xgi iip iin op on vbf vtg vbcn 0 gm k=1
 xli op on op on vcm vbp vbpc vbpf ibias vdd 0 load k=1
-xc1 op on sky130_fd_pr__cap_mim_m3_1 w=19.64 l=19.64
-xc2 on op sky130_fd_pr__cap_mim_m3_1 w=19.64 l=19.64
+xc1 op on sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
+xc2 on op sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 xgn op on np nn vbf vtg vbcn 0 gm k=1
 xln np nn np nn vcm vbp vbpc vbpf ibias vdd 0 load k=1
 

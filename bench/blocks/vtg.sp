@@ -6,7 +6,7 @@ ibias vdd ibias 10u
 rbias vdd ibias 10meg
 ven en 0 dc {vdd}
 vt vtune 0 dc 0.92
-xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xbias ibias vbf vbpf vcm vbcn vpre 0 vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
 * BOTH CHANNELS, INPUTS AT VCM

@@ -10,7 +10,7 @@ rbias vdd ibias 10meg
 ven en 0 dc 0
 vt vtx 0 dc $VTUNE_LOCK
 rt vtx vtune 1k
-xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xbias ibias vbf vbpf vcm vbcn vpre 0 vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
 * MIXER-LIKE SOURCES, BOTH CHANNELS AND THEIR VGA INPUTS

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 vt vtune 0 dc $VTUNE_LOCK
-xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xbias ibias vbf vbpf vcm vbcn vpre 0 vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
 * SHARED INPUTS

@@ -13,7 +13,7 @@ ven enx 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren enx en 100
 vt vtx 0 pwl(0 $VTUNE_1 2.6u $VTUNE_1 2.65u $VTUNE_2 3.6u $VTUNE_2 3.65u $VTUNE_3 4.6u $VTUNE_3)
 rt vtx vtune 1k
-xbias ibias vbf vbpf vcm vbcn vpre vdd 0 bias
+xbias ibias vbf vbpf vcm vbcn vpre 0 vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
 * CORE WITH ITS VCO, BOTH INTEGRATORS 1 QUIET AND LOADED BY THE NEXT STAGE
