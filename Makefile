@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup main test pytest signoff layout extract cosim crossed layout_plot gmid ladder plots blocks model rtl flow clean
+.PHONY: setup main test pytest signoff layout extract cosim crossed layout_plot gmid ladder plots blocks supply model rtl flow clean
 
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
@@ -81,6 +81,10 @@ crossed: setup extract
 
 blocks: setup
 	$(SIGNOFF) sim bench/blocks/blocks.toml pfd_cp slicer watchdog --corner tt,ss_cold,ss_hot,ff_cold --out build/blocks
+
+# each block's supply current at tt from an operating point, as the README gives it
+supply: setup
+	$(SIGNOFF) sim bench/blocks/blocks.toml supply --corner tt --out build/supply
 
 clean:
 	rm -rf build

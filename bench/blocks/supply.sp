@@ -1,6 +1,6 @@
 supply current of each block from an operating point, vtune held at the tt lock point, run high as while the loop runs
 
-.param vtune=0.92
+.param vtune=0.887
 
 * SUPPLY OF EACH BLOCK THROUGH ITS OWN 0 V SOURCE
 vdd vdd 0 {vdd}
@@ -49,16 +49,16 @@ rsqn vcm inqn 1k
 
 .control
 op
-let bias_ua = -i(vbias) * 1e6
-let tune_ua = -i(vtune_s) * 1e6
-let core_ua = -i(vcore) * 1e6
-let leapfrog_i_ua = -i(vleapi) * 1e6
-let leapfrog_q_ua = -i(vleapq) * 1e6
-let slicer_ua = -i(vslicer) * 1e6
-let watchdog_ua = -i(vwatch) * 1e6
-let pfd_ua = -i(vpfd) * 1e6
-let cp_ua = -i(vcp) * 1e6
-let lpf_ua = -i(vlpf) * 1e6
+let bias_ua = i(vbias) * 1e6
+let tune_ua = i(vtune_s) * 1e6
+let core_ua = i(vcore) * 1e6
+let leapfrog_i_ua = i(vleapi) * 1e6
+let leapfrog_q_ua = i(vleapq) * 1e6
+let slicer_ua = i(vslicer) * 1e6
+let watchdog_ua = i(vwatch) * 1e6
+let pfd_ua = i(vpfd) * 1e6
+let cp_ua = i(vcp) * 1e6
+let lpf_ua = i(vlpf) * 1e6
 let total_ua = 10 + bias_ua + tune_ua + core_ua + leapfrog_i_ua + leapfrog_q_ua + slicer_ua + watchdog_ua + pfd_ua + cp_ua + lpf_ua
 print bias_ua tune_ua core_ua leapfrog_i_ua leapfrog_q_ua slicer_ua watchdog_ua pfd_ua cp_ua lpf_ua total_ua
 .endc
