@@ -248,13 +248,15 @@ the sign-off run that the README names, with the drawn core extracted where a be
      - I/Q rows of 0.1 dB and 1 deg cannot be met. The passband gain is gin/(A+B), so gin moves it one
        for one and each of the other twelve cells by half. A unit Gm spread of 1.0 to 1.7% gives 0.24
        to 0.41 dB (sigma) between I and Q, and at 8 MHz (w tau_g 4.58 rad) 1.1 to 1.8 deg.
-     - Rows of 0.5 dB and 3 deg from 1 to 8 MHz on every sample. The unit Gm spread is halved at the
-       device group that sets it (``doc/matching.md``). The model prints the I/Q spread of 1000
+     - Rows of 0.5 dB and 3 deg from 1 to 8 MHz on every sample. The unit Gm spread is halved where it
+       arises: the degeneration and the input pair set most of it, not the tuned tails, so all three
+       are drawn at four times their area, with a MIM lead across the degeneration for the phase
+       (``doc/matching.md``). The model prints the I/Q spread of 1000
        samples. Without mismatch the channels differ only by the drawn core, whose two first
        integrators are mirror images, and own rows hold that difference to 0.05 dB and 0.3 deg.
      - ``iq_gain`` and ``iq_phase`` (bench ``tuned``, 16 samples at ss_cold and ss_hot);
        ``iq_gain_nominal`` and ``iq_phase_nominal`` (bench ``cmfb``, every corner); the model
-       bench's ``iq_*_3sigma`` figures; the planted fault ``q_int1_capacitor``.
+       bench's I/Q spread; the planted fault ``tests/faults/q_outputs_swapped.patch``.
    * - R25
      - medium
      - Integrator 1 draws about 0.23 mA, so one channel is 1.04 mA and the IP 2.70 mA. The Q channel
@@ -262,9 +264,11 @@ the sign-off run that the README names, with the drawn core extracted where a be
        ``vtg``'s by a quarter. Trimmed replicas would make the load bias 2.4 times slower than the
        tails (``doc/failures.rst``, entry 6), and a larger ``vtg`` capacitor would take the loop's
        margin from 53 to about 40 deg.
-     - The ``vbp`` and ``vbpc`` replicas scale with their load and ``vtg`` keeps its capacitance. The
-       ``vpre`` replica (0.14 mA) runs only while ``run`` is low, that is while the loop filter is
-       preset.
+     - The ``vbp`` and ``vbpc`` replicas scale with their load (1.85 times). The four times larger
+       tuned tails of R24 put 48.5 pF of gates on ``vtg``, twice its whole former capacitance, so
+       ``vtg`` keeps its pole instead: the diode's conductance doubles and its MIM shrinks to 1.1 pF,
+       for 1.45 MHz at tt as before (``doc/matching.md``). The ``vpre`` replica (0.14 mA) runs only
+       while ``run`` is low, that is while the loop filter is preset.
      - ``supply`` at tt; ``system`` locks at every corner; ``loop_pm``.
    * - R26
      - high
@@ -279,9 +283,8 @@ the sign-off run that the README names, with the drawn core extracted where a be
      - medium
      - CPU. The first release packed 215 core-minutes into 1749 s. A second channel adds some 40% to
        every whole-circuit transient, so the planned benches reach about 259 core-minutes.
-     - ``tuned`` locks the master loop alone, with both channels' first integrators, their next
-       stages and the other gates' load on the bias lines, then reads both filters by ``.ac`` at the
-       locked ``vtune`` in a second deck that draws the same mismatch for the master
+     - ``tuned`` locks the master loop alone, with both channels' first integrators and the
+       leapfrogs' gates on the bias lines, then reads both filters by ``.ac`` at the locked ``vtune`` in a second deck that draws the same mismatch for the master
        (``estal/tuned_bench.py``). The lock detector runs only where ``locked`` is read.
      - ``.ci/run`` prints each configuration's wall time; the README gives each bench's
        core-minutes.
