@@ -41,10 +41,10 @@ csqp inqp 0 1p
 csqn inqn 0 1p
 
 * NEXT STAGE ON NODE 1 OF EACH CHANNEL (XG12 AND XL2 OF CELLS/LEAPFROG.SPICE), THE SLICER ON THE VCO
-xg12i n1ip n1in n2ip n2in vbf vtg vbcn 0 gm k=1.062
-xl2i n2ip n2in n2ip n2in vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
-xg12q n1qp n1qn n2qp n2qn vbf vtg vbcn 0 gm k=1.062
-xl2q n2qp n2qn n2qp n2qn vcm vbp vbpc vbpf ibias vdd 0 load k=1.884
+xg12i n1ip n1in n2ip n2in vbf vtg vbcn 0 gm k=1.068
+xl2i n2ip n2in n2ip n2in vcm vbp vbpc vbpf ibias vdd 0 load k=1.875
+xg12q n1qp n1qn n2qp n2qn vbf vtg vbcn 0 gm k=1.068
+xl2q n2qp n2qn n2qp n2qn vcm vbp vbpc vbpf ibias vdd 0 load k=1.875
 xslicer vcop vcon ibias clk vdd 0 slicer
 cclk clk 0 10f
 

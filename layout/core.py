@@ -18,16 +18,16 @@ from primitives import (BUS_PITCH, CAP_GAP, CUT, DIFF_CUT_ENC, GRID, GROUP_GAP, 
 # fingers than the load sources, so that their row with its many tracks keeps every p diffusion within
 # 15 um of a well tie (LU.3). A capacitor array has "units" equal units in each of its two halves. A resistor
 # is split into legs of at most RES_LEG um in series.
-GM_K = {"ga": 1, "gb": 1, "lin": 0.25, "gin": 1.005, "gt1": 1, "g21": 0.941}
-LOAD_K = {"la": 1.6, "lb": 1, "l1": 2.946}
-GM = {"pair": (12, 0.5), "degen": (4, 0.5), "cascode": (8, 0.25), "fixed": (2, 1), "tuned": (32, 1)}
+GM_K = {"ga": 1, "gb": 1, "lin": 0.25, "gin": 1.006, "gt1": 1, "g21": 0.936}
+LOAD_K = {"la": 1.6, "lb": 1, "l1": 2.942}
+GM = {"pair": (24, 1), "degen": (8, 1), "cascode": (8, 0.25), "fixed": (2, 1), "tuned": (64, 2), "lead": 6.4}
 LOAD = {"source": (240, 2), "cascode": (160, 1), "sink": (8, 4)}
 LOAD_FIXED = {"sense": (2, 1), "tail": (1, 2), "pbias": (2, 2)}
-GNL = {"pair": (16, 0.5), "steer": (16, 0.5), "fixed": (2, 1), "tuned": (16, 1)}
+GNL = {"pair": (16, 0.5), "steer": (16, 0.5), "fixed": (2, 1), "tuned": (32, 2)}
 VCO = {"switch_n": (4, 0.15), "switch_p": (8, 0.35), "inv_p": (1, 0.15), "inv_n": (0.5, 0.15), "delay": (0.42, 2)}
 AGC = {"rectifier": (20, 0.5), "rectifier_tail": (4, 8), "reference_tail": (2.96, 8), "mirror": (4, 8), "ota_tail": (0.8, 2),
        "ota_pair": (16, 4), "hold": (1, 0.15), "sense": (0.35, 90), "zero": (0.35, 54)}
-CAPS = {"vco_a": (9.44, 4), "vco_b": (9.82, 4), "int1": (6.17, 4), "miller": (10, 1), "kick": (4, 1), "ripple": (20, 1),
+CAPS = {"vco_a": (9.22, 4), "vco_b": (9.65, 4), "int1": (5.60, 4), "miller": (10, 1), "kick": (4, 1), "ripple": (20, 1),
         "agc_zero": (30, 1)}
 FINGER = {"tail": 8, "pair": 6, "cascode": 8, "sink": 8, "pload": 20, "pcascode": 16}
 RES_LEG = 30
@@ -51,7 +51,8 @@ def gm(name, inp, inn, outp, outn):
     pair.append(with_dummies(cross))
     width, length = GM["cascode"]
     cascode = [with_dummies(centroid((d1, "vbcn", outn), (d2, "vbcn", outp), width * k, length, "n", FINGER["cascode"]))]
-    return {"tail": tail, "pair": pair, "cascode": cascode}
+    lead = ([(s1, s2, GM["lead"] * math.sqrt(k))], [s1], [s2], True)
+    return {"tail": tail, "pair": pair, "cascode": cascode, "lead": lead}
 
 
 def load(name, outp, outn):
@@ -155,7 +156,7 @@ def vco_floorplan():
     node_b = (array("vco_b", "bp", "bn") + [("bp", "lb.cmg", miller), ("bn", "lb.cmg", miller)], ["bp", "lb.cmg"], ["bn"])
     ripple, zero = CAPS["ripple"][0], CAPS["agc_zero"][0]
     loop = ([("agc.rs", "vss", ripple), ("agc.vc", "vss", zero), ("agc.rr", "vss", ripple)], ["agc.rs", "agc.vc", "agc.rr"], ["vss"])
-    caps = [[node_a], [miller_a, node_b], [loop]]
+    caps = [[block["lead"] for block in vco[:3]], [node_a], [miller_a, node_b], [loop]]
     return rows, caps, sources
 
 
@@ -169,7 +170,7 @@ def integrator_floorplan():
     sources = [("p", [first]), ("p", [second])]
     miller = CAPS["miller"][0]
     node_1 = (array("int1", "n1p", "n1n") + [("n1p", "l1.cmg", miller), ("n1n", "l1.cmg", miller)], ["n1p", "l1.cmg"], ["n1n"])
-    return rows, [[node_1]], sources
+    return rows, [[block["lead"] for block in blocks], [node_1]], sources
 
 
 # THE TWO SIDES OF EACH NODE PAIR, WHOSE LINES ARE KEPT APART
@@ -323,9 +324,9 @@ class Group:
     """MIM units in a line. Each net has a met3 bus below the line (low) or above it (high), so that the two nets
     of a pair never run side by side; a bottom plate joins the nearest bus of its side directly in met3."""
 
-    def __init__(self, units, low, high):
+    def __init__(self, units, low, high, local=False):
         self.units = [(top, bottom, nm(side)) for top, bottom, side in units]
-        self.low, self.high = low, high
+        self.low, self.high, self.local = low, high, local  # a local group sits over the devices of its nets
         self.nets = low + high
         self.size = sum(side for *_, side in self.units) + CAP_GAP * (len(self.units) - 1)
         self.tall = max(side for *_, side in self.units)
@@ -433,20 +434,31 @@ def block(name, floorplan, ports):
     for row in rows:
         row.place(x0 + 2000, x1 - 2000)
 
-    # MIM GROUPS IN A LINE CENTRED ON THE BLOCK, FIRST TAKING THEIR STUBS
-    for groups in mim_rows:
-        length = sum(group.size for group in groups) + 4000 * (len(groups) - 1)
-        x = x0 + GRID * ((x1 - x0 - length) // (2 * GRID))
-        for group in groups:
-            group.place(x, spines)
-            x += group.size + 4000
-
     # CHANNELS FROM THE BOTTOM UP (GATES BELOW A ROW, SOURCES AND DRAINS ABOVE), AND WHERE EACH NET IS
     channels = [channel for row in rows for channel in row.channels]
     where = defaultdict(list)
     for n, channel in enumerate(channels):
         for net in channel.spans:
             where[net].append(n)
+
+    def centre(group):
+        points = sorted(x for net in group.nets for x, other in channels[where[net][-1]].points if other == net)
+        return points[len(points) // 2]
+
+    # MIM GROUPS IN A LINE CENTRED ON THE BLOCK, FIRST TAKING THEIR STUBS; LOCAL ONES OVER THEIR OWN DEVICES
+    for groups in mim_rows:
+        if all(group.local for group in groups):
+            x = x0 + 2000
+            for group in sorted(groups, key=centre):
+                x = max(x, GRID * ((centre(group) - group.size // 2) // GRID))
+                group.place(x, spines)
+                x += group.size + 4000
+            continue
+        length = sum(group.size for group in groups) + 4000 * (len(groups) - 1)
+        x = x0 + GRID * ((x1 - x0 - length) // (2 * GRID))
+        for group in groups:
+            group.place(x, spines)
+            x += group.size + 4000
 
     def join(spine, first, last):
         """Reach the spine from its net's tracks in channels first..last."""
