@@ -17,7 +17,8 @@ from primitives import (BUS_PITCH, CAP_GAP, CUT, DIFF_CUT_ENC, GRID, GROUP_GAP, 
 # is split into equal fingers in a count that keeps its pattern whole. The load cascodes take narrower
 # fingers than the load sources, so that their row with its many tracks keeps every p diffusion within
 # 15 um of a well tie (LU.3). A capacitor array has "units" equal units in each of its two halves. A resistor
-# is split into legs of at most RES_LEG um in series.
+# is split into legs of at most RES_LEG um in series. The lead capacitor across each gm cell's degeneration is
+# a square MIM whose side at k 1 is GM["lead"] and grows with the square root of k.
 GM_K = {"ga": 1, "gb": 1, "lin": 0.25, "gin": 1.006, "gt1": 1, "g21": 0.936}
 LOAD_K = {"la": 1.6, "lb": 1, "l1": 2.942}
 GM = {"pair": (24, 1), "degen": (8, 1), "cascode": (8, 0.25), "fixed": (2, 1), "tuned": (64, 2), "lead": 6.4}
@@ -133,7 +134,7 @@ def vco_floorplan():
     the block. The amplitude loop's resistors, nfets and pfets come first, each kind in a row of its own, so that
     the VCO's devices stand in the middle of the block, as far from one integrator 1 as from the other. The MIM
     rows sit right above the row of load cascodes, whose drains are the capacitors' nodes, and below the load
-    sources."""
+    sources. The first of them holds the gm cells' lead capacitors, each over its own cell."""
     vco = [gm("ga", "bp", "bn", "vcop", "vcon"), gm("gb", "vcop", "vcon", "bn", "bp"), gm("lin", "vcop", "vcon", "vcon", "vcop"),
            vco_extras()]
     amplitude = agc()

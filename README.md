@@ -136,9 +136,11 @@ to the VCO and the same wiring.
 In each block transistors sit in rows of one kind each, centred on the block: tails, input pairs,
 cascodes and the loads' nfets over the substrate, then the load cascodes in their own n-well. The MIM
 rows come next, so that the capacitors sit right above the cascode drains that they load, and the
-load sources follow in a second n-well at the top. In the VCO block the amplitude loop's resistors, its
-nfets and its pfets come first, each in a row of their own, so that the VCO's devices stand in the
-middle of the core; its three capacitors take the third MIM row. Matched pairs are interdigitated
+load sources follow in a second n-well at the top. The first MIM row holds the lead capacitor of each
+gm cell (6.4 um per side at k 1, growing with the square root of k), each one centred over its own
+cell's input pair and joined to the cell's two source nodes. In the VCO block the amplitude loop's
+resistors, its nfets and its pfets come first, each in a row of their own, so that the VCO's devices
+stand in the middle of the core; its three capacitors take the last MIM row. Matched pairs are interdigitated
 (ABBA) or common-centroid with a dummy at each end, and every row has its own tap ring. Each row's nets
 run on met1 tracks beside it, and met2 lines join the rows and bring every port of a block to its
 bottom edge. Below it a met3 bus for each net that the blocks share (supplies and bias lines) joins
@@ -164,46 +166,52 @@ kicks the VCO while `en` is low and reads what is left of it 200 to 450 ns later
 the VCO's start after `en`. While `en` is low each of the VCO's node pairs is shorted by a
 transmission gate of low-threshold devices (`doc/failures.rst`, entry 31).
 
-The last run of `signoff/core.toml` on this drawing gave SIGNOFF PASS in 277 s (`-j 3`), with both
-rows taken from the extracted layout and the planted fault (`tests/faults/island_spacing.patch`,
-islands 0.25 um apart) caught by the DRC check. The drawing stays clean under DRC and LVS with the
-tuned tail at (64, 2) um per unit k as well, at 464.6 x 245.8 um.
+The last run of `signoff run signoff/core.toml -j 3` on this drawing gave SIGNOFF PASS in 304 s, with
+both rows taken from the extracted layout and the planted fault (`tests/faults/island_spacing.patch`,
+islands 0.25 um apart) caught by the DRC check. The figures below are from that run. The gm cells'
+input pairs, degeneration and tuned tails at four times their former area make the transistor rows
+longer, so the core is 36% wider than the drawing before it.
 
 | Check | Result |
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no violation |
 | LVS, Magic's extraction against `cells/core.spice` | circuits match uniquely |
-| Size | 345.4 x 244.3 um (84,380 um2) |
-| Wiring capacitance | 6.38 pF in all |
-| Row `core_startup`, at most 10 us | met at every corner, worst 0.0995 us at ff_cold |
-| Row `core_held`, at most 2 mVppd | met at every corner, worst 2.4e-6 mVppd at ff_cold |
+| Size | 471.3 x 256.8 um (121,010 um2) |
+| Wiring capacitance | 8.14 pF in all |
+| Row `core_startup`, at most 10 us | met at every corner, worst 0.106 us at ss_hot |
+| Row `core_held`, at most 2 mVppd | met at every corner, worst 2.3e-6 mVppd at ff_cold |
 
 | Corner | VCO start | Amplitude | VCO at `vpre` | Held with `en` low |
 |---|---|---|---|---|
-| tt | 0.048 us | 220 mVppd | 10.69 MHz | 7.8e-7 mVppd |
-| ss_cold | 0.063 us | 200 mVppd | 9.60 MHz | 1.5e-7 mVppd |
-| ss_hot | 0.089 us | 253 mVppd | 8.16 MHz | 1.1e-7 mVppd |
-| ff_cold | 0.100 us | 188 mVppd | 13.84 MHz | 2.4e-6 mVppd |
+| tt | 0.051 us | 220 mVppd | 10.77 MHz | 7.6e-7 mVppd |
+| ss_cold | 0.077 us | 197 mVppd | 9.68 MHz | 2.0e-7 mVppd |
+| ss_hot | 0.106 us | 250 mVppd | 8.21 MHz | 2.0e-7 mVppd |
+| ff_cold | 0.003 us | 187 mVppd | 14.17 MHz | 2.3e-6 mVppd |
 
 (`core` bench, extracted layout; the amplitude is twice the envelope's `vco_amplitude_v`.)
+
+At ff_cold the kick alone leaves the envelope of the first period just under half of the final
+amplitude (44 mV against 47 mV), and the next period is well above it. The start time is then read
+a few nanoseconds after `en`, while the VCO in fact takes about one period to get there.
 
 `python3 layout/wiring.py build/extracted/core.spice` prints the differential wiring capacitance of
 each node pair that sets a frequency, with I and Q side by side:
 
 | Node | I | Q |
 |---|---|---|
-| VCO node A (`vcop`, `vcon`) | 70.0 fF | |
-| VCO node B | 50.2 fF | |
-| Node 1 (`n1ip`, `n1in`; `n1qp`, `n1qn`) | 51.6 fF | 51.6 fF |
-| Node 2, the core's part | 3.9 fF | 3.9 fF |
+| VCO node A (`vcop`, `vcon`) | 77.0 fF | |
+| VCO node B | 53.3 fF | |
+| Node 1 (`n1ip`, `n1in`; `n1qp`, `n1qn`) | 52.6 fF | 52.6 fF |
+| Node 2, the core's part | 6.3 fF | 6.3 fF |
 
 Most of it is in the drain straps of the large load cascodes. `estal/ladder.py` counts the extracted
 wiring of these nodes, against the schematic, together with the device capacitance of each group
 that the block bench `ladder` (`bench/blocks/ladder.sp`) measures in its own bias, and gives the unit
-sides in `cells/` (A 9.44 um, B 9.82 um, node 1 6.17 um), which `layout/core.py` draws. Those sides
-were worked out from the drawing before this one, with 61.1 fF on node A, 55.0 fF on node B and
-51.2 fF on node 1: node A now also carries the amplitude loop's rectifier gates and resistors, whose
-wiring the sides do not follow yet.
+sides in `cells/` (A 9.22 um, B 9.65 um, node 1 5.60 um), which `layout/core.py` draws. Those sides
+come from the wiring constants in `estal/ladder.py`, taken from an earlier extraction. The drawing
+before this one gave 70.0 fF on node A, 50.2 fF on node B, 51.6 fF on node 1 and 3.9 fF on the
+core's part of node 2. The lead capacitors' row makes each block taller and lengthens the drops from
+the node buses to their tracks, and the wiring that this drawing adds is not in the sides yet.
 
 ### Model
 
