@@ -166,7 +166,7 @@ kicks the VCO while `en` is low and reads what is left of it 200 to 450 ns later
 the VCO's start after `en`. While `en` is low each of the VCO's node pairs is shorted by a
 transmission gate of low-threshold devices (`doc/failures.rst`, entry 31).
 
-The last run of `signoff run signoff/core.toml -j 3` on this drawing gave SIGNOFF PASS in 304 s, with
+The last run of `signoff run signoff/core.toml -j 3` on this drawing gave SIGNOFF PASS in 324 s, with
 both rows taken from the extracted layout and the planted fault (`tests/faults/island_spacing.patch`,
 islands 0.25 um apart) caught by the DRC check. The figures below are from that run. The gm cells'
 input pairs, degeneration and tuned tails at four times their former area make the transistor rows
