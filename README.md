@@ -155,8 +155,9 @@ Each `sky130_fd_pr__res_high_po` of the amplitude loop (w 0.35 um) is drawn as l
 along its row, stacked and joined in series in li, with the layers of the kit's Magic technology file
 (poly under rpm, psdm and npc, poly.res over the body, 2 um licon slots at the heads). Magic extracts
 each leg as `sky130_fd_pr__res_high_po_0p35` with its own l, and LVS adds the legs up to the
-schematic's l of 90 and 54 um. That fixed-width model gives some 14% more than the schematic's generic
-one (`doc/failures.rst`, entry 36).
+schematic's l of 90 and 54 um. In the models that signoff loads the fixed-width device is the generic
+one at w 0.35, and the legs' extra heads put the drawn resistors 2% above the schematic
+(`doc/failures.rst`, entry 36).
 
 `signoff/core.toml` checks the GDS with Magic's full rules and the kit's KLayout deck, matches Magic's
 extraction with the schematic, and runs the `core` bench on the extracted netlist (capacitance only).
