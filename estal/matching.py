@@ -69,7 +69,7 @@ def probe(path, name, model):
 # DECK TEXT
 
 def headroom_lines(devices):
-    """Least Vds - Vdsat over the devices that bench/lockpoint.sp checks in the unit integrator."""
+    """Least Vds - Vdsat over the devices that bench/lockpoint/analysis.sp checks in the unit integrator."""
     lines = []
     for cell, name, model in devices:
         if not any(name in (GM_GROUPS if cell == "gm" else LOAD_GROUPS)[group] for group in HEADROOM[cell]):

@@ -25,3 +25,19 @@ def test_write_deck_fills_every_name(tmp_path):
     assert deck.read_text() == "title\n.include /h.spice\nvhold hold 0 dc 0.91\n"
     with pytest.raises(BenchError, match=r"\$VTUNE_LOCK"):
         write_deck(template, tmp_path, {"SIGNOFF_HEADER": "/h.spice"})
+
+
+def test_echoed_reads_every_value_in_order():
+    from estal.lockpoint_bench import echoed
+    text = ("a0_db               =  5.3e+01 at=  1.0e+03\na0_db = 53.35\npm_deg = 58.4\n"
+            "phase_node1         =  -1.2e+02\npm_deg = 62.1\nsat_margin_v = 0.051\n")
+    found = echoed(text, ("a0_db", "pm_deg", "sat_margin_v"))
+    assert found == {"a0_db": [53.35], "pm_deg": [58.4, 62.1], "sat_margin_v": [0.051]}
+
+
+def test_echoed_refuses_missing_or_garbled():
+    from estal.lockpoint_bench import echoed
+    with pytest.raises(BenchError, match="never echoed excess_phase_deg"):
+        echoed("a0_db = 53.35\n", ("a0_db", "excess_phase_deg"))
+    with pytest.raises(BenchError, match="unreadable"):
+        echoed("a0_db = nan-ish\n", ("a0_db",))

@@ -35,7 +35,7 @@ vhop hop hold dc 0
 vhon hon hold dc 0
 
 * UNIT INTEGRATOR: GM INTO A VCO-SIZED NODE, NEXT STAGE AS ITS LOAD
-* As in bench/lockpoint.sp, whose rows integrator_gain, integrator_phase and integrator_headroom it repeats.
+* As in bench/lockpoint/analysis.sp, whose rows integrator_gain, integrator_phase and integrator_headroom it repeats.
 vip iip vcm dc 0 ac 0.5
 vin iin vcm dc 0 ac -0.5
 xgi iip iin op on vbf vtg vbcn 0 gm k=1
@@ -47,7 +47,7 @@ xln np nn np nn vcm vbp vbpc vbpf ibias vdd 0 load k=1
 
 .control
 * LOCK POINT
-* The Newton steps of bench/lockpoint.sp on the VCO alone.
+* The Newton steps of bench/lockpoint/search.sp on the VCO alone.
 * Vectors that outlive a run are made before the first one, in the constant plot.
 save v(clk) v(hold) v(op) v(on) i(vhop) i(vhon)
 let margin = 0

@@ -1,7 +1,9 @@
-ESTAL at the VCO's 10 MHz point: unit integrator, common-mode loops, the filter's response and noise
+ESTAL at the VCO's 10 MHz point: unit integrator, common-mode loops, both filters' response and noise
 
-.param vtune=0.9
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 .include $ROOT/cells/channels.spice
+.param vtune=$VTUNE_LOCK
 
 * SUPPLY, BIAS AND ENABLE
 vdd vdd 0 {vdd}
@@ -15,7 +17,7 @@ xbias ibias vbf vbpf vcm vbcn vpre 0 vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
 * BOTH FILTERS WITH THE MASTER VCO IN THEIR CORE
-* The search runs the core's own VCO, so on the drawn core it finds the extracted VCO's 10 MHz point.
+* vtune is the drawn core's own 10 MHz point, which the search deck found.
 vsip srcip vcm dc 0 ac 0.5
 vsin srcin vcm dc 0 ac -0.5
 vsqp srcqp vcm dc 0 ac 0.5
@@ -69,8 +71,7 @@ xgb ap an bn bp vbf vtg vbcn 0 gm k=1
 xlb bp bn bp bn vcm vbp vbpc vbpf ibias vdd 0 load k=1
 
 * LOOP BREAKS: CLOSED AT DC, COMMON-MODE TEST SIGNAL ON THE SENSE INPUTS
-* They start small and are altered to 1 GH and 1 F only for .ac, because such values stall the
-* transient runs of the lock-point search.
+* They start small and are altered to 1 GH and 1 F only for .ac.
 l1p r1p s1p 1n
 l1n r1n s1n 1n
 c1p inj s1p 1f
@@ -82,52 +83,8 @@ can inj san 1f
 vinj inj 0 dc 0 ac 1
 
 .control
-* LOCK POINT
-* Newton steps on vtune over short VCO runs, with the slope of the first two runs. Old measures are
-* cleared first, so a VCO that gives no edges stops the run. Each run is read from 2.1 us, because the
-* amplitude loop settles some 2 us after en and the VCO runs up to 3% slow before that. A secant through
-* the last two runs is not used: once they lie a few mV apart, the 0.2% scatter of a three-period
-* reading sends it far off. Vectors that the loop carries from one run to the next are made before the
-* first run, because a vector made inside the loop belongs to that run's plot and is lost with it.
-save v(clk)
-let v_first = 0.9
-let v_second = 1.05
-let slope = 0
-let f_first = 0
-let vlock = v_first
-let step = 0
-while step < 4
-  if step = 1
-    let vlock = v_second
-  end
-  if step > 1
-    let vlock = vlock + (10e6 - f) / slope
-    if vlock < 0.5
-      let vlock = 0.5
-    end
-    if vlock > 1.4
-      let vlock = 1.4
-    end
-  end
-  alterparam vtune = $&vlock
-  reset
-  tran 2n 3u 0 2n
-  unlet t_first t_last
-  meas tran t_first when v(clk)=0.9 rise=2 td=2.1u
-  meas tran t_last when v(clk)=0.9 rise=5 td=2.1u
-  let f = 3 / (t_last - t_first)
-  if step = 0
-    let f_first = f
-  end
-  if step = 1
-    let slope = (f - f_first) / (v_second - v_first)
-  end
-  let step = step + 1
-end
-let vlock = vlock + (10e6 - f) / slope
-echo "vtune_lock = $&vlock"
-alterparam vtune = $&vlock
-reset
+let with_ac = $WITH_AC
+let with_noise = $WITH_NOISE
 
 * SATURATION MARGINS
 * Vds - Vdsat of every device in the signal path, less the 50 mV peak swing
@@ -163,72 +120,77 @@ let margin = margin - 0.05
 print m1 m5 m7 m9 p1 p3 s5 tail_ua
 echo "sat_margin_v = $&margin"
 
-* GAIN AND PHASE, AND THE COMMON-MODE LOOPS
-alter l1p = 1e9
-alter l1n = 1e9
-alter lap = 1e9
-alter lan = 1e9
-alter c1p = 1
-alter c1n = 1
-alter cap = 1
-alter can = 1
-ac dec 50 1k 1g
-let gain_db = db(v(op) - v(on))
-let phase = 180 / pi * cph(v(op) - v(on))
-meas ac a0_db find gain_db at=1k
-meas ac f_unity when gain_db=0 fall=1
-meas ac phase_10m find phase at=10meg
-let excess = -90 - phase_10m
-echo "excess_phase_deg = $&excess"
-let loop1 = -(v(r1p) + v(r1n)) / 2
-let loopa = -(v(ap) + v(an)) / 2
-let mag1 = db(loop1)
-let maga = db(loopa)
-let ph1 = 180 / pi * cph(loop1)
-let pha = 180 / pi * cph(loopa)
-meas ac phase_node1 find ph1 when mag1=0 fall=1
-meas ac phase_vco find pha when maga=0 fall=1
-let pm_node1 = 180 + phase_node1
-let pm_vco = 180 + phase_vco
-echo "pm_deg = $&pm_node1"
-echo "pm_deg = $&pm_vco"
-let input_i = v(inip) - v(inin)
-let input_q = v(inqp) - v(inqn)
-let input_db = db(input_i)
-let node1_db = db(v(n1ip) - v(n1in))
-let node2_db = db(v(n2ip) - v(n2in))
-let node3_db = db(v(xchannels.xleapi.n3p) - v(xchannels.xleapi.n3n))
-let node4_db = db(v(xchannels.xleapi.n4p) - v(xchannels.xleapi.n4n))
-let node5_db = db(v(xchannels.xleapi.n5p) - v(xchannels.xleapi.n5n))
-let out_db = db(v(outip) - v(outin))
-let node1_q_db = db(v(n1qp) - v(n1qn)) - db(input_q) + input_db
-let node2_q_db = db(v(n2qp) - v(n2qn)) - db(input_q) + input_db
-let node3_q_db = db(v(xchannels.xleapq.n3p) - v(xchannels.xleapq.n3n)) - db(input_q) + input_db
-let node4_q_db = db(v(xchannels.xleapq.n4p) - v(xchannels.xleapq.n4n)) - db(input_q) + input_db
-let node5_q_db = db(v(xchannels.xleapq.n5p) - v(xchannels.xleapq.n5n)) - db(input_q) + input_db
-let out_q_db = db(v(outqp) - v(outqn)) - db(input_q) + input_db
-let gain_i = (v(outip) - v(outin)) / input_i
-let gain_q = (v(outqp) - v(outqn)) / input_q
-let i_re = real(gain_i)
-let i_im = imag(gain_i)
-let q_re = real(gain_q)
-let q_im = imag(gain_q)
-set wr_singlescale
-set wr_vecnames
-wrdata response.txt input_db out_db node1_db node2_db node3_db node4_db node5_db out_q_db node1_q_db node2_q_db node3_q_db node4_q_db node5_q_db i_re i_im q_re q_im
+* GAIN AND PHASE, AND THE COMMON-MODE LOOPS, FOR BENCH CMFB
+if with_ac > 0
+  alter l1p = 1e9
+  alter l1n = 1e9
+  alter lap = 1e9
+  alter lan = 1e9
+  alter c1p = 1
+  alter c1n = 1
+  alter cap = 1
+  alter can = 1
+  ac dec 50 1k 1g
+  let gain_db = db(v(op) - v(on))
+  let phase = 180 / pi * cph(v(op) - v(on))
+  meas ac a0_db find gain_db at=1k
+  echo "a0_db = $&a0_db"
+  meas ac f_unity when gain_db=0 fall=1
+  meas ac phase_10m find phase at=10meg
+  let excess = -90 - phase_10m
+  echo "excess_phase_deg = $&excess"
+  let loop1 = -(v(r1p) + v(r1n)) / 2
+  let loopa = -(v(ap) + v(an)) / 2
+  let mag1 = db(loop1)
+  let maga = db(loopa)
+  let ph1 = 180 / pi * cph(loop1)
+  let pha = 180 / pi * cph(loopa)
+  meas ac phase_node1 find ph1 when mag1=0 fall=1
+  meas ac phase_vco find pha when maga=0 fall=1
+  let pm_node1 = 180 + phase_node1
+  let pm_vco = 180 + phase_vco
+  echo "pm_deg = $&pm_node1"
+  echo "pm_deg = $&pm_vco"
+  let input_i = v(inip) - v(inin)
+  let input_q = v(inqp) - v(inqn)
+  let input_db = db(input_i)
+  let node1_db = db(v(n1ip) - v(n1in))
+  let node2_db = db(v(n2ip) - v(n2in))
+  let node3_db = db(v(xchannels.xleapi.n3p) - v(xchannels.xleapi.n3n))
+  let node4_db = db(v(xchannels.xleapi.n4p) - v(xchannels.xleapi.n4n))
+  let node5_db = db(v(xchannels.xleapi.n5p) - v(xchannels.xleapi.n5n))
+  let out_db = db(v(outip) - v(outin))
+  let node1_q_db = db(v(n1qp) - v(n1qn)) - db(input_q) + input_db
+  let node2_q_db = db(v(n2qp) - v(n2qn)) - db(input_q) + input_db
+  let node3_q_db = db(v(xchannels.xleapq.n3p) - v(xchannels.xleapq.n3n)) - db(input_q) + input_db
+  let node4_q_db = db(v(xchannels.xleapq.n4p) - v(xchannels.xleapq.n4n)) - db(input_q) + input_db
+  let node5_q_db = db(v(xchannels.xleapq.n5p) - v(xchannels.xleapq.n5n)) - db(input_q) + input_db
+  let out_q_db = db(v(outqp) - v(outqn)) - db(input_q) + input_db
+  let gain_i = (v(outip) - v(outin)) / input_i
+  let gain_q = (v(outqp) - v(outqn)) / input_q
+  let i_re = real(gain_i)
+  let i_im = imag(gain_i)
+  let q_re = real(gain_q)
+  let q_im = imag(gain_q)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata response.txt input_db out_db node1_db node2_db node3_db node4_db node5_db out_q_db node1_q_db node2_q_db node3_q_db node4_q_db node5_q_db i_re i_im q_re q_im
+end
 
-* OUTPUT NOISE OF EACH CHANNEL
+* OUTPUT NOISE OF EACH CHANNEL, FOR BENCH NOISE
 * Devices are silent in transient, and the loop's switching is not in .noise: this is the filters'
 * noise at the lock point. Each .noise leaves a spectrum plot and then an integrated one, which is
 * the current plot; the device totals are printed for the I channel.
-noise v(outip,outin) vsip dec 20 100k 10meg 1
-print all > noise_devices.txt
-setplot previous
-let density = onoise_spectrum
-wrdata noise_i.txt density
-noise v(outqp,outqn) vsqp dec 20 100k 10meg 1
-setplot previous
-let density = onoise_spectrum
-wrdata noise_q.txt density
+if with_noise > 0
+  noise v(outip,outin) vsip dec 20 100k 10meg 1
+  print all > noise_devices.txt
+  setplot previous
+  let density = onoise_spectrum
+  wrdata noise_i.txt density
+  noise v(outqp,outqn) vsqp dec 20 100k 10meg 1
+  setplot previous
+  let density = onoise_spectrum
+  wrdata noise_q.txt density
+end
 .endc
 .end
