@@ -83,6 +83,8 @@ can inj san 1f
 vinj inj 0 dc 0 ac 1
 
 .control
+set wr_singlescale
+set wr_vecnames
 let with_ac = $WITH_AC
 let with_noise = $WITH_NOISE
 
@@ -172,8 +174,6 @@ if with_ac > 0
   let i_im = imag(gain_i)
   let q_re = real(gain_q)
   let q_im = imag(gain_q)
-  set wr_singlescale
-  set wr_vecnames
   wrdata response.txt input_db out_db node1_db node2_db node3_db node4_db node5_db out_q_db node1_q_db node2_q_db node3_q_db node4_q_db node5_q_db i_re i_im q_re q_im
 end
 
