@@ -672,4 +672,8 @@ value through 1 Ohm and runs ``.ac`` of both channels. ngspice draws the kit's m
 instance in netlist order, so both decks place the same instances in the same order up to a marker
 device and the master gets the same draws in both. A sample whose marker differs fails the bench.
 At tt on the schematic the two parts took 121 s and 23 s, and the cutoff agreed with the single deck
-within 0.06%.
+within 0.06%. In the first sign-off run of the two parts, the second part's operating point fell back to
+a transient one in 3 of the 36 runs (ss_cold sample 13, ss_hot samples 5 and 15), with ``en`` high:
+the loop's flip-flops have no state of their own at DC. The second part now holds ``en`` low, which
+resets the logic and shorts the VCO's nodes, and touches nothing that reaches the filters. Sample 13
+at ss_cold then found its operating point directly, with the same marker voltage as its lock.

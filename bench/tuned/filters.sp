@@ -6,10 +6,13 @@ ESTAL tuned bench, part two: both filters at the locked tuning voltage
 .include $ROOT/cells/channels.spice
 
 * SUPPLY, BIAS REFERENCE, ENABLE AND REFERENCE CLOCK, AS IN PART ONE
+* en is held low, which resets the loop's logic and shorts the VCO's nodes. With en high the operating
+* point of the whole IP fell back to a transient one in 3 of 36 runs, since the logic has no state
+* of its own at DC. Nothing that en drives reaches the filters.
 vsup vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-ven enx 0 dc {vdd}
+ven enx 0 dc 0
 ren enx en 100
 .include $ROOT/bench/reference.inc
 
@@ -19,7 +22,7 @@ imark 0 mark 1u
 xmark mark mark 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TUNING VOLTAGE HELD AT ITS LOCKED VALUE
-* 1 Ohm, against which the pump's few microamps move it by microvolts.
+* 1 Ohm, against which the loop filter's preset switches move it by microvolts.
 vhold hold 0 dc $VTUNE_LOCK
 rhold hold xdut.vtune 1
 

@@ -1,19 +1,21 @@
 # ESTAL datasheet
 
-ESTAL is a sixth-order Butterworth leapfrog Gm-C low-pass filter for the I path of a 5 GHz WLAN
-receiver, with a 10 MHz cutoff held by a master VCO that is phase-locked to a 10 MHz reference. Every
-transconductor of the filter and the VCO takes its tuned tail current from one converter, so the
-filter's cutoff follows the VCO. It is built on SKY130 for a 1.8 V supply. A lock detector in
-SystemVerilog tells the receiver when the loop has settled.
+ESTAL is a pair of sixth-order Butterworth leapfrog Gm-C low-pass filters for the I and Q paths of a
+5 GHz WLAN receiver, with a 10 MHz cutoff held by a master VCO that is phase-locked to a 10 MHz
+reference. Every transconductor of both filters and the VCO takes its tuned tail current from one
+converter, so both cutoffs follow the VCO. The VCO sits between the two channels' first integrators,
+which are mirror images in the drawn core, so I and Q differ only by random mismatch. It is built on
+SKY130 for a 1.8 V supply. A lock detector in SystemVerilog tells the receiver when the loop has
+settled.
 
 ## Pins (cell `estal`)
 
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | differential baseband input, common mode at `vcm` |
-| outp, outn | output | filtered output, common mode at `vcm`, drives the VGA input |
-| vcm | output | common-mode reference for the mixer load and the VGA (1.0 to 1.1 V) |
+| inip, inin, inqp, inqn | input | differential I and Q baseband inputs, common mode at `vcm` |
+| outip, outin, outqp, outqn | output | filtered I and Q outputs, common mode at `vcm`, each drives a VGA input |
+| vcm | output | common-mode reference for the mixer loads and the VGAs (1.0 to 1.1 V) |
 | refclk | input | 10 MHz CMOS reference clock |
 | ibias | input | 10 uA bias reference current into the pin |
 | en | input | enable; low presets the loop filter to `vpre`, holds the phase detector and the lock detector in reset and shorts the VCO's nodes |
