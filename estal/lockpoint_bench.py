@@ -1,10 +1,9 @@
 import re
 import sys
 import time
-from pathlib import Path
 
 from estal import figures, measure
-from estal.runs import ROOT, BenchError, environment, printed, run, write_deck
+from estal.runs import ROOT, BenchError, prepare, printed, run, write_deck
 
 DECKS = ROOT / "bench" / "lockpoint"
 # the analysis deck's own figures, which it echoes as "name = value"
@@ -33,10 +32,7 @@ def main(argv):
     if len(argv) != 1 or argv[0] not in DECK_FIGURES:
         raise SystemExit(f"usage: python3 -m estal.lockpoint_bench {{{','.join(DECK_FIGURES)}}}")
     bench = argv[0]
-    env = environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    folder = Path(env["SIGNOFF_DIR"])
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    paths = {"SIGNOFF_HEADER": env["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT}
+    folder, _, paths = prepare()
     began = time.time()
 
     search_text, search_time = run(write_deck(DECKS / "search.sp", folder, paths))

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from estal import model_bench
-from estal.model_bench import BenchError, run, tagged, write_deck
+from estal.model_bench import DECKS, tagged
+from estal.runs import BenchError, prepare, run, write_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ROOT / "bench" / "blocks"
@@ -173,10 +174,7 @@ def group_split(rows, sigmas):
 
 
 def main():
-    env = model_bench.environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    paths = {"SIGNOFF_HEADER": env["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"]}
+    folder, env, paths = prepare()
     began = time.time()
     devices = cell_devices()
 
@@ -185,7 +183,7 @@ def main():
     text = deck.read_text().replace("$SENSITIVITY", sensitivity_lines(devices))
     text = text.replace("$HEADROOM", headroom_lines(devices))
     for key, value in paths.items():
-        text = text.replace(f"${key}", value)
+        text = text.replace(f"${key}", str(value))
     local = folder / "matching.sp"
     local.write_text(text)
     sensitivity_text, sensitivity_time = run(local)
@@ -201,7 +199,7 @@ def main():
     # KIT'S MISMATCH ON SEPARATE INSTANCES
     instances, readout = kit_lines(devices, INSTANCES)
     header = model_bench.mismatch_header(env["SIGNOFF_HEADER"], folder)
-    kit_deck = write_deck("mismatch", folder, {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
+    kit_deck = write_deck(DECKS / "mismatch.sp", folder, {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
                                                "VTUNE_LOCK": f"{nominal['vtune_lock']:.6f}",
                                                "HOLD": f"{nominal['hold_v']:.6f}",
                                                "INSTANCES": instances, "READOUT": readout}, "kit")

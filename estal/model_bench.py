@@ -1,6 +1,3 @@
-import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -8,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from estal import measure, model
+from estal.runs import ROOT, BenchError, prepare, run, write_deck
 
-ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
 VTUNE_GRID = [0.5, 0.65, 0.8, 0.95, 1.1, 1.25, 1.4]
 SWEEP_POINTS = 41  # vd from -0.2 to 0.2 V in cubic.sp
@@ -21,48 +18,6 @@ MISMATCH_SEED = 1
 YIELD_SAMPLES = 1000
 YIELD_SEED = 1
 IQ_SEED = 2
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# RUNS
-
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set: the model bench runs under signoff")
-    return {name: os.environ[name] for name in names}
-
-
-def write_deck(name, folder, values, output=None):
-    text = (DECKS / f"{name}.sp").read_text()
-    for key, value in values.items():
-        text = text.replace(f"${key}", str(value))
-    left = re.findall(r"\$[A-Z][A-Z0-9_]+", text)
-    if left:
-        raise BenchError(f"{name}.sp keeps {', '.join(left)} after substitution")
-    path = Path(folder) / f"{output or name}.sp"
-    path.write_text(text)
-    return path
-
-
-def run(deck):
-    """One ngspice run of one thread, in the deck's folder; returns its log and its wall time."""
-    log = deck.with_suffix(".log")
-    began = time.time()
-    with open(log, "w") as handle:
-        code = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                              stderr=subprocess.STDOUT).returncode
-    text = log.read_text()
-    errors = [line for line in text.splitlines() if "error" in line.lower() and "reltol" not in line.lower()]
-    # an operating point that fails turns silently into a transient one, which leaves another circuit state
-    errors += [line for line in text.splitlines() if "transient op" in line.lower()]
-    if code != 0 or errors:
-        raise BenchError(f"{log.name}: ngspice exit {code}; {'; '.join(errors[:3])}")
-    return text, time.time() - began
 
 
 def tagged(text, tag, width):
@@ -217,7 +172,7 @@ def search(folder, paths, center):
     for attempt in range(SEARCH_PASSES):
         voltages = [center - SEARCH_STEP, center, center + SEARCH_STEP]
         name = f"search_{attempt + 1}"
-        deck = write_deck("search", folder, paths | {f"VTUNE_{index + 1}": f"{value:.6f}"
+        deck = write_deck(DECKS / "search.sp", folder, paths | {f"VTUNE_{index + 1}": f"{value:.6f}"
                                                      for index, value in enumerate(voltages)}, name)
         _, seconds = run(deck)
         spent += seconds
@@ -235,17 +190,14 @@ def search(folder, paths, center):
 
 
 def main():
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    paths = {"SIGNOFF_HEADER": env["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"]}
+    folder, env, paths = prepare(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"))
     began = time.time()
 
     # BLOCK RUNS AND THE MODEL
     grid = " ".join(str(v) for v in VTUNE_GRID)
     sweep = f"{VTUNE_GRID[0]} {VTUNE_GRID[-1] + 1e-3} {VTUNE_GRID[1] - VTUNE_GRID[0]}"
-    run(write_deck("cubic", folder, paths | {"VTUNE_SWEEP": sweep}))
-    blocks_text, blocks_time = run(write_deck("blocks", folder, paths | {"VTUNE_GRID": grid}))
+    run(write_deck(DECKS / "cubic.sp", folder, paths | {"VTUNE_SWEEP": sweep}))
+    blocks_text, blocks_time = run(write_deck(DECKS / "blocks.sp", folder, paths | {"VTUNE_GRID": grid}))
     write_table(folder / "model_blocks.txt", model.BLOCK_COLUMNS, block_table(blocks_text, folder / "cubic.txt"))
     holds = tagged(blocks_text, "bias", 3)
 
@@ -258,7 +210,7 @@ def main():
     # MISMATCH RUN
     instances, readout = mismatch_lines(MISMATCH_INSTANCES)
     header = mismatch_header(env["SIGNOFF_HEADER"], folder)
-    mismatch_deck = write_deck("mismatch", folder, {"SIGNOFF_HEADER": header,
+    mismatch_deck = write_deck(DECKS / "mismatch.sp", folder, {"SIGNOFF_HEADER": header,
                                                     "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
                                                     "VTUNE_LOCK": f"{seed:.6f}",
                                                     "HOLD": f"{hold_voltage(holds, seed):.6f}",
@@ -285,7 +237,7 @@ def main():
     matching = model.iq_figures(gain, phase)
 
     # TRANSISTORS' FILTER
-    _, filter_time = run(write_deck("filter", folder, paths | {"VTUNE_LOCK": f"{vlock:.6f}"}))
+    _, filter_time = run(write_deck(DECKS / "filter.sp", folder, paths | {"VTUNE_LOCK": f"{vlock:.6f}"}))
     transistors = transistor_figures(folder)
 
     figures = {

@@ -18,6 +18,15 @@ def environment(names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGN
     return {name: os.environ[name] for name in names}
 
 
+def prepare(names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")):
+    """The run folder with ngspice's start-up file, the environment, and the paths that every deck takes."""
+    env = environment(names)
+    folder = Path(env["SIGNOFF_DIR"])
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n")
+    paths = {"SIGNOFF_HEADER": env["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT}
+    return folder, env, paths
+
+
 def write_deck(template, folder, values, output=None):
     """A deck from its template with every $NAME replaced; a name left over is an error."""
     template = Path(template)

@@ -1,9 +1,8 @@
 import sys
 import time
-from pathlib import Path
 
 from estal import figures, measure
-from estal.runs import ROOT, BenchError, environment, printed, run, write_deck
+from estal.runs import ROOT, BenchError, prepare, printed, run, write_deck
 
 DECKS = ROOT / "bench" / "tuned"
 # the two parts draw the same mismatch up to the marker, so its voltage must agree within the
@@ -12,10 +11,7 @@ MARKER_TOLERANCE = 1e-6
 
 
 def main():
-    env = environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    folder = Path(env["SIGNOFF_DIR"])
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n")
-    paths = {"SIGNOFF_HEADER": env["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT}
+    folder, _, paths = prepare()
     began = time.time()
 
     # LOCK OF THE MASTER LOOP
