@@ -16,8 +16,10 @@ xbias ibias vbf vbpf vcm vbcn vpre 0 vdd 0 bias
 xtune vtune vbf vbpf ibias vtg vbp vbpc vbcp vdd 0 tune
 
 * THE DRAWN CORE WITH ITS SLICER
-* The filters' other cells only load the bias lines, which sets no DC level, so they are left out of
-* the search. The first integrators' inputs and node 2 sit at the common mode.
+* The filters' other cells only load the bias lines, so they stand in the search as the capacitance of
+* their gates, as in the tuned bench's lock. Without it the bias lines settle sooner than in the
+* whole filter, and the search read the 10 MHz point 1.7 mV low at tt, within its window after en.
+* The first integrators' inputs and node 2 sit at the common mode.
 rsip vcm inip 1k
 rsin vcm inin 1k
 rsqp vcm inqp 1k
@@ -29,6 +31,9 @@ vn2qn n2qn vcm 0
 xcore inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 core
 xslicer vcop vcon ibias clk vdd 0 slicer
 cclk clk 0 10f
+
+* GATES OF BOTH LEAPFROGS ON THE BIAS LINES
+.include $ROOT/bench/leapfrog_gates.inc
 
 .control
 * LOCK POINT
