@@ -254,7 +254,8 @@ set-up they need:
 detector's two Icarus benches, `make flow` its stock flow, and `make cosim` compiles it for the
 whole-circuit benches. `make ladder` prints the leapfrog synthesis and node scaling, `make gmid`
 remakes the gm/Id tables and `doc/plots/gmid.png`, `make plots` remakes the datasheet plots from the
-last sign-off run, and `make blocks` runs the block benches of the tuning loop at the four corners.
+last sign-off run, `make blocks` runs the block benches of the tuning loop at the four corners, and
+`make supply` prints each block's supply current at tt from an operating point.
 
 ## Tools
 
@@ -271,8 +272,8 @@ Python with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`).
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block, and the lock detector's co-simulation cell |
-| `bench/` | the ngspice decks of the sign-off benches, the whole-circuit fixture they share (`whole_circuit.inc`), the model's decks in `bench/model/`, the lock detector's Icarus benches in `bench/rtl/`, and block benches in `bench/blocks/` |
-| `estal/` | measurement code, bench figures, the model and its bench, leapfrog synthesis, plots and the gm/Id script |
+| `bench/` | the ngspice decks of the sign-off benches, the whole-circuit fixture they share (`whole_circuit.inc`), the two decks of the tuned bench in `bench/tuned/` and of the lock-point bench in `bench/lockpoint/`, the model's decks in `bench/model/`, the lock detector's Icarus benches in `bench/rtl/`, and block benches in `bench/blocks/` |
+| `estal/` | measurement code, bench figures, the command benches (tuned, lock point, model, matching) with their shared run module, the model, leapfrog synthesis, plots and the gm/Id script |
 | `rtl/` | the lock detector in SystemVerilog and its co-simulation wrapper |
 | `flow/` | the stock OpenROAD flow's configuration, constraints, script and report parser for the lock detector |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
