@@ -676,4 +676,11 @@ within 0.06%. In the first sign-off run of the two parts, the second part's oper
 a transient one in 3 of the 36 runs (ss_cold sample 13, ss_hot samples 5 and 15), with ``en`` high:
 the loop's flip-flops have no state of their own at DC. The second part now holds ``en`` low, which
 resets the logic and shorts the VCO's nodes, and touches nothing that reaches the filters. Sample 13
-at ss_cold then found its operating point directly, with the same marker voltage as its lock.
+at ss_cold then found its operating point directly, with the same marker voltage as its lock. In the
+next run sample 6 at ss_cold still failed gmin and source stepping with ``en`` low and fell back to
+a transient operating point, which finished. The filters take no signal from the loop's flip-flops,
+so the second part accepts such an operating point: it checks instead that ``vtune`` sits within
+1 mV of the locked value and that the marker agrees, and prints ``filters_transient_op``. For that
+sample the cutoffs read 10.15 and 10.08 MHz and the I/Q difference 0.20 dB and 1.75 deg, in line
+with the other samples. The lock deck still fails on a transient operating point, since its
+flip-flops then start in an undecided state.

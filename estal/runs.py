@@ -41,8 +41,9 @@ def write_deck(template, folder, values, output=None):
     return path
 
 
-def run(deck):
-    """One ngspice run of one thread, in the deck's folder; returns its log and its wall time."""
+def run(deck, transient_op=False):
+    """One ngspice run of one thread, in the deck's folder; returns its log and its wall time. An
+    operating point that fell back to a transient one fails the run unless transient_op is set."""
     log = deck.with_suffix(".log")
     began = time.time()
     with open(log, "w") as handle:
@@ -51,7 +52,8 @@ def run(deck):
     text = log.read_text()
     errors = [line for line in text.splitlines() if "error" in line.lower() and "reltol" not in line.lower()]
     # an operating point that fails turns silently into a transient one, which leaves another circuit state
-    errors += [line for line in text.splitlines() if "transient op" in line.lower()]
+    if not transient_op:
+        errors += [line for line in text.splitlines() if "transient op" in line.lower()]
     if code != 0 or errors:
         raise BenchError(f"{log.name}: ngspice exit {code}; {'; '.join(errors[:3])}")
     return text, time.time() - began

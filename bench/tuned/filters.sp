@@ -52,9 +52,9 @@ cvqn outqn 0 0.5p
 
 .control
 op
-print v(mark) v(xdut.vtune)
 let marker = v(mark)
-print marker
+let held = v(xdut.vtune)
+print marker held
 ac dec 100 100k 100meg
 let gain_i = (v(outip) - v(outin)) / (v(inip) - v(inin))
 let gain_q = (v(outqp) - v(outqn)) / (v(inqp) - v(inqn))

@@ -216,14 +216,17 @@ the node buses to their tracks, and the wiring that this drawing adds is not in 
 
 ### Model
 
-`estal/model.py` is a model of the filter's errors and noise: the leapfrog from the ladder synthesis
+`estal/model.py` is a model of the filters' errors and noise: the leapfrog from the ladder synthesis
 with each integrator's own Gm, output conductance and node capacitance, the master VCO's tuned
 condition, and from them the cutoff, the attenuation at 20 MHz, HD3 from the cubic Gm term and the
 output noise. The `model` bench (`estal/model_bench.py`, decks in `bench/model/`) takes its parameters
 from block runs at the same corner, finds the extracted VCO's 10 MHz point by a stepped search of
 `vtune`, runs the whole filter's `.ac` and `.noise` there, and compares the two cutoffs
-(`model_match`). It also draws the spread of a unit Gm and a unit MIM from the kit's mismatch models
-and runs a 1000-sample yield (`model_yield`). The datasheet has its figures at every corner.
+(`model_match`, on the I channel; the Q channel's cutoff is printed beside it). It also draws the
+spread of a unit Gm and a unit MIM from the kit's mismatch models and runs a 1000-sample yield
+(`model_yield`). The model builds both channels, each cell of each channel with its own Gm and MIM
+error, and prints the I/Q gain and phase difference of 1000 sample pairs as 3 sigma at 5 and 8 MHz
+and over 1 to 8 MHz. The datasheet has its figures at every corner.
 
 ### Lock detector and flow
 
