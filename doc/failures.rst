@@ -684,3 +684,19 @@ so the second part accepts such an operating point: it checks instead that ``vtu
 sample the cutoffs read 10.15 and 10.08 MHz and the I/Q difference 0.20 dB and 1.75 deg, in line
 with the other samples. The lock deck still fails on a transient operating point, since its
 flip-flops then start in an undecided state.
+
+38. The cutoff's spread over the corners doubled with the larger input pairs (open, no row fails)
+---------------------------------------------------------------------------------------------------
+
+In the clean-clone run at commit d6bb791 the tuned cutoff reads 10.05 (tt), 10.07 (ss_cold), 9.93
+(ss_hot) and 10.37 MHz (ff_cold), against 9.95 to 10.15 MHz in the first release. The filter's
+cutoff against the VCO's frequency (``fc_ratio_i``) is 0.994 to 1.037, where it was 0.987 to 0.995,
+so at ff_cold the row ``cutoff`` keeps 1.3% of its 5% where it kept 3.5%. The model gives the same
+spread (10.33 MHz at ff_cold), so it is in the cells and not in the benches. The input pair and
+degeneration at four times their area (``doc/matching.md``) put some 72 fF of gate capacitance per
+unit k on the node that each gm cell reads, against 19 fF before. That capacitance does not follow
+the MIM's corner (its capacitance is low at ff_cold), and the VCO's nodes and the filter's nodes hold
+different shares of it, so the two no longer track. The unit sides of ``estal/ladder.py`` are set at
+the tt lock point only. Not done yet: size the nodes so that each holds the same share of device
+capacitance as the VCO's nodes (dummy gate load on the VCO, or sides set over the corners), or take
+back part of the pair's area and carry the matching in the tails. Every row is still met.

@@ -44,83 +44,185 @@ loop filter) and the two `leapfrog` instances.
 ## Results
 
 The table is the one that `signoff run signoff/estal.toml` wrote in the last run of `.ci/run` on a
-clean clone (commit ddb6d06, 20 December 2026; the commits after it change documentation and plots
-only), copied from `build/signoff/estal/spec/table.md`, with a last column that says where each
-figure comes from. Every bench that instantiates the drawn core (`system`, `tuned`, `hd3`, `noise`,
-`cmfb`, `recovery` and `model`) simulates its extraction: capacitance only, the parallel fingers
-merged by `layout/reduce.py`. The other cells have no layout and are simulated from their
-schematics, which is why signoff's Status column reads "on the schematic" for those rows. The
-corners are tt, ss_cold, ss_hot and ff_cold, each row at all four unless it names fewer, and the
-mismatch rows take 16 fixed-seed samples at ss_cold and at ss_hot. "Worst" is the figure nearest to
-or furthest past the limit, and "Where" the corner or sample that gave it. The logic rows come from
-command benches that no analog corner bears on, and are listed at tt.
+clean clone with an empty HOME (commit d6bb791, 21 December 2026; the commits after it change
+documentation and plots only), copied from `build/signoff/estal/spec/table.md`, with a last column
+that says where each figure comes from. Every locked row is judged on the IP with both channels.
+Every bench that instantiates the drawn core (`system`, `tuned`, `hd3`, `noise`, `cmfb`, `recovery`
+and `model`) simulates its extraction: capacitance only, the parallel fingers merged by
+`layout/reduce.py`. The other cells have no layout and are simulated from their schematics, which is
+why signoff's Status column reads "on the schematic" for those rows. The corners are tt, ss_cold,
+ss_hot and ff_cold, each row at all four unless it names fewer, and the mismatch rows take 16
+fixed-seed samples at ss_cold and at ss_hot. "Worst" is the figure nearest to or furthest past the
+limit, and "Where" the corner or sample that gave it. The logic rows come from command benches that
+no analog corner bears on, and are listed at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Tuned -3 dB cutoff, 10 MHz +-5%, with the extracted core | at least 9.5, at most 10.5 | 10.149 | MHz | ff_cold | 9.9505 | 10.149 | met on the schematic | whole circuit, extracted core (tuned) |
-| Every mismatch run locks, 1.62 V, slow, -40 C and 85 C | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic | whole circuit, extracted core (tuned) |
-| Tuned cutoff under mismatch, 10 MHz +-7%, 1.62 V, slow, -40 C and 85 C | at least 9.3, at most 10.7 | 9.69 | MHz | ss_cold sample 6 | 9.69 | 10.171 | met on the schematic | whole circuit, extracted core (tuned) |
-| Tuning voltage within 1% of its final value after enable | at most 20 | 3.7039 | us | ss_cold | 1.898 | 3.7039 | met on the schematic | whole circuit, extracted core (system) |
-| HD3, 200 mVppd differential input at 2 MHz, tuned | at most -36 | -48.518 | dBc | ff_cold | -50.566 | -48.518 | met on the schematic | whole circuit, extracted core (hd3) |
-| Integrated output noise, 100 kHz to 10 MHz, .noise | at most 400 | 296.75 | uVrms | tt | 296.75 | 296.75 | met on the schematic | extracted core and schematic leapfrog, .noise at the lock point (noise) |
-| Attenuation at 20 MHz below the passband, tuned | at least 30 | 35.85 | dB | ff_cold | 35.85 | 36.634 | met on the schematic | whole circuit, extracted core (tuned) |
-| Supply current of the whole IP, tuning included, locked | at most 3 | 1.6583 | mA | tt | 1.6583 | 1.6583 | met on the schematic | whole circuit, extracted core (system) |
-| Whole circuit from enable: cutoff read from its output tones, typical corner | at least 9.5, at most 10.5 | 10.039 | MHz | tt | 10.039 | 10.039 | met on the schematic | whole circuit, extracted core (system) |
-| Whole circuit from enable: cutoff read from its output tones | at least 9.5, at most 10.5 | 10.154 | MHz | ff_cold | 9.9653 | 10.154 | met on the schematic | whole circuit, extracted core (system) |
-| VCO reaches half of its final amplitude after enable, supply ramped | at most 10 | 0.27564 | us | ss_cold | 0 | 0.27564 | met on the schematic | whole circuit, extracted core (system) |
-| Phase margin of the worst common-mode feedback loop | at least 45 | 58.066 | deg | ff_cold | 58.066 | 70.571 | met on the schematic | schematic unit integrators at the extracted VCO's lock point (cmfb) |
-| Phase margin of the tuning loop | at least 45 | 53.093 | deg | ss_cold | 53.093 | 54.55 | met on the schematic | schematic VCO, pump and filter (loop) |
-| Model against transistors, tuned cutoff, magnitude of the error | at most 2 | 0.88395 | % | ss_hot | 0.096127 | 0.88395 | met on the schematic | model from block runs, against the whole filter with the extracted core (model) |
-| Model yield within 10 MHz +-5% at 1.62 V, 1000 samples | at least 99 | 99.9 | % | ss_cold | 99.9 | 100 | met on the schematic (stretch) | model from block runs (model) |
+| Tuned -3 dB cutoff, 10 MHz +-5%, with the extracted core | at least 9.5, at most 10.5 | 10.373 | MHz | ff_cold | 9.9286 | 10.373 | met on the schematic | master loop locked, then both filters at the locked vtune, extracted core (tuned) |
+| Every mismatch run locks, 1.62 V, slow, -40 C and 85 C | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic | master loop, extracted core (tuned) |
+| Tuned cutoff under mismatch, 10 MHz +-7%, 1.62 V, slow, -40 C and 85 C | at least 9.3, at most 10.7 | 10.235 | MHz | ss_cold sample 14 | 9.8785 | 10.235 | met on the schematic | master loop locked, then both filters at the locked vtune, extracted core (tuned) |
+| Tuning voltage within 1% of its final value after enable | at most 20 | 3.6162 | us | ss_cold | 1.9969 | 3.6162 | met on the schematic | whole IP with both channels, extracted core (system) |
+| HD3, 200 mVppd differential input at 2 MHz, tuned | at most -36 | -42.475 | dBc | ff_cold | -61.882 | -42.475 | met on the schematic | whole IP with both channels, extracted core (hd3) |
+| Integrated output noise, 100 kHz to 10 MHz, .noise | at most 400 | 254.41 | uVrms | tt | 254.41 | 254.41 | met on the schematic | extracted core and schematic leapfrogs, .noise at the lock point (noise) |
+| Attenuation at 20 MHz below the passband, tuned | at least 30 | 34.803 | dB | ff_cold | 34.803 | 35.928 | met on the schematic | both filters at the locked vtune, extracted core (tuned) |
+| Supply current of the whole IP, tuning included, locked | at most 3 | 2.522 | mA | tt | 2.522 | 2.522 | met on the schematic | whole IP with both channels, extracted core (system) |
+| Whole circuit from enable: cutoff read from its output tones, typical corner | at least 9.5, at most 10.5 | 10.152 | MHz | tt | 10.152 | 10.152 | met on the schematic | whole IP with both channels, extracted core (system) |
+| Whole circuit from enable: cutoff read from its output tones | at least 9.5, at most 10.5 | 10.407 | MHz | ff_cold | 10.022 | 10.407 | met on the schematic | whole IP with both channels, extracted core (system) |
+| VCO reaches half of its final amplitude after enable, supply ramped | at most 10 | 0.22875 | us | ss_cold | 0.0099323 | 0.22875 | met on the schematic | whole IP with both channels, extracted core (system) |
+| Phase margin of the worst common-mode feedback loop | at least 45 | 52.147 | deg | ff_cold | 52.147 | 67.606 | met on the schematic | schematic unit integrators at the extracted VCO's lock point (cmfb) |
+| Phase margin of the tuning loop | at least 45 | 57.689 | deg | ff_cold | 57.689 | 60.889 | met on the schematic | schematic VCO, pump and filter (loop) |
+| Model against transistors, tuned cutoff, magnitude of the error | at most 2 | 0.46395 | % | ff_cold | 0.1593 | 0.46395 | met on the schematic | model from block runs, against both filters with the extracted core (model) |
+| Model yield within 10 MHz +-5% at 1.62 V, 1000 samples | at least 99 | 100 | % | ss_cold | 100 | 100 | met on the schematic (stretch) | model from block runs (model) |
 | Self-checking bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus (rtl_bench) |
 | Reset test: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus (rtl_reset) |
 | Routed logic: DRC and routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | stock OpenROAD flow, sky130hd (flow) |
 | Logic: worst setup slack, slow and fast corners, 5% derate | at least 0 | 8.0226 | ns | tt | 8.0226 | 8.0226 | met | stock OpenROAD flow, sky130hd (flow) |
 | Logic: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0981 | ns | tt | 0.0981 | 0.0981 | met | stock OpenROAD flow, sky130hd (flow) |
 | The loop locks again after the VCO is stopped for 4 us while it acquires | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | master loop, extracted core (recovery) |
-| Tuning voltage within 1% of its final value after the stopped VCO is released, the lock_time limit | at most 20 | 2.792 | us | ss_cold | 1.9988 | 2.792 | met on the schematic | master loop, extracted core (recovery) |
-| VCO frequency at vtune 1.3 V, the fast end of the window, 10% above the reference | at least 11 | 12.217 | MHz | ss_hot | 12.217 | 25.06 | met on the schematic | schematic VCO (range) |
-| VCO frequency at vtune 0.6 V, the slow end of the window, 10% below the reference | at most 9 | 3.2407 | MHz | ff_cold | 1.9567 | 3.2407 | met on the schematic | schematic VCO (range) |
-| VCO still oscillating at vtune 0 V, on the fixed tails alone | at least 1 | 1.6876 | MHz | ss_hot | 1.6876 | 3.2394 | met on the schematic | schematic VCO (range) |
-| VCO amplitude at vtune 1.3 V, held by the amplitude loop | at least 150, at most 300 | 184.35 | mVppd | ff_cold | 184.35 | 248.6 | met on the schematic | schematic VCO (range) |
-| VCO amplitude at vtune 0.6 V, held by the amplitude loop | at least 150, at most 300 | 187.48 | mVppd | ss_cold | 187.48 | 232.87 | met on the schematic | schematic VCO (range) |
-| Unit integrator DC gain at the VCO's 10 MHz point, at least 100 | at least 40 | 51.017 | dB | ss_hot | 51.017 | 52.505 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
-| Unit integrator phase error from -90 deg at 10 MHz, loss included, at the VCO's 10 MHz point | at least -0.3, at most 0.3 | 0.0828 | deg | ff_cold | -0.02159 | 0.0828 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
-| Least Vds - Vdsat of the unit integrator's devices at the VCO's 10 MHz point, less 50 mV of peak swing | at least 0 | 0.036157 | V | ff_cold | 0.036157 | 0.068765 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
-| Highest peak of any node's gain from the input, scaled nodes within 1 dB | at most 1 | 0.74462 | dB | ss_cold | 0.19504 | 0.74462 | met on the schematic | extracted core and schematic leapfrog, .ac at the lock point (cmfb) |
-| Lowest peak of any node's gain from the input, scaled nodes within 1 dB | at least -1 | -0.30758 | dB | ss_hot | -0.30758 | 0.040366 | met on the schematic | extracted core and schematic leapfrog, .ac at the lock point (cmfb) |
+| Tuning voltage within 1% of its final value after the stopped VCO is released, the lock_time limit | at most 20 | 3.6158 | us | ss_cold | 2.0257 | 3.6158 | met on the schematic | master loop, extracted core (recovery) |
+| VCO frequency at vtune 1.3 V, the fast end of the window, 10% above the reference | at least 11 | 12.963 | MHz | ss_hot | 12.963 | 26.438 | met on the schematic | schematic VCO (range) |
+| VCO frequency at vtune 0.6 V, the slow end of the window, 10% below the reference | at most 9 | 3.4447 | MHz | ff_cold | 2.1368 | 3.4447 | met on the schematic | schematic VCO (range) |
+| VCO still oscillating at vtune 0 V, on the fixed tails alone | at least 1 | 1.7324 | MHz | ss_hot | 1.7324 | 3.4488 | met on the schematic | schematic VCO (range) |
+| VCO amplitude at vtune 1.3 V, held by the amplitude loop | at least 150, at most 300 | 183.9 | mVppd | ff_cold | 183.9 | 247.6 | met on the schematic | schematic VCO (range) |
+| VCO amplitude at vtune 0.6 V, held by the amplitude loop | at least 150, at most 300 | 183.49 | mVppd | ss_cold | 183.49 | 226.46 | met on the schematic | schematic VCO (range) |
+| Unit integrator DC gain at the VCO's 10 MHz point, at least 100 | at least 40 | 52.102 | dB | ss_hot | 52.102 | 53.395 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
+| Unit integrator phase error from -90 deg at 10 MHz, loss included, at the VCO's 10 MHz point | at least -0.3, at most 0.3 | 0.17845 | deg | ff_cold | -0.15524 | 0.17845 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
+| Least Vds - Vdsat of the unit integrator's devices at the VCO's 10 MHz point, less 50 mV of peak swing | at least 0 | 0.035121 | V | ss_cold | 0.035121 | 0.054346 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
+| Highest peak of any node's gain from the input, scaled nodes within 1 dB | at most 1 | 0.62002 | dB | ff_cold | 0.26549 | 0.62002 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb) |
+| Lowest peak of any node's gain from the input, scaled nodes within 1 dB | at least -1 | -0.17048 | dB | ss_hot | -0.17048 | 0.010061 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb) |
+| Largest I/Q gain difference from 1 to 8 MHz under mismatch, tuned | at most 0.5 | 0.2498 | dB | ss_cold sample 15 | 0.018052 | 0.2498 | met on the schematic | both filters at the locked vtune, extracted core (tuned) |
+| Largest I/Q phase difference from 1 to 8 MHz under mismatch, tuned | at most 3 | 1.7997 | deg | ss_cold sample 9 | 0.08297 | 1.7997 | met on the schematic | both filters at the locked vtune, extracted core (tuned) |
+| Largest I/Q gain difference from 1 to 8 MHz without mismatch, at the VCO's 10 MHz point | at most 0.05 | 3.8943e-05 | dB | ss_hot | 1.0083e-05 | 3.8943e-05 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb) |
+| Largest I/Q phase difference from 1 to 8 MHz without mismatch, at the VCO's 10 MHz point | at most 0.3 | 0.00024039 | deg | ss_hot | 0.00021133 | 0.00024039 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb) |
 
-Every row of the specification is met at the four corners and under mismatch, and the stretch row
-`model_yield` too. Both configurations gave SIGNOFF PASS (`signoff/estal.toml` in 1890 s and
-`signoff/core.toml` in 136 s). All four planted faults were caught:
+Every row of the specification is met at the four corners and under mismatch on the IP with both
+channels, and the stretch row `model_yield` too. Both configurations gave SIGNOFF PASS
+(`signoff/estal.toml` in 2613 s and `signoff/core.toml` in 380 s). All five planted faults were caught:
 `tests/faults/island_spacing.patch` by DRC, `tests/faults/agc_inputs_swapped.patch` by
 `amplitude_high`, `tests/faults/load_junction_areas.patch` (junction areas of the load cascodes ten
 times too large, which the model's unit runs see and the extracted core does not) by `model_match`,
-and `tests/faults/lock_tolerance_exclusive.patch` (the detector's tolerance compare excluding its
-bounds) by `logic_bench`. signoff notes that the operating point of one `tuned` run (ss_cold, sample
-10) converged only through ngspice's transient fallback, against 8 of the 17 runs at ss_cold before
-the VCO's shorting switches became transmission gates; in that run the slicer gives no edge before
-`en`, so the VCO is held stopped while `en` is low (`doc/failures.rst`, entry 31).
+`tests/faults/lock_tolerance_exclusive.patch` (the detector's tolerance compare excluding its
+bounds) by `logic_bench`, and `tests/faults/q_outputs_swapped.patch` (the Q leapfrog's outputs
+wired the other way round) by `iq_phase_nominal`.
 
-The whole-circuit benches run the lock detector in Icarus through ngspice's `d_cosim`
-(`cells/lock_det.spice`, included by `bench/whole_circuit.inc`). Bench `system` stops once `locked`
-is high, or 20.5 us after `en`. `locked` rose 13.3 us after `en` at tt and ff_cold and 19.7 us at
-ss_cold and ss_hot: at ss_cold and ss_hot the VCO's slow start leaves the first window two counts
-short, so the third window asserts it (`doc/failures.rst`, entry 35).
+The whole-circuit benches `system` and `hd3` run the IP with both channels from the operating point
+or from power-up; `system` runs the lock detector in Icarus through ngspice's `d_cosim`
+(`cells/lock_det.spice`) and stops once `locked` is high, or 20.5 us after `en`. `locked` rose
+13.3 us after `en` at tt, ss_hot and ff_cold and 19.7 us at ss_cold, where the VCO's slow start
+leaves the first window two counts short, so the third window asserts it (`doc/failures.rst`, entry 35).
 
-`.ci/run` took 1915 s on 8 cores, with `signoff/estal.toml` and `signoff/core.toml` run at once:
-215 core-minutes of simulation and flow, read from the times of the run folders, and 166 s of planted
-faults at the end. Of these, `tuned` took 119 core-minutes (36 runs), `system` 31 (4 runs of up to
-543 s, whose records now run until `locked` rises, against 10 for the 8 us records before), the
-model 4.5 and the stock flow 6. That is 32 minutes, over the 30 that CI aims at. An earlier run of
-the same design took 2074 s (246 core-minutes), with the model bench running two ngspice at a time
-and the flow two threads, which left more jobs than cores; the benches that had not changed ran
-5 to 40% slower in it, as the machine's speed varies from run to run.
+### Second channel
 
-Nothing is open in `signoff/pending`, which `.ci/run` prints after the tests. The design failures met
-on the way, with their causes and fixes, are in `doc/failures.rst`, and the review findings in
-`doc/design_review.rst`. The block benches of the tuning loop (`make blocks`) and the crossed corners
-(`make crossed`, `doc/crossed.md`) run outside CI.
+Both channels are instances of the same cells, fed from the same bias lines: integrator 1 of each
+channel sits in the drawn core (`cells/int1.spice`), and integrators 2 to 6 of both are the two
+`leapfrog` instances of `cells/channels.spice`. Each channel drives its own VGA input of 0.5 pF a
+side. A bench that reads a channel prints both channels' figures (`cutoff_i_mhz`, `cutoff_q_mhz`,
+`hd3_i_dbc`, `noise_q_uvrms` and so on), and the figure that a row reads carries the worse of the
+two: the cutoff further from 10 MHz, the lower attenuation, the higher HD3 and the higher noise.
+
+`tuned` proves lock on the master loop and reads both filters at the locked tuning voltage, in two
+decks of one command bench (`estal/tuned_bench.py`, `bench/tuned/`). The first runs the master loop
+(`cells/master.spice`: bias, converter, the drawn core with both first integrators, slicer,
+watchdog, phase detector, pump and loop filter) from enable for 6.8 us, with the leapfrogs' gates on
+the bias lines as capacitance (`bench/leapfrog_gates.inc`). The second places the same instances up to
+a marker in the same order, holds `vtune` at the locked value through 1 Ohm and runs `.ac` of both
+channels.
+ngspice draws the kit's mismatch instance by instance in netlist order, so the master gets the same
+draws in both decks, and a marker device after it must read the same voltage in both or the run
+fails (`doc/failures.rst`, entry 37). The lock-point bench (`cmfb`, `noise`) is split the same way:
+its search runs the drawn core alone with the same gate loads, then the unit integrator, both filters' `.ac` or their
+`.noise` are read at the core's 10 MHz point. In the run above the second part of one `tuned` run (ss_cold
+sample 6) found its operating point only through ngspice's transient fallback, which that part
+accepts once the held `vtune` and the marker check out (`filters_transient_op` is printed).
+
+### I/Q matching
+
+Without mismatch the channels differ only by the drawn core, whose two first integrators are one
+drawing and its mirror image with equal wiring (`layout/wiring.py`). The `cmfb` bench reads the
+nominal difference at every corner, and the `tuned` bench reads it on 16 fixed-seed samples at each
+of ss_cold and ss_hot.
+
+| Figure | Limit | Result | Source |
+|---|---|---|---|
+| Largest I/Q gain difference, 1 to 8 MHz, nominal | at most 0.05 dB | at most 3.9e-5 dB | extracted core, schematic leapfrogs (`cmfb`, four corners) |
+| Largest I/Q phase difference, 1 to 8 MHz, nominal | at most 0.3 deg | at most 2.4e-4 deg | extracted core, schematic leapfrogs (`cmfb`, four corners) |
+| Largest I/Q gain difference, 1 to 8 MHz, mismatch | at most 0.5 dB | at most 0.250 (ss_cold sample 15) dB | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
+| Largest I/Q phase difference, 1 to 8 MHz, mismatch | at most 3 deg | at most 1.80 (ss_cold sample 9) deg | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
+| I/Q gain and phase difference at 5 MHz, mismatch | (printed) | at most 0.227 dB and 0.845 deg | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
+
+The unit transconductor's Gm spread was halved at its source before the second channel was added
+(`doc/matching.md`). The degeneration and the input pair set most of it, not the tuned tails, so all
+three are drawn at four times their area with the same W/L, and a MIM of about 86 fF per unit k
+across the degeneration gives back the phase that the larger input pair takes. The unit Gm sigma went
+from 1.42, 1.70 and 1.08% to 0.73, 0.84 and 0.56% at tt, ss_cold and ss_hot (block bench
+`matching`, schematic). The model draws 1000 sample pairs from the spread that it measures at the
+corner and prints the I/Q difference as 3 sigma, beside the transistors' worst of 16 samples:
+
+| Corner | Model, 3 sigma, gain at 5 and 8 MHz | Model, 3 sigma, phase at 5 and 8 MHz | Transistors, worst of 16, gain and phase over 1 to 8 MHz |
+|---|---|---|---|
+| tt | 0.54 and 0.53 dB | 1.27 and 2.87 deg | no samples |
+| ss_cold | 0.62 and 0.61 dB | 1.44 and 3.24 deg | 0.250 dB and 1.80 deg |
+| ss_hot | 0.40 and 0.40 dB | 0.96 and 2.16 deg | 0.158 dB and 1.14 deg |
+| ff_cold | 0.77 and 0.76 dB | 1.79 and 3.99 deg | no samples |
+
+### Supply
+
+The Q channel nearly doubles the gate load on `vbp` and `vbpc`, so their replicas in `tune` are 1.85
+times larger, and the `vpre` replica in `bias` (0.14 mA) runs only while `run` is low, that is while
+the loop filter is preset. The table gives each block's current from an operating point at tt with
+`vtune` at 0.887 V, en and `run` held high as while the loop runs (`make supply`, block bench
+`supply`, schematic). The whole IP locked drew 2.52 mA at tt in the `system` bench of the run above,
+against 2.8 mA aimed at and 3.0 mA that the specification allows.
+
+| Block | Current |
+|---|---|
+| `core` (VCO, amplitude loop and both first integrators) | 574 uA |
+| `leapfrog`, I | 674 uA |
+| `leapfrog`, Q | 674 uA |
+| `tune` (converter, `vtg` diode, load and cascode bias replicas, pump reference) | 356 uA |
+| `bias` (references, `vcm`, `vbcn`; the `vpre` replica off) | 38 uA |
+| `slicer` | 55 uA |
+| `pfd`, `cp`, `watchdog`, `lpf` (static) | 36 uA |
+| `ibias` reference | 10 uA |
+| Total | 2.42 mA |
+
+### CPU
+
+The table gives each bench's runs and core-minutes in the run above, read from the times of its run
+folders, with both configurations run at once on 8 cores.
+
+| Bench | Runs | Core-minutes | Longest run |
+|---|---|---|---|
+| `tuned` | 36 | 151 | 7.4 min |
+| `system` | 4 | 45 | 14.7 min |
+| `recovery` | 4 | 20 | 6.6 min |
+| `loop` | 4 | 17 | 5.9 min |
+| `hd3` | 4 | 17 | 5.3 min |
+| `model` | 4 | 8.5 | 3.0 min |
+| `cmfb` | 4 | 7.5 | 2.3 min |
+| `flow` | 1 | 6.2 | 6.2 min |
+| `noise` | 1 | 2.9 | 2.9 min |
+| `range` | 4 | 2.3 | 0.6 min |
+| `rtl_bench`, `rtl_reset` | 2 | under 0.1 | |
+| `core` (`signoff/core.toml`: DRC, LVS and 4 runs) | 4 | about 6 | 1.9 min |
+| all, with the planted faults' 339 s at the end | | 277 (estal) | |
+
+`.ci/run` took 2649 s, over the 30 minutes that CI aims at. Most of it is `tuned`: its lock deck
+runs the master loop for 6.8 us, and at ss_cold the phase of the slowest samples is still settling
+then (4.5 ns spread over the last 2 us against the 5 ns that `locked` allows), so the record cannot
+be shortened without the acquisition mode's end on a phase criterion (R30). Leaving the leapfrogs out
+of the lock cut its time at tt from 268 to 144 s on the schematic, but the drawn core now holds both
+first integrators and the amplitude loop, and its extraction makes each run some 30% slower than
+the schematic. A lock deck with a 5 ns largest step saved 7% and moved the lock point by 1.7 mV, so
+it was not kept.
+
+Nothing is open in `signoff/pending` for the Q channel. The list holds the parts that are not built
+yet: the 5 MHz bandwidth with its rows and planted fault, the lock indication within 17 us (R29), and
+the layout of every other analog block (R26, R28). `.ci/run` prints it after the tests. The design
+failures met on the way, with their causes and fixes, are in `doc/failures.rst`, and the review
+findings in `doc/design_review.rst`. The block benches of the tuning loop (`make blocks`), the
+supply currents (`make supply`) and the crossed corners (`make crossed`, `doc/crossed.md`) run
+outside CI.
 
 ### Drawn core
 
@@ -167,9 +269,11 @@ kicks the VCO while `en` is low and reads what is left of it 200 to 450 ns later
 the VCO's start after `en`. While `en` is low each of the VCO's node pairs is shorted by a
 transmission gate of low-threshold devices (`doc/failures.rst`, entry 31).
 
-The last run of `signoff run signoff/core.toml -j 3` on this drawing gave SIGNOFF PASS in 324 s, with
-both rows taken from the extracted layout and the planted fault (`tests/faults/island_spacing.patch`,
-islands 0.25 um apart) caught by the DRC check. The figures below are from that run. The gm cells'
+`signoff run signoff/core.toml -j 3` on this drawing gave SIGNOFF PASS in 324 s, with both rows taken
+from the extracted layout and the planted fault (`tests/faults/island_spacing.patch`, islands
+0.25 um apart) caught by the DRC check. The figures below are from that run; the run of `.ci/run`
+that the results table names gave SIGNOFF PASS for `signoff/core.toml` in 380 s with the same worst
+figures (start 0.106 us at ss_hot, held 2.3e-6 mVppd at ff_cold). The gm cells'
 input pairs, degeneration and tuned tails at four times their former area make the transistor rows
 longer, so the core is 36% wider than the drawing before it.
 

@@ -40,24 +40,26 @@ built as six integrators from 13 transconductors and 6 loads. Nodes 1 to 4 are s
 node peaks within 1 dB of the input near the cutoff. The input transconductor is doubled, so the
 passband gain is near 0 dB with the mixer-like source of 1 kOhm and 1 pF.
 
-Each transconductor is an nfet pair with cross-coupled source degeneration and cascoded outputs. Its
-tail is a fixed 5 uA from `vbf` plus a tuned part from `vtg`. The `tune` cell turns `vtune` into `vtg`
+Each transconductor is an nfet pair with cross-coupled source degeneration and cascoded outputs, its
+pair and degeneration at L 1 and a MIM of about 86 fF per unit k across the degeneration for phase
+lead. Its tail is a fixed 5 uA from `vbf` plus a tuned part from `vtg` (W 64 L 2 per unit k). The `tune` cell turns `vtune` into `vtg`
 with a folded converter: an nfet with about 15 kOhm of degeneration sets a current that rises with
-`vtune`, 2.1 uA is taken from it, and the rest flows into the `vtg` diode, so a higher `vtune` gives a
-higher frequency. Each node pair has one cascoded pfet_01v8_lvt load and common-mode feedback; the
+`vtune`, the fold mirror doubles it, 4.2 uA is taken from it, and the rest flows into the `vtg` diode
+(a whole tuned tail), so a higher `vtune` gives a higher frequency. Each node pair has one cascoded pfet_01v8_lvt load and common-mode feedback; the
 feedback's Miller capacitors are part of the integrating capacitance.
 
 The VCO is two unit integrators in a loop with a Gnl negative resistance, whose tail `vgx` is set by
-an amplitude loop (`agc`) that holds the VCO at 150 to 300 mVppd. The master VCO and filter
-integrator 1 form the drawn cell `core`. The slicer turns the VCO into a clock for a TSPC phase
+an amplitude loop (`agc`) that holds the VCO at 150 to 300 mVppd. The master VCO with its amplitude
+loop and integrator 1 of each channel, on either side of it and mirrored, form the drawn cell `core`;
+integrators 2 to 6 of both channels are the two `leapfrog` instances of `channels`. The slicer turns the VCO into a clock for a TSPC phase
 detector, which is held in reset until the slicer has given 4 edges after `en`; a delayed
 differential kick starts the VCO. The charge pump's current follows the converter (a 2 uA floor plus
-0.8 of the tuned diode current, halved) into an on-chip loop filter of 20 kOhm, 80 pF and 2 pF. From
+0.4 of the `vtg` diode current, halved) into an on-chip loop filter of 20 kOhm, 80 pF and 2 pF. From
 the 4th to the 32nd VCO edge the loop is in an acquisition mode, with three more units of pump
 current (3.6 times the current) and half the resistor: about twice the bandwidth and twice the zero,
-0.68 to 0.95 MHz with 35 to 41 deg of phase margin at the four corners, which settles the phase some
-2 us sooner. The locked mode that follows has 0.38 to 0.53 MHz and 53 to 55 deg (bench `loop`,
-schematic, run at commit ddb6d06). A watchdog presets the loop filter and re-arms the
+0.75 to 0.98 MHz with 46 to 51 deg of phase margin at the four corners, which settles the phase some
+2 us sooner. The locked mode that follows has 0.40 to 0.53 MHz and 58 to 61 deg (bench `loop`,
+schematic, run at commit d6bb791). A watchdog presets the loop filter and re-arms the
 hold-off and the acquisition mode when the slicer's edges stop for about 2 us.
 
 The lock detector (`rtl/lock_det.sv`) counts VCO edges in windows of 64 reference cycles. The count
@@ -70,37 +72,40 @@ falls. It acts on no analog node. In the whole-circuit benches it runs in Icarus
 
 ## Results
 
-All figures are from the run of `.ci/run` on a clean clone at commit ddb6d06 on 20 December 2026
+All figures are from the run of `.ci/run` on a clean clone at commit d6bb791 on 21 December 2026
 (`signoff run` on `signoff/estal.toml` and `signoff/core.toml`; the commits after it change
-documentation and plots only), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with 16 fixed-seed mismatch samples at each
-of ss_cold and ss_hot. "Extracted core" means that the drawn core (master VCO and integrator 1) is
-simulated from its extraction (capacitance only) and every other cell from its schematic. The
-README's table lists every row with its worst corner.
+documentation and plots only), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with 16 fixed-seed mismatch samples at each of ss_cold and
+ss_hot. Every figure is on the IP with both channels, and a figure read from a channel is the worse
+of I and Q. "Extracted core" means that the drawn core (master VCO, amplitude loop and both first
+integrators) is simulated from its extraction (capacitance only) and every other cell from its
+schematic. The README's table lists every row with its worst corner.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Tuned -3 dB cutoff | 9.5 to 10.5 MHz | 9.95 to 10.15 MHz | whole circuit, extracted core (`tuned`) |
-| Cutoff under mismatch, 1.62 V, slow, -40 and 85 C | 9.3 to 10.7 MHz | 9.69 to 10.17 MHz | whole circuit, extracted core (`tuned`, 32 samples) |
-| Every mismatch run locks | all | 32 of 32 | whole circuit, extracted core (`tuned`, 32 samples) |
-| Cutoff from the output tones after power-up | 9.5 to 10.5 MHz | 9.97 to 10.15 MHz | whole circuit, extracted core (`system`) |
-| `vtune` within 1% of its final value after `en` | at most 20 us | 1.90 to 3.70 us | whole circuit, extracted core (`system`) |
-| `locked` rises after `en` | (no limit) | 13.3 (tt, ff_cold) and 19.7 (ss_cold, ss_hot) us | whole circuit with the detector in Icarus (`system`) |
-| VCO at half its amplitude after `en` | at most 10 us | 0 to 0.28 us | whole circuit, extracted core (`system`) |
-| HD3, 200 mVppd at 2 MHz | at most -36 dBc | -50.6 to -48.5 dBc | whole circuit, extracted core (`hd3`) |
-| Attenuation at 20 MHz | at least 30 dB | 35.9 to 36.6 dB | whole circuit, extracted core (`tuned`) |
-| Output noise, 100 kHz to 10 MHz, tt | at most 400 uVrms | 297 uVrms | `.noise` at the lock point, extracted core (`noise`) |
-| Supply current, 1.8 V, 27 C, locked | at most 3.0 mA | 1.66 mA | whole circuit, extracted core (`system`) |
-| Tuning loop phase margin | at least 45 deg | 53.1 to 54.6 deg | schematic VCO, pump and filter (`loop`) |
-| Worst CMFB phase margin | at least 45 deg | 58.1 to 70.6 deg | schematic integrators at the extracted VCO's lock point (`cmfb`) |
-| Model against transistors, tuned cutoff | at most 2% | 0.10 to 0.88 % | model and whole filter, extracted core (`model`) |
-| Model yield, 1000 samples, 1.62 V (stretch) | at least 99% | 99.9 (ss_cold) and 100 (ss_hot) % | model (`model`, ss_cold and ss_hot) |
+| Tuned -3 dB cutoff | 9.5 to 10.5 MHz | 9.93 to 10.37 MHz | master loop locked, both filters at the locked `vtune`, extracted core (`tuned`) |
+| Cutoff under mismatch, 1.62 V, slow, -40 and 85 C | 9.3 to 10.7 MHz | 9.88 to 10.24 MHz | as above (`tuned`, 32 samples) |
+| Every mismatch run locks | all | 32 of 32 | master loop, extracted core (`tuned`, 32 samples) |
+| I/Q gain and phase difference, 1 to 8 MHz, mismatch | at most 0.5 dB and 3 deg | at most 0.25 dB and 1.80 deg | both filters at the locked `vtune` (`tuned`, 32 samples) |
+| I/Q gain and phase difference, 1 to 8 MHz, nominal | at most 0.05 dB and 0.3 deg | at most 3.9e-5 dB and 2.4e-4 deg | extracted core, schematic leapfrogs (`cmfb`) |
+| Cutoff from the output tones after power-up | 9.5 to 10.5 MHz | 10.02 to 10.41 MHz | whole IP, extracted core (`system`) |
+| `vtune` within 1% of its final value after `en` | at most 20 us | 2.00 to 3.62 us | whole IP, extracted core (`system`) |
+| `locked` rises after `en` | (no limit) | 13.3 (tt, ss_hot, ff_cold) and 19.7 (ss_cold) us | whole IP with the detector in Icarus (`system`) |
+| VCO at half its amplitude after `en` | at most 10 us | 0.01 to 0.23 us | whole IP, extracted core (`system`) |
+| HD3, 200 mVppd at 2 MHz | at most -36 dBc | -61.9 to -42.5 dBc | whole IP, extracted core (`hd3`) |
+| Attenuation at 20 MHz | at least 30 dB | 34.8 to 35.9 dB | both filters at the locked `vtune` (`tuned`) |
+| Output noise, 100 kHz to 10 MHz, tt | at most 400 uVrms | 254 uVrms | `.noise` at the lock point, extracted core (`noise`) |
+| Supply current, 1.8 V, 27 C, locked | at most 3.0 mA | 2.52 mA | whole IP, extracted core (`system`) |
+| Tuning loop phase margin | at least 45 deg | 57.7 to 60.9 deg | schematic VCO, pump and filter (`loop`) |
+| Worst CMFB phase margin | at least 45 deg | 52.1 to 67.6 deg | schematic integrators at the extracted VCO's lock point (`cmfb`) |
+| Model against transistors, tuned cutoff | at most 2% | 0.16 to 0.46 % | model and both filters, extracted core (`model`) |
+| Model yield, 1000 samples, 1.62 V (stretch) | at least 99% | 100 (ss_cold and ss_hot) % | model (`model`, ss_cold and ss_hot) |
 | Lock detector: failed checks, unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus (`rtl_bench`, `rtl_reset`) |
 | Lock detector routed: violations, setup and hold slack | 0, at least 0 ns | 0 violations, setup 8.02 ns, hold 0.098 ns | stock OpenROAD flow, sky130hd, slow and fast corners, 5% derate (`flow`) |
-| Drawn core: DRC, LVS, VCO held with `en` low, start-up | clean, match, at most 2 mVppd, at most 10 us | clean, match, at most 2.4e-6 mVppd, 0.048 to 0.100 us | extracted layout (`signoff/core.toml`) |
+| Drawn core: DRC, LVS, VCO held with `en` low, start-up | clean, match, at most 2 mVppd, at most 10 us | clean, match, at most 2.3e-6 mVppd, 0.003 to 0.106 us | extracted layout (`signoff/core.toml`) |
 
-The start-up figure reads 0 at ff_cold, where the VCO passes half of its final amplitude within its
-first period after `en`.
+The cutoff's spread over the corners is twice the first release's, with 10.37 MHz at ff_cold
+(`doc/failures.rst`, entry 38).
 
 ## Model
 
@@ -114,27 +119,27 @@ the attenuation at 20 MHz, HD3 from the cubic term, and the output noise. The sa
 transistors' 10 MHz point of the extracted VCO by a short stepped search of `vtune` and runs the whole
 filter's `.ac` and `.noise` there.
 
-| Corner | Cutoff, model | Cutoff, transistors | Error | Attenuation, model and transistors | Noise, model and transistors | Yield |
+| Corner | Cutoff, model | Cutoff, transistors (I) | Error | Attenuation, model and transistors | Noise, model and transistors | Yield |
 |---|---|---|---|---|---|---|
-| tt | 10.02 MHz | 9.98 MHz | 0.45% | 36.0 and 36.2 dB | 293 and 297 uVrms | 100% |
-| ss_cold | 10.02 MHz | 9.93 MHz | 0.84% | 35.8 and 36.1 dB | 257 and 262 uVrms | 99.9% |
-| ss_hot | 9.99 MHz | 9.90 MHz | 0.88% | 36.1 and 36.4 dB | 305 and 309 uVrms | 100% |
-| ff_cold | 10.14 MHz | 10.13 MHz | 0.10% | 35.6 and 35.7 dB | 274 and 278 uVrms | 98.9% |
+| tt | 10.04 MHz | 10.05 MHz | 0.16% | 35.9 and 35.7 dB | 255 and 254 uVrms | 100% |
+| ss_cold | 10.10 MHz | 10.07 MHz | 0.29% | 35.3 and 35.4 dB | 208 and 209 uVrms | 100% |
+| ss_hot | 9.95 MHz | 9.93 MHz | 0.19% | 36.0 and 36.0 dB | 270 and 270 uVrms | 100% |
+| ff_cold | 10.33 MHz | 10.38 MHz | 0.46% | 35.2 and 34.9 dB | 231 and 231 uVrms | 96.9% |
 
 The yield row is judged at ss_cold and ss_hot (1.62 V); the yield at tt and ff_cold is printed
-only. The model's HD3 counts only the unit transconductor's cubic term and reads -62.5 to -49.6 dBc,
-against -50.6 to -48.5 dBc from the `hd3` bench on transistors, which it is not compared with. Mismatch enters from the kit's
-mismatch models: the spread of a unit Gm (1.0 to 1.7% at the four corners) and of a unit MIM from 40
+only. The model's HD3 counts only the unit transconductor's cubic term and reads -55.2 to -44.5 dBc,
+against -61.9 to -42.5 dBc from the `hd3` bench on transistors, which it is not compared with. Mismatch enters from the kit's
+mismatch models: the spread of a unit Gm (0.53 to 1.03% at the four corners) and of a unit MIM from 40
 separate instances in one run, scaled by area to each instance, drawn 1000 times with a fixed seed.
 
 ## Curves
 
-Each plot except the last was made by `estal/plots.py` (`make plots`) from the run at commit ddb6d06.
+Each plot except the last was made by `estal/plots.py` (`make plots`) from the run at commit d6bb791.
 
 ![Node gains](plots/node_gain.png)
 
-Gain of every node from the input at the lock point, tt (`cmfb` bench, `.ac`, extracted core and
-schematic leapfrog).
+Gain of every node of the I channel from the input at the lock point, tt (`cmfb` bench, `.ac`,
+extracted core and schematic leapfrogs); the Q channel's lie on them.
 
 ![Lock transient](plots/lock_tt.png)
 
@@ -148,12 +153,13 @@ The VCO's start after `en`, tt (`system` bench).
 
 ![HD3 spectrum](plots/hd3_tt.png)
 
-Output spectrum over the last microsecond of the `hd3` bench, tt, 200 mVppd at 2 MHz.
+The I output's spectrum over the last microsecond of the `hd3` bench, tt, 200 mVppd at 2 MHz.
 
 ![Noise density](plots/noise_tt.png)
 
-Output noise density at the lock point, tt (`noise` bench, `.noise`, extracted core). ngspice's
-devices are silent in transient, so this is the filter's noise with the loop held at its lock point.
+Output noise density of each channel at the lock point, tt (`noise` bench, `.noise`, extracted
+core). ngspice's devices are silent in transient, so this is the filters' noise with the loop held at
+its lock point.
 
 ![Model yield](plots/model_yield.png)
 
@@ -161,7 +167,8 @@ The model's tuned cutoff over 1000 mismatch samples at ss_cold and ss_hot (`mode
 
 ![Drawn core](plots/core_layout.png)
 
-The drawn core, master VCO on the left and integrator 1 on the right (`make layout_plot`).
+The drawn core: integrator 1 of Q on the left, the master VCO with its amplitude loop in the middle
+and integrator 1 of I on the right, its mirror image (`make layout_plot`).
 
 `doc/plots/gmid.png` holds the gm/Id tables of nfet_01v8 and pfet_01v8 from which the devices were
 sized (`make gmid`).
