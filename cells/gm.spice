@@ -18,6 +18,6 @@ xm10 s2 vtg vss vss sky130_fd_pr__nfet_01v8 w={64*k} l=2 ad={0.29*64*k} as={0.29
 
 * PHASE LEAD ACROSS THE DEGENERATION
 * The input pair's gate capacitance at four times the area delays the Gm by about 0.45 deg at 10 MHz.
-* This capacitor, about 85 fF per unit k, gives the lead that cancels it.
+* This capacitor, about 85 fF per unit k, gives a phase lead that cancels it.
 xc1 s1 s2 sky130_fd_pr__cap_mim_m3_1 w={6.4*sqrt(k)} l={6.4*sqrt(k)}
 .ends gm

@@ -17,7 +17,7 @@ from primitives import (BUS_PITCH, CAP_GAP, CUT, DIFF_CUT_ENC, GRID, GROUP_GAP, 
 # is split into equal fingers in a count that keeps its pattern whole. The load cascodes take narrower
 # fingers than the load sources, so that their row with its many tracks keeps every p diffusion within
 # 15 um of a well tie (LU.3). A capacitor array has "units" equal units in each of its two halves. A resistor
-# is split into legs of at most RES_LEG um in series. The lead capacitor across each gm cell's degeneration is
+# is split into legs of at most RES_LEG um in series. The phase-lead capacitor across each gm cell's degeneration is
 # a square MIM whose side at k 1 is GM["lead"] and grows with the square root of k.
 GM_K = {"ga": 1, "gb": 1, "lin": 0.25, "gin": 1.006, "gt1": 1, "g21": 0.936}
 LOAD_K = {"la": 1.6, "lb": 1, "l1": 2.942}

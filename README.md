@@ -238,7 +238,7 @@ to the VCO and the same wiring.
 In each block transistors sit in rows of one kind each, centred on the block: tails, input pairs,
 cascodes and the loads' nfets over the substrate, then the load cascodes in their own n-well. The MIM
 rows come next, so that the capacitors sit right above the cascode drains that they load, and the
-load sources follow in a second n-well at the top. The first MIM row holds the lead capacitor of each
+load sources follow in a second n-well at the top. The first MIM row holds the phase-lead capacitor of each
 gm cell (6.4 um per side at k 1, growing with the square root of k), each one centred over its own
 cell's input pair and joined to the cell's two source nodes. In the VCO block the amplitude loop's
 resistors, its nfets and its pfets come first, each in a row of their own, so that the VCO's devices
@@ -315,7 +315,7 @@ that the block bench `ladder` (`bench/blocks/ladder.sp`) measures in its own bia
 sides in `cells/` (A 9.22 um, B 9.65 um, node 1 5.60 um), which `layout/core.py` draws. Those sides
 come from the wiring constants in `estal/ladder.py`, taken from an earlier extraction. The drawing
 before this one gave 70.0 fF on node A, 50.2 fF on node B, 51.6 fF on node 1 and 3.9 fF on the
-core's part of node 2. The lead capacitors' row makes each block taller and lengthens the drops from
+core's part of node 2. The phase-lead capacitors' row makes each block taller and lengthens the drops from
 the node buses to their tracks, and the wiring that this drawing adds is not in the sides yet.
 
 ### Model

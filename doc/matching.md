@@ -60,8 +60,8 @@ at L 1.
 | lead capacitor xc1, s1 to s2 | none | MIM 6.4 um square, 86 fF |
 
 The larger input pair delays the Gm by 0.41 deg at tt and 0.53 deg at ff_cold at 10 MHz, which
-took the integrator's phase error out of its +-0.3 deg. A MIM across the degeneration gives the lead
-that cancels it. Its side scales with the square root of k, so the gnl's linear part (k 0.25) gets
+took the integrator's phase error out of its +-0.3 deg. A MIM across the degeneration gives a phase
+lead that cancels it. Its side scales with the square root of k, so the gnl's linear part (k 0.25) gets
 a 3.2 um unit.
 
 Every mirror of the tuned tails moves to L 2. In `cells/tune.spice` the `vtg` diode is now a whole
