@@ -146,8 +146,8 @@ of ss_cold and ss_hot.
 |---|---|---|---|
 | Largest I/Q gain difference, 1 to 8 MHz, nominal | at most 0.05 dB | at most 3.9e-5 dB | extracted core, schematic leapfrogs (`cmfb`, four corners) |
 | Largest I/Q phase difference, 1 to 8 MHz, nominal | at most 0.3 deg | at most 2.4e-4 deg | extracted core, schematic leapfrogs (`cmfb`, four corners) |
-| Largest I/Q gain difference, 1 to 8 MHz, mismatch | at most 0.5 dB | at most 0.250 (ss_cold sample 15) dB | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
-| Largest I/Q phase difference, 1 to 8 MHz, mismatch | at most 3 deg | at most 1.80 (ss_cold sample 9) deg | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
+| Largest I/Q gain difference, 1 to 8 MHz, mismatch | at most 0.5 dB | 0.250 dB at most (ss_cold sample 15) | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
+| Largest I/Q phase difference, 1 to 8 MHz, mismatch | at most 3 deg | 1.80 deg at most (ss_cold sample 9) | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
 | I/Q gain and phase difference at 5 MHz, mismatch | (printed) | at most 0.227 dB and 0.845 deg | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
 
 The unit transconductor's Gm spread was halved at its source before the second channel was added
@@ -164,6 +164,10 @@ corner and prints the I/Q difference as 3 sigma, beside the transistors' worst o
 | ss_cold | 0.62 and 0.61 dB | 1.44 and 3.24 deg | 0.250 dB and 1.80 deg |
 | ss_hot | 0.40 and 0.40 dB | 0.96 and 2.16 deg | 0.158 dB and 1.14 deg |
 | ff_cold | 0.77 and 0.76 dB | 1.79 and 3.99 deg | no samples |
+
+The model's 3-sigma phase difference at 8 MHz lies above the row's 3 deg at ss_cold (3.24 deg), so a
+larger set of samples there would miss the row now and then; the 32 samples on transistors reach
+1.80 deg.
 
 ### Supply
 
@@ -204,7 +208,7 @@ folders, with both configurations run at once on 8 cores.
 | `noise` | 1 | 2.9 | 2.9 min |
 | `range` | 4 | 2.3 | 0.6 min |
 | `rtl_bench`, `rtl_reset` | 2 | under 0.1 | |
-| `core` (`signoff/core.toml`: DRC, LVS and 4 runs) | 4 | about 6 | 1.9 min |
+| `core` (`signoff/core.toml`: DRC, LVS, 4 runs and its fault, 380 s of wall time) | 4 | | |
 | all, with the planted faults' 339 s at the end | | 277 (estal) | |
 
 `.ci/run` took 2649 s, over the 30 minutes that CI aims at. Most of it is `tuned`: its lock deck
