@@ -135,10 +135,14 @@ LOAD_ROLES = {"xm1": "load_sources", "xm2": "load_sources", "xm3": "load_cascode
 
 
 def noise_group(path):
-    """Group of one device's noise, from its instance path, e.g. m.xleapi.xg23.xm1.msky130_fd_pr__nfet_01v8."""
+    """Group of one device's noise, from its instance path, e.g.
+    m.xchannels.xleapi.xg23.xm1.msky130_fd_pr__nfet_01v8."""
     parts = path.split(".")
     if len(parts) < 3:
         raise measure.MeasureError(f"no instance path in {path}")
+    # both leapfrogs sit in the cell channels
+    if parts[1] == "xchannels":
+        parts = parts[:1] + parts[2:]
     if parts[1] == "xcore":
         return "core"
     if parts[1].startswith("xleap") and len(parts) >= 4:

@@ -180,6 +180,14 @@ def test_noise_groups_known_sums():
     assert groups["bias_and_tuning"] == pytest.approx(5e-6)
 
 
+def test_noise_group_through_the_channels_cell():
+    assert figures.noise_group("m.xchannels.xleapi.xg23.xm1.msky130_fd_pr__nfet_01v8") == "input_pairs"
+    assert figures.noise_group("m.xchannels.xleapq.xl3.xm1.msky130_fd_pr__pfet_01v8_lvt") == "load_sources"
+    assert figures.noise_group("m.xchannels.xleapi.xl3.xm7.msky130_fd_pr__nfet_01v8") == "cmfb_amplifiers"
+    assert figures.noise_group("m.xcore.xint1i.xgin.xm1.msky130_fd_pr__nfet_01v8") == "core"
+    assert figures.noise_group("m.xtune.xm5.msky130_fd_pr__nfet_01v8") == "bias_and_tuning"
+
+
 def test_noise_groups_refuse_bad_files(tmp_path):
     with pytest.raises(MeasureError):
         figures.noise_groups(Path(__file__).parent / "cases" / "empty.txt")
