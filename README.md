@@ -211,7 +211,9 @@ folders, with both configurations run at once on 8 cores.
 | `core` (`signoff/core.toml`: DRC, LVS, 4 runs and its fault, 380 s of wall time) | 4 | | |
 | all, with the planted faults' 339 s at the end | | 277 (estal) | |
 
-`.ci/run` took 2649 s, over the 30 minutes that CI aims at. Most of it is `tuned`: its lock deck
+`.ci/run` took 2649 s, over the 30 minutes that CI aims at. A second clean-clone run at fe25941, after
+the noise groups learnt the cell `channels`, gave the same results table in 2725 s (`signoff/estal.toml`
+2683 s, `signoff/core.toml` 344 s, 294 core-minutes). Most of it is `tuned`: its lock deck
 runs the master loop for 6.8 us, and at ss_cold the phase of the slowest samples is still settling
 then (4.5 ns spread over the last 2 us against the 5 ns that `locked` allows), so the record cannot
 be shortened without the acquisition mode's end on a phase criterion (R30). Leaving the leapfrogs out
