@@ -31,7 +31,7 @@ a WLAN transceiver", Journal of Semiconductors 31(6), 2010) down to 1.8 V.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inip, inin, inqp, inqn | input | differential I and Q inputs, common mode at `vcm` |
 | outip, outin, outqp, outqn | output | filtered outputs, common mode at `vcm`, each drives a VGA input (0.5 pF a side) |
-| vcm | output | common-mode reference for the mixer load and the VGAs |
+| vcm | output | common-mode reference for the mixer load and the VGAs; high-impedance reference: it must carry no DC current, so connect only gates, or resistors that carry no DC current |
 | refclk | input | 10 MHz CMOS reference clock |
 | ibias | input | 10 uA into the pin |
 | en | input | enable; low presets the loop filter, holds the phase detector and lock detector in reset, shorts the VCO |
@@ -167,7 +167,10 @@ corner and prints the I/Q difference as 3 sigma, beside the transistors' worst o
 
 The model's 3-sigma phase difference at 8 MHz lies above the row's 3 deg at ss_cold (3.24 deg), so a
 larger set of samples there would miss the row now and then; the 32 samples on transistors reach
-1.80 deg.
+1.80 deg. The model's 3-sigma gain difference lies above 0.5 dB at tt, ss_cold and ff_cold, and a
+sample at ss_cold has been seen beyond it, so the gain row too holds for the 32 samples and not on
+every part. Most of that difference is in the passband gain, which the ratios of the input and
+termination transconductors set.
 
 ### Supply
 

@@ -15,7 +15,7 @@ settled.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inip, inin, inqp, inqn | input | differential I and Q baseband inputs, common mode at `vcm` |
 | outip, outin, outqp, outqn | output | filtered I and Q outputs, common mode at `vcm`, each drives a VGA input |
-| vcm | output | common-mode reference for the mixer loads and the VGAs (1.0 to 1.1 V) |
+| vcm | output | common-mode reference for the mixer loads and the VGAs (1.0 to 1.1 V); high-impedance reference: it must carry no DC current, so connect only gates, or resistors that carry no DC current |
 | refclk | input | 10 MHz CMOS reference clock |
 | ibias | input | 10 uA bias reference current into the pin |
 | en | input | enable; low presets the loop filter to `vpre`, holds the phase detector and the lock detector in reset and shorts the VCO's nodes |
@@ -65,8 +65,8 @@ hold-off and the acquisition mode when the slicer's edges stop for about 2 us.
 The lock detector (`rtl/lock_det.sv`) counts VCO edges in windows of 64 reference cycles. The count
 crosses to the reference clock in Gray code through two flip-flops, and `locked` is asserted after two
 windows in a row within one count of 64. Two windows, not four, keep `locked` within the 20 us in
-which the specification wants `vtune` settled. It drops on the first bad window, within four
-reference cycles of a stopped VCO, after 48 VCO cycles without the reference, and at once when `en`
+which the specification wants `vtune` settled. It drops on the first bad window, within eight
+reference cycles of the VCO's last edge, after 48 VCO cycles without the reference, and at once when `en`
 falls. It acts on no analog node. In the whole-circuit benches it runs in Icarus through ngspice's
 `d_cosim`, behind input bridges that switch at half the supply and an output bridge with 1 ns edges.
 
@@ -86,7 +86,7 @@ schematic. The README's table lists every row with its worst corner.
 | Tuned -3 dB cutoff | 9.5 to 10.5 MHz | 9.93 to 10.37 MHz | master loop locked, both filters at the locked `vtune`, extracted core (`tuned`) |
 | Cutoff under mismatch, 1.62 V, slow, -40 and 85 C | 9.3 to 10.7 MHz | 9.88 to 10.24 MHz | as above (`tuned`, 32 samples) |
 | Every mismatch run locks | all | 32 of 32 | master loop, extracted core (`tuned`, 32 samples) |
-| I/Q gain and phase difference, 1 to 8 MHz, mismatch | at most 0.5 dB and 3 deg | at most 0.25 dB and 1.80 deg | both filters at the locked `vtune` (`tuned`, 32 samples) |
+| I/Q gain and phase difference, 1 to 8 MHz, mismatch | at most 0.5 dB and 3 deg | at most 0.25 dB and 1.80 deg, worst of 32 samples; not held on every part (3-sigma 0.54 to 0.77 dB, model) | both filters at the locked `vtune` (`tuned`, 32 samples) |
 | I/Q gain and phase difference, 1 to 8 MHz, nominal | at most 0.05 dB and 0.3 deg | at most 3.9e-5 dB and 2.4e-4 deg | extracted core, schematic leapfrogs (`cmfb`) |
 | Cutoff from the output tones after power-up | 9.5 to 10.5 MHz | 10.02 to 10.41 MHz | whole IP, extracted core (`system`) |
 | `vtune` within 1% of its final value after `en` | at most 20 us | 2.00 to 3.62 us | whole IP, extracted core (`system`) |
