@@ -190,7 +190,8 @@ def noise():
     return figures
 
 
-def loop():
+def loop_lock():
+    """Lock voltage and Kvco where the stepped VCO's rising tuning curve crosses the reference."""
     vco = table("loop_vco.txt")
     t = vco["time"]
     level = 0.5 * vco["clk"].max()
@@ -200,32 +201,41 @@ def loop():
         freqs.append(measure.clock_frequency(t, vco["clk"], level, start, (step + 1) * LOOP_STEP))
     freqs = np.array(freqs)
 
-    # Lock voltage and Kvco where the rising tuning curve crosses the reference
     crossing = np.nonzero((freqs[:-1] < F_REF) & (freqs[1:] >= F_REF))[0]
     if crossing.size == 0:
         raise measure.MeasureError(f"the VCO never rises through {F_REF} Hz: {freqs}")
     k = crossing[0]
     vlock = np.interp(F_REF, freqs[k:k + 2], LOOP_VTUNE[k:k + 2])
     kvco = (freqs[k + 1] - freqs[k]) / (LOOP_VTUNE[k + 1] - LOOP_VTUNE[k])
+    return vlock, kvco
 
+
+def loop():
+    vlock, kvco = loop_lock()
     sink, source = table("loop_up.txt"), table("loop_dn.txt")
 
     def pump(suffix):
         return 0.5 * (abs(np.interp(vlock, sink["v-sweep"], sink["sink" + suffix]))
                       + abs(np.interp(vlock, source["v-sweep"], source["source" + suffix])))
 
-    # Type-2 loop: pump into the filter impedance, the converter's vtg pole, the VCO as an
-    # integrator, and the detector's half-period sampling delay. The locked mode is the loop's
-    # steady state; the acquisition mode (fast) runs for the first 32 VCO edges after enable.
+    # Type-2 loop: pump into the filter impedance, the converter's response on the IP's loaded vtg
+    # line, the VCO as an integrator, and the detector's half-period sampling delay. The locked mode
+    # is the loop's steady state; the acquisition mode (fast) runs for the first 32 VCO edges after enable.
     z = table("loop_z.txt")
     freq = z["frequency"]
+    converter = table("loop_converter.txt")
+    if converter["frequency"].shape != freq.shape or not np.allclose(converter["frequency"], freq, rtol=1e-6):
+        raise measure.MeasureError("the converter's response and the loop filter's impedance have other frequencies")
+    response = converter["hre"] + 1j * converter["him"]
+    response = response / response[0]
     s = 2j * np.pi * freq
-    converter = (z["hre"] + 1j * z["him"]) / complex(z["hre"][0], z["him"][0])
-    vco = converter * (2 * np.pi * kvco) / s * np.exp(-s / (2 * F_REF))
+    vco = response * (2 * np.pi * kvco) / s * np.exp(-s / (2 * F_REF))
     icp, icp_fast = pump(""), pump("_fast")
     unity, margin = measure.loop_margin(freq, icp / (2 * np.pi) * (z["zre"] + 1j * z["zim"]) * vco)
     unity_fast, margin_fast = measure.loop_margin(freq, icp_fast / (2 * np.pi) * (z["zfre"] + 1j * z["zfim"]) * vco)
-    return {"vlock": vlock, "kvco_mhz_v": kvco / 1e6, "icp_ua": icp * 1e6, "bw_khz": unity / 1e3, "pm_deg": margin,
+    return {"vlock": vlock, "kvco_mhz_v": kvco / 1e6, "icp_ua": icp * 1e6,
+            "vtg_pole_mhz": measure.cutoff_from_ac(freq, 20 * np.log10(np.abs(response)), freq[0]) / 1e6,
+            "bw_khz": unity / 1e3, "pm_deg": margin,
             "icp_fast_ua": icp_fast * 1e6, "bw_fast_khz": unity_fast / 1e3, "pm_fast_deg": margin_fast}
 
 

@@ -11,6 +11,8 @@ KVCO = 12e6
 VLOCK = 1.0
 ICP = 10e-6
 R, C1, C2 = 20e3, 80e-12, 3e-12
+# the converter's pole on vtg, far above the loop unless a test moves it
+VTG_POLE = 50e6
 
 
 def write(path, names, columns):
@@ -19,7 +21,7 @@ def write(path, names, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def loop_files(folder, kvco=KVCO, vlock=VLOCK, sign=1):
+def loop_files(folder, kvco=KVCO, vlock=VLOCK, sign=1, vtg_pole=VTG_POLE):
     t = np.arange(0, figures.LOOP_STEP * figures.LOOP_VTUNE.size, 0.5e-9)
     step = np.minimum((t // figures.LOOP_STEP).astype(int), figures.LOOP_VTUNE.size - 1)
     vtune = figures.LOOP_VTUNE[step]
@@ -37,15 +39,18 @@ def loop_files(folder, kvco=KVCO, vlock=VLOCK, sign=1):
     s = 2j * np.pi * f
     z = 1 / (s * C2 + 1 / (R + 1 / (s * C1)))
     zf = 1 / (s * C2 + 1 / (R / 2 + 1 / (s * C1)))
-    write(folder / "loop_z.txt", ["frequency", "zre", "zim", "hre", "him", "zfre", "zfim"],
-          [f, z.real, z.imag, np.ones_like(f), np.zeros_like(f), zf.real, zf.imag])
+    write(folder / "loop_z.txt", ["frequency", "zre", "zim", "zfre", "zfim"], [f, z.real, z.imag, zf.real, zf.imag])
+    # the converter's DC gain is part of Kvco, so only its shape counts
+    h = 0.3 / (1 + s / (2 * np.pi * vtg_pole))
+    write(folder / "loop_converter.txt", ["frequency", "hre", "him"], [f, h.real, h.imag])
 
 
-def reference_margin(icp=ICP, r=R):
+def reference_margin(icp=ICP, r=R, vtg_pole=VTG_POLE):
     def gain(f):
         s = 2j * np.pi * f
         z = 1 / (s * C2 + 1 / (r + 1 / (s * C1)))
-        return icp / (2 * np.pi) * z * 2 * np.pi * KVCO / s * np.exp(-s / (2 * figures.F_REF))
+        converter = 1 / (1 + s / (2 * np.pi * vtg_pole))
+        return icp / (2 * np.pi) * z * converter * 2 * np.pi * KVCO / s * np.exp(-s / (2 * figures.F_REF))
 
     unity = optimize.brentq(lambda f: abs(gain(f)) - 1, 1e4, 1e7)
     return unity, 180 + np.degrees(np.angle(gain(unity)))
@@ -67,6 +72,39 @@ def test_loop_figures_known_loop(tmp_path, monkeypatch):
     assert found["bw_fast_khz"] == pytest.approx(unity_fast / 1e3, rel=0.03)
     assert found["pm_fast_deg"] == pytest.approx(margin_fast, abs=1.0)
     assert found["bw_fast_khz"] > 1.5 * found["bw_khz"]
+
+
+def test_loop_figures_take_the_converter_pole(tmp_path, monkeypatch):
+    # a vtg pole at twice the acquisition crossover costs some 25 deg there
+    loop_files(tmp_path, vtg_pole=1.5e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    found = figures.loop()
+    unity, margin = reference_margin(vtg_pole=1.5e6)
+    unity_fast, margin_fast = reference_margin(icp=4 * ICP, r=R / 2, vtg_pole=1.5e6)
+    assert found["vtg_pole_mhz"] == pytest.approx(1.5, rel=0.02)
+    assert found["bw_khz"] == pytest.approx(unity / 1e3, rel=0.03)
+    assert found["pm_deg"] == pytest.approx(margin, abs=1.0)
+    assert found["pm_fast_deg"] == pytest.approx(margin_fast, abs=1.0)
+    assert margin_fast < reference_margin(icp=4 * ICP, r=R / 2)[1] - 15
+    assert found["pm_fast_deg"] < found["pm_deg"]
+
+
+def test_loop_figures_need_the_converter(tmp_path, monkeypatch):
+    loop_files(tmp_path)
+    (tmp_path / "loop_converter.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        figures.loop()
+
+
+def test_loop_figures_refuse_another_frequency_grid(tmp_path, monkeypatch):
+    loop_files(tmp_path)
+    path = tmp_path / "loop_converter.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-10]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        figures.loop()
 
 
 def test_loop_figures_follow_kvco(tmp_path, monkeypatch):

@@ -1,4 +1,7 @@
-ESTAL tuning loop: Kvco, pump current and loop-filter impedance from transistor runs
+ESTAL tuning loop, part one: Kvco, pump current and loop-filter impedance from transistor runs
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 
 * VCO SWEPT IN 1.5 US STEPS OF VTUNE FROM 0.7 V, BELOW EVERY CORNER'S LOCK POINT
 * Each step is read from 0.3 us after it, once vtg and the amplitude have settled; at the slow
@@ -41,13 +44,6 @@ vpoutf poutf vsweep 0
 xpumpdnf 0 vdd vdd 0 vdd 0 vbcp3 qoutf vdd 0 cp
 vqoutf qoutf vsweep 0
 
-* CONVERTER ALONE, FOR THE POLE OF ITS VTG LINE
-ibias2 vdd ibias2 10u
-rbias2 vdd ibias2 10meg
-xbias2 ibias2 vbf2 vbpf2 vcm2 vbcn2 vpre2 0 vdd 0 bias
-xtune2 vt2 vbf2 vbpf2 ibias2 vtg2 vbp2 vbpc2 vbcp2 vdd 0 tune
-vt2 vt2 0 dc 0.95 ac 1
-
 * LOOP FILTER DRIVEN BY A TEST CURRENT, ENABLED, IN THE LOCKED AND THE ACQUISITION MODE
 xlpf lout vdd 0 vdd vpre vdd 0 lpf
 ilpf 0 lout dc 0 ac 1
@@ -57,7 +53,7 @@ ilpff 0 loutf dc 0 ac 1
 rlpff loutf vpre 1e12
 
 .control
-save v(clk) v(vtune) v(vcop) v(vcon) i(vpout) i(vqout) i(vpoutf) i(vqoutf) v(lout) v(loutf) v(vtg2)
+save v(clk) v(vtune) v(vcop) v(vcon) i(vpout) i(vqout) i(vpoutf) i(vqoutf) v(lout) v(loutf)
 tran 2n 21u 0 2n
 let vtune = v(vtune)
 let clk = v(clk)
@@ -75,10 +71,8 @@ wrdata loop_dn.txt source source_fast
 ac dec 50 1k 100meg
 let zre = real(v(lout))
 let zim = imag(v(lout))
-let hre = real(v(vtg2))
-let him = imag(v(vtg2))
 let zfre = real(v(loutf))
 let zfim = imag(v(loutf))
-wrdata loop_z.txt zre zim hre him zfre zfim
+wrdata loop_z.txt zre zim zfre zfim
 .endc
 .end
