@@ -15,10 +15,10 @@ ren enx en 100
 * VCO STOP
 * A kit transmission gate shorts the VCO's output nodes from 1.3 to 5.3 us, while the loop acquires,
 * which outlasts the watchdog's detection time at every corner (3.2 us at ss_cold here). The restart
-* then has 7 us to lock, in the acquisition mode for its first 32 VCO edges as from enable, and the
-* phase is read over the last 2 us. An nfet alone (W 60) has its gate only 0.6 V above the VCO's 1.05 V common
-* mode at 1.62 V, and the VCO ran on against it at ss_cold and ss_hot; the pfet makes the short hold
-* at every corner. The watchdog's block bench stops a clock low and high.
+* then has 7 us to lock, released on the 8th VCO edge and in the acquisition mode up to the 32nd, as
+* from enable, and the phase is read over the last 2 us. An nfet alone (W 60) has its gate only 0.6 V
+* above the VCO's 1.05 V common mode at 1.62 V, and the VCO ran on against it at ss_cold and ss_hot;
+* the pfet makes the short hold at every corner. The watchdog's block bench stops a clock low and high.
 vstop stopx 0 pwl(0 0 1.3u 0 1.305u {vdd} 5.3u {vdd} 5.305u 0)
 rstop stopx stop 1k
 vstopb stopbx 0 pwl(0 {vdd} 1.3u {vdd} 1.305u 0 5.3u 0 5.305u {vdd})

@@ -30,12 +30,13 @@ vqn3 bq3 bq2 sin(0 -10m 9.5meg 0 0 90)
 vqn4 bq4 bq3 sin(0 -10m 11meg 0 0 90)
 vqn5 srcqn bq4 sin(0 -10m 12meg 0 0 90)
 
-* KLU cuts the time of this transient by a fifth. The loop settles some 2 us after en at 2 us
-* (acquisition mode for its first 32 VCO edges), and the detector raises locked at the end of its
-* second good window of 6.4 us: 13.3 us after en at tt and ff_cold, where the first window is good,
-* and 19.7 us at ss_cold, where the VCO's slow start leaves the first window two counts short. The
-* run stops once locked is high, or 20.5 us after en (the 20 us lock time and a margin), and the
-* tones are read over its last 2 us. 1.5 V lies above half of the highest supply and below the lowest.
+* KLU cuts the time of this transient by a fifth. The loop settles some 2 to 3 us after en at 2 us
+* (detector armed on the 8th VCO edge, acquisition mode up to the 32nd), and the detector raises
+* locked at the end of its second good window of 6.4 us: 13.3 us after en at tt, ss_cold and
+* ff_cold, where the first window is good, and 19.7 us at ss_hot, where the VCO's slow start leaves
+* the first window short. The run stops once locked is high, or 20.5 us after en (the 20 us lock
+* time and a margin), and the tones are read over its last 2 us. 1.5 V lies above half of the highest
+* supply and below the lowest.
 .option klu
 
 .control

@@ -23,17 +23,16 @@ xpsw psrc dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xpdum psrc dn psrc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the switch, takes back its channel charge
 
 * ACQUISITION CURRENT
-* While fast is high, three more units join each current device at its switch: four units where one
-* ran (3.6 times the current in the loop bench, which reads both modes), which with half the loop
-* filter's resistor about doubles the loop's bandwidth and its zero.
+* While fast is high, 0.42 of a unit joins each current device at its switch, 1.45 times the locked
+* current in the loop bench, which reads both modes.
 * The same switch and dummy carry the current in both modes, and the added devices stay joined to
 * out and to the switched node, so the charge injected at each edge, and with it the loop's static
 * phase offset, hardly moves when the mode changes. They are turned on and off at their gates, with
 * no device in series: added branches with switches of their own kicked the phase by 7 ns at ss_cold
 * when the mode changed, and enables in series left too little headroom at 1.62 V
 * (doc/failures.rst, entry 30).
-xnsrc2 out vbn2 nsrc vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three units of xnsrc
-xpsrc2 out vbp2 psrc vdd sky130_fd_pr__pfet_01v8 w=9.75 l=1 ad=2.83 as=2.83 pd=20.08 ps=20.08 ; three units of xpsrc
+xnsrc2 out vbn2 nsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.42 of xnsrc, the least width
+xpsrc2 out vbp2 psrc vdd sky130_fd_pr__pfet_01v8 w=1.365 l=1 ad=0.396 as=0.396 pd=3.31 ps=3.31 ; 0.42 of xpsrc
 xgn1 vbn fast vbn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; passes vbn while fast is high; a few kOhm against 30 fF of gate
 xgn2 vbn fastb vbn2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; with xgn1, a transmission gate
 xgn3 vbn2 fastb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the gate at ground otherwise

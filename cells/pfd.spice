@@ -21,15 +21,17 @@ xen1 en enx vdd vss pfd_inv
 xen2 enx eni vdd vss pfd_inv
 
 * HOLD-OFF AND ACQUISITION COUNTER
-* A ripple counter of toggling flops, cleared while en is low. Release rises on the fourth vco edge
+* A ripple counter of toggling flops, cleared while en is low. Release rises on the eighth vco edge
 * and arms the detector. Slow rises on the 32nd and ends the acquisition mode: from release to slow,
-* fast is high and the pump and the loop filter run at twice the loop's bandwidth and zero, which
-* settles the phase some 2 us sooner (doc/failures.rst, entry 30). Slow then holds
-* the counter's clock low, so the counter no longer switches. Release and slow are held by flops
+* fast is high and the pump and the loop filter run at some 1.3 times the loop's bandwidth. Slow then
+* holds the counter's clock low, so the counter no longer switches. Release and slow are held by flops
 * with keepers, which would otherwise float with their clocks stopped.
+* The VCO's amplitude overshoots after enable, and until the amplitude loop has pulled it back its
+* frequency runs up to a quarter low at the slow corners. Released on the fourth edge, the loop
+* chased that dip and carried the error well past the acquisition (doc/failures.rst, entry 39).
 xcount0 vcoc qb0 enx q0 qb0 vdd vss pfd_dff
 xcount1 qb0 qb1 enx q1 qb1 vdd vss pfd_dff
-xrelease qb1 enx release vdd vss pfd_hold
+xrelease qb2 enx release vdd vss pfd_hold
 xcount2 qb1 qb2 enx q2 qb2 vdd vss pfd_dff
 xcount3 qb2 qb3 enx q3 qb3 vdd vss pfd_dff
 xcount4 qb3 qb4 enx q4 qb4 vdd vss pfd_dff

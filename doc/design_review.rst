@@ -8,7 +8,7 @@ S1 to S3, and a review of the first whole circuit added R9 to R15. The changed p
 before they were built, by a reviewer who had only the specification and those parts, which added
 R16 to R23. The plan for the Q channel, the 5 MHz mode and the layout of every block was reviewed
 before it was built by a reviewer who had the specification, the plan and the built cells, which
-added R24 to R29. The table keeps each finding with its failing case, the fix, and the bench, row or
+added R24 to R29. Faults found in the built IP after that are P1 and later. The table keeps each finding with its failing case, the fix, and the bench, row or
 test that covers it. "Open" means the covering row is listed in ``signoff/pending``. Figures in the
 failing cases are from the design that the finding was about; figures in the last column are from
 the sign-off run that the README names, with the drawn core extracted where a bench instantiates it.
@@ -265,11 +265,11 @@ the sign-off run that the README names, with the drawn core extracted where a be
        tails (``doc/failures.rst``, entry 6), and a larger ``vtg`` capacitor would take the loop's
        margin from 53 to about 40 deg.
      - The ``vbp`` and ``vbpc`` replicas scale with their load (1.85 times). The four times larger
-       tuned tails of R24 put 48.5 pF of gates on ``vtg``, twice its whole former capacitance, so
-       ``vtg`` keeps its pole instead: the diode's conductance doubles and its MIM shrinks to 1.1 pF,
-       for 1.45 MHz at tt as before (``doc/matching.md``). The ``vpre`` replica (0.14 mA) runs only
-       while ``run`` is low, that is while the loop filter is preset.
-     - ``supply`` at tt; ``system`` locks at every corner; ``loop_pm``.
+       tuned tails of R24 put some 50 pF of gates on ``vtg``, so its diode carries five tails'
+       current, for a pole of 4.5 to 7.3 MHz with both channels (P1). The ``vpre`` replica (0.14 mA)
+       runs only while ``run`` is low, that is while the loop filter is preset.
+     - ``supply`` at tt; ``system`` locks at every corner; ``loop_pm`` and ``loop_pm_acquisition``
+       on the IP's own ``vtg``.
    * - R26
      - high
      - A flat extraction of ``estal`` takes in the lock detector. LVS cannot match its ``d_cosim``
@@ -303,3 +303,9 @@ the sign-off run that the README names, with the drawn core extracted where a be
      - Belongs to the 5 MHz mode, which is not built yet: the first window opens when the phase
        detector is released, and the reference time-out is set from the slowest VCO of each mode.
      - Open: the row ``locked`` within 17 us in both modes stands in ``signoff/pending``.
+   * - P1
+     - high
+     - In the IP, ``vtg``'s pole at 1.0 to 1.6 MHz left the loop 35 to 51 deg locked, 15 to 36 in
+       acquisition.
+     - Diode of five tails, C1 66 pF, C2 0.8 pF, milder acquisition, detector armed on the 8th edge.
+     - ``loop_pm``, ``loop_pm_acquisition`` (entry 39).

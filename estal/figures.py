@@ -220,7 +220,7 @@ def loop():
 
     # Type-2 loop: pump into the filter impedance, the converter's response on the IP's loaded vtg
     # line, the VCO as an integrator, and the detector's half-period sampling delay. The locked mode
-    # is the loop's steady state; the acquisition mode (fast) runs for the first 32 VCO edges after enable.
+    # is the loop's steady state; the acquisition mode (fast) runs from the 8th to the 32nd VCO edge after enable.
     z = table("loop_z.txt")
     freq = z["frequency"]
     converter = table("loop_converter.txt")

@@ -14,7 +14,8 @@ FLOPS = {
     "dn": ("dnq", "vcoi", "clrb"),
     "count0": ("q0", "vcoc", "eni"),
     "count1": ("q1", "qb0", "eni"),
-    "count2": ("release", "qb1", "eni"),
+    "count2": ("q2", "qb1", "eni"),
+    "release": ("release", "qb2", "eni"),
 }
 # a change must come this soon after its clock edge or clear
 WINDOW = 5e-9

@@ -116,7 +116,7 @@ set dn_ua = $&dn_ua_1v0
 
 * The step settings are those of the whole-circuit benches. The post script counts flop changes
 * that follow no clock edge, which static latches gave at this step (doc/failures.rst, entry 14).
-tran 2.5n 6.4u 0 2.5n
+tran 2.5n 6.8u 0 2.5n
 
 * STATIC CURRENTS, EN LOW, CLOCKS LOW
 * Read in the transient, 10 ns before the first clock edge: the TSPC flops' dynamic nodes have no
@@ -142,6 +142,8 @@ let upq = v(xpfd.upq)
 let dnq = v(xpfd.dnq)
 let q0 = v(xpfd.q0)
 let q1 = v(xpfd.q1)
+let q2 = v(xpfd.q2)
+let qb2 = v(xpfd.qb2)
 let release = v(xpfd.release)
 let pump_up = v(up)
 let pump_dn = v(dn)
@@ -149,26 +151,26 @@ let enable = v(en)
 let vco_in = v(vco)
 set wr_singlescale
 set wr_vecnames
-wrdata pfd_flops.txt supply enable vco_in refi vcoi vcoc qb0 qb1 eni clrb upq dnq q0 q1 release pump_up pump_dn
+wrdata pfd_flops.txt supply enable vco_in refi vcoi vcoc qb0 qb1 qb2 eni clrb upq dnq q0 q1 q2 release pump_up pump_dn
 
 * PRECHARGE AND HOLD-OFF
-* en rises at 300 ns, the fourth vco edge after it comes at 625 ns and the
-* first ref edge after release at 720 ns.
+* en rises at 300 ns, the eighth vco edge after it comes at 1025 ns and the
+* first ref edge after release at 1120 ns.
 meas tran pre_vtune find v(vtune) at=290n
 let pre_error_mv = (pre_vtune - 0.95)*1e3
 print pre_error_mv
 meas tran holdoff_start find v(vtune) at=299n
-meas tran holdoff_high max v(vtune) from=300n to=715n
-meas tran holdoff_low min v(vtune) from=300n to=715n
+meas tran holdoff_high max v(vtune) from=300n to=1115n
+meas tran holdoff_low min v(vtune) from=300n to=1115n
 let holdoff_dv_mv = 1e3*(holdoff_high - holdoff_start)
 if holdoff_start - holdoff_low gt holdoff_high - holdoff_start
   let holdoff_dv_mv = 1e3*(holdoff_start - holdoff_low)
 end
-meas tran holdoff_up_v max v(up) from=300n to=715n
-meas tran holdoff_dn_v max v(dn) from=300n to=715n
+meas tran holdoff_up_v max v(up) from=300n to=1115n
+meas tran holdoff_dn_v max v(dn) from=300n to=1115n
 meas tran release_time when v(xpfd.release)=$half rise=1
-let release_after_edge4_ns = (release_time - 625n)*1e9
-print holdoff_dv_mv release_after_edge4_ns
+let release_after_edge8_ns = (release_time - 1025n)*1e9
+print holdoff_dv_mv release_after_edge8_ns
 * the acquisition mode ends on the 32nd vco edge after en, near 3.4 us
 meas tran slow_time when v(xpfd.slow)=$half rise=1
 let slow_us = slow_time*1e6
@@ -188,14 +190,14 @@ print preset_ns
 * steps at the edges repeat with the four-cycle period of the hold-off
 * counter, which keeps running, and the charge of single cycles scatters by
 * about 1 fC with them.
-meas tran lead_start find v(xlpf.mid) at=1110n
-meas tran lead_end find v(xlpf.mid) at=1510n
-meas tran lead_charge integ i(vicp) from=1110n to=1510n
+meas tran lead_start find v(xlpf.mid) at=1210n
+meas tran lead_end find v(xlpf.mid) at=1610n
+meas tran lead_charge integ i(vicp) from=1210n to=1610n
 let lead_rate_mv_us = (lead_end - lead_start)*1e3/0.4
 let lead_expected_mv_us = -$up_ua*0.05/$cfilter_pf*1e3
 let lead_charge_fc = lead_charge*1e15/4
 print lead_rate_mv_us lead_expected_mv_us lead_charge_fc
-meas tran lead_dn_width trig v(dn) val=$half td=1100n rise=1 targ v(dn) val=$half td=1100n fall=1
+meas tran lead_dn_width trig v(dn) val=$half td=1200n rise=1 targ v(dn) val=$half td=1200n fall=1
 let lead_dn_ns = lead_dn_width*1e9
 print lead_dn_ns
 

@@ -1,6 +1,6 @@
 supply current of each block from an operating point, vtune held at the tt lock point, run high as while the loop runs
 
-.param vtune=0.887
+.param vtune=0.895
 
 * SUPPLY OF EACH BLOCK THROUGH ITS OWN 0 V SOURCE
 vdd vdd 0 {vdd}

@@ -35,7 +35,7 @@ xpumpup vdd 0 0 vdd 0 vdd vbcp3 pout vdd 0 cp
 vpout pout vsweep 0
 xpumpdn 0 vdd vdd 0 0 vdd vbcp3 qout vdd 0 cp
 vqout qout vsweep 0
-* the same in the acquisition mode (fast high), for the loop's figures during the first 32 edges;
+* the same in the acquisition mode (fast high), for the loop's figures up to the 32nd edge;
 * copies, so that one sweep serves both modes: at ss_cold every point of the sweep needs gmin and
 * source stepping, and a second sweep after alterparam, in place of the copies, took that run from
 * 374 to 485 s

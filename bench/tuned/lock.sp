@@ -43,14 +43,14 @@ cdet vcoclk 0 5f
 
 .option klu
 
-* 6.8 us: with the acquisition mode for the first 32 VCO edges, the phase of the 34 runs at ss_cold
-* and ss_hot (nominal and 16 samples each) spread over at most 2.8 ns in the window of 4.8 to 6.8 us,
-* against the 5 ns that locked allows, and at most 3.8 ns in the window that ends at 6.3 us
-* (doc/failures.rst, entry 30). The last 2 us are read.
+* 7.8 us: the loop's last error after the amplitude loop's start-up decays with the zero's 1.5 us or
+* so, and at 6.8 us the phase of two of the 16 samples at ss_cold still spread over 6.2 and 8.2 ns in
+* the last 2 us, against the 5 ns that locked allows (doc/failures.rst, entry 39). The last 2 us are
+* read.
 .control
 save v(xdut.vtune) v(refclk) v(vcoclk) v(mark)
-tran 2.5n 6.8u 0 2.5n
-meas tran vtune_lock avg v(xdut.vtune) from=5.8u to=6.8u
+tran 2.5n 7.8u 0 2.5n
+meas tran vtune_lock avg v(xdut.vtune) from=6.8u to=7.8u
 meas tran marker find v(mark) at=0
 let vtune = v(xdut.vtune)
 let ref = v(refclk)

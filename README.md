@@ -123,7 +123,7 @@ two: the cutoff further from 10 MHz, the lower attenuation, the higher HD3 and t
 `tuned` proves lock on the master loop and reads both filters at the locked tuning voltage, in two
 decks of one command bench (`estal/tuned_bench.py`, `bench/tuned/`). The first runs the master loop
 (`cells/master.spice`: bias, converter, the drawn core with both first integrators, slicer,
-watchdog, phase detector, pump and loop filter) from enable for 6.8 us, with the leapfrogs' gates on
+watchdog, phase detector, pump and loop filter) from enable for 7.8 us, with the leapfrogs' gates on
 the bias lines as capacitance (`bench/leapfrog_gates.inc`). The second places the same instances up to
 a marker in the same order, holds `vtune` at the locked value through 1 Ohm and runs `.ac` of both
 channels.
@@ -172,26 +172,53 @@ sample at ss_cold has been seen beyond it, so the gain row too holds for the 32 
 every part. Most of that difference is in the passband gain, which the ratios of the input and
 termination transconductors set.
 
+### Tuning loop
+
+The master loop is a charge pump into a type-2 filter of 20 kOhm, 66 pF and 0.8 pF. Its converter
+drives every tuned tail of both filters, the VCO and its regulator through `vtg`, some 50 pF of
+gates, so the `vtg` diode carries five tails' current and the line's pole lies at 4.5 to 7.3 MHz, six
+times the crossover or more in both modes. The detector is armed on the 8th VCO edge, after the
+VCO's amplitude overshoot at start-up, and the loop runs in its acquisition mode (1.45 times the pump
+current into 0.9 of the resistor) up to the 32nd edge.
+
+`loop` is a command bench of two decks (`estal/loop_bench.py`, `bench/loop/`). The first steps a
+schematic VCO through `vtune` for Kvco and its lock point, and reads the pump's current in both modes
+and the loop filter's impedance. The second holds `vtune` of the analog IP with both channels
+(extracted core) at that lock point through 1 Ohm, with `en` low, and takes the converter's response
+from `.ac` of its `vtg`. The loop gain is the pump into the filter, the converter, the VCO as an
+integrator and half a reference period of detector delay.
+
+| Corner | Kvco | Pump, locked and acquisition | `vtg` pole | Locked: bandwidth, margin | Acquisition: bandwidth, margin |
+|---|---|---|---|---|---|
+| tt | 24.4 MHz/V | 5.97 and 8.74 uA | 5.91 MHz | 486 kHz, 58.4 deg | 638 kHz, 55.2 deg |
+| ss_cold | 23.8 MHz/V | 5.41 and 7.81 uA | 7.06 MHz | 467 kHz, 61.4 deg | 627 kHz, 58.1 deg |
+| ss_hot | 14.0 MHz/V | 7.63 and 10.85 uA | 7.31 MHz | 412 kHz, 62.5 deg | 524 kHz, 60.3 deg |
+| ff_cold | 41.5 MHz/V | 4.71 and 7.10 uA | 4.55 MHz | 552 kHz, 52.9 deg | 734 kHz, 48.7 deg |
+
+(bench `loop` of the run above: schematic VCO, pump and loop filter, extracted core on `vtg`.)
+
 ### Supply
 
 The Q channel nearly doubles the gate load on `vbp` and `vbpc`, so their replicas in `tune` are 1.85
 times larger, and the `vpre` replica in `bias` (0.14 mA) runs only while `run` is low, that is while
-the loop filter is preset. The table gives each block's current from an operating point at tt with
-`vtune` at 0.887 V, en and `run` held high as while the loop runs (`make supply`, block bench
-`supply`, schematic). The whole IP locked drew 2.52 mA at tt in the `system` bench of the run above,
+the loop filter is preset. The `vtg` diode carries five tuned tails' current (about 0.1 mA at tt), so
+that the pole of the line, which carries every tuned tail of both channels, lies well above the
+tuning loop's crossover. The table gives each block's current from an operating point at tt with
+`vtune` at 0.895 V, the loop bench's lock point, en and `run` held high as while the loop runs
+(`make supply`, block bench `supply`, schematic). The whole IP locked drew 2.52 mA at tt in the `system` bench of the run above,
 against 2.8 mA aimed at and 3.0 mA that the specification allows.
 
 | Block | Current |
 |---|---|
 | `core` (VCO, amplitude loop and both first integrators) | 574 uA |
-| `leapfrog`, I | 674 uA |
-| `leapfrog`, Q | 674 uA |
-| `tune` (converter, `vtg` diode, load and cascode bias replicas, pump reference) | 356 uA |
+| `leapfrog`, I | 677 uA |
+| `leapfrog`, Q | 677 uA |
+| `tune` (converter, `vtg` diode, load and cascode bias replicas, pump reference) | 459 uA |
 | `bias` (references, `vcm`, `vbcn`; the `vpre` replica off) | 38 uA |
-| `slicer` | 55 uA |
-| `pfd`, `cp`, `watchdog`, `lpf` (static) | 36 uA |
+| `slicer` | 48 uA |
+| `pfd`, `cp`, `watchdog`, `lpf` (static) | 30 uA |
 | `ibias` reference | 10 uA |
-| Total | 2.42 mA |
+| Total | 2.51 mA |
 
 ### CPU
 
@@ -388,8 +415,8 @@ Python with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`).
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block, and the lock detector's co-simulation cell |
-| `bench/` | the ngspice decks of the sign-off benches, the whole-circuit fixture they share (`whole_circuit.inc`), the two decks of the tuned bench in `bench/tuned/` and of the lock-point bench in `bench/lockpoint/`, the model's decks in `bench/model/`, the lock detector's Icarus benches in `bench/rtl/`, and block benches in `bench/blocks/` |
-| `estal/` | measurement code, bench figures, the command benches (tuned, lock point, model, matching) with their shared run module, the model, leapfrog synthesis, plots and the gm/Id script |
+| `bench/` | the ngspice decks of the sign-off benches, the whole-circuit fixture they share (`whole_circuit.inc`), the two decks of the tuned bench in `bench/tuned/`, of the lock-point bench in `bench/lockpoint/` and of the loop bench in `bench/loop/`, the model's decks in `bench/model/`, the lock detector's Icarus benches in `bench/rtl/`, and block benches in `bench/blocks/` |
+| `estal/` | measurement code, bench figures, the command benches (tuned, lock point, loop, model, matching) with their shared run module, the model, leapfrog synthesis, plots and the gm/Id script |
 | `rtl/` | the lock detector in SystemVerilog and its co-simulation wrapper |
 | `flow/` | the stock OpenROAD flow's configuration, constraints, script and report parser for the lock detector |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

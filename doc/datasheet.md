@@ -45,21 +45,23 @@ pair and degeneration at L 1 and a MIM of about 86 fF per unit k across the dege
 lead. Its tail is a fixed 5 uA from `vbf` plus a tuned part from `vtg` (W 64 L 2 per unit k). The `tune` cell turns `vtune` into `vtg`
 with a folded converter: an nfet with about 15 kOhm of degeneration sets a current that rises with
 `vtune`, the fold mirror doubles it, 4.2 uA is taken from it, and the rest flows into the `vtg` diode
-(a whole tuned tail), so a higher `vtune` gives a higher frequency. Each node pair has one cascoded pfet_01v8_lvt load and common-mode feedback; the
+(five tails' current at a tail's density), so a higher `vtune` gives a higher frequency. Each node pair has one cascoded pfet_01v8_lvt load and common-mode feedback; the
 feedback's Miller capacitors are part of the integrating capacitance.
 
 The VCO is two unit integrators in a loop with a Gnl negative resistance, whose tail `vgx` is set by
 an amplitude loop (`agc`) that holds the VCO at 150 to 300 mVppd. The master VCO with its amplitude
 loop and integrator 1 of each channel, on either side of it and mirrored, form the drawn cell `core`;
 integrators 2 to 6 of both channels are the two `leapfrog` instances of `channels`. The slicer turns the VCO into a clock for a TSPC phase
-detector, which is held in reset until the slicer has given 4 edges after `en`; a delayed
+detector, which is held in reset until the slicer has given 8 edges after `en`; a delayed
 differential kick starts the VCO. The charge pump's current follows the converter (a 2 uA floor plus
-0.4 of the `vtg` diode current, halved) into an on-chip loop filter of 20 kOhm, 80 pF and 2 pF. From
-the 4th to the 32nd VCO edge the loop is in an acquisition mode, with three more units of pump
-current (3.6 times the current) and half the resistor: about twice the bandwidth and twice the zero,
-0.75 to 0.98 MHz with 46 to 51 deg of phase margin at the four corners, which settles the phase some
-2 us sooner. The locked mode that follows has 0.40 to 0.53 MHz and 58 to 61 deg (bench `loop`,
-schematic, run at commit d6bb791). A watchdog presets the loop filter and re-arms the
+0.4 of a tuned tail's current, halved) into an on-chip loop filter of 20 kOhm, 66 pF and 0.8 pF. The
+detector waits for the 8th edge because the VCO's amplitude overshoots after `en` and its frequency
+runs up to a quarter low until the amplitude loop has pulled it back. From the 8th to the 32nd VCO
+edge the loop is in an acquisition mode, with 1.45 times the pump current into 0.9 of the resistor:
+0.53 to 0.74 MHz with 49 to 60 deg of phase margin at the four corners. The locked mode that follows
+has 0.41 to 0.55 MHz and 53 to 63 deg. The `loop` bench takes the converter's response from the IP's
+own `vtg` line, which carries every tuned tail, and finds its pole at 4.5 to 7.3 MHz (schematic loop
+parts, extracted core on the line). A watchdog presets the loop filter and re-arms the
 hold-off and the acquisition mode when the slicer's edges stop for about 2 us.
 
 The lock detector (`rtl/lock_det.sv`) counts VCO edges in windows of 64 reference cycles. The count
@@ -182,6 +184,6 @@ The original design is the 0.35 um, 2.85 V filter of Liu, Ma and Shi (Journal of
 |---|---|---|---|
 | Supply | 2.85 V | 1.8 V, 1.62 V minimum | the SKY130 core devices |
 | Bulk of the input devices | common p-well tied to ground | p-substrate at vss, no deep n-well | the stack fits at 1.62 V with body effect, and the source nodes stay free of well capacitance |
-| Loop filter | discrete devices | on chip: res_high_po 20 kOhm, MIM 80 pF and 2 pF, both nodes preset | no pins for external parts |
+| Loop filter | discrete devices | on chip: res_high_po 20 kOhm, MIM 66 pF and 0.8 pF, both nodes preset | no pins for external parts |
 | Tuning voltage | direct gate control of the tails | a 0.6 to 1.3 V window into a converter that drives every tuned tail through one diode | at 1.62 V a tail on `vtune` leaves saturation above about 1 V |
 | Loads | pfet loads | cascoded pfet_01v8_lvt | pfet_01v8's threshold near 1.2 V at the slow cold corner leaves no room for a cascode |

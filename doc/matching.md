@@ -64,11 +64,11 @@ took the integrator's phase error out of its +-0.3 deg. A MIM across the degener
 lead that cancels it. Its side scales with the square root of k, so the gnl's linear part (k 0.25) gets
 a 3.2 um unit.
 
-Every mirror of the tuned tails moves to L 2. In `cells/tune.spice` the `vtg` diode is now a whole
-tuned tail (W 64 L 2) and the fold mirror gives it twice the converter's current (xm3 W 16, the
-subtracted current 4.2 uA), so every tail carries the current it had at the same `vtune`. The pump
-reference is 0.4 of the diode (W 25.6 L 2), the same current as before, and the gnl's limit is half
-a tuned tail (W 32 L 2).
+Every mirror of the tuned tails moves to L 2. In `cells/tune.spice` the `vtg` diode has a tuned
+tail's W 64 L 2 for each of the five tails' current that it carries, and the fold mirror gives each
+of them twice the converter's current less 4.2 uA (xm3 W 80, 21 uA subtracted), so every tail carries
+the current it had at the same `vtune`. The pump reference is 0.4 of a tail (W 25.6 L 2), the same
+current as before, and the gnl's limit is half a tuned tail (W 32 L 2).
 
 The `vbp` and `vbpc` replicas grow with their load gates, 130 to 240 pF and 40 to 74 pF with the
 second channel, by 1.85: 7.4 replica tails into a diode of 1480 um (two halves, because the kit's
@@ -77,26 +77,14 @@ draw about 135 uA more than the four and two of one channel.
 
 ## The tuning line
 
-The `vtg` pole must stay where it was (entry 6 of `doc/failures.rst` and finding R25). Four times the
-tail area cannot be offset by shrinking tune's capacitor, because the tail gates of both channels
-alone come to twice what the whole line held before, so the diode's conductance was doubled instead.
-Bench `vtg` (`bench/blocks/vtg.sp`) drives the line with a test current with both channels, the VCO
-and the replicas at `vtune` 0.92 V, tt.
-
-| | Gates | MIM | Total | Diode | Pole | Run |
-|---|---|---|---|---|---|---|
-| two channels, old tails, MIM 78 um | 11.8 pF | 12.2 pF | 24.0 pF | 216 uS | 1.45 MHz | `vtg_tt_before` |
-| new tails and replicas, MIM 78 um | 48.5 pF | 12.2 pF | 60.7 pF | 447 uS | 1.18 MHz | `vtg_tt_new78` |
-| new tails and replicas, MIM 23.3 um | 48.5 pF | 1.1 pF | 49.6 pF | 447 uS | 1.45 MHz | `vtg_tt_after` |
-
-The MIM side follows from the kit's 2.0 fF/um2 and 0.15 um growth (the bench's 10 and 20 um units):
-the pole of 1.4467 MHz with 450.4 uS needs 49.55 pF, of which 48.45 pF are gates. The diode's extra
-12 uA at tt is part of the tuning line's current.
-
-The converter's range and the loop were rerun on the schematic with the new `tune` (runs
-`/tmp/match_runs/range` and `loop_ss_cold`): the VCO reaches 12.95 MHz at 1.3 V at ss_hot and 3.45 MHz
-at 0.6 V at ff_cold, with 184 to 248 mVppd, and `loop_pm` reads 60.4 deg at ss_cold. That bench
-loads `vtg` with the VCO alone, so the pole with both channels comes from bench `vtg` above.
+The four times larger tuned tails put 48.5 pF of gates on `vtg` with both channels, twice what the
+whole line held before. The line's pole lies inside the tuning loop, so the `vtg` diode carries five
+tails' current at one tail's density (W 320 L 2), and tune's 1.1 pF MIM adds only 2% to the line
+(`doc/failures.rst`, entry 39). Bench `vtg` (`bench/blocks/vtg.sp`) drives the line with a test
+current with both channels, the VCO and the replicas at `vtune` 0.92 V, tt: 51.5 pF against the
+diode's 2.21 mS, a pole of 6.82 MHz, with 116 uA in the diode (`signoff sim bench/blocks/blocks.toml vtg --corner tt`, schematic).
+The `loop` bench takes the line's response from the IP itself at each corner's lock point, where the
+pole lies at 4.5 to 7.3 MHz.
 
 ## After
 
