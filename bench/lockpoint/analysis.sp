@@ -3,13 +3,14 @@ ESTAL at the VCO's 10 MHz point: unit integrator, common-mode loops, both filter
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/channels.spice
+$LOOP_CELLS
 .param vtune=$VTUNE_LOCK
 
 * SUPPLY, BIAS AND ENABLE
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-ven enx 0 pwl(0 0 0.2u 0 0.201u {vdd})
+ven enx 0 dc 0
 ren enx en 100
 vt vtx 0 dc {vtune}
 rt vtx vtune 1k
@@ -30,8 +31,8 @@ rsqp srcqp inqp 1k
 rsqn srcqn inqn 1k
 csqp inqp 0 1p
 csqn inqn 0 1p
-xcore inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 core
-xchannels n1ip n1in n2ip n2in outip outin n1qp n1qn n2qp n2qn outqp outqn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 channels
+xcore inip inin n1ip n1in n2ip n2in inqp inqn n1qp n1qn n2qp n2qn en vcop vcon vgx vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 core$OPEN
+xchannels n1ip n1in n2ip n2in outip outin n1qp n1qn n2qp n2qn outqp outqn vcm vbf vtg vbcn vbp vbpc vbpf ibias vdd 0 channels$OPEN
 cvip outip 0 0.5p
 cvin outin 0 0.5p
 cvqp outqp 0 0.5p
@@ -49,89 +50,76 @@ xc2 on op sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 xn op on np nn vbf vtg vbcn 0 gm k=1
 xln np nn np nn vcm vbp vbpc vbpf ibias vdd 0 load k=1
 
-* NODE 1 OF THE FILTER: THREE GM CELLS INTO THE LARGEST LOAD, CMFB BROKEN AT ITS SENSE INPUTS
-xgin vcm vcm r1p r1n vbf vtg vbcn 0 gm k=1.006
-xgt1 r1p r1n r1n r1p vbf vtg vbcn 0 gm k=1
-xg21 vcm vcm r1n r1p vbf vtg vbcn 0 gm k=0.936
-xl1 r1p r1n s1p s1n vcm vbp vbpc vbpf ibias vdd 0 load k=2.942
-xc1a r1p r1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xc1b r1n r1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xg12 r1p r1n m2p m2n vbf vtg vbcn 0 gm k=1.068
-xlm m2p m2n m2p m2n vcm vbp vbpc vbpf ibias vdd 0 load k=1.068
-
-* VCO NODE A: GM, REGULATOR AND LOAD, CMFB BROKEN
-* The regulator's tail is held near its locked value, since the amplitude loop is idle in .op.
-vgxa gxa 0 dc 0.65
-xga vcm vcm ap an vbf vtg vbcn 0 gm k=1
-xgnl ap an vbf vtg vbcn gxa 0 gnl
-xla ap an sap san vcm vbp vbpc vbpf ibias vdd 0 load k=1.6
-xca1 ap an sky130_fd_pr__cap_mim_m3_1 w=18.44 l=18.44
-xca2 an ap sky130_fd_pr__cap_mim_m3_1 w=18.44 l=18.44
-xgb ap an bn bp vbf vtg vbcn 0 gm k=1
-xlb bp bn bp bn vcm vbp vbpc vbpf ibias vdd 0 load k=1
-
-* LOOP BREAKS: CLOSED AT DC, COMMON-MODE TEST SIGNAL ON THE SENSE INPUTS
-* They start small and are altered to 1 GH and 1 F only for .ac.
-l1p r1p s1p 1n
-l1n r1n s1n 1n
-c1p inj s1p 1f
-c1n inj s1n 1f
-lap ap sap 1n
-lan an san 1n
-cap inj sap 1f
-can inj san 1f
-vinj inj 0 dc 0 ac 1
+* COMMON-MODE LOOPS
+* Bench cmfb reads them with en high, as the IP runs once locked. The VCO does not oscillate in .op,
+* so the tail of its regulator is then held where the amplitude loop settled in the search.
+vgxh gxh 0 dc $VGX_LOCK
+rgxh gxh vgx 1e12
+$LOOP_BREAKS
 
 .control
 set wr_singlescale
 set wr_vecnames
 let with_ac = $WITH_AC
 let with_noise = $WITH_NOISE
+let with_loops = $WITH_LOOPS
 
 * SATURATION MARGINS
 * Vds - Vdsat of every device in the signal path, less the 50 mV peak swing
-op
-let m1 = abs(@m.xg.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-let m5 = abs(@m.xg.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-let m7 = abs(@m.xg.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg.xm7.msky130_fd_pr__nfet_01v8[vdsat])
-let m9 = abs(@m.xg.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg.xm9.msky130_fd_pr__nfet_01v8[vdsat])
-let p1 = abs(@m.xl.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xl.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let p3 = abs(@m.xl.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xl.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let s5 = abs(@m.xl.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xl.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_ua = 1e6 * (@m.xg.xm7.msky130_fd_pr__nfet_01v8[id] + @m.xg.xm9.msky130_fd_pr__nfet_01v8[id])
-let margin = m1
-if m5 < margin
-  let margin = m5
+if with_loops = 0
+  op
+  let m1 = abs(@m.xg.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+  let m5 = abs(@m.xg.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg.xm5.msky130_fd_pr__nfet_01v8[vdsat])
+  let m7 = abs(@m.xg.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg.xm7.msky130_fd_pr__nfet_01v8[vdsat])
+  let m9 = abs(@m.xg.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg.xm9.msky130_fd_pr__nfet_01v8[vdsat])
+  let p1 = abs(@m.xl.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xl.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let p3 = abs(@m.xl.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xl.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let s5 = abs(@m.xl.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xl.xm5.msky130_fd_pr__nfet_01v8[vdsat])
+  let tail_ua = 1e6 * (@m.xg.xm7.msky130_fd_pr__nfet_01v8[id] + @m.xg.xm9.msky130_fd_pr__nfet_01v8[id])
+  let margin = m1
+  if m5 < margin
+    let margin = m5
+  end
+  if m7 < margin
+    let margin = m7
+  end
+  if m9 < margin
+    let margin = m9
+  end
+  if p1 < margin
+    let margin = p1
+  end
+  if p3 < margin
+    let margin = p3
+  end
+  if s5 < margin
+    let margin = s5
+  end
+  let margin = margin - 0.05
+  print m1 m5 m7 m9 p1 p3 s5 tail_ua
+  echo "sat_margin_v = $&margin"
 end
-if m7 < margin
-  let margin = m7
-end
-if m9 < margin
-  let margin = m9
-end
-if p1 < margin
-  let margin = p1
-end
-if p3 < margin
-  let margin = p3
-end
-if s5 < margin
-  let margin = s5
-end
-let margin = margin - 0.05
-print m1 m5 m7 m9 p1 p3 s5 tail_ua
-echo "sat_margin_v = $&margin"
 
-* GAIN AND PHASE, AND THE COMMON-MODE LOOPS, FOR BENCH CMFB
+* OPERATING POINT OF THE COMMON-MODE LOOPS, FOR BENCH CMFB
+* Its node voltages are the nodesets of the loop run, a second run of this deck. Every .ac solves the
+* operating point again, which takes some 8 s of gmin stepping from the start and 0.3 s from them.
 if with_ac > 0
-  alter l1p = 1e9
-  alter l1n = 1e9
-  alter lap = 1e9
-  alter lan = 1e9
-  alter c1p = 1
-  alter c1n = 1
-  alter cap = 1
-  alter can = 1
+  let supply = @vdd[dc]
+  alter ven = $&supply
+  alter rgxh = 1
+  op
+  print all > loops_op.txt
+  alter ven = 0
+  alter rgxh = 1e12
+end
+
+* GAIN AND PHASE, FOR BENCH CMFB
+if with_ac > 0
+  save v(op) v(on) v(inip) v(inin) v(inqp) v(inqn) v(n1ip) v(n1in) v(n2ip) v(n2in) v(outip) v(outin)
+  save v(n1qp) v(n1qn) v(n2qp) v(n2qn) v(outqp) v(outqn)
+  save v(xchannels.xleapi.n3p) v(xchannels.xleapi.n3n) v(xchannels.xleapi.n4p) v(xchannels.xleapi.n4n)
+  save v(xchannels.xleapi.n5p) v(xchannels.xleapi.n5n) v(xchannels.xleapq.n3p) v(xchannels.xleapq.n3n)
+  save v(xchannels.xleapq.n4p) v(xchannels.xleapq.n4n) v(xchannels.xleapq.n5p) v(xchannels.xleapq.n5n)
   ac dec 50 1k 1g
   let gain_db = db(v(op) - v(on))
   let phase = 180 / pi * cph(v(op) - v(on))
@@ -141,18 +129,6 @@ if with_ac > 0
   meas ac phase_10m find phase at=10meg
   let excess = -90 - phase_10m
   echo "excess_phase_deg = $&excess"
-  let loop1 = -(v(r1p) + v(r1n)) / 2
-  let loopa = -(v(ap) + v(an)) / 2
-  let mag1 = db(loop1)
-  let maga = db(loopa)
-  let ph1 = 180 / pi * cph(loop1)
-  let pha = 180 / pi * cph(loopa)
-  meas ac phase_node1 find ph1 when mag1=0 fall=1
-  meas ac phase_vco find pha when maga=0 fall=1
-  let pm_node1 = 180 + phase_node1
-  let pm_vco = 180 + phase_vco
-  echo "pm_deg = $&pm_node1"
-  echo "pm_deg = $&pm_vco"
   let input_i = v(inip) - v(inin)
   let input_q = v(inqp) - v(inqn)
   let input_db = db(input_i)
@@ -175,6 +151,22 @@ if with_ac > 0
   let q_re = real(gain_q)
   let q_im = imag(gain_q)
   wrdata response.txt input_db out_db node1_db node2_db node3_db node4_db node5_db out_q_db node1_q_db node2_q_db node3_q_db node4_q_db node5_q_db i_re i_im q_re q_im
+end
+
+* COMMON-MODE LOOPS, FOR BENCH CMFB
+* In the loop run, whose cells have every load's sense inputs on nets of their own and a break there.
+* The filters' inputs and the unit integrator are idle, en is high and vgx held.
+if with_loops > 0
+  alter @vsip[acmag] = 0
+  alter @vsin[acmag] = 0
+  alter @vsqp[acmag] = 0
+  alter @vsqn[acmag] = 0
+  alter @vip[acmag] = 0
+  alter @vin[acmag] = 0
+  let supply = @vdd[dc]
+  alter ven = $&supply
+  alter rgxh = 1
+$LOOP_ANALYSES
 end
 
 * OUTPUT NOISE OF EACH CHANNEL, FOR BENCH NOISE

@@ -43,7 +43,7 @@ cclk clk 0 10f
 * the last two runs is not used: once they lie a few mV apart, the 0.2% scatter of a three-period
 * reading sends it far off. Vectors that the loop carries from one run to the next are made before the
 * first run, because a vector made inside the loop belongs to that run's plot and is lost with it.
-save v(clk)
+save v(clk) v(vgx)
 let v_first = 0.9
 let v_second = 1.05
 let slope = 0
@@ -80,5 +80,11 @@ while step < 4
 end
 let vlock = vlock + (10e6 - f) / slope
 echo "vtune_lock = $&vlock"
+
+* REGULATOR TAIL
+* vgx where the amplitude loop holds it in the last run, at which the analysis deck reads the VCO's
+* common-mode loops
+meas tran vgx_average avg v(vgx) from=2.1u to=3u
+echo "vgx_lock = $&vgx_average"
 .endc
 .end
