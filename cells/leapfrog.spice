@@ -55,18 +55,20 @@ xc57 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=11.52 l=11.52
 xc58 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=11.52 l=11.52
 
 * NODE 6, THE OUTPUT
-* The VGA input (0.25 pF differential) is part of this node's capacitance.
+* The VGA input (0.25 pF differential) is part of this node's capacitance. Its 0.5 pF a side to ground
+* also loads the common-mode loop, so the load's Miller capacitors are twice the others (0.4 pF), and
+* the MIM units are smaller by their extra differential capacitance.
 xg56 n5p n5n outp outn vbf vtg vbcn vss gm k=1
 xgt6 outp outn outn outp vbf vtg vbcn vss gm k=1
-xl6 outp outn outp outn vcm vbp vbpc vbpf vbn vdd vss load k=2
-xc61 outp outn sky130_fd_pr__cap_mim_m3_1 w=4.39 l=4.39
-xc62 outp outn sky130_fd_pr__cap_mim_m3_1 w=4.39 l=4.39
-xc63 outp outn sky130_fd_pr__cap_mim_m3_1 w=4.39 l=4.39
-xc64 outp outn sky130_fd_pr__cap_mim_m3_1 w=4.39 l=4.39
-xc65 outn outp sky130_fd_pr__cap_mim_m3_1 w=4.39 l=4.39
-xc66 outn outp sky130_fd_pr__cap_mim_m3_1 w=4.39 l=4.39
-xc67 outn outp sky130_fd_pr__cap_mim_m3_1 w=4.39 l=4.39
-xc68 outn outp sky130_fd_pr__cap_mim_m3_1 w=4.39 l=4.39
+xl6 outp outn outp outn vcm vbp vbpc vbpf vbn vdd vss load k=2 miller=14
+xc61 outp outn sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
+xc62 outp outn sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
+xc63 outp outn sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
+xc64 outp outn sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
+xc65 outn outp sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
+xc66 outn outp sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
+xc67 outn outp sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
+xc68 outn outp sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
 
 * ESTIMATED WIRE LOADS
 * Nodes 3 to 6 run between neighbouring cells of the filter: 5 fF a side, 2.5 fF differential, as

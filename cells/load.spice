@@ -1,4 +1,4 @@
-.subckt load outp outn senp senn vcm vbp vbpc vbpf vbn vdd vss k=1
+.subckt load outp outn senp senn vcm vbp vbpc vbpf vbn vdd vss k=1 miller=10
 
 * PFET LOADS
 xm1 y1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={240*k} l=2 ad={0.29*240*k} as={0.29*240*k} pd={2*(240*k+0.29)} ps={2*(240*k+0.29)} ; Vdsat under 0.15 V at the ss_hot lock current
@@ -20,6 +20,6 @@ xm12 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 xm13 cmg vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA source at the sink gate, balances the reference devices
 
 * MILLER CAPACITORS
-xc1 outp cmg sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; Miller capacitor, 0.2 pF, also part of the node capacitance
-xc2 outn cmg sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; matches xc1
+xc1 outp cmg sky130_fd_pr__cap_mim_m3_1 w={miller} l={miller} ; Miller capacitor, 0.2 pF at side 10, also part of the node capacitance
+xc2 outn cmg sky130_fd_pr__cap_mim_m3_1 w={miller} l={miller} ; matches xc1
 .ends load

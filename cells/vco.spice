@@ -13,16 +13,18 @@ xca7 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22
 xca8 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22
 
 * INTEGRATOR B, INVERTING
+* At k 1 the sinks of its load are the weakest of any node, so the load's Miller capacitors are 0.3 pF
+* for its common-mode loop's margin, and the MIM units give back their extra differential capacitance.
 xgb outp outn bn bp vbf vtg vbcn vss gm k=1 ; unit gm, outputs swapped for the loop sign
-xlb bp bn bp bn vcm vbp vbpc vbpf vbn vdd vss load k=1 ; unit load
-xcb1 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65 ; four units a half, anti-parallel halves
-xcb2 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-xcb3 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-xcb4 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-xcb5 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65 ; plates swapped, the other half
-xcb6 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-xcb7 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-xcb8 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
+xlb bp bn bp bn vcm vbp vbpc vbpf vbn vdd vss load k=1 miller=12 ; unit load
+xcb1 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.51 l=9.51 ; four units a half, anti-parallel halves
+xcb2 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.51 l=9.51
+xcb3 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.51 l=9.51
+xcb4 bp bn sky130_fd_pr__cap_mim_m3_1 w=9.51 l=9.51
+xcb5 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.51 l=9.51 ; plates swapped, the other half
+xcb6 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.51 l=9.51
+xcb7 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.51 l=9.51
+xcb8 bn bp sky130_fd_pr__cap_mim_m3_1 w=9.51 l=9.51
 
 * AMPLITUDE REGULATOR
 xgnl outp outn vbf vtg vbcn vgx vss gnl

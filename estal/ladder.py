@@ -42,6 +42,13 @@ MIM_AREA = 2.0
 MIM_PERIMETER = 0.15
 UNITS_PER_HALF = 4
 
+# Side of the loads' two Miller capacitors, um, which UNIT_NODE counts. The load of the output node, whose
+# common mode the VGA input loads, and that of VCO node B, the only one at k 1, have larger ones for
+# their common-mode loops. Each adds half its extra capacitance to its node.
+MILLER_SIDE = 10.0
+MILLER_SIDE_OUTPUT = 14.0
+MILLER_SIDE_VCO_B = 12.0
+
 
 
 def state_matrix(scale):
@@ -91,14 +98,20 @@ def filter_parasitics(gm, drive):
     wire[0] = WIRE_NODE_1
     wire[1] += WIRE_NODE_2_CORE
     parasitic = UNIT_NODE + UNIT_PER_K * loads + GM_INPUT * inputs + wire
-    parasitic[-1] += VGA
+    parasitic[-1] += VGA + (mim_capacitance(MILLER_SIDE_OUTPUT) - mim_capacitance(MILLER_SIDE)) / 2
     return loads, parasitic[:count]
 
 
 def vco_parasitics():
     node_a = VCO_NODE_A + REGULATOR + GM_INPUT + SLICER + AMPLITUDE_SENSE + KICK + SHORTING_SWITCH + WIRE_VCO_A
-    node_b = UNIT_NODE + UNIT_PER_K + GM_INPUT + SHORTING_SWITCH + WIRE_VCO_B
+    node_b = (UNIT_NODE + UNIT_PER_K + GM_INPUT + SHORTING_SWITCH + WIRE_VCO_B
+              + (mim_capacitance(MILLER_SIDE_VCO_B) - mim_capacitance(MILLER_SIDE)) / 2)
     return node_a, node_b
+
+
+def mim_capacitance(side):
+    """Capacitance of one square MIM of a side, fF."""
+    return MIM_AREA * side * side + 4 * MIM_PERIMETER * side
 
 
 def unit_side(total_mim):

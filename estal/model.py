@@ -26,7 +26,8 @@ THREE_SIGMA_SHARE = 99.73  # percent of a normal distribution within 3 sigma of 
 SOURCE_R = 1e3
 SOURCE_C = 1e-12
 
-# The load's two Miller capacitors keep their size at every k, so they are the fixed part of a node.
+# The load's two Miller capacitors do not scale with k, so they are the fixed part of a node. Their side
+# is the load's parameter miller, which the unit cells of the block runs leave at this default.
 MILLER_SIDE = 10.0
 CELL_POSITIONS = {"gm": 9, "load": 12}  # subcircuit name after the instance name and its nets
 KICK_SIDE = 4.0
@@ -55,6 +56,7 @@ class ModelError(ValueError):
 class Netlist:
     gm: list = field(default_factory=list)     # (name, input node, output node, sign, k)
     loads: dict = field(default_factory=dict)  # node: k
+    millers: dict = field(default_factory=dict)  # node: side of its load's Miller capacitors
     mims: dict = field(default_factory=dict)   # node: list of sides
 
 
@@ -92,8 +94,9 @@ def parse_cells(text, netlist=None, rename=None):
                 netlist.gm.append((fields[0], rename.get(source, source), rename.get(target, target), sign,
                                    float(params.get("k", 1))))
             elif len(fields) >= 13 and fields[12] == "load" and kind.startswith("x"):
-                node = node_name(fields[1])
-                netlist.loads[rename.get(node, node)] = float(params.get("k", 1))
+                node = rename.get(node_name(fields[1]), node_name(fields[1]))
+                netlist.loads[node] = float(params.get("k", 1))
+                netlist.millers[node] = float(params.get("miller", MILLER_SIDE))
             elif len(fields) >= 4 and fields[3] == "sky130_fd_pr__cap_mim_m3_1":
                 # kick and Miller capacitors join a node to another net, not the two sides of a node
                 if fields[1][-1] not in "pn" or fields[2][-1] not in "pn":
@@ -246,6 +249,10 @@ class Unit:
     def mim(self, side):
         return self.mim_area * (side + self.mim_grow) ** 2
 
+    def miller(self, side=MILLER_SIDE):
+        """Differential capacitance of a load's two Miller capacitors of this side."""
+        return self.c_fixed + (self.mim(side) - self.mim(MILLER_SIDE)) / 2
+
     def size_factor(self, k):
         """Gm of a cell of drawn size k, in units: a parabola in k through the block runs at 0.8, 1 and 1.25."""
         k = abs(k)
@@ -366,7 +373,8 @@ def filter_circuit(unit, cells, gm_scale=None, cap_scale=None, wire=None, source
     for index, node in enumerate(NODES):
         load = cells.loads[node]
         mim = sum(unit.mim(side) for side in cells.mims[node]) * cap_scale.get(node, 1.0)
-        cap[index] = (mim + unit.c_fixed + unit.c_load * load + unit.c_gm_out * output_units[index]
+        miller = unit.miller(cells.millers.get(node, MILLER_SIDE))
+        cap[index] = (mim + miller + unit.c_load * load + unit.c_gm_out * output_units[index]
                       + unit.c_gm_in * input_units[index] + wire[index])
         conductance[index] = unit.g_load * load + unit.g_gm_out * output_units[index]
         noise_white[index] = unit.gm_noise[0] * output_units[index] + unit.load_noise[0] * load
@@ -393,7 +401,8 @@ def vco_loads(unit, cells, gm_scale=(1.0, 1.0), cap_scale=(1.0, 1.0), amplitude=
         outputs = sum(k for _, _, target, _, k in cells.gm if target == node)
         inputs = sum(k for _, source, _, _, k in cells.gm if source == node)
         mim = sum(unit.mim(side) for side in cells.mims[node]) * scale
-        cap[node] = (mim + unit.c_fixed + unit.c_load * load + unit.c_gm_out * outputs
+        miller = unit.miller(cells.millers.get(node, MILLER_SIDE))
+        cap[node] = (mim + miller + unit.c_load * load + unit.c_gm_out * outputs
                      + unit.c_gm_in * inputs + extra[node])
         conductance[node] = unit.g_load * load + unit.g_gm_out * outputs
     for (name, source, target, sign, k), scale in zip(sorted(cells.gm), gm_scale):

@@ -28,8 +28,8 @@ GNL = {"pair": (16, 0.5), "steer": (16, 0.5), "fixed": (2, 1), "tuned": (32, 2)}
 VCO = {"switch_n": (4, 0.15), "switch_p": (8, 0.35), "inv_p": (1, 0.15), "inv_n": (0.5, 0.15), "delay": (0.42, 2)}
 AGC = {"rectifier": (20, 0.5), "rectifier_tail": (4, 8), "reference_tail": (2.96, 8), "mirror": (4, 8), "ota_tail": (0.8, 2),
        "ota_pair": (16, 4), "hold": (1, 0.15), "sense": (0.35, 90), "zero": (0.35, 54)}
-CAPS = {"vco_a": (9.22, 4), "vco_b": (9.65, 4), "int1": (5.60, 4), "miller": (10, 1), "kick": (4, 1), "ripple": (20, 1),
-        "agc_zero": (30, 1)}
+CAPS = {"vco_a": (9.22, 4), "vco_b": (9.51, 4), "int1": (5.60, 4), "miller": (10, 1), "miller_b": (12, 1), "kick": (4, 1),
+        "ripple": (20, 1), "agc_zero": (30, 1)}
 FINGER = {"tail": 8, "pair": 6, "cascode": 8, "sink": 8, "pload": 20, "pcascode": 16}
 RES_LEG = 30
 
@@ -154,7 +154,8 @@ def vco_floorplan():
     miller, kick = CAPS["miller"][0], CAPS["kick"][0]
     node_a = (array("vco_a", "vcop", "vcon") + [("end", "vcop", kick), ("endb", "vcon", kick)], ["vcop", "end"], ["vcon", "endb"])
     miller_a = ([("vcop", "la.cmg", miller), ("vcon", "la.cmg", miller)], ["vcop", "la.cmg"], ["vcon"])
-    node_b = (array("vco_b", "bp", "bn") + [("bp", "lb.cmg", miller), ("bn", "lb.cmg", miller)], ["bp", "lb.cmg"], ["bn"])
+    miller_b = CAPS["miller_b"][0]
+    node_b = (array("vco_b", "bp", "bn") + [("bp", "lb.cmg", miller_b), ("bn", "lb.cmg", miller_b)], ["bp", "lb.cmg"], ["bn"])
     ripple, zero = CAPS["ripple"][0], CAPS["agc_zero"][0]
     loop = ([("agc.rs", "vss", ripple), ("agc.vc", "vss", zero), ("agc.rr", "vss", ripple)], ["agc.rs", "agc.vc", "agc.rr"], ["vss"])
     caps = [[block["lead"] for block in vco[:3]], [node_a], [miller_a, node_b], [loop]]

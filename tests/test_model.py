@@ -123,6 +123,18 @@ def test_parasitic_capacitance_adds_to_the_mim():
     assert ratio == pytest.approx(1 / 1.02, rel=1e-6)
 
 
+def test_larger_miller_capacitors_add_half_their_extra_capacitance():
+    unit = ideal_unit(c_fixed=0.1 * C_UNIT)
+    assert unit.miller() == pytest.approx(0.1 * C_UNIT)
+    assert unit.miller(14.0) == pytest.approx(0.1 * C_UNIT + MIM_AREA * (14.0 ** 2 - 10.0 ** 2) / 2)
+    cells = ideal_filter()
+    base = ideal_circuit(unit, cells).cap
+    cells.millers["n6"] = 14.0
+    larger = ideal_circuit(unit, cells).cap
+    assert larger[-1] - base[-1] == pytest.approx(MIM_AREA * 48.0)
+    assert np.array_equal(larger[:-1], base[:-1])
+
+
 def test_size_factor_passes_through_the_block_runs():
     unit = ideal_unit(scale_k08=0.95, scale_k125=1.03)
     assert unit.size_factor(0.8) == pytest.approx(0.8 * 0.95)
@@ -336,6 +348,8 @@ def test_cells_of_the_project_parse():
     filter_cells, vco_cells = model.read_cells(ROOT)
     assert len(filter_cells.gm) == 13
     assert sorted(filter_cells.loads) == model.NODES
+    assert filter_cells.millers == {node: 14.0 if node == "n6" else model.MILLER_SIDE for node in model.NODES}
+    assert vco_cells.millers == {"a": model.MILLER_SIDE, "b": 12.0}
     assert all(len(sides) == 8 for sides in filter_cells.mims.values())
     assert {(source, target, sign) for _, source, target, sign, _ in vco_cells.gm} == {("b", "a", 1), ("a", "b", -1)}
 
@@ -344,6 +358,10 @@ def test_cells_that_do_not_parse_fail(tmp_path):
     good = "xg12 n1p n1n n2p n2n vbf vtg vbcn vss gm k=1.062\nxc21 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8\n"
     cells = model.parse_cells(good)
     assert cells.gm == [("xg12", "n1", "n2", 1, 1.062)] and cells.mims == {"n2": [11.8]}
+    cells = model.parse_cells("xl6 outp outn outp outn vcm vbp vbpc vbpf vbn vdd vss load k=2 miller=14\n")
+    assert cells.loads == {"n6": 2.0} and cells.millers == {"n6": 14.0}
+    with pytest.raises(ModelError):
+        model.parse_cells("xl6 outp outn outp outn vcm vbp vbpc vbpf vbn vdd vss load k=2 miller=wide\n")
     with pytest.raises(ModelError):
         model.parse_cells("xg12 n1p n1n n2p n2n vbf vtg vss gm k=1.062\n")
     with pytest.raises(ModelError):
