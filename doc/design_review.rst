@@ -303,3 +303,8 @@ the sign-off run that the README names, with the drawn core extracted where a be
      - Belongs to the 5 MHz mode, which is not built yet: the first window opens when the phase
        detector is released, and the reference time-out is set from the slowest VCO of each mode.
      - Open: the row ``locked`` within 17 us in both modes stands in ``signoff/pending``.
+   * - P2
+     - high
+     - The output node's CMFB reads 36.8 deg at ff_cold with the VGA input; no bench measured it.
+     - Its load's Miller capacitors are 0.4 pF, VCO node B's 0.3 pF, with smaller MIM units.
+     - ``cmfb_pm``, every load in place.

@@ -700,3 +700,132 @@ different shares of it, so the two no longer track. The unit sides of ``estal/la
 the tt lock point only. Not done yet: size the nodes so that each holds the same share of device
 capacitance as the VCO's nodes (dummy gate load on the VCO, or sides set over the corners), or take
 back part of the pair's area and carry the matching in the tails. Every row is still met.
+
+40. The output node's common-mode loop under 45 deg with the VGA input (closed)
+--------------------------------------------------------------------------------
+
+Every integrating capacitor of the filter is differential, so the common mode of a node sees only
+its parasitics and its load's Miller capacitors, which were 0.2 pF at every k, as is the CMFB
+amplifier. The output node alone also carries the VGA input's 0.5 pF from each side to ground. That
+capacitance brings the second pole of the output load's common-mode loop down towards its
+crossover near 11 MHz. Bench ``cmfb`` never saw it: it read two schematic replicas, of node 1 and of
+VCO node A, and gave 52.1 deg at ff_cold in the run at d6bb791.
+
+The bench now reads the loop of each of the 14 loads in place, in the filter pair at the lock point
+with the source impedance, the VGA loads and the bias lines as shipped (``estal/cmfb.py``). A first
+form of it broke each loop with an L-C break at the load's sense inputs and gave node 6 37.0 deg at
+ff_cold (unity 11.3 MHz), VCO node A 46.1 deg and VCO node B 45.4 deg. The L-C break drives the
+sense inputs alone and leaves the node without the load of their gates. Middlebrook's double
+injection at the same break is exact, reads node B 0.5 deg lower, and is what the bench keeps.
+At commit 684fab4 (``signoff sim`` of ``cmfb``, extracted core, schematic leapfrogs) it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Node 6
+     - VCO node B
+     - VCO node A
+     - Nodes 1 to 5
+   * - ff_cold
+     - 36.8 deg (11.3 MHz)
+     - 44.9 deg (15.0 MHz)
+     - 45.9 deg
+     - 50.3 to 51.8 deg
+   * - tt
+     - 44.3 deg (9.2 MHz)
+     - 52.6 deg
+     - 54.1 deg
+     - 57.7 to 59.2 deg
+   * - ss_cold
+     - 43.8 deg
+     - 50.5 deg
+     - 55.3 deg
+     - 56.5 to 57.8 deg
+   * - ss_hot
+     - 51.9 deg
+     - 59.2 deg
+     - 60.8 deg
+     - 63.6 to 65.0 deg
+
+VCO node B holds the only load at k 1. The CMFB amplifier and the Miller capacitors, the same in
+every load, set nearly the same crossover (13 to 15 MHz at ff_cold but for node 6), and the sinks at
+k 1 are the weakest, so its second pole lies lowest.
+
+The loops are read with ``en`` high and ``vgx`` held at the value that the amplitude loop settles to
+in the search (0.65 to 0.71 V), as the IP runs once locked. With ``en`` low the VCO's nodes are
+shorted and ``vgx`` sits at the rail: before the fix the L-C break then read node A at 40.8 deg and
+node B at 44.9 deg at ff_cold. No row judges that state, in which the VCO is held off.
+
+Attempts on node 6 at ff_cold, each with node 6's MIM units giving back any change of its
+differential capacitance (the first two read by the L-C break, the others by double injection):
+
+1. Miller capacitors of side 14 um (0.40 pF): 54.9 deg, unity 7.7 MHz. The cutoff from ``.ac`` moved
+   from 10.2968 to 10.2976 MHz and the highest node peak from 0.6186 to 0.6200 dB.
+2. Miller capacitors of side 17 um (0.59 pF): 63.7 deg, unity 5.7 MHz, the cutoff 10.2997 MHz and the
+   node peak 0.6236 dB. The crossover halves for margin that no row asks for.
+3. A res_high_po in series with each 0.2 pF Miller capacitor: 43.4 deg with 17.9 kOhm (w 0.35, l 20)
+   and 47.2 deg with 35.0 kOhm (l 40). At 10 MHz the 35 kOhm branch (omega R C 0.45) adds 2.4 uS of
+   differential loss to node 6, a phase error of 2.4 deg on its 922 fF, and takes 17.5 fF off its
+   capacitance; 17.9 kOhm gives 1.4 deg and 5.2 fF. The unit integrator's row allows 0.3 deg.
+4. The sinks at the same area with four times the W/L (W 4 per unit k, L 2): 50.4 deg, unity 14.2 MHz. It
+   changes the device that carries the loads' excess current and their flicker noise, for less
+   margin than attempt 1. Noise was not run for it.
+
+The fix is attempt 1: the load takes the side of its Miller capacitors as the parameter ``miller``,
+10 um unless given, and node 6's load has 14 um. Node 6's MIM units go from 4.39 to 3.66 um, as
+``estal/ladder.py`` computes them. VCO node B's load gets side 12 um (0.30 pF), which gave 52.4 deg at
+ff_cold where 14 um gave 58.1 deg, and its MIM units go from 9.65 to 9.51 um. The drawn core is
+redrawn with them (471.3 x 258.8 um, 2 um taller), ``signoff run signoff/core.toml --only drc,lvs``
+passes, and the other loads of the core are unchanged. At commit 7b61da2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst loop
+     - Node 6
+     - VCO node B
+     - The others
+   * - ff_cold
+     - 45.9 deg, VCO node A (13.7 MHz)
+     - 54.6 deg (7.7 MHz)
+     - 52.1 deg (11.4 MHz)
+     - 50.2 to 51.5 deg
+   * - tt
+     - 54.1 deg, VCO node A
+     - 61.5 deg (5.9 MHz)
+     - 59.4 deg
+     - 57.6 to 59.0 deg
+   * - ss_cold
+     - 55.3 deg, VCO node A
+     - 60.4 deg
+     - 57.0 deg
+     - 56.4 to 57.5 deg
+   * - ss_hot
+     - 60.7 deg, VCO node A
+     - 67.1 deg
+     - 65.0 deg
+     - 63.5 to 64.6 deg
+
+Row ``cmfb_pm`` is met at every corner, with 0.9 deg to spare on VCO node A at ff_cold. I and Q agree
+within 0.01 deg. The other rows on the same tree (``signoff sim``, extracted core):
+
+- ``cmfb``, four corners: node peaks 0.621 dB at most (ff_cold) and -0.170 dB at least (ss_hot),
+  nominal I/Q differences 9.2e-6 dB and 4.1e-5 deg at most, integrator gain 52.1 dB at least, phase
+  error 0.180 deg at most, headroom 35.0 mV at least.
+- ``tuned`` without mismatch: cutoff 10.048 MHz at tt, 10.365 MHz at ff_cold and 9.923 MHz at ss_hot
+  (10.373 and 9.929 MHz in the run at d6bb791), attenuation 35.7, 34.8 and 35.9 dB.
+- ``hd3`` at ff_cold: -42.4 dBc (-42.5 dBc at d6bb791). ``noise`` at tt: 254.49 uVrms (254.41 uVrms).
+- ``model``: error 0.11% at tt, 0.33% at ss_cold, 0.21% at ss_hot and 0.40% at ff_cold (0.16, 0.29,
+  0.19 and 0.46%), yield 100% at ss_cold and ss_hot.
+- ``core`` (``signoff/core.toml``), four corners: start 0.104 us at most (ss_hot), held 2.3e-6 mVppd
+  at most (ff_cold), the VCO at ``vpre`` 8.20 to 14.16 MHz.
+
+The bench's first run keeps the shipped cells for the response rows and writes the loops' operating
+point. A second run of the same deck on copies of the cells, with every load's sense inputs on nets
+of their own, takes that operating point as its nodesets, so each of the 28 ``.ac`` solves it in
+0.3 s where gmin stepping from the start took some 8 s. At 7b61da2 a corner took 145 to 231 s, three
+runs at once on a shared machine (search 48 to 62 s, analysis 35 to 135 s, loops 48 to 73 s). The
+replicas' injection source had been live during the response ``.ac`` and had moved the node peaks
+by 0.0014 dB and the nominal I/Q gain difference from 1.0e-5 to 1.6e-6 dB at ff_cold.

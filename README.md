@@ -44,7 +44,7 @@ loop filter) and the two `leapfrog` instances.
 ## Results
 
 The table is the one that `signoff run signoff/estal.toml` wrote in the last run of `.ci/run` on a
-clean clone with an empty HOME (commit d6bb791, 21 December 2026; the commits after it change
+clean clone with an empty HOME (commit d6bb791, 21 December 2026; the commits after it up to 762bb9b change
 documentation and plots only), copied from `build/signoff/estal/spec/table.md`, with a last column
 that says where each figure comes from. Every locked row is judged on the IP with both channels.
 Every bench that instantiates the drawn core (`system`, `tuned`, `hd3`, `noise`, `cmfb`, `recovery`
@@ -55,6 +55,12 @@ ss_hot and ff_cold, each row at all four unless it names fewer, and the mismatch
 fixed-seed samples at ss_cold and at ss_hot. "Worst" is the figure nearest to or furthest past the
 limit, and "Where" the corner or sample that gave it. The logic rows come from command benches that
 no analog corner bears on, and are listed at tt.
+
+The rows of bench `cmfb` (the common-mode margin, the unit integrator, the node peaks and the nominal
+I/Q differences) are from `signoff sim` of `cmfb` at the four corners at commit 7b61da2, which gave
+the output node's and VCO node B's loads larger Miller capacitors and redrew node B in the core
+(`doc/failures.rst`, entry 40). The other rows are from the run at d6bb791, before that change; the
+reruns of `tuned`, `hd3`, `noise`, `model` and `core` on 7b61da2 are listed in that entry.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -69,7 +75,7 @@ no analog corner bears on, and are listed at tt.
 | Whole circuit from enable: cutoff read from its output tones, typical corner | at least 9.5, at most 10.5 | 10.152 | MHz | tt | 10.152 | 10.152 | met on the schematic | whole IP with both channels, extracted core (system) |
 | Whole circuit from enable: cutoff read from its output tones | at least 9.5, at most 10.5 | 10.407 | MHz | ff_cold | 10.022 | 10.407 | met on the schematic | whole IP with both channels, extracted core (system) |
 | VCO reaches half of its final amplitude after enable, supply ramped | at most 10 | 0.22875 | us | ss_cold | 0.0099323 | 0.22875 | met on the schematic | whole IP with both channels, extracted core (system) |
-| Phase margin of the worst common-mode feedback loop | at least 45 | 52.147 | deg | ff_cold | 52.147 | 67.606 | met on the schematic | schematic unit integrators at the extracted VCO's lock point (cmfb) |
+| Phase margin of the worst common-mode feedback loop | at least 45 | 45.864 | deg | ff_cold | 45.864 | 67.113 | met on the schematic | every load of both filters and the VCO in place, double injection, extracted core and schematic leapfrogs at the extracted VCO's lock point (cmfb, 7b61da2) |
 | Phase margin of the tuning loop | at least 45 | 57.689 | deg | ff_cold | 57.689 | 60.889 | met on the schematic | schematic VCO, pump and filter (loop) |
 | Model against transistors, tuned cutoff, magnitude of the error | at most 2 | 0.46395 | % | ff_cold | 0.1593 | 0.46395 | met on the schematic | model from block runs, against both filters with the extracted core (model) |
 | Model yield within 10 MHz +-5% at 1.62 V, 1000 samples | at least 99 | 100 | % | ss_cold | 100 | 100 | met on the schematic (stretch) | model from block runs (model) |
@@ -85,15 +91,15 @@ no analog corner bears on, and are listed at tt.
 | VCO still oscillating at vtune 0 V, on the fixed tails alone | at least 1 | 1.7324 | MHz | ss_hot | 1.7324 | 3.4488 | met on the schematic | schematic VCO (range) |
 | VCO amplitude at vtune 1.3 V, held by the amplitude loop | at least 150, at most 300 | 183.9 | mVppd | ff_cold | 183.9 | 247.6 | met on the schematic | schematic VCO (range) |
 | VCO amplitude at vtune 0.6 V, held by the amplitude loop | at least 150, at most 300 | 183.49 | mVppd | ss_cold | 183.49 | 226.46 | met on the schematic | schematic VCO (range) |
-| Unit integrator DC gain at the VCO's 10 MHz point, at least 100 | at least 40 | 52.102 | dB | ss_hot | 52.102 | 53.395 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
-| Unit integrator phase error from -90 deg at 10 MHz, loss included, at the VCO's 10 MHz point | at least -0.3, at most 0.3 | 0.17845 | deg | ff_cold | -0.15524 | 0.17845 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
-| Least Vds - Vdsat of the unit integrator's devices at the VCO's 10 MHz point, less 50 mV of peak swing | at least 0 | 0.035121 | V | ss_cold | 0.035121 | 0.054346 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
-| Highest peak of any node's gain from the input, scaled nodes within 1 dB | at most 1 | 0.62002 | dB | ff_cold | 0.26549 | 0.62002 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb) |
-| Lowest peak of any node's gain from the input, scaled nodes within 1 dB | at least -1 | -0.17048 | dB | ss_hot | -0.17048 | 0.010061 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb) |
+| Unit integrator DC gain at the VCO's 10 MHz point, at least 100 | at least 40 | 52.109 | dB | ss_hot | 52.109 | 53.394 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb, 7b61da2) |
+| Unit integrator phase error from -90 deg at 10 MHz, loss included, at the VCO's 10 MHz point | at least -0.3, at most 0.3 | 0.18043 | deg | ff_cold | -0.1547 | 0.18043 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb, 7b61da2) |
+| Least Vds - Vdsat of the unit integrator's devices at the VCO's 10 MHz point, less 50 mV of peak swing | at least 0 | 0.035027 | V | ss_cold | 0.035027 | 0.054531 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb, 7b61da2) |
+| Highest peak of any node's gain from the input, scaled nodes within 1 dB | at most 1 | 0.62114 | dB | ff_cold | 0.26544 | 0.62114 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb, 7b61da2) |
+| Lowest peak of any node's gain from the input, scaled nodes within 1 dB | at least -1 | -0.17004 | dB | ss_hot | -0.17004 | 0.0086837 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb, 7b61da2) |
 | Largest I/Q gain difference from 1 to 8 MHz under mismatch, tuned | at most 0.5 | 0.2498 | dB | ss_cold sample 15 | 0.018052 | 0.2498 | met on the schematic | both filters at the locked vtune, extracted core (tuned) |
 | Largest I/Q phase difference from 1 to 8 MHz under mismatch, tuned | at most 3 | 1.7997 | deg | ss_cold sample 9 | 0.08297 | 1.7997 | met on the schematic | both filters at the locked vtune, extracted core (tuned) |
-| Largest I/Q gain difference from 1 to 8 MHz without mismatch, at the VCO's 10 MHz point | at most 0.05 | 3.8943e-05 | dB | ss_hot | 1.0083e-05 | 3.8943e-05 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb) |
-| Largest I/Q phase difference from 1 to 8 MHz without mismatch, at the VCO's 10 MHz point | at most 0.3 | 0.00024039 | deg | ss_hot | 0.00021133 | 0.00024039 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb) |
+| Largest I/Q gain difference from 1 to 8 MHz without mismatch, at the VCO's 10 MHz point | at most 0.05 | 9.1529e-06 | dB | ss_hot | 1.1968e-06 | 9.1529e-06 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb, 7b61da2) |
+| Largest I/Q phase difference from 1 to 8 MHz without mismatch, at the VCO's 10 MHz point | at most 0.3 | 4.0799e-05 | deg | tt | 2.7687e-05 | 4.0799e-05 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb, 7b61da2) |
 
 Every row of the specification is met at the four corners and under mismatch on the IP with both
 channels, and the stretch row `model_yield` too. Both configurations gave SIGNOFF PASS
@@ -131,7 +137,13 @@ ngspice draws the kit's mismatch instance by instance in netlist order, so the m
 draws in both decks, and a marker device after it must read the same voltage in both or the run
 fails (`doc/failures.rst`, entry 37). The lock-point bench (`cmfb`, `noise`) is split the same way:
 its search runs the drawn core alone with the same gate loads, then the unit integrator, both filters' `.ac` or their
-`.noise` are read at the core's 10 MHz point. In the run above the second part of one `tuned` run (ss_cold
+`.noise` are read at the core's 10 MHz point. Bench `cmfb` then reads the common-mode loop of each of
+the 14 loads (nodes 1 to 6 of both channels, VCO nodes A and B) in place, in the whole filter pair
+with its source, VGA loads and bias lines, with `en` high and `vgx` held where the amplitude loop
+settled in the search. A second run of the analysis deck takes copies of the cells with every load's
+sense inputs on nets of their own (`estal/cmfb.py`): the schematic leapfrogs, and the core's
+extraction with its sense devices' gates moved. Each loop is broken there and read by Middlebrook's
+double injection, and the first run's operating point serves as the nodesets of its 28 `.ac`. In the run above the second part of one `tuned` run (ss_cold
 sample 6) found its operating point only through ngspice's transient fallback, which that part
 accepts once the held `vtune` and the marker check out (`filters_transient_op` is printed).
 
@@ -144,8 +156,8 @@ of ss_cold and ss_hot.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Largest I/Q gain difference, 1 to 8 MHz, nominal | at most 0.05 dB | at most 3.9e-5 dB | extracted core, schematic leapfrogs (`cmfb`, four corners) |
-| Largest I/Q phase difference, 1 to 8 MHz, nominal | at most 0.3 deg | at most 2.4e-4 deg | extracted core, schematic leapfrogs (`cmfb`, four corners) |
+| Largest I/Q gain difference, 1 to 8 MHz, nominal | at most 0.05 dB | at most 9.2e-6 dB | extracted core, schematic leapfrogs (`cmfb`, four corners, 7b61da2) |
+| Largest I/Q phase difference, 1 to 8 MHz, nominal | at most 0.3 deg | at most 4.1e-5 deg | extracted core, schematic leapfrogs (`cmfb`, four corners, 7b61da2) |
 | Largest I/Q gain difference, 1 to 8 MHz, mismatch | at most 0.5 dB | 0.250 dB at most (ss_cold sample 15) | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
 | Largest I/Q phase difference, 1 to 8 MHz, mismatch | at most 3 deg | 1.80 deg at most (ss_cold sample 9) | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
 | I/Q gain and phase difference at 5 MHz, mismatch | (printed) | at most 0.227 dB and 0.845 deg | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
@@ -206,7 +218,7 @@ folders, with both configurations run at once on 8 cores.
 | `loop` | 4 | 17 | 5.9 min |
 | `hd3` | 4 | 17 | 5.3 min |
 | `model` | 4 | 8.5 | 3.0 min |
-| `cmfb` | 4 | 7.5 | 2.3 min |
+| `cmfb` (`signoff sim` at 7b61da2, three runs at once on a shared machine) | 4 | 12.1 | 3.9 min |
 | `flow` | 1 | 6.2 | 6.2 min |
 | `noise` | 1 | 2.9 | 2.9 min |
 | `range` | 4 | 2.3 | 0.6 min |
@@ -278,29 +290,32 @@ kicks the VCO while `en` is low and reads what is left of it 200 to 450 ns later
 the VCO's start after `en`. While `en` is low each of the VCO's node pairs is shorted by a
 transmission gate of low-threshold devices (`doc/failures.rst`, entry 31).
 
-`signoff run signoff/core.toml -j 3` on this drawing gave SIGNOFF PASS in 324 s, with both rows taken
-from the extracted layout and the planted fault (`tests/faults/island_spacing.patch`, islands
-0.25 um apart) caught by the DRC check. The figures below are from that run; the run of `.ci/run`
-that the results table names gave SIGNOFF PASS for `signoff/core.toml` in 380 s with the same worst
-figures (start 0.106 us at ss_hot, held 2.3e-6 mVppd at ff_cold). The gm cells'
-input pairs, degeneration and tuned tails at four times their former area make the transistor rows
-longer, so the core is 36% wider than the drawing before it.
+`signoff run signoff/core.toml -j 3` on the drawing of d6bb791 gave SIGNOFF PASS in 324 s, with both
+rows taken from the extracted layout and the planted fault (`tests/faults/island_spacing.patch`,
+islands 0.25 um apart) caught by the DRC check, and the run of `.ci/run` that the results table names
+gave SIGNOFF PASS for `signoff/core.toml` in 380 s. Commit 7b61da2 redrew VCO node B's Miller
+capacitors (12 um) and MIM units (9.51 um) (`doc/failures.rst`, entry 40). On that drawing
+`signoff run signoff/core.toml --only drc,lvs` passes, and the figures below are from that run and from
+`signoff sim signoff/core.toml core` at the four corners; the whole configuration with its planted
+fault has not been run on it. The gm cells' input pairs, degeneration and tuned tails at four times
+their former area make the transistor rows longer, so the core is 36% wider than before that
+change.
 
 | Check | Result |
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no violation |
 | LVS, Magic's extraction against `cells/core.spice` | circuits match uniquely |
-| Size | 471.3 x 256.8 um (121,010 um2) |
-| Wiring capacitance | 8.14 pF in all |
-| Row `core_startup`, at most 10 us | met at every corner, worst 0.106 us at ss_hot |
+| Size | 471.3 x 258.8 um (121,950 um2) |
+| Wiring capacitance | 8.15 pF in all |
+| Row `core_startup`, at most 10 us | met at every corner, worst 0.104 us at ss_hot |
 | Row `core_held`, at most 2 mVppd | met at every corner, worst 2.3e-6 mVppd at ff_cold |
 
 | Corner | VCO start | Amplitude | VCO at `vpre` | Held with `en` low |
 |---|---|---|---|---|
-| tt | 0.051 us | 220 mVppd | 10.77 MHz | 7.6e-7 mVppd |
-| ss_cold | 0.077 us | 197 mVppd | 9.68 MHz | 2.0e-7 mVppd |
-| ss_hot | 0.106 us | 250 mVppd | 8.21 MHz | 2.0e-7 mVppd |
-| ff_cold | 0.003 us | 187 mVppd | 14.17 MHz | 2.3e-6 mVppd |
+| tt | 0.050 us | 220 mVppd | 10.82 MHz | 7.7e-7 mVppd |
+| ss_cold | 0.076 us | 197 mVppd | 9.66 MHz | 2.3e-7 mVppd |
+| ss_hot | 0.104 us | 250 mVppd | 8.20 MHz | 1.1e-7 mVppd |
+| ff_cold | 0.002 us | 187 mVppd | 14.16 MHz | 2.3e-6 mVppd |
 
 (`core` bench, extracted layout; the amplitude is twice the envelope's `vco_amplitude_v`.)
 
@@ -313,17 +328,17 @@ each node pair that sets a frequency, with I and Q side by side:
 
 | Node | I | Q |
 |---|---|---|
-| VCO node A (`vcop`, `vcon`) | 77.0 fF | |
-| VCO node B | 53.3 fF | |
+| VCO node A (`vcop`, `vcon`) | 76.3 fF | |
+| VCO node B | 53.5 fF | |
 | Node 1 (`n1ip`, `n1in`; `n1qp`, `n1qn`) | 52.6 fF | 52.6 fF |
 | Node 2, the core's part | 6.3 fF | 6.3 fF |
 
 Most of it is in the drain straps of the large load cascodes. `estal/ladder.py` counts the extracted
 wiring of these nodes, against the schematic, together with the device capacitance of each group
 that the block bench `ladder` (`bench/blocks/ladder.sp`) measures in its own bias, and gives the unit
-sides in `cells/` (A 9.22 um, B 9.65 um, node 1 5.60 um), which `layout/core.py` draws. Those sides
-come from the wiring constants in `estal/ladder.py`, taken from an earlier extraction. The drawing
-before this one gave 70.0 fF on node A, 50.2 fF on node B, 51.6 fF on node 1 and 3.9 fF on the
+sides in `cells/` (A 9.22 um, B 9.51 um, node 1 5.60 um), which `layout/core.py` draws. Those sides
+come from the wiring constants in `estal/ladder.py`, taken from an earlier extraction. An earlier
+drawing gave 70.0 fF on node A, 50.2 fF on node B, 51.6 fF on node 1 and 3.9 fF on the
 core's part of node 2. The phase-lead capacitors' row makes each block taller and lengthens the drops from
 the node buses to their tracks, and the wiring that this drawing adds is not in the sides yet.
 

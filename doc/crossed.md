@@ -93,6 +93,10 @@ with the drawn core extracted. The other benches above were not run again.
 With the lock point read after the amplitude loop has settled, the `.ac` cutoff at ss_cold_hv is
 9.87 MHz, where the early reading gave 10.40 MHz.
 
+The CMFB phase margins in both tables were read on two replicas, of node 1 and of VCO node A. Since
+the `cmfb` bench reads every load in place (`doc/failures.rst`, entry 40) the crossings have not been
+run again; VCO node A is then the worst load at the four corners, with 45.9 deg at ff_cold.
+
 ## What failed
 
 Nothing failed at these crossings in any of the three runs. The figures that come closest to a limit

@@ -46,7 +46,9 @@ lead. Its tail is a fixed 5 uA from `vbf` plus a tuned part from `vtg` (W 64 L 2
 with a folded converter: an nfet with about 15 kOhm of degeneration sets a current that rises with
 `vtune`, the fold mirror doubles it, 4.2 uA is taken from it, and the rest flows into the `vtg` diode
 (a whole tuned tail), so a higher `vtune` gives a higher frequency. Each node pair has one cascoded pfet_01v8_lvt load and common-mode feedback; the
-feedback's Miller capacitors are part of the integrating capacitance.
+feedback's Miller capacitors are part of the integrating capacitance. They are 0.2 pF each, 0.4 pF at
+the output node, whose common mode the VGA input loads, and 0.3 pF at VCO node B, whose load at k 1
+has the weakest sinks.
 
 The VCO is two unit integrators in a loop with a Gnl negative resistance, whose tail `vgx` is set by
 an amplitude loop (`agc`) that holds the VCO at 150 to 300 mVppd. The master VCO with its amplitude
@@ -73,11 +75,14 @@ falls. It acts on no analog node. In the whole-circuit benches it runs in Icarus
 ## Results
 
 All figures are from the run of `.ci/run` on a clean clone at commit d6bb791 on 21 December 2026
-(`signoff run` on `signoff/estal.toml` and `signoff/core.toml`; the commits after it change
+(`signoff run` on `signoff/estal.toml` and `signoff/core.toml`; the commits after it up to 762bb9b change
 documentation and plots only), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with 16 fixed-seed mismatch samples at each of ss_cold and
-ss_hot. Every figure is on the IP with both channels, and a figure read from a channel is the worse
-of I and Q. "Extracted core" means that the drawn core (master VCO, amplitude loop and both first
+ss_hot. The common-mode margin, the nominal I/Q differences and the drawn core's figures are from
+runs at commit 7b61da2, which gave the output node's and VCO node B's loads larger Miller capacitors
+(`signoff sim` at the four corners, and the core's DRC and LVS by `signoff run --only drc,lvs`;
+`doc/failures.rst`, entry 40). Every figure is on the IP with both channels, and a figure read from a
+channel is the worse of I and Q. "Extracted core" means that the drawn core (master VCO, amplitude loop and both first
 integrators) is simulated from its extraction (capacitance only) and every other cell from its
 schematic. The README's table lists every row with its worst corner.
 
@@ -87,7 +92,7 @@ schematic. The README's table lists every row with its worst corner.
 | Cutoff under mismatch, 1.62 V, slow, -40 and 85 C | 9.3 to 10.7 MHz | 9.88 to 10.24 MHz | as above (`tuned`, 32 samples) |
 | Every mismatch run locks | all | 32 of 32 | master loop, extracted core (`tuned`, 32 samples) |
 | I/Q gain and phase difference, 1 to 8 MHz, mismatch | at most 0.5 dB and 3 deg | at most 0.25 dB and 1.80 deg, worst of 32 samples; not held on every part (3-sigma 0.54 to 0.77 dB, model) | both filters at the locked `vtune` (`tuned`, 32 samples) |
-| I/Q gain and phase difference, 1 to 8 MHz, nominal | at most 0.05 dB and 0.3 deg | at most 3.9e-5 dB and 2.4e-4 deg | extracted core, schematic leapfrogs (`cmfb`) |
+| I/Q gain and phase difference, 1 to 8 MHz, nominal | at most 0.05 dB and 0.3 deg | at most 9.2e-6 dB and 4.1e-5 deg | extracted core, schematic leapfrogs (`cmfb`, 7b61da2) |
 | Cutoff from the output tones after power-up | 9.5 to 10.5 MHz | 10.02 to 10.41 MHz | whole IP, extracted core (`system`) |
 | `vtune` within 1% of its final value after `en` | at most 20 us | 2.00 to 3.62 us | whole IP, extracted core (`system`) |
 | `locked` rises after `en` | (no limit) | 13.3 (tt, ss_hot, ff_cold) and 19.7 (ss_cold) us | whole IP with the detector in Icarus (`system`) |
@@ -97,12 +102,12 @@ schematic. The README's table lists every row with its worst corner.
 | Output noise, 100 kHz to 10 MHz, tt | at most 400 uVrms | 254 uVrms | `.noise` at the lock point, extracted core (`noise`) |
 | Supply current, 1.8 V, 27 C, locked | at most 3.0 mA | 2.52 mA | whole IP, extracted core (`system`) |
 | Tuning loop phase margin | at least 45 deg | 57.7 to 60.9 deg | schematic VCO, pump and filter (`loop`) |
-| Worst CMFB phase margin | at least 45 deg | 52.1 to 67.6 deg | schematic integrators at the extracted VCO's lock point (`cmfb`) |
+| Worst CMFB phase margin | at least 45 deg | 45.9 to 67.1 deg, the worst on VCO node A at ff_cold | all 14 loads in place by double injection, extracted core, schematic leapfrogs (`cmfb`, 7b61da2) |
 | Model against transistors, tuned cutoff | at most 2% | 0.16 to 0.46 % | model and both filters, extracted core (`model`) |
 | Model yield, 1000 samples, 1.62 V (stretch) | at least 99% | 100 (ss_cold and ss_hot) % | model (`model`, ss_cold and ss_hot) |
 | Lock detector: failed checks, unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus (`rtl_bench`, `rtl_reset`) |
 | Lock detector routed: violations, setup and hold slack | 0, at least 0 ns | 0 violations, setup 8.02 ns, hold 0.098 ns | stock OpenROAD flow, sky130hd, slow and fast corners, 5% derate (`flow`) |
-| Drawn core: DRC, LVS, VCO held with `en` low, start-up | clean, match, at most 2 mVppd, at most 10 us | clean, match, at most 2.3e-6 mVppd, 0.003 to 0.106 us | extracted layout (`signoff/core.toml`) |
+| Drawn core: DRC, LVS, VCO held with `en` low, start-up | clean, match, at most 2 mVppd, at most 10 us | clean, match, at most 2.3e-6 mVppd, 0.002 to 0.104 us | extracted layout (`signoff/core.toml`, 7b61da2) |
 
 The cutoff's spread over the corners is twice the first release's, with 10.37 MHz at ff_cold
 (`doc/failures.rst`, entry 38).
