@@ -309,3 +309,8 @@ the sign-off run that the README names, with the drawn core extracted where a be
        acquisition.
      - Diode of five tails, C1 66 pF, C2 0.8 pF, milder acquisition, detector armed on the 8th edge.
      - ``loop_pm``, ``loop_pm_acquisition`` (entry 39).
+   * - P2
+     - high
+     - The output node's CMFB reads 36.8 deg at ff_cold with the VGA input; no bench measured it.
+     - Its load's Miller capacitors are 0.4 pF, VCO node B's 0.3 pF, with smaller MIM units.
+     - ``cmfb_pm``, every load in place.
