@@ -8,8 +8,9 @@ S1 to S3, and a review of the first whole circuit added R9 to R15. The changed p
 before they were built, by a reviewer who had only the specification and those parts, which added
 R16 to R23. The plan for the Q channel, the 5 MHz mode and the layout of every block was reviewed
 before it was built by a reviewer who had the specification, the plan and the built cells, which
-added R24 to R29. Faults found in the built IP after that are P1 and later. The table keeps each finding with its failing case, the fix, and the bench, row or
-test that covers it. "Open" means the covering row is listed in ``signoff/pending``. Figures in the
+added R24 to R29, and a review of the release candidate added R30. Faults found in the built IP after
+that are P1 and later. The table keeps each finding with its failing case, the fix, and the bench,
+row or test that covers it. "Open" means the covering row is listed in ``signoff/pending``. Figures in the
 failing cases are from the design that the finding was about; figures in the last column are from
 the sign-off run that the README names, with the drawn core extracted where a bench instantiates it.
 
@@ -303,6 +304,17 @@ the sign-off run that the README names, with the drawn core extracted where a be
      - Belongs to the 5 MHz mode, which is not built yet: the first window opens when the phase
        detector is released, and the reference time-out is set from the slowest VCO of each mode.
      - Open: the row ``locked`` within 17 us in both modes stands in ``signoff/pending``.
+   * - R30
+     - medium
+     - The acquisition mode ends at the fixed 32nd VCO edge. At a process corner outside CI's four, at
+       1.62 V and -40 C, the phase was still some 30 ns off there, and the locked mode was still
+       pulling it in at the end of the 6.8 us ``tuned`` record (-7.2 to -2.4 ns over the last 2 us),
+       so ``locked`` read 0 with the frequency within 0.3%.
+     - Belongs to the 5 MHz mode, which is not built yet: the acquisition mode ends on a phase
+       criterion, as the adaptive dual-loop synthesizer of "A Frequency Synthesizer for Wireless LAN
+       802.11a and 802.11b Multi-Standard Transceiver" narrows its loop once acquired.
+     - Open: the row on the time after ``en`` from which the phase stays within 5 ns, at most 5 us at
+       every corner in both modes, stands in ``signoff/pending``; ``make crossed``.
    * - P1
      - high
      - In the IP, ``vtg``'s pole at 1.0 to 1.6 MHz left the loop 35 to 51 deg locked, 15 to 36 in
