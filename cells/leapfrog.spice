@@ -72,7 +72,7 @@ xc68 outn outp sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
 
 * ESTIMATED WIRE LOADS
 * Nodes 3 to 6 run between neighbouring cells of the filter: 5 fF a side, 2.5 fF differential, as
-* estal/ladder.py budgets. Node 2's wiring to the core is in cells/estal.spice.
+* estal/ladder.py budgets. Node 2's wiring to the core is in cells/channels.spice.
 cw3p n3p vss 5f
 cw3n n3n vss 5f
 cw4p n4p vss 5f
