@@ -62,15 +62,15 @@ the sign-off run that the README names, with the drawn core extracted where a be
    * - R5
      - high
      - Kvco spread and a depleting MOS C1 cut the loop's phase margin to 35 to 44 deg.
-     - C1 is MIM. The ``loop`` bench takes Kvco and Icp from transistor runs and the filter impedance
-       from ``.ac``.
-     - ``loop_pm`` (bench ``loop``) at every corner.
+     - C1 is MIM. The ``loop`` bench takes Kvco and Icp from transistor runs, the filter impedance
+       from ``.ac``, and since P1 the converter's response from the IP's own ``vtg`` line.
+     - ``loop_pm`` and ``loop_pm_acquisition`` (bench ``loop``) at every corner.
    * - R6
      - medium
      - ``en`` releases pump and preset together, so ``vtune`` runs to a rail while the VCO starts.
-     - The PFD is held in reset until the slicer has given 4 edges. Both loop-filter nodes are
-       preset to ``vpre`` from a replica of the converter (now 8 times its current, R18). A delayed
-       differential kick starts the VCO.
+     - The PFD is held in reset until the slicer has given 8 edges (4 before P1). Both loop-filter
+       nodes are preset to ``vpre`` from a replica of the converter (now 8 times its current, R18). A
+       delayed differential kick starts the VCO.
      - ``startup`` and ``lock_time`` (bench ``system``) at every corner; ``arm_edges`` and
        ``rearm_edges`` of the block bench ``pfd_cp``.
    * - R7
@@ -161,10 +161,10 @@ the sign-off run that the README names, with the drawn core extracted where a be
      - Drawn core extracted with its fingers merged (``layout/reduce.py``), KLU, lock-point bench in
        place of the tuned ``.ac`` and the whole-circuit noise run, logic of L 0.5 (entry 20), a
        counter that stops once the acquisition ends, the ``loop`` sweep at 2 ns steps, and both
-       configurations run at once. The loop's phase settles some 2 us sooner with an acquisition mode
-       of twice the bandwidth for its first 32 VCO edges (entry 30), so the records are shorter:
-       ``tuned`` 6.8 us, ``hd3`` 4.8 us, ``system`` 8 us and ``recovery`` 12.3 us, against 9.3, 6.3, 9
-       and 14.3 us. The reference now has breakpoints at its rising edges (entry 29), which costs
+       configurations run at once. An acquisition mode of twice the bandwidth settled the phase some
+       2 us sooner (entry 30); since P1 it has 1.3 times the bandwidth, for 45 deg, and the detector
+       is armed on the 8th VCO edge. The records are ``tuned`` 7.8 us, ``hd3`` 4.8 us, ``system`` 8 us
+       and ``recovery`` 12.3 us, against 9.3, 6.3, 9 and 14.3 us before. The reference now has breakpoints at its rising edges (entry 29), which costs
        some 10% more iterations. Since the lock detector joined the whole circuit, ``system`` runs
        until ``locked`` rises, at most 22.5 us, and ``xtrtol`` keeps ngspice's default truncation
        tolerance with its XSPICE devices (entry 34). ``.ci/run`` prints each configuration's wall
@@ -267,7 +267,7 @@ the sign-off run that the README names, with the drawn core extracted where a be
        margin from 53 to about 40 deg.
      - The ``vbp`` and ``vbpc`` replicas scale with their load (1.85 times). The four times larger
        tuned tails of R24 put some 50 pF of gates on ``vtg``, so its diode carries five tails'
-       current, for a pole of 4.5 to 7.3 MHz with both channels (P1). The ``vpre`` replica (0.14 mA)
+       current, for a pole of 4.5 to 7.2 MHz with both channels (P1). The ``vpre`` replica (0.14 mA)
        runs only while ``run`` is low, that is while the loop filter is preset.
      - ``supply`` at tt; ``system`` locks at every corner; ``loop_pm`` and ``loop_pm_acquisition``
        on the IP's own ``vtg``.

@@ -753,7 +753,7 @@ The loop filter is now 20 kOhm, C1 66 pF (four MIM units of 91 um) and C2 0.8 pF
 zero near a quarter of the crossover so that the slow part of the settling decays sooner. In the
 acquisition mode 0.42 of a unit joins each pump device (1.45 times the current) and the transmission
 gate shorts a tenth of the resistor, some 1.3 times the locked bandwidth, and the detector is armed
-on the 8th VCO edge. The ``loop`` bench gives:
+on the 8th VCO edge. The ``loop`` bench gives (``signoff sim`` at commit 76c72cd):
 
 ======== ========= ======================== ========================
 Corner   vtg pole  locked: bandwidth, margin acquisition: bandwidth, margin
@@ -767,22 +767,28 @@ ss_hot   7.31 MHz  412 kHz, 62.5 deg        524 kHz, 60.3 deg
 The margins leave the loop slower to settle than the first release's, whose acquisition mode ran at
 twice the bandwidth with little margin. The last error left by the start-up decays with the zero's
 1.5 us or so: in the 6.8 us record of ``tuned`` two of the 16 samples at ss_cold read ``locked = 0``
-(8.2 and 6.2 ns over the last 2 us, samples 11 and 9), and the nominal run 2.4 ns. ``tuned`` now runs
-7.8 us, some 15% more of its CPU. There the five slowest samples at ss_cold spread over 2.1 to
-3.0 ns, the nominal runs over 1.7 (ss_cold) and 1.3 ns (ss_hot), and the detector armed on the 4th
-edge gave 2.3 to 4.0 ns on the same ss_cold samples (runs of the lock deck alone). In ``system`` the
-tuning voltage is within 1% 2.1 to 3.3 us after ``en``, and ``locked`` rises at 13.3 us at tt,
-ss_cold and ff_cold and at 19.7 us at ss_hot, whose first window now falls short (entry
-35 had it at ss_cold). HD3 reads -42.2 dBc at worst (ff_cold), ``recovery`` relocks within 4.2 us,
-``model_match`` is 0.26 to 0.50%, the range rows hold, and the IP draws 2.63 mA at tt.
+(8.2 and 6.2 ns over the last 2 us, samples 11 and 9, on the draws of the first version below), and
+the nominal run 2.4 ns. ``tuned`` now runs 7.8 us, some 15% more of its CPU. On the same draws at
+7.8 us the five slowest samples at ss_cold spread over 2.1 to 3.0 ns, and the detector armed on the
+4th edge gave 2.3 to 4.0 ns on the same samples (runs of the lock deck alone).
+
+In the run of ``.ci/run`` at commit e832ebc, with the common-mode fix of entry 40, the 36 runs of
+``tuned`` spread over 0.6 to 3.8 ns (ss_cold sample 4). In ``system`` the tuning voltage is within 1%
+2.1 to 3.4 us after ``en``, and ``locked`` rises at 13.3 us at tt, ss_cold and ff_cold and at 19.7 us
+at ss_hot, whose first window now falls short (entry 35 had it at ss_cold). HD3 reads -42.2 dBc at
+worst (ff_cold), ``recovery`` relocks within 4.2 us, ``model_match`` is 0.21 to 0.42%, the range rows
+hold, and the IP draws 2.63 mA at tt. The ``loop`` bench gives 52.8 to 62.4 deg locked and 48.5 to
+60.0 deg in acquisition there.
 
 In a first version tune's 1.1 pF MIM was removed and C1 was three units of 105 um. ngspice draws the
 kit's mismatch instance by instance in netlist order, so two instances fewer gave every later
 instance of the IP another draw for the same seed: sample 12 at ss_cold then read an I/Q gain
-difference of 0.529 dB, beyond the row's 0.5 dB (the model's 3-sigma there is 0.62 dB, README). The
+difference of 0.529 dB, beyond the row's 0.5 dB (the model's 3-sigma there is 0.61 dB, README). The
 MIM stays (2% of the line) and C1 keeps four units, so the fixed-seed samples draw as before. With
 the sequence restored that sample reads 0.084 dB and sample 15 0.245 dB, against 0.250 dB before
-(the second part of ``tuned`` on the runs' held ``vtune``).
+(the second part of ``tuned`` on the runs' held ``vtune``). Entry 40's redraw of the core reorders
+its extracted devices, which then share the same draws among themselves in another order; in the run
+at e832ebc the I/Q rows read 0.249 dB and 1.79 deg at worst.
 
 40. The output node's common-mode loop under 45 deg with the VGA input (closed)
 --------------------------------------------------------------------------------

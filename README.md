@@ -44,8 +44,8 @@ loop filter) and the two `leapfrog` instances.
 ## Results
 
 The table is the one that `signoff run signoff/estal.toml` wrote in the last run of `.ci/run` on a
-clean clone with an empty HOME (commit d6bb791, 21 December 2026; the commits after it up to 762bb9b change
-documentation and plots only), copied from `build/signoff/estal/spec/table.md`, with a last column
+clean clone with an empty HOME (commit e832ebc, 21 December 2026; the commits after it change
+documentation, comments and plots only), copied from `build/signoff/estal/spec/table.md`, with a last column
 that says where each figure comes from. Every locked row is judged on the IP with both channels.
 Every bench that instantiates the drawn core (`system`, `tuned`, `hd3`, `noise`, `cmfb`, `recovery`
 and `model`) simulates its extraction: capacitance only, the parallel fingers merged by
@@ -56,28 +56,23 @@ fixed-seed samples at ss_cold and at ss_hot. "Worst" is the figure nearest to or
 limit, and "Where" the corner or sample that gave it. The logic rows come from command benches that
 no analog corner bears on, and are listed at tt.
 
-The rows of bench `cmfb` (the common-mode margin, the unit integrator, the node peaks and the nominal
-I/Q differences) are from `signoff sim` of `cmfb` at the four corners at commit 7b61da2, which gave
-the output node's and VCO node B's loads larger Miller capacitors and redrew node B in the core
-(`doc/failures.rst`, entry 40). The other rows are from the run at d6bb791, before that change; the
-reruns of `tuned`, `hd3`, `noise`, `model` and `core` on 7b61da2 are listed in that entry.
-
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Tuned -3 dB cutoff, 10 MHz +-5%, with the extracted core | at least 9.5, at most 10.5 | 10.373 | MHz | ff_cold | 9.9286 | 10.373 | met on the schematic | master loop locked, then both filters at the locked vtune, extracted core (tuned) |
+| Tuned -3 dB cutoff, 10 MHz +-5%, with the extracted core | at least 9.5, at most 10.5 | 10.372 | MHz | ff_cold | 9.9442 | 10.372 | met on the schematic | master loop locked, then both filters at the locked vtune, extracted core (tuned) |
 | Every mismatch run locks, 1.62 V, slow, -40 C and 85 C | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic | master loop, extracted core (tuned) |
-| Tuned cutoff under mismatch, 10 MHz +-7%, 1.62 V, slow, -40 C and 85 C | at least 9.3, at most 10.7 | 10.235 | MHz | ss_cold sample 14 | 9.8785 | 10.235 | met on the schematic | master loop locked, then both filters at the locked vtune, extracted core (tuned) |
-| Tuning voltage within 1% of its final value after enable | at most 20 | 3.6162 | us | ss_cold | 1.9969 | 3.6162 | met on the schematic | whole IP with both channels, extracted core (system) |
-| HD3, 200 mVppd differential input at 2 MHz, tuned | at most -36 | -42.475 | dBc | ff_cold | -61.882 | -42.475 | met on the schematic | whole IP with both channels, extracted core (hd3) |
-| Integrated output noise, 100 kHz to 10 MHz, .noise | at most 400 | 254.41 | uVrms | tt | 254.41 | 254.41 | met on the schematic | extracted core and schematic leapfrogs, .noise at the lock point (noise) |
-| Attenuation at 20 MHz below the passband, tuned | at least 30 | 34.803 | dB | ff_cold | 34.803 | 35.928 | met on the schematic | both filters at the locked vtune, extracted core (tuned) |
-| Supply current of the whole IP, tuning included, locked | at most 3 | 2.522 | mA | tt | 2.522 | 2.522 | met on the schematic | whole IP with both channels, extracted core (system) |
-| Whole circuit from enable: cutoff read from its output tones, typical corner | at least 9.5, at most 10.5 | 10.152 | MHz | tt | 10.152 | 10.152 | met on the schematic | whole IP with both channels, extracted core (system) |
-| Whole circuit from enable: cutoff read from its output tones | at least 9.5, at most 10.5 | 10.407 | MHz | ff_cold | 10.022 | 10.407 | met on the schematic | whole IP with both channels, extracted core (system) |
-| VCO reaches half of its final amplitude after enable, supply ramped | at most 10 | 0.22875 | us | ss_cold | 0.0099323 | 0.22875 | met on the schematic | whole IP with both channels, extracted core (system) |
-| Phase margin of the worst common-mode feedback loop | at least 45 | 45.864 | deg | ff_cold | 45.864 | 67.113 | met on the schematic | every load of both filters and the VCO in place, double injection, extracted core and schematic leapfrogs at the extracted VCO's lock point (cmfb, 7b61da2) |
-| Phase margin of the tuning loop | at least 45 | 57.689 | deg | ff_cold | 57.689 | 60.889 | met on the schematic | schematic VCO, pump and filter (loop) |
-| Model against transistors, tuned cutoff, magnitude of the error | at most 2 | 0.46395 | % | ff_cold | 0.1593 | 0.46395 | met on the schematic | model from block runs, against both filters with the extracted core (model) |
+| Tuned cutoff under mismatch, 10 MHz +-7%, 1.62 V, slow, -40 C and 85 C | at least 9.3, at most 10.7 | 10.21 | MHz | ss_cold sample 7 | 9.8913 | 10.21 | met on the schematic | master loop locked, then both filters at the locked vtune, extracted core (tuned) |
+| Tuning voltage within 1% of its final value after enable | at most 20 | 3.4318 | us | ss_hot | 2.1306 | 3.4318 | met on the schematic | whole IP with both channels, extracted core (system) |
+| HD3, 200 mVppd differential input at 2 MHz, tuned | at most -36 | -42.214 | dBc | ff_cold | -63.106 | -42.214 | met on the schematic | whole IP with both channels, extracted core (hd3) |
+| Integrated output noise, 100 kHz to 10 MHz, .noise | at most 400 | 254.61 | uVrms | tt | 254.61 | 254.61 | met on the schematic | extracted core and schematic leapfrogs, .noise at the lock point (noise) |
+| Attenuation at 20 MHz below the passband, tuned | at least 30 | 34.815 | dB | ff_cold | 34.815 | 35.837 | met on the schematic | both filters at the locked vtune, extracted core (tuned) |
+| Supply current of the whole IP, tuning included, locked | at most 3 | 2.6292 | mA | tt | 2.6292 | 2.6292 | met on the schematic | whole IP with both channels, extracted core (system) |
+| Whole circuit from enable: cutoff read from its output tones, typical corner | at least 9.5, at most 10.5 | 10.147 | MHz | tt | 10.147 | 10.147 | met on the schematic | whole IP with both channels, extracted core (system) |
+| Whole circuit from enable: cutoff read from its output tones | at least 9.5, at most 10.5 | 10.4 | MHz | ff_cold | 10.02 | 10.4 | met on the schematic | whole IP with both channels, extracted core (system) |
+| VCO reaches half of its final amplitude after enable, supply ramped | at most 10 | 0.12684 | us | ss_hot | 0.0094312 | 0.12684 | met on the schematic | whole IP with both channels, extracted core (system) |
+| Phase margin of the worst common-mode feedback loop | at least 45 | 45.919 | deg | ff_cold | 45.919 | 67.135 | met on the schematic | every load of both filters and the VCO in place, double injection, extracted core and schematic leapfrogs at the extracted VCO's lock point (cmfb) |
+| Phase margin of the tuning loop | at least 45 | 52.825 | deg | ff_cold | 52.825 | 62.404 | met on the schematic | schematic VCO, pump and filter, the IP's own vtg line with the extracted core (loop) |
+| Phase margin of the tuning loop in its acquisition mode | at least 45 | 48.501 | deg | ff_cold | 48.501 | 60.011 | met on the schematic | schematic VCO, pump and filter, the IP's own vtg line with the extracted core (loop) |
+| Model against transistors, tuned cutoff, magnitude of the error | at most 2 | 0.42414 | % | ff_cold | 0.21335 | 0.42414 | met on the schematic | model from block runs, against both filters with the extracted core (model) |
 | Model yield within 10 MHz +-5% at 1.62 V, 1000 samples | at least 99 | 100 | % | ss_cold | 100 | 100 | met on the schematic (stretch) | model from block runs (model) |
 | Self-checking bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus (rtl_bench) |
 | Reset test: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus (rtl_reset) |
@@ -85,25 +80,25 @@ reruns of `tuned`, `hd3`, `noise`, `model` and `core` on 7b61da2 are listed in t
 | Logic: worst setup slack, slow and fast corners, 5% derate | at least 0 | 8.0226 | ns | tt | 8.0226 | 8.0226 | met | stock OpenROAD flow, sky130hd (flow) |
 | Logic: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0981 | ns | tt | 0.0981 | 0.0981 | met | stock OpenROAD flow, sky130hd (flow) |
 | The loop locks again after the VCO is stopped for 4 us while it acquires | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | master loop, extracted core (recovery) |
-| Tuning voltage within 1% of its final value after the stopped VCO is released, the lock_time limit | at most 20 | 3.6158 | us | ss_cold | 2.0257 | 3.6158 | met on the schematic | master loop, extracted core (recovery) |
-| VCO frequency at vtune 1.3 V, the fast end of the window, 10% above the reference | at least 11 | 12.963 | MHz | ss_hot | 12.963 | 26.438 | met on the schematic | schematic VCO (range) |
-| VCO frequency at vtune 0.6 V, the slow end of the window, 10% below the reference | at most 9 | 3.4447 | MHz | ff_cold | 2.1368 | 3.4447 | met on the schematic | schematic VCO (range) |
-| VCO still oscillating at vtune 0 V, on the fixed tails alone | at least 1 | 1.7324 | MHz | ss_hot | 1.7324 | 3.4488 | met on the schematic | schematic VCO (range) |
-| VCO amplitude at vtune 1.3 V, held by the amplitude loop | at least 150, at most 300 | 183.9 | mVppd | ff_cold | 183.9 | 247.6 | met on the schematic | schematic VCO (range) |
-| VCO amplitude at vtune 0.6 V, held by the amplitude loop | at least 150, at most 300 | 183.49 | mVppd | ss_cold | 183.49 | 226.46 | met on the schematic | schematic VCO (range) |
-| Unit integrator DC gain at the VCO's 10 MHz point, at least 100 | at least 40 | 52.109 | dB | ss_hot | 52.109 | 53.394 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb, 7b61da2) |
-| Unit integrator phase error from -90 deg at 10 MHz, loss included, at the VCO's 10 MHz point | at least -0.3, at most 0.3 | 0.18043 | deg | ff_cold | -0.1547 | 0.18043 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb, 7b61da2) |
-| Least Vds - Vdsat of the unit integrator's devices at the VCO's 10 MHz point, less 50 mV of peak swing | at least 0 | 0.035027 | V | ss_cold | 0.035027 | 0.054531 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb, 7b61da2) |
-| Highest peak of any node's gain from the input, scaled nodes within 1 dB | at most 1 | 0.62114 | dB | ff_cold | 0.26544 | 0.62114 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb, 7b61da2) |
-| Lowest peak of any node's gain from the input, scaled nodes within 1 dB | at least -1 | -0.17004 | dB | ss_hot | -0.17004 | 0.0086837 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb, 7b61da2) |
-| Largest I/Q gain difference from 1 to 8 MHz under mismatch, tuned | at most 0.5 | 0.2498 | dB | ss_cold sample 15 | 0.018052 | 0.2498 | met on the schematic | both filters at the locked vtune, extracted core (tuned) |
-| Largest I/Q phase difference from 1 to 8 MHz under mismatch, tuned | at most 3 | 1.7997 | deg | ss_cold sample 9 | 0.08297 | 1.7997 | met on the schematic | both filters at the locked vtune, extracted core (tuned) |
-| Largest I/Q gain difference from 1 to 8 MHz without mismatch, at the VCO's 10 MHz point | at most 0.05 | 9.1529e-06 | dB | ss_hot | 1.1968e-06 | 9.1529e-06 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb, 7b61da2) |
-| Largest I/Q phase difference from 1 to 8 MHz without mismatch, at the VCO's 10 MHz point | at most 0.3 | 4.0799e-05 | deg | tt | 2.7687e-05 | 4.0799e-05 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb, 7b61da2) |
+| Tuning voltage within 1% of its final value after the stopped VCO is released, the lock_time limit | at most 20 | 4.2201 | us | ss_hot | 2.4206 | 4.2201 | met on the schematic | master loop, extracted core (recovery) |
+| VCO frequency at vtune 1.3 V, the fast end of the window, 10% above the reference | at least 11 | 12.866 | MHz | ss_hot | 12.866 | 26.279 | met on the schematic | schematic VCO (range) |
+| VCO frequency at vtune 0.6 V, the slow end of the window, 10% below the reference | at most 9 | 3.4446 | MHz | ff_cold | 1.9567 | 3.4446 | met on the schematic | schematic VCO (range) |
+| VCO still oscillating at vtune 0 V, on the fixed tails alone | at least 1 | 1.7315 | MHz | ss_hot | 1.7315 | 3.4464 | met on the schematic | schematic VCO (range) |
+| VCO amplitude at vtune 1.3 V, held by the amplitude loop | at least 150, at most 300 | 183.97 | mVppd | ff_cold | 183.97 | 247.62 | met on the schematic | schematic VCO (range) |
+| VCO amplitude at vtune 0.6 V, held by the amplitude loop | at least 150, at most 300 | 183.46 | mVppd | ss_cold | 183.46 | 225.95 | met on the schematic | schematic VCO (range) |
+| Unit integrator DC gain at the VCO's 10 MHz point, at least 100 | at least 40 | 52.1 | dB | ss_hot | 52.1 | 53.392 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
+| Unit integrator phase error from -90 deg at 10 MHz, loss included, at the VCO's 10 MHz point | at least -0.3, at most 0.3 | 0.17585 | deg | ff_cold | -0.15532 | 0.17585 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
+| Least Vds - Vdsat of the unit integrator's devices at the VCO's 10 MHz point, less 50 mV of peak swing | at least 0 | 0.034956 | V | ss_cold | 0.034956 | 0.054316 | met on the schematic | schematic unit integrator at the extracted VCO's lock point (cmfb) |
+| Highest peak of any node's gain from the input, scaled nodes within 1 dB | at most 1 | 0.61833 | dB | ff_cold | 0.26519 | 0.61833 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb) |
+| Lowest peak of any node's gain from the input, scaled nodes within 1 dB | at least -1 | -0.17056 | dB | ss_hot | -0.17056 | 0.0068275 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb) |
+| Largest I/Q gain difference from 1 to 8 MHz under mismatch, tuned | at most 0.5 | 0.24898 | dB | ss_cold sample 15 | 0.0041583 | 0.24898 | met on the schematic | both filters at the locked vtune, extracted core (tuned) |
+| Largest I/Q phase difference from 1 to 8 MHz under mismatch, tuned | at most 3 | 1.7873 | deg | ss_cold sample 11 | 0.089788 | 1.7873 | met on the schematic | both filters at the locked vtune, extracted core (tuned) |
+| Largest I/Q gain difference from 1 to 8 MHz without mismatch, at the VCO's 10 MHz point | at most 0.05 | 7.5621e-06 | dB | ss_hot | 1.5832e-06 | 7.5621e-06 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb) |
+| Largest I/Q phase difference from 1 to 8 MHz without mismatch, at the VCO's 10 MHz point | at most 0.3 | 4.1249e-05 | deg | ss_cold | 3.0163e-05 | 4.1249e-05 | met on the schematic | extracted core and schematic leapfrogs, .ac at the lock point (cmfb) |
 
 Every row of the specification is met at the four corners and under mismatch on the IP with both
 channels, and the stretch row `model_yield` too. Both configurations gave SIGNOFF PASS
-(`signoff/estal.toml` in 2613 s and `signoff/core.toml` in 380 s). All five planted faults were caught:
+(`signoff/estal.toml` in 2515 s and `signoff/core.toml` in 310 s). All five planted faults were caught:
 `tests/faults/island_spacing.patch` by DRC, `tests/faults/agc_inputs_swapped.patch` by
 `amplitude_high`, `tests/faults/load_junction_areas.patch` (junction areas of the load cascodes ten
 times too large, which the model's unit runs see and the extracted core does not) by `model_match`,
@@ -114,8 +109,9 @@ wired the other way round) by `iq_phase_nominal`.
 The whole-circuit benches `system` and `hd3` run the IP with both channels from the operating point
 or from power-up; `system` runs the lock detector in Icarus through ngspice's `d_cosim`
 (`cells/lock_det.spice`) and stops once `locked` is high, or 20.5 us after `en`. `locked` rose
-13.3 us after `en` at tt, ss_hot and ff_cold and 19.7 us at ss_cold, where the VCO's slow start
-leaves the first window two counts short, so the third window asserts it (`doc/failures.rst`, entry 35).
+13.3 us after `en` at tt, ss_cold and ff_cold and 19.7 us at ss_hot, where the VCO's slow start
+before the detector is armed leaves the first window short, so the third window asserts it
+(`doc/failures.rst`, entries 35 and 39).
 
 ### Second channel
 
@@ -143,9 +139,13 @@ with its source, VGA loads and bias lines, with `en` high and `vgx` held where t
 settled in the search. A second run of the analysis deck takes copies of the cells with every load's
 sense inputs on nets of their own (`estal/cmfb.py`): the schematic leapfrogs, and the core's
 extraction with its sense devices' gates moved. Each loop is broken there and read by Middlebrook's
-double injection, and the first run's operating point serves as the nodesets of its 28 `.ac`. In the run above the second part of one `tuned` run (ss_cold
-sample 6) found its operating point only through ngspice's transient fallback, which that part
-accepts once the held `vtune` and the marker check out (`filters_transient_op` is printed).
+double injection, and the first run's operating point serves as the nodesets of its 28 `.ac`.
+
+In the run above the second part of one `tuned` run (ss_cold sample 8) found its operating point
+only through ngspice's transient fallback, which that part accepts once the held `vtune` and the
+marker check out (`filters_transient_op` is printed). Over the last 2 us of the lock deck the
+phase of the 36 runs spread over 0.6 to 3.8 ns (ss_cold sample 4), against the 5 ns that `locked`
+allows.
 
 ### I/Q matching
 
@@ -156,11 +156,11 @@ of ss_cold and ss_hot.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Largest I/Q gain difference, 1 to 8 MHz, nominal | at most 0.05 dB | at most 9.2e-6 dB | extracted core, schematic leapfrogs (`cmfb`, four corners, 7b61da2) |
-| Largest I/Q phase difference, 1 to 8 MHz, nominal | at most 0.3 deg | at most 4.1e-5 deg | extracted core, schematic leapfrogs (`cmfb`, four corners, 7b61da2) |
-| Largest I/Q gain difference, 1 to 8 MHz, mismatch | at most 0.5 dB | 0.250 dB at most (ss_cold sample 15) | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
-| Largest I/Q phase difference, 1 to 8 MHz, mismatch | at most 3 deg | 1.80 deg at most (ss_cold sample 9) | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
-| I/Q gain and phase difference at 5 MHz, mismatch | (printed) | at most 0.227 dB and 0.845 deg | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
+| Largest I/Q gain difference, 1 to 8 MHz, nominal | at most 0.05 dB | at most 7.6e-6 dB | extracted core, schematic leapfrogs (`cmfb`, four corners) |
+| Largest I/Q phase difference, 1 to 8 MHz, nominal | at most 0.3 deg | at most 4.1e-5 deg | extracted core, schematic leapfrogs (`cmfb`, four corners) |
+| Largest I/Q gain difference, 1 to 8 MHz, mismatch | at most 0.5 dB | 0.249 dB at most (ss_cold sample 15) | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
+| Largest I/Q phase difference, 1 to 8 MHz, mismatch | at most 3 deg | 1.79 deg at most (ss_cold sample 11) | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
+| I/Q gain and phase difference at 5 MHz, mismatch | (printed) | at most 0.241 dB and 0.839 deg | extracted core, schematic leapfrogs (`tuned`, 32 samples) |
 
 The unit transconductor's Gm spread was halved at its source before the second channel was added
 (`doc/matching.md`). The degeneration and the input pair set most of it, not the tuned tails, so all
@@ -173,22 +173,22 @@ corner and prints the I/Q difference as 3 sigma, beside the transistors' worst o
 | Corner | Model, 3 sigma, gain at 5 and 8 MHz | Model, 3 sigma, phase at 5 and 8 MHz | Transistors, worst of 16, gain and phase over 1 to 8 MHz |
 |---|---|---|---|
 | tt | 0.54 and 0.53 dB | 1.27 and 2.87 deg | no samples |
-| ss_cold | 0.62 and 0.61 dB | 1.44 and 3.24 deg | 0.250 dB and 1.80 deg |
-| ss_hot | 0.40 and 0.40 dB | 0.96 and 2.16 deg | 0.158 dB and 1.14 deg |
-| ff_cold | 0.77 and 0.76 dB | 1.79 and 3.99 deg | no samples |
+| ss_cold | 0.61 and 0.60 dB | 1.44 and 3.23 deg | 0.249 dB and 1.79 deg |
+| ss_hot | 0.40 and 0.39 dB | 0.95 and 2.14 deg | 0.180 dB and 1.05 deg |
+| ff_cold | 0.77 and 0.76 dB | 1.79 and 3.97 deg | no samples |
 
-The model's 3-sigma phase difference at 8 MHz lies above the row's 3 deg at ss_cold (3.24 deg), so a
+The model's 3-sigma phase difference at 8 MHz lies above the row's 3 deg at ss_cold (3.23 deg), so a
 larger set of samples there would miss the row now and then; the 32 samples on transistors reach
-1.80 deg. The model's 3-sigma gain difference lies above 0.5 dB at tt, ss_cold and ff_cold, and a
-sample at ss_cold has been seen beyond it, so the gain row too holds for the 32 samples and not on
-every part. Most of that difference is in the passband gain, which the ratios of the input and
-termination transconductors set.
+1.79 deg. The model's 3-sigma gain difference lies above 0.5 dB at tt, ss_cold and ff_cold, and a
+sample at ss_cold has been seen beyond it (0.529 dB, on the draws of `doc/failures.rst`, entry 39),
+so the gain row too holds for the 32 samples and not on every part. Most of that difference is in
+the passband gain, which the ratios of the input and termination transconductors set.
 
 ### Tuning loop
 
 The master loop is a charge pump into a type-2 filter of 20 kOhm, 66 pF and 0.8 pF. Its converter
 drives every tuned tail of both filters, the VCO and its regulator through `vtg`, some 50 pF of
-gates, so the `vtg` diode carries five tails' current and the line's pole lies at 4.5 to 7.3 MHz, six
+gates, so the `vtg` diode carries five tails' current and the line's pole lies at 4.5 to 7.2 MHz, six
 times the crossover or more in both modes. The detector is armed on the 8th VCO edge, after the
 VCO's amplitude overshoot at start-up, and the loop runs in its acquisition mode (1.45 times the pump
 current into 0.9 of the resistor) up to the 32nd edge.
@@ -202,10 +202,10 @@ integrator and half a reference period of detector delay.
 
 | Corner | Kvco | Pump, locked and acquisition | `vtg` pole | Locked: bandwidth, margin | Acquisition: bandwidth, margin |
 |---|---|---|---|---|---|
-| tt | 24.4 MHz/V | 5.97 and 8.74 uA | 5.91 MHz | 486 kHz, 58.4 deg | 638 kHz, 55.2 deg |
-| ss_cold | 23.8 MHz/V | 5.41 and 7.81 uA | 7.06 MHz | 467 kHz, 61.4 deg | 627 kHz, 58.1 deg |
-| ss_hot | 14.0 MHz/V | 7.63 and 10.85 uA | 7.31 MHz | 412 kHz, 62.5 deg | 524 kHz, 60.3 deg |
-| ff_cold | 41.5 MHz/V | 4.71 and 7.10 uA | 4.55 MHz | 552 kHz, 52.9 deg | 734 kHz, 48.7 deg |
+| tt | 24.4 MHz/V | 5.96 and 8.73 uA | 5.88 MHz | 485 kHz, 58.4 deg | 637 kHz, 55.2 deg |
+| ss_cold | 24.0 MHz/V | 5.40 and 7.80 uA | 6.99 MHz | 471 kHz, 61.3 deg | 632 kHz, 58.0 deg |
+| ss_hot | 14.4 MHz/V | 7.63 and 10.86 uA | 7.22 MHz | 423 kHz, 62.4 deg | 538 kHz, 60.0 deg |
+| ff_cold | 42.0 MHz/V | 4.70 and 7.09 uA | 4.55 MHz | 556 kHz, 52.8 deg | 740 kHz, 48.5 deg |
 
 (bench `loop` of the run above: schematic VCO, pump and loop filter, extracted core on `vtg`.)
 
@@ -217,8 +217,8 @@ the loop filter is preset. The `vtg` diode carries five tuned tails' current (ab
 that the pole of the line, which carries every tuned tail of both channels, lies well above the
 tuning loop's crossover. The table gives each block's current from an operating point at tt with
 `vtune` at 0.895 V, the loop bench's lock point, en and `run` held high as while the loop runs
-(`make supply`, block bench `supply`, schematic). The whole IP locked drew 2.52 mA at tt in the `system` bench of the run above,
-against 2.8 mA aimed at and 3.0 mA that the specification allows.
+(`make supply`, block bench `supply`, schematic). The whole IP locked drew 2.63 mA at tt in the
+`system` bench of the run above, against 2.8 mA aimed at and 3.0 mA that the specification allows.
 
 | Block | Current |
 |---|---|
@@ -239,34 +239,34 @@ folders, with both configurations run at once on 8 cores.
 
 | Bench | Runs | Core-minutes | Longest run |
 |---|---|---|---|
-| `tuned` | 36 | 151 | 7.4 min |
-| `system` | 4 | 45 | 14.7 min |
-| `recovery` | 4 | 20 | 6.6 min |
-| `loop` | 4 | 17 | 5.9 min |
-| `hd3` | 4 | 17 | 5.3 min |
-| `model` | 4 | 8.5 | 3.0 min |
-| `cmfb` (`signoff sim` at 7b61da2, three runs at once on a shared machine) | 4 | 12.1 | 3.9 min |
-| `flow` | 1 | 6.2 | 6.2 min |
-| `noise` | 1 | 2.9 | 2.9 min |
+| `tuned` | 36 | 140 | 7.7 min |
+| `system` | 4 | 45 | 14.9 min |
+| `recovery` | 4 | 19 | 7.0 min |
+| `hd3` | 4 | 17 | 6.2 min |
+| `loop` | 4 | 13 | 4.4 min |
+| `cmfb` | 4 | 11 | 3.6 min |
+| `model` | 4 | 7.6 | 2.4 min |
+| `flow` | 1 | 5.9 | 5.9 min |
 | `range` | 4 | 2.3 | 0.6 min |
+| `noise` | 1 | 1.4 | 1.4 min |
 | `rtl_bench`, `rtl_reset` | 2 | under 0.1 | |
-| `core` (`signoff/core.toml`: DRC, LVS, 4 runs and its fault, 380 s of wall time) | 4 | | |
-| all, with the planted faults' 339 s at the end | | 277 (estal) | |
+| `core` (`signoff/core.toml`: DRC, LVS, 4 runs and its fault, 310 s of wall time) | 4 | | |
+| all, with the planted faults' 331 s at the end | | 262 (estal) | |
 
-`.ci/run` took 2649 s, over the 30 minutes that CI aims at. A second clean-clone run at fe25941, after
-the noise groups learnt the cell `channels`, gave the same results table in 2725 s (`signoff/estal.toml`
-2683 s, `signoff/core.toml` 344 s, 294 core-minutes). Most of it is `tuned`: its lock deck
-runs the master loop for 6.8 us, and at ss_cold the phase of the slowest samples is still settling
-then (4.5 ns spread over the last 2 us against the 5 ns that `locked` allows), so the record cannot
-be shortened without the acquisition mode's end on a phase criterion (R30). Leaving the leapfrogs out
-of the lock cut its time at tt from 268 to 144 s on the schematic, but the drawn core now holds both
-first integrators and the amplitude loop, and its extraction makes each run some 30% slower than
-the schematic. A lock deck with a 5 ns largest step saved 7% and moved the lock point by 1.7 mV, so
-it was not kept.
+`.ci/run` took 2556 s, over the 30 minutes that CI aims at. Most of it is `tuned`: its lock deck
+runs the master loop for 7.8 us, since with the loop's margin of 45 deg in both modes the last error
+that the VCO's start-up leaves decays with the loop filter's zero, some 1.5 us, and at 6.8 us two of
+16 samples at ss_cold spread over more than the 5 ns that `locked` allows (`doc/failures.rst`, entry
+39). The record cannot be shortened without the acquisition mode's end on a phase criterion (R30).
+Leaving the leapfrogs out of the lock cut its time at tt from 268 to 144 s on the schematic, but the
+drawn core now holds both first integrators and the amplitude loop, and its extraction makes each
+run some 30% slower than the schematic. A lock deck with a 5 ns largest step saved 7% and moved the
+lock point by 1.7 mV, so it was not kept.
 
 Nothing is open in `signoff/pending` for the Q channel. The list holds the parts that are not built
-yet: the 5 MHz bandwidth with its rows and planted fault, the lock indication within 17 us (R29), and
-the layout of every other analog block (R26, R28). `.ci/run` prints it after the tests. The design
+yet: the 5 MHz bandwidth with its rows and planted fault, the lock indication within 17 us (R29), the
+acquisition mode's end on a phase criterion (R30), and the layout of every other analog block (R26,
+R28). `.ci/run` prints it after the tests. The design
 failures met on the way, with their causes and fixes, are in `doc/failures.rst`, and the review
 findings in `doc/design_review.rst`. The block benches of the tuning loop (`make blocks`), the
 supply currents (`make supply`) and the crossed corners (`make crossed`, `doc/crossed.md`) run
@@ -317,16 +317,13 @@ kicks the VCO while `en` is low and reads what is left of it 200 to 450 ns later
 the VCO's start after `en`. While `en` is low each of the VCO's node pairs is shorted by a
 transmission gate of low-threshold devices (`doc/failures.rst`, entry 31).
 
-`signoff run signoff/core.toml -j 3` on the drawing of d6bb791 gave SIGNOFF PASS in 324 s, with both
-rows taken from the extracted layout and the planted fault (`tests/faults/island_spacing.patch`,
-islands 0.25 um apart) caught by the DRC check, and the run of `.ci/run` that the results table names
-gave SIGNOFF PASS for `signoff/core.toml` in 380 s. Commit 7b61da2 redrew VCO node B's Miller
-capacitors (12 um) and MIM units (9.51 um) (`doc/failures.rst`, entry 40). On that drawing
-`signoff run signoff/core.toml --only drc,lvs` passes, and the figures below are from that run and from
-`signoff sim signoff/core.toml core` at the four corners; the whole configuration with its planted
-fault has not been run on it. The gm cells' input pairs, degeneration and tuned tails at four times
-their former area make the transistor rows longer, so the core is 36% wider than before that
-change.
+In the run of `.ci/run` that the results table names, `signoff run signoff/core.toml` gave SIGNOFF
+PASS in 310 s, with both rows taken from the extracted layout and the planted fault
+(`tests/faults/island_spacing.patch`, islands 0.25 um apart) caught by the DRC check. The figures
+below are from that run. The gm cells' input pairs, degeneration and tuned tails at four times their
+former area make the transistor rows longer, so the core is 36% wider than the drawing before them,
+and VCO node B carries larger Miller capacitors (12 um) with smaller MIM units (9.51 um) for its
+common-mode loop (`doc/failures.rst`, entry 40).
 
 | Check | Result |
 |---|---|
@@ -334,15 +331,15 @@ change.
 | LVS, Magic's extraction against `cells/core.spice` | circuits match uniquely |
 | Size | 471.3 x 258.8 um (121,950 um2) |
 | Wiring capacitance | 8.15 pF in all |
-| Row `core_startup`, at most 10 us | met at every corner, worst 0.104 us at ss_hot |
+| Row `core_startup`, at most 10 us | met at every corner, worst 0.107 us at ss_hot |
 | Row `core_held`, at most 2 mVppd | met at every corner, worst 2.3e-6 mVppd at ff_cold |
 
 | Corner | VCO start | Amplitude | VCO at `vpre` | Held with `en` low |
 |---|---|---|---|---|
-| tt | 0.050 us | 220 mVppd | 10.82 MHz | 7.7e-7 mVppd |
-| ss_cold | 0.076 us | 197 mVppd | 9.66 MHz | 2.3e-7 mVppd |
-| ss_hot | 0.104 us | 250 mVppd | 8.20 MHz | 1.1e-7 mVppd |
-| ff_cold | 0.002 us | 187 mVppd | 14.16 MHz | 2.3e-6 mVppd |
+| tt | 0.056 us | 220 mVppd | 10.64 MHz | 7.6e-7 mVppd |
+| ss_cold | 0.075 us | 197 mVppd | 9.37 MHz | 2.0e-7 mVppd |
+| ss_hot | 0.107 us | 249 mVppd | 8.05 MHz | 1.4e-7 mVppd |
+| ff_cold | 0.003 us | 187 mVppd | 13.92 MHz | 2.3e-6 mVppd |
 
 (`core` bench, extracted layout; the amplitude is twice the envelope's `vco_amplitude_v`.)
 

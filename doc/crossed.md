@@ -97,6 +97,11 @@ The CMFB phase margins in both tables were read on two replicas, of node 1 and o
 the `cmfb` bench reads every load in place (`doc/failures.rst`, entry 40) the crossings have not been
 run again; VCO node A is then the worst load at the four corners, with 45.9 deg at ff_cold.
 
+The `loop`, `pfd_cp` and `recovery` figures above are from the loop before its `vtg` diode was
+scaled to five tails, C1 to 66 pF and C2 to 0.8 pF, the acquisition mode made milder and the
+detector armed on the 8th VCO edge (`doc/failures.rst`, entry 39), and from the `loop` bench that
+read the converter alone. The crossings have not been run again since that change.
+
 ## What failed
 
 Nothing failed at these crossings in any of the three runs. The figures that come closest to a limit

@@ -60,9 +60,9 @@ differential kick starts the VCO. The charge pump's current follows the converte
 detector waits for the 8th edge because the VCO's amplitude overshoots after `en` and its frequency
 runs up to a quarter low until the amplitude loop has pulled it back. From the 8th to the 32nd VCO
 edge the loop is in an acquisition mode, with 1.45 times the pump current into 0.9 of the resistor:
-0.53 to 0.74 MHz with 49 to 60 deg of phase margin at the four corners. The locked mode that follows
-has 0.41 to 0.55 MHz and 53 to 63 deg. The `loop` bench takes the converter's response from the IP's
-own `vtg` line, which carries every tuned tail, and finds its pole at 4.5 to 7.3 MHz (schematic loop
+0.54 to 0.74 MHz with 48.5 to 60 deg of phase margin at the four corners. The locked mode that follows
+has 0.42 to 0.56 MHz and 53 to 62 deg. The `loop` bench takes the converter's response from the IP's
+own `vtg` line, which carries every tuned tail, and finds its pole at 4.5 to 7.2 MHz (schematic loop
 parts, extracted core on the line). A watchdog presets the loop filter and re-arms the
 hold-off and the acquisition mode when the slicer's edges stop for about 2 us.
 
@@ -76,40 +76,37 @@ falls. It acts on no analog node. In the whole-circuit benches it runs in Icarus
 
 ## Results
 
-All figures are from the run of `.ci/run` on a clean clone at commit d6bb791 on 21 December 2026
-(`signoff run` on `signoff/estal.toml` and `signoff/core.toml`; the commits after it up to 762bb9b change
-documentation and plots only), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
-(1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with 16 fixed-seed mismatch samples at each of ss_cold and
-ss_hot. The common-mode margin, the nominal I/Q differences and the drawn core's figures are from
-runs at commit 7b61da2, which gave the output node's and VCO node B's loads larger Miller capacitors
-(`signoff sim` at the four corners, and the core's DRC and LVS by `signoff run --only drc,lvs`;
-`doc/failures.rst`, entry 40). Every figure is on the IP with both channels, and a figure read from a
-channel is the worse of I and Q. "Extracted core" means that the drawn core (master VCO, amplitude loop and both first
-integrators) is simulated from its extraction (capacitance only) and every other cell from its
+All figures are from the run of `.ci/run` on a clean clone at commit e832ebc on 21 December 2026
+(`signoff run` on `signoff/estal.toml` and `signoff/core.toml`; the commits after it change
+documentation, comments and plots only), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with 16 fixed-seed mismatch samples at each of
+ss_cold and ss_hot. Every figure is on the IP with both channels, and a figure read from a channel is
+the worse of I and Q. "Extracted core" means that the drawn core (master VCO, amplitude loop and both
+first integrators) is simulated from its extraction (capacitance only) and every other cell from its
 schematic. The README's table lists every row with its worst corner.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Tuned -3 dB cutoff | 9.5 to 10.5 MHz | 9.93 to 10.37 MHz | master loop locked, both filters at the locked `vtune`, extracted core (`tuned`) |
-| Cutoff under mismatch, 1.62 V, slow, -40 and 85 C | 9.3 to 10.7 MHz | 9.88 to 10.24 MHz | as above (`tuned`, 32 samples) |
+| Tuned -3 dB cutoff | 9.5 to 10.5 MHz | 9.94 to 10.37 MHz | master loop locked, both filters at the locked `vtune`, extracted core (`tuned`) |
+| Cutoff under mismatch, 1.62 V, slow, -40 and 85 C | 9.3 to 10.7 MHz | 9.89 to 10.21 MHz | as above (`tuned`, 32 samples) |
 | Every mismatch run locks | all | 32 of 32 | master loop, extracted core (`tuned`, 32 samples) |
-| I/Q gain and phase difference, 1 to 8 MHz, mismatch | at most 0.5 dB and 3 deg | at most 0.25 dB and 1.80 deg, worst of 32 samples; not held on every part (3-sigma 0.54 to 0.77 dB, model) | both filters at the locked `vtune` (`tuned`, 32 samples) |
-| I/Q gain and phase difference, 1 to 8 MHz, nominal | at most 0.05 dB and 0.3 deg | at most 9.2e-6 dB and 4.1e-5 deg | extracted core, schematic leapfrogs (`cmfb`, 7b61da2) |
-| Cutoff from the output tones after power-up | 9.5 to 10.5 MHz | 10.02 to 10.41 MHz | whole IP, extracted core (`system`) |
-| `vtune` within 1% of its final value after `en` | at most 20 us | 2.00 to 3.62 us | whole IP, extracted core (`system`) |
-| `locked` rises after `en` | (no limit) | 13.3 (tt, ss_hot, ff_cold) and 19.7 (ss_cold) us | whole IP with the detector in Icarus (`system`) |
-| VCO at half its amplitude after `en` | at most 10 us | 0.01 to 0.23 us | whole IP, extracted core (`system`) |
-| HD3, 200 mVppd at 2 MHz | at most -36 dBc | -61.9 to -42.5 dBc | whole IP, extracted core (`hd3`) |
-| Attenuation at 20 MHz | at least 30 dB | 34.8 to 35.9 dB | both filters at the locked `vtune` (`tuned`) |
-| Output noise, 100 kHz to 10 MHz, tt | at most 400 uVrms | 254 uVrms | `.noise` at the lock point, extracted core (`noise`) |
-| Supply current, 1.8 V, 27 C, locked | at most 3.0 mA | 2.52 mA | whole IP, extracted core (`system`) |
-| Tuning loop phase margin | at least 45 deg | 57.7 to 60.9 deg | schematic VCO, pump and filter (`loop`) |
-| Worst CMFB phase margin | at least 45 deg | 45.9 to 67.1 deg, the worst on VCO node A at ff_cold | all 14 loads in place by double injection, extracted core, schematic leapfrogs (`cmfb`, 7b61da2) |
-| Model against transistors, tuned cutoff | at most 2% | 0.16 to 0.46 % | model and both filters, extracted core (`model`) |
+| I/Q gain and phase difference, 1 to 8 MHz, mismatch | at most 0.5 dB and 3 deg | at most 0.25 dB and 1.79 deg, worst of 32 samples; not held on every part (3-sigma 0.54 to 0.77 dB, model) | both filters at the locked `vtune` (`tuned`, 32 samples) |
+| I/Q gain and phase difference, 1 to 8 MHz, nominal | at most 0.05 dB and 0.3 deg | at most 7.6e-6 dB and 4.1e-5 deg | extracted core, schematic leapfrogs (`cmfb`) |
+| Cutoff from the output tones after power-up | 9.5 to 10.5 MHz | 10.02 to 10.40 MHz | whole IP, extracted core (`system`) |
+| `vtune` within 1% of its final value after `en` | at most 20 us | 2.13 to 3.43 us | whole IP, extracted core (`system`) |
+| `locked` rises after `en` | (no limit) | 13.3 (tt, ss_cold, ff_cold) and 19.7 (ss_hot) us | whole IP with the detector in Icarus (`system`) |
+| VCO at half its amplitude after `en` | at most 10 us | 0.01 to 0.13 us | whole IP, extracted core (`system`) |
+| HD3, 200 mVppd at 2 MHz | at most -36 dBc | -63.1 to -42.2 dBc | whole IP, extracted core (`hd3`) |
+| Attenuation at 20 MHz | at least 30 dB | 34.8 to 35.8 dB | both filters at the locked `vtune` (`tuned`) |
+| Output noise, 100 kHz to 10 MHz, tt | at most 400 uVrms | 255 uVrms | `.noise` at the lock point, extracted core (`noise`) |
+| Supply current, 1.8 V, 27 C, locked | at most 3.0 mA | 2.63 mA | whole IP, extracted core (`system`) |
+| Tuning loop phase margin, locked and acquisition mode | at least 45 deg | 52.8 to 62.4 and 48.5 to 60.0 deg | schematic VCO, pump and filter, the IP's own `vtg` line with the extracted core (`loop`) |
+| Worst CMFB phase margin | at least 45 deg | 45.9 to 67.1 deg, the worst on VCO node A at ff_cold | all 14 loads in place by double injection, extracted core, schematic leapfrogs (`cmfb`) |
+| Model against transistors, tuned cutoff | at most 2% | 0.21 to 0.42 % | model and both filters, extracted core (`model`) |
 | Model yield, 1000 samples, 1.62 V (stretch) | at least 99% | 100 (ss_cold and ss_hot) % | model (`model`, ss_cold and ss_hot) |
 | Lock detector: failed checks, unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus (`rtl_bench`, `rtl_reset`) |
 | Lock detector routed: violations, setup and hold slack | 0, at least 0 ns | 0 violations, setup 8.02 ns, hold 0.098 ns | stock OpenROAD flow, sky130hd, slow and fast corners, 5% derate (`flow`) |
-| Drawn core: DRC, LVS, VCO held with `en` low, start-up | clean, match, at most 2 mVppd, at most 10 us | clean, match, at most 2.3e-6 mVppd, 0.002 to 0.104 us | extracted layout (`signoff/core.toml`, 7b61da2) |
+| Drawn core: DRC, LVS, VCO held with `en` low, start-up | clean, match, at most 2 mVppd, at most 10 us | clean, match, at most 2.3e-6 mVppd, 0.003 to 0.107 us | extracted layout (`signoff/core.toml`) |
 
 The cutoff's spread over the corners is twice the first release's, with 10.37 MHz at ff_cold
 (`doc/failures.rst`, entry 38).
@@ -128,20 +125,20 @@ filter's `.ac` and `.noise` there.
 
 | Corner | Cutoff, model | Cutoff, transistors (I) | Error | Attenuation, model and transistors | Noise, model and transistors | Yield |
 |---|---|---|---|---|---|---|
-| tt | 10.04 MHz | 10.05 MHz | 0.16% | 35.9 and 35.7 dB | 255 and 254 uVrms | 100% |
-| ss_cold | 10.10 MHz | 10.07 MHz | 0.29% | 35.3 and 35.4 dB | 208 and 209 uVrms | 100% |
-| ss_hot | 9.95 MHz | 9.93 MHz | 0.19% | 36.0 and 36.0 dB | 270 and 270 uVrms | 100% |
-| ff_cold | 10.33 MHz | 10.38 MHz | 0.46% | 35.2 and 34.9 dB | 231 and 231 uVrms | 96.9% |
+| tt | 10.03 MHz | 10.05 MHz | 0.21% | 35.9 and 35.7 dB | 255 and 254 uVrms | 100% |
+| ss_cold | 10.10 MHz | 10.06 MHz | 0.33% | 35.3 and 35.4 dB | 208 and 209 uVrms | 100% |
+| ss_hot | 9.97 MHz | 9.93 MHz | 0.41% | 35.9 and 36.0 dB | 270 and 270 uVrms | 100% |
+| ff_cold | 10.33 MHz | 10.37 MHz | 0.42% | 35.2 and 34.9 dB | 232 and 232 uVrms | 97.0% |
 
 The yield row is judged at ss_cold and ss_hot (1.62 V); the yield at tt and ff_cold is printed
-only. The model's HD3 counts only the unit transconductor's cubic term and reads -55.2 to -44.5 dBc,
-against -61.9 to -42.5 dBc from the `hd3` bench on transistors, which it is not compared with. Mismatch enters from the kit's
-mismatch models: the spread of a unit Gm (0.53 to 1.03% at the four corners) and of a unit MIM from 40
+only. The model's HD3 counts only the unit transconductor's cubic term and reads -55.3 to -44.4 dBc,
+against -63.1 to -42.2 dBc from the `hd3` bench on transistors, which it is not compared with. Mismatch enters from the kit's
+mismatch models: the spread of a unit Gm (0.53 to 1.02% at the four corners) and of a unit MIM from 40
 separate instances in one run, scaled by area to each instance, drawn 1000 times with a fixed seed.
 
 ## Curves
 
-Each plot except the last was made by `estal/plots.py` (`make plots`) from the run at commit d6bb791.
+Each plot except the last was made by `estal/plots.py` (`make plots`) from the run at commit e832ebc.
 
 ![Node gains](plots/node_gain.png)
 
@@ -151,8 +148,9 @@ extracted core and schematic leapfrogs); the Q channel's lie on them.
 ![Lock transient](plots/lock_tt.png)
 
 `vtune`, the VCO and `locked` from supply ramp and enable, tt (`system` bench, whole circuit with the
-extracted core and the detector in Icarus). The acquisition mode, from the 4th to the 32nd VCO edge,
-shows as the larger ripple on `vtune` up to about 5 us.
+extracted core and the detector in Icarus). The detector is armed on the 8th VCO edge, near 2.8 us,
+after the VCO's amplitude overshoot, and the acquisition mode up to the 32nd edge shows as the larger
+ripple on `vtune` up to about 5 us.
 
 ![VCO start-up](plots/vco_start_tt.png)
 

@@ -84,7 +84,7 @@ tails' current at one tail's density (W 320 L 2), and tune's 1.1 pF MIM adds onl
 current with both channels, the VCO and the replicas at `vtune` 0.92 V, tt: 51.5 pF against the
 diode's 2.21 mS, a pole of 6.82 MHz, with 116 uA in the diode (`signoff sim bench/blocks/blocks.toml vtg --corner tt`, schematic).
 The `loop` bench takes the line's response from the IP itself at each corner's lock point, where the
-pole lies at 4.5 to 7.3 MHz.
+pole lies at 4.5 to 7.2 MHz.
 
 ## After
 
