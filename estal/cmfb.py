@@ -13,6 +13,8 @@ NODES = {"xl1": "node1", "xl2": "node2", "xl3": "node3", "xl4": "node4", "xl5": 
          "xla": "vco_a", "xlb": "vco_b"}
 CHANNELS = {"xint1i": "_i", "xint1q": "_q", "xleapi": "_i", "xleapq": "_q", "xvco": ""}
 OPEN = "_open"  # suffix of a copy whose loads' sense inputs sit on nets of their own
+# every load of the IP: nodes 1 to 6 of both channels and the VCO's two nodes
+IP_LOOPS = {f"node{node}_{channel}" for node in range(1, 7) for channel in "iq"} | {"vco_a", "vco_b"}
 
 # LOOP BREAKS
 # Each loop is broken between its node and its load's sense inputs and read by Middlebrook's double
@@ -201,6 +203,15 @@ def open_cells(netlist, top):
     if len(set(names)) != len(names):
         raise BenchError(f"two loads share a loop name: {names}")
     return "\n\n".join(texts.values()) + "\n", loops
+
+
+def require(loops, expected=IP_LOOPS):
+    """The loops as found, when they are exactly the expected ones; a load missed in the extraction
+    would otherwise drop its loop from the worst margin unseen."""
+    names = {loop.name for loop in loops}
+    if names != expected:
+        raise BenchError(f"loops missing: {sorted(expected - names)}; loops not expected: {sorted(names - expected)}")
+    return loops
 
 
 # DECK LINES

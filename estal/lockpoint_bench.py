@@ -37,6 +37,7 @@ def loop_parts(folder, paths):
     top = cmfb.placed((DECKS / "analysis.sp").read_text(), "$OPEN")
     netlist = Path(paths["SIGNOFF_NETLIST"]).read_text() + (ROOT / "cells" / "channels.spice").read_text()
     text, loops = cmfb.open_cells(netlist, top)
+    cmfb.require(loops)
     (folder / "open_cells.spice").write_text(text)
     (folder / "nodesets.spice").write_text(cmfb.nodesets((folder / "loops_op.txt").read_text()))
     cells = f".include {folder / 'open_cells.spice'}\n.include {folder / 'nodesets.spice'}"

@@ -28,7 +28,7 @@ SOURCE_C = 1e-12
 
 # The load's two Miller capacitors do not scale with k, so they are the fixed part of a node. Their side
 # is the load's parameter miller, which the unit cells of the block runs leave at this default.
-MILLER_SIDE = 10.0
+MILLER_SIDE = ladder.MILLER_SIDE
 CELL_POSITIONS = {"gm": 9, "load": 12}  # subcircuit name after the instance name and its nets
 KICK_SIDE = 4.0
 

@@ -38,6 +38,19 @@ def test_every_load_gets_its_loop_with_top_level_nets():
     }
 
 
+def test_require_takes_exactly_the_loads_of_the_ip():
+    _, loops = opened()
+    found = {loop.name for loop in loops}
+    assert cmfb.require(loops, found) == loops
+    assert len(cmfb.IP_LOOPS) == 14
+    with pytest.raises(BenchError, match="node4_i"):
+        cmfb.require(loops, found | {"node4_i"})
+    with pytest.raises(BenchError, match="vco_b"):
+        cmfb.require(loops, found - {"vco_b"})
+    with pytest.raises(BenchError):
+        cmfb.require(loops)
+
+
 def test_copies_move_only_the_sense_inputs():
     text, _ = opened()
     lines = text.splitlines()
