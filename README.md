@@ -44,7 +44,7 @@ loop filter) and the two `leapfrog` instances.
 ## Results
 
 The table is the one that `signoff run signoff/estal.toml` wrote in the last run of `.ci/run` on a
-clean clone with an empty HOME (commit e832ebc, 21 December 2026; the commits after it change
+clean clone with an empty HOME (commit 18bdfbb, 21 December 2026; the commits after it change
 documentation, comments and plots only), copied from `build/signoff/estal/spec/table.md`, with a last column
 that says where each figure comes from. Every locked row is judged on the IP with both channels.
 Every bench that instantiates the drawn core (`system`, `tuned`, `hd3`, `noise`, `cmfb`, `recovery`
@@ -98,7 +98,7 @@ no analog corner bears on, and are listed at tt.
 
 Every row of the specification is met at the four corners and under mismatch on the IP with both
 channels, and the stretch row `model_yield` too. Both configurations gave SIGNOFF PASS
-(`signoff/estal.toml` in 2515 s and `signoff/core.toml` in 310 s). All five planted faults were caught:
+(`signoff/estal.toml` in 2609 s and `signoff/core.toml` in 329 s). All five planted faults were caught:
 `tests/faults/island_spacing.patch` by DRC, `tests/faults/agc_inputs_swapped.patch` by
 `amplitude_high`, `tests/faults/load_junction_areas.patch` (junction areas of the load cascodes ten
 times too large, which the model's unit runs see and the extracted core does not) by `model_match`,
@@ -239,22 +239,23 @@ folders, with both configurations run at once on 8 cores.
 
 | Bench | Runs | Core-minutes | Longest run |
 |---|---|---|---|
-| `tuned` | 36 | 140 | 7.7 min |
-| `system` | 4 | 45 | 14.9 min |
-| `recovery` | 4 | 19 | 7.0 min |
-| `hd3` | 4 | 17 | 6.2 min |
-| `loop` | 4 | 13 | 4.4 min |
-| `cmfb` | 4 | 11 | 3.6 min |
-| `model` | 4 | 7.6 | 2.4 min |
-| `flow` | 1 | 5.9 | 5.9 min |
-| `range` | 4 | 2.3 | 0.6 min |
-| `noise` | 1 | 1.4 | 1.4 min |
+| `tuned` | 36 | 152 | 7.9 min |
+| `system` | 4 | 48 | 15.5 min |
+| `recovery` | 4 | 19 | 6.9 min |
+| `hd3` | 4 | 17 | 6.4 min |
+| `loop` | 4 | 14 | 4.6 min |
+| `cmfb` | 4 | 12 | 4.0 min |
+| `model` | 4 | 8.1 | 2.5 min |
+| `flow` | 1 | 6.1 | 6.1 min |
+| `range` | 4 | 2.4 | 0.7 min |
+| `noise` | 1 | 1.6 | 1.6 min |
 | `rtl_bench`, `rtl_reset` | 2 | under 0.1 | |
-| `core` (`signoff/core.toml`: DRC, LVS, 4 runs and its fault, 310 s of wall time) | 4 | | |
-| all, with the planted faults' 331 s at the end | | 262 (estal) | |
+| `core` (`signoff/core.toml`: DRC, LVS, 4 runs and its fault, 329 s of wall time) | 4 | | |
+| all, with the planted faults' 288 s at the end | | 280 (estal) | |
 
-`.ci/run` took 2556 s, over the 30 minutes that CI aims at. Most of it is `tuned`: its lock deck
-runs the master loop for 7.8 us, since with the loop's margin of 45 deg in both modes the last error
+`.ci/run` took 2654 s, over the 30 minutes that CI aims at; an earlier clean-clone run at e832ebc,
+before the `cmfb` bench required all 14 loops, gave the same results table in 2556 s. Most of it is
+`tuned`: its lock deck runs the master loop for 7.8 us, since with the loop's margin of 45 deg in both modes the last error
 that the VCO's start-up leaves decays with the loop filter's zero, some 1.5 us, and at 6.8 us two of
 16 samples at ss_cold spread over more than the 5 ns that `locked` allows (`doc/failures.rst`, entry
 39). The record cannot be shortened without the acquisition mode's end on a phase criterion (R30).
@@ -318,7 +319,7 @@ the VCO's start after `en`. While `en` is low each of the VCO's node pairs is sh
 transmission gate of low-threshold devices (`doc/failures.rst`, entry 31).
 
 In the run of `.ci/run` that the results table names, `signoff run signoff/core.toml` gave SIGNOFF
-PASS in 310 s, with both rows taken from the extracted layout and the planted fault
+PASS in 329 s, with both rows taken from the extracted layout and the planted fault
 (`tests/faults/island_spacing.patch`, islands 0.25 um apart) caught by the DRC check. The figures
 below are from that run. The gm cells' input pairs, degeneration and tuned tails at four times their
 former area make the transistor rows longer, so the core is 36% wider than the drawing before them,

@@ -76,7 +76,7 @@ falls. It acts on no analog node. In the whole-circuit benches it runs in Icarus
 
 ## Results
 
-All figures are from the run of `.ci/run` on a clean clone at commit e832ebc on 21 December 2026
+All figures are from the run of `.ci/run` on a clean clone at commit 18bdfbb on 21 December 2026
 (`signoff run` on `signoff/estal.toml` and `signoff/core.toml`; the commits after it change
 documentation, comments and plots only), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with 16 fixed-seed mismatch samples at each of
@@ -138,7 +138,7 @@ separate instances in one run, scaled by area to each instance, drawn 1000 times
 
 ## Curves
 
-Each plot except the last was made by `estal/plots.py` (`make plots`) from the run at commit e832ebc.
+Each plot except the last was made by `estal/plots.py` (`make plots`) from the run at commit e832ebc, whose figures the run at 18bdfbb repeated.
 
 ![Node gains](plots/node_gain.png)
 
